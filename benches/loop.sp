@@ -1,0 +1,62 @@
+goshift closed loop, every block from cells.spice
+.include header.spice
+.include cells.spice
+.include goshift.spice
+.include loop_params.spice
+.options method=trap klu bypass=1
+
+vsupply vdd 0 {vdd}
+
+* reference pin: 500 ps edges through 50 ohm and the pad
+vref ref_source 0 pulse(0 {vdd} {ref_delay} 500p 500p 9.5n 20n)
+rref ref_source ref_pin 50
+cpad ref_pin 0 1p
+
+* static controls from the logic
+vb0 b0 0 {vdd*band0}
+vb1 b1 0 {vdd*band1}
+vb2 b2 0 {vdd*band2}
+vb3 b3 0 {vdd*band3}
+vc0 c0 0 {vdd*(coarse > 0)}
+vc1 c1 0 {vdd*(coarse > 1)}
+vc2 c2 0 {vdd*(coarse > 2)}
+vf0 f0 0 {vdd*(fine > 0)}
+vf1 f1 0 {vdd*(fine > 1)}
+vf2 f2 0 {vdd*(fine > 2)}
+vf3 f3 0 {vdd*(fine > 3)}
+vf4 f4 0 {vdd*(fine > 4)}
+vf5 f5 0 {vdd*(fine > 5)}
+vf6 f6 0 {vdd*(fine > 6)}
+vt0 t0 0 {vdd*trim0}
+vt1 t1 0 {vdd*trim1}
+vt2 t2 0 {vdd*trim2}
+vt3 t3 0 {vdd*trim3}
+vpump_en pump_en 0 {vdd*pumps_on}
+* detectors held in reset until just before the first divider edge
+vpfd_en pfd_en 0 pwl(0 0 {release} 0 {release + 100p} {vdd*pumps_on})
+vosc_en osc_en 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vpreset preset 0 0
+vpresetb presetb 0 {vdd}
+
+xdut vdd 0 ref_pin out b0 b1 b2 b3 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3
++ pump_en pfd_en osc_en bias_en preset presetb fdiv1 goshift
+
+* the sampler and the lock counter
+csampler out 0 200f
+ccounter fdiv1 0 5f
+
+.include loop_ic.spice
+
+.save v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div) v(xdut.vctrl) i(vsupply)
+.tran 20p {tstop} 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata loop_edges.dat v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div)
+wrdata loop_supply.dat v(xdut.vctrl) i(vsupply)
+.endc
+.end
