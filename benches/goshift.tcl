@@ -41,7 +41,9 @@ proc bench_start {name} {
 proc bench_finish {running} {
     lassign $running name folder started handle
     set log [ngspice::finish $handle]
-    report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    # the log's last write marks the end, also for a run collected late
+    set finished [file mtime [lindex $handle 2]]
+    report ${name}_run_s [expr {max($finished - $started / 1000, 0)}]
     return [list $folder $log]
 }
 

@@ -48,7 +48,7 @@ ccounter fdiv1 0 5f
 
 .include loop_ic.spice
 
-.save v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div) v(xdut.vctrl) i(vsupply)
+.save v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div) v(xdut.vctrl) v(xdut.xfilter.zero) i(vsupply)
 .tran 20p {tstop} 0 20p
 
 .control
@@ -57,6 +57,6 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata loop_edges.dat v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div)
-wrdata loop_supply.dat v(xdut.vctrl) i(vsupply)
+wrdata loop_supply.dat v(xdut.vctrl) i(vsupply) v(xdut.xfilter.zero)
 .endc
 .end

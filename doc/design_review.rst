@@ -90,9 +90,11 @@ that its test comes with a later part and is on the pending list.
      - Both detectors are held in reset while their enable is low
        (``pfd`` has an ``en`` input), and the logic releases them together
        on fdiv1's falling edge.
-     - The loop deck holds both detectors in reset until just before the
-       first divider edge. The release in the logic and a logic case at
-       every divider phase are pending.
+     - The pump bench met the case: with the enable tied high, pfd2 came up
+       reading fdiv2 19 ns ahead, and one unit sank 25 uA for the whole
+       period at codes 8 to 15. The pump bench and the loop deck now hold
+       both detectors in reset at the start. The release in the logic and a
+       logic case at every divider phase are pending.
    * - S2
      - With the control voltage at its limit the ring runs 0.5 % fast, every
        window reads within 1 of 128, and lock is reported while the phase

@@ -193,3 +193,47 @@ bracketed; and plain trapezoidal integration made sense-source currents
 alternate by 1.8% until ``xmu=0.49`` was set. A mean times a length read
 1.999 edges where 2 were counted. Each bench now tests its counts with a
 margin and runs its measures only on edges that exist.
+
+Pump reference mirror in triode
+-------------------------------
+
+The first cascode-bias resistor of the pump's input mirror (12 um long) left
+the reference drain at 84 mV, so the down current came out 4% high. A 22 um
+resistor gives 0.19 V of drain voltage.
+
+Detector started in the wrong cycle
+-----------------------------------
+
+With the detector enable tied high in the pump bench, pfd2 came up from its
+operating point reading fdiv2 as 19 ns ahead of the reference, and one pump
+unit sank 25 uA for the whole period at codes 8 to 15. The bench now holds
+both detectors in reset for the first 2 ns, as the loop deck does until just
+before the first divider edge.
+
+Weak dump follower
+------------------
+
+A 20 uA follower let the dump node collapse during long pulses, and the kick
+on the shared mirror gate pulled the up current down by 14%. The follower has
+a 120 uA tail with its own gate off the nfet mirror, and the dump node has
+4 pF.
+
+Skewed steering drivers
+-----------------------
+
+Drivers skewed for make-before-break steering shortened every coarse step by
+about 10 ps, for a largest DNL of 1.05 LSB at typical. Drivers of equal speed
+give 0.45 LSB.
+
+Pump bench time step
+--------------------
+
+With a 100 ps largest step and the default tolerance, the pump gain read
+87.6 uA against about 100 uA and the locked offsets scattered by 10 ps. The
+bench runs with reltol=3e-4, device bypass and KLU.
+
+Multiplied devices and mismatch
+-------------------------------
+
+A device multiplied with ``m`` alone keeps the kit's mismatch term at the size
+of a single device. Every multiplied pump device also carries ``mult``.

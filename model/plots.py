@@ -28,8 +28,8 @@ def lock_transient(run, output):
     step = max(1, len(supply) // 4000)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(supply[::step, 0] * 1e6, supply[::step, 1], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
+    upper.plot(supply[::step, 0] * 1e6, supply[::step, 3], linewidth=0.8)
+    upper.set_ylabel("C2 voltage (V)")
     upper.grid(True, alpha=0.3)
     lower.plot(phase[:, 0] * 1e6, phase[:, 1] * 1e12, marker=".", markersize=3, linewidth=0.6)
     lower.set_ylabel("fdiv1 lead (ps)")

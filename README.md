@@ -38,36 +38,50 @@ ref ──► refbuf ──┬──────────► pfd1 ──► u
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice with the kit's models at the typical corner (tt, 1.8 V, 27 C), with
-junction areas and estimated wire loads. The run column names the bench of
-`signoff sim signoff/goshift.toml BENCH --corner typical` that printed it.
+ngspice with the kit's models, junction areas and estimated wire loads. Each
+column is one corner of signoff/goshift.limits.toml (typical: tt, 1.8 V, 27 C;
+slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast: ff, 1.89 V,
+-40 C, low resistors and capacitors). The run column names the bench of
+`signoff sim signoff/goshift.toml BENCH --corner CORNER` that printed the
+figure. The loop figures come from the whole transistor deck, started at code
+19 (coarse 2, fine 3, trim 7) with a 0.5 ns phase error and run for 100
+reference cycles.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock wander, last 16 reference cycles | LOOP_WANDER ps | 31.25 ps | loop |
-| Count error, last 16 reference cycles | LOOP_COUNT cycles | 0 | loop |
-| Settled lead of fdiv1, code 19 | LOOP_OFFSET ps | | loop |
-| Same, from the pump bench | PUMP_OFFSET ps | | loop |
-| Supply power in lock | LOOP_POWER mW | 14 mW | loop |
-| Band chosen for 1.0 GHz, control voltage, K_VCO | band BAND, VLOCK V, KVCO MHz/V | | blocks |
-| Band set range inside the window | RANGE_LOW to RANGE_HIGH GHz | 0.9 to 1.1 GHz | blocks |
-| I_CP | ICP uA | 100 uA | blocks |
-| Largest DNL of the 32 steps, trim code 7 | DNL LSB | 0.5 LSB after trim | blocks |
-| Unity-gain frequency (linear model) | BANDWIDTH MHz | 1.45 to 1.55 MHz | blocks |
-| Phase margin (linear model) | MARGIN deg | 55 deg | blocks |
-| Filter R2, C1, C2 at the corner | R2 kohm, C1 pF, C2 pF | C2/C1 at least 35 | blocks |
-| Preset settling to 5 mV | PRESET us | 10.24 us | blocks |
-| Divider start states that miss the ratio | DIVIDER of 32 | 0 | blocks |
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Lock wander, last 16 reference cycles (ps) | 14.8 | 18.7 | 9.1 | 31.25 | loop |
+| Count error, last 16 reference cycles | 0 | 0 | 0 | 0 | loop |
+| Settled lead of fdiv1 at code 19 (ps) | 603.0 | 633.8 | 617.3 | | loop |
+| Supply power in lock (mW) | 3.72 | 3.25 | 4.22 | 14 at typical | loop |
+| Band chosen for 1.0 GHz by the bracket rule | 6 | 0 | 15 | | blocks |
+| Control voltage for 1.0 GHz in that band (V) | 0.933 | 0.841 | 0.810 | | blocks |
+| K_VCO there (MHz/V) | 510 | 519 | 555 | | blocks |
+| Band set inside the window (GHz) | 0.56 to 1.58 | 0.39 to 1.21 | 0.85 to 2.21 | 0.9 to 1.1 covered | blocks |
+| I_CP from the pump bench (uA) | 101.5 | 88.6 | 98.4 | | blocks |
+| Largest DNL of the 32 steps, trim 7 (LSB) | 0.45 | 1.15 | 0.39 | 0.5 after trim | blocks |
+| Unity-gain frequency, linear model (MHz) | 1.50 | 1.56 | 1.36 | 1.45 to 1.55 typical, 1 to 2.5 | blocks |
+| Phase margin, linear model (deg) | 66.1 | 65.2 | 64.9 | 55 | blocks |
+| C2/C1 with the ring as load | 36.6 | 36.7 | 36.5 | | blocks |
+| Preset settling to 5 mV (us) | 7.0 | 9.3 | 5.2 | | blocks |
+| Divider start states that miss the ratio | 0 of 32 | 0 of 32 | 0 of 32 | | blocks |
 
-The linear model's figures use the measured I_CP, K_VCO, R2, C1 and C2 of the
-same run and the detector's half-period delay. The lock transient below is
-from the `loop` run: the reference starts 0.5 ns away from lock, with the
-control voltage preset to the ring bench's lock voltage.
+The linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same
+run and the detector's half-period delay. R2 (3.74 kohm at typical) was set
+from the typical K_VCO and I_CP for 1.50 MHz. The slow I_CP reads low because
+its gain periods at code 16 fall where pfd1's reset edge meets fdiv2, which
+also sets the slow DNL, and the trim is not yet picked from the measured
+steps. The lead at code 19 from the pump bench alone is 599.4 ps at typical.
+
+The lock transient below is from the typical `loop` run. The reference starts
+0.5 ns away from lock, with the control voltage preset to the ring bench's
+lock voltage, and the detectors are held in reset until just before the
+first divider edge.
 
 ![lock transient at typical](doc/lock_transient.png)
 
-Jitter, spur, the temperature ramp, the slow and fast corners and the logic
-are not built or not met yet. signoff/pending lists each of them with its
+Jitter, spur, the cross-temperature margin, phase drift, the temperature
+ramp, the model's agreement with the transistors and the logic are not built
+yet, and DNL is missed at slow. signoff/pending lists each of them with its
 reason, and CI prints that list.
 
 ## Blocks
