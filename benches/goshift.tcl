@@ -143,17 +143,7 @@ proc oscillator {} {
     report range_low_ghz [expr {$lowest / 1e9}]
     report range_high_ghz [expr {$highest / 1e9}]
 
-    # overlap of neighbours in frequency order at the preset voltage
-    set order [lsort -real -stride 2 -index 1 [dict get $at_preset]]
-    set overlap {}
-    foreach {slower -} [lrange $order 0 end-2] {faster -} [lrange $order 2 end] {
-        lassign [dict get $reach $slower] - slower_top
-        lassign [dict get $reach $faster] faster_bottom -
-        lappend overlap [expr {100.0 * ($slower_top - $faster_bottom) / $faster_bottom}]
-    }
-    if {[llength $overlap] > 0} {
-        report band_overlap_pct [lindex [lsort -real $overlap] 0]
-    }
+    report band_overlap_pct [measure::band_overlap $reach $at_preset]
 
     set band [measure::bracket_band $at_preset $target_frequency]
     set ratio [expr {[dict get $at_preset $band] / $target_frequency}]
@@ -204,14 +194,7 @@ proc pump_offsets {{running {}}} {
             error "unreadable line in pump_schedule.txt: $line"
         }
     }
-    if {[llength $gain_points] < 2} {
-        error "the pump bench gave [llength $gain_points] gain periods, two or more are needed"
-    }
-    set gain_points [lsort -real -index 0 $gain_points]
-    lassign [lindex $gain_points 0] lead_low charge_low
-    lassign [lindex $gain_points end] lead_high charge_high
-    # more lead, more down charge: the gain is the charge lost per second
-    set gain [expr {($charge_low - $charge_high) / ($lead_high - $lead_low)}]
+    set gain [measure::pump_gain $gain_points]
     report icp_ua [expr {$gain * 1e6}]
 
     set offsets {}

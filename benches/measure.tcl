@@ -306,3 +306,38 @@ proc measure::period_counts {clock_edges output_edges} {
     }
     return $result
 }
+
+# least overlap of neighbouring bands, in percent of the faster band's lowest
+# frequency; bands are taken in order of their frequency at the preset
+# voltage, and reach holds each band's lowest and highest frequency
+proc measure::band_overlap {reach at_preset} {
+    if {[dict size $at_preset] < 2} {
+        error "overlap needs two bands or more"
+    }
+    set order [lsort -real -stride 2 -index 1 $at_preset]
+    set result {}
+    foreach {slower -} [lrange $order 0 end-2] {faster -} [lrange $order 2 end] {
+        lassign [dict get $reach $slower] - slower_top
+        lassign [dict get $reach $faster] faster_bottom -
+        set overlap [expr {100.0 * ($slower_top - $faster_bottom) / $faster_bottom}]
+        if {$result eq "" || $overlap < $result} {
+            set result $overlap
+        }
+    }
+    return $result
+}
+
+# pump gain from periods at two or more applied leads: the charge lost to the
+# filter per second of extra lead, between the smallest and largest lead
+proc measure::pump_gain {points} {
+    if {[llength $points] < 2} {
+        error "pump gain needs two periods or more, got [llength $points]"
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] lead_low charge_low
+    lassign [lindex $points end] lead_high charge_high
+    if {$lead_high <= $lead_low} {
+        error "pump gain needs two different leads"
+    }
+    expr {($charge_low - $charge_high) / ($lead_high - $lead_low)}
+}

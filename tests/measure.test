@@ -316,4 +316,44 @@ test period-counts-4 {one output edge fails} -body {
     measure::period_counts [edges 0.5e-9 1e-9 60] {1e-9}
 } -returnCodes error -match glob -result {*two output edges*}
 
+# bands and pump gain
+
+test overlap-1 {the least overlap of three bands} {
+    set reach [dict create 0 {0.8 1.2} 1 {0.9 1.3} 2 {1.1 1.5}]
+    set preset [dict create 0 1.0 1 1.1 2 1.3]
+    near [measure::band_overlap $reach $preset] [expr {100.0 * (1.3 - 1.1) / 1.1}] 1e-9
+} 1
+
+test overlap-2 {the same bands listed in the other order} {
+    set reach [dict create 2 {1.1 1.5} 1 {0.9 1.3} 0 {0.8 1.2}]
+    set preset [dict create 2 1.3 1 1.1 0 1.0]
+    near [measure::band_overlap $reach $preset] [expr {100.0 * (1.3 - 1.1) / 1.1}] 1e-9
+} 1
+
+test overlap-3 {bands that leave a gap read negative} {
+    set reach [dict create 0 {0.8 1.0} 1 {1.1 1.3}]
+    set preset [dict create 0 0.9 1 1.2]
+    expr {[measure::band_overlap $reach $preset] < 0}
+} 1
+
+test overlap-4 {one band fails} -body {
+    measure::band_overlap [dict create 0 {0.8 1.2}] [dict create 0 1.0]
+} -returnCodes error -match glob -result {overlap needs*}
+
+test pump-gain-1 {100 uA: 50 ps more lead loses 5 fC} {
+    near [measure::pump_gain {{550e-12 -5e-15} {450e-12 5e-15}}] 100e-6 1e-9
+} 1
+
+test pump-gain-2 {the same periods in the other order} {
+    near [measure::pump_gain {{450e-12 5e-15} {550e-12 -5e-15}}] 100e-6 1e-9
+} 1
+
+test pump-gain-3 {one period fails} -body {
+    measure::pump_gain {{450e-12 5e-15}}
+} -returnCodes error -match glob -result {pump gain needs two periods*}
+
+test pump-gain-4 {equal leads fail} -body {
+    measure::pump_gain {{450e-12 5e-15} {450e-12 4e-15}}
+} -returnCodes error -match glob -result {*two different leads}
+
 cleanupTests
