@@ -41,41 +41,46 @@ Every figure below is from the schematic (no block is drawn yet), simulated in
 ngspice with the kit's models, junction areas and estimated wire loads. Each
 column is one corner of signoff/goshift.limits.toml (typical: tt, 1.8 V, 27 C;
 slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast: ff, 1.89 V,
--40 C, low resistors and capacitors). The run column names the bench of
-`signoff sim signoff/goshift.toml BENCH --corner CORNER` that printed the
-figure. The loop figures come from the whole transistor deck, started at code
-19 (coarse 2, fine 3, trim 7) with a 0.5 ns phase error and run for 100
-reference cycles.
+-40 C, low resistors and capacitors). The run column names the bench that
+printed the figure, in `signoff sim signoff/goshift.toml BENCH --corner
+CORNER` and again, with the same values, in the `signoff run` of CI. The run
+times are those of CI, where about six benches share eight cores. The loop
+figures come from the whole transistor deck, started at code 19 (coarse 2,
+fine 3, trim 7) with a 0.5 ns phase error and run for 100 reference cycles.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | Lock wander, last 16 reference cycles (ps) | 14.8 | 18.7 | 9.1 | 31.25 | loop |
 | Count error, last 16 reference cycles | 0 | 0 | 0 | 0 | loop |
 | Settled lead of fdiv1 at code 19 (ps) | 603.0 | 633.8 | 617.3 | | loop |
+| Same lead from the pump bench (ps) | 599.4 | 610.8 | 603.7 | | loop |
 | Supply power in lock (mW) | 3.72 | 3.25 | 4.22 | 14 at typical | loop |
+| Bench run time (min) | 18.0 | 17.9 | 20.4 | | loop |
 | Band chosen for 1.0 GHz by the bracket rule | 6 | 0 | 15 | | blocks |
 | Control voltage for 1.0 GHz in that band (V) | 0.933 | 0.841 | 0.810 | | blocks |
 | K_VCO there (MHz/V) | 510 | 519 | 555 | | blocks |
 | Band set inside the window (GHz) | 0.56 to 1.58 | 0.39 to 1.21 | 0.85 to 2.21 | 0.9 to 1.1 covered | blocks |
 | I_CP from the pump bench (uA) | 101.5 | 88.6 | 98.4 | | blocks |
 | Largest DNL of the 32 steps, trim 7 (LSB) | 0.45 | 1.15 | 0.39 | 0.5 after trim | blocks |
+| Same under mismatch, 10 samples (LSB) | 0.34 to 0.65 | | | 0.5 after trim | pump |
 | Unity-gain frequency, linear model (MHz) | 1.50 | 1.56 | 1.36 | 1.45 to 1.55 typical, 1 to 2.5 | blocks |
 | Phase margin, linear model (deg) | 66.1 | 65.2 | 64.9 | 55 | blocks |
 | C2/C1 with the ring as load | 36.6 | 36.7 | 36.5 | | blocks |
 | Preset settling to 5 mV (us) | 7.0 | 9.3 | 5.2 | | blocks |
 | Divider start states that miss the ratio | 0 of 32 | 0 of 32 | 0 of 32 | | blocks |
+| Bench run time (min) | 10.1 | 10.3 | 11.0 | | blocks |
 
 The linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same
 run and the detector's half-period delay. R2 (3.74 kohm at typical) was set
 from the typical K_VCO and I_CP for 1.50 MHz. The slow I_CP reads low because
 its gain periods at code 16 fall where pfd1's reset edge meets fdiv2, which
 also sets the slow DNL, and the trim is not yet picked from the measured
-steps. The lead at code 19 from the pump bench alone is 599.4 ps at typical.
+steps.
 
-The lock transient below is from the typical `loop` run. The reference starts
-0.5 ns away from lock, with the control voltage preset to the ring bench's
-lock voltage, and the detectors are held in reset until just before the
-first divider edge.
+The lock transient below is from the typical `loop` run of CI. The reference
+starts 0.5 ns away from lock, with the control voltage preset to the ring
+bench's lock voltage, and the detectors are held in reset until just before
+the first divider edge.
 
 ![lock transient at typical](doc/lock_transient.png)
 
