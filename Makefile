@@ -1,4 +1,3 @@
-SIGNOFF ?= signoff
 CONFIG := signoff/goshift.toml
 CORNER ?= typical
 LOOP_RUN := build/signoff/goshift.sim.loop/spec/loop/$(CORNER)
@@ -7,14 +6,14 @@ LOOP_RUN := build/signoff/goshift.sim.loop/spec/loop/$(CORNER)
 
 # transistor loop at one corner and its lock-transient plot
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 -m model.plots lock $(LOOP_RUN)/loop doc/lock_transient.png
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 pump:
-	$(SIGNOFF) sim $(CONFIG) pump --corner $(CORNER) --samples 10
+	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 10
 
 # loop with the named blocks on transistors and the rest behavioural
 swap:
@@ -25,4 +24,4 @@ unit-tests:
 	python3 -m pytest -q tests
 
 test: unit-tests
-	$(SIGNOFF) run $(CONFIG)
+	signoff run $(CONFIG)
