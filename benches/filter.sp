@@ -11,7 +11,7 @@ xdrive_pb presetb_in 0 0 vdd vdd presetb sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 vctrl preset presetb filter
 
-* the ring's control input as load
+* the ring's control input as load, stopped so that the preset transient stays short
 xvco vdd 0 vctrl 0 0 0 0 0 clk_out clk_div vco
 cclk_out clk_out 0 5f
 cclk_div clk_div 0 5f
@@ -38,6 +38,5 @@ alter iprobe ac = 0
 alter rhold = 1e15
 tran 20n 20u 0 20n uic
 wrdata filter_preset.dat v(vctrl) v(xdut.zero)
-let supply_ua = -1e6*avg(i(vsupply))
 .endc
 .end

@@ -16,7 +16,7 @@ xbuffer vdd vss clk_out out buffer
 * estimated wire loads between blocks
 cw_ibias ibias vss 20f
 cw_ref_buf ref_buf vss 20f
-cw_fdiv fdiv1 vss 10f
+cw_fdiv1 fdiv1 vss 10f
 cw_fdiv2 fdiv2 vss 10f
 cw_up1 up1 vss 5f
 cw_up1b up1b vss 5f

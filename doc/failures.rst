@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and
-the fix now in the sources.
+the fix now in the sources. Every figure here is from the schematic: from the
+block's own bench run by hand with ``tclsh benches/sim.tcl`` at typical
+unless a corner is named, from a ``make swap`` run of the loop where the note
+says so, or from a scratch copy of a bench where the note says so.
 
 Behavioural loop locked 1 ns off
 --------------------------------
@@ -57,8 +60,9 @@ about 0.35 um. The buffer uses the standard ``pfet_01v8``.
 Oscillator slowed as its open band plates drifted
 -------------------------------------------------
 
-In the first closed loop with the transistor ring, the lead of fdiv1 fell from
-595 ps to 450 ps over 2 us and vctrl climbed 5.5 mV a microsecond. The ring
+In the first closed loop with the transistor ring (a ``make swap`` run with
+the pump still behavioural), the lead of fdiv1 fell from 595 ps to 450 ps
+over 2 us and vctrl climbed 5.5 mV a microsecond. In a scratch deck, the ring
 alone at a fixed 0.912 V ran at 1.0009 GHz, then 0.9995 GHz after 1 us and
 0.9977 GHz after 2 us. The plate of every switched-off band capacitor floated,
 and its mean voltage fell (0.69 V to 0.41 V in 2 us on the largest bit) until
