@@ -1,27 +1,31 @@
 CONFIG := signoff/goshift.toml
 CORNER ?= typical
-LOOP_RUN := build/signoff/goshift.sim.loop/spec/loop/$(CORNER)
+PYTHON ?= python3
 
-.PHONY: loop blocks pump swap unit-tests test
+.PHONY: setup loop blocks pump logic curves swap unit-tests test
+
+# python packages of the model, the plots and the logic bench
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # transistor loop at one corner and its lock-transient plot
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	python3 -m model.plots lock $(LOOP_RUN)/loop doc/lock_transient.png
+loop: setup
+	tclsh benches/run.tcl loop $(CORNER)
+	$(PYTHON) -m model.plots lock build/run/loop-$(CORNER)/loop doc/lock_transient.png
 
-blocks:
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+blocks: setup
+	tclsh benches/run.tcl blocks $(CORNER)
 
-pump:
-	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 10
+pump: setup
+	signoff sim $(CONFIG) pump --corner typical --samples 10
 
 # loop with the named blocks on transistors and the rest behavioural
 swap:
 	tclsh benches/swap.tcl $(CORNER) $(BLOCKS)
 
-unit-tests:
+unit-tests: setup
 	tclsh tests/all.tcl
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 test: unit-tests
 	signoff run $(CONFIG)

@@ -86,9 +86,9 @@ proc ngspice::figures {text} {
 
 # kit standard cells that a deck uses as a bench driver or load and the
 # netlist lacks are copied into cells.spice from the kit's library
-proc ngspice::add_kit_cells {folder decks} {
+proc ngspice::add_kit_cells {folder decks {cells_name cells.spice}} {
     global env
-    set cells_path [file join $folder cells.spice]
+    set cells_path [file join $folder $cells_name]
     set cells [read_file $cells_path]
     set wanted {}
     foreach deck $decks {
