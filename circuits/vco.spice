@@ -14,19 +14,28 @@ xrefoff ref_high osc_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 * floor current
 * the floor sees two stacked vgs less its own, so it falls as the thresholds
 * drop when hot and offsets the faster swing of the starved stages
-xfloor pbias ref_high floor_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense, so its vgs barely drifts
+* The floor, the tuning branch and pbias's diode run at three times the
+* current of a 1:5 mirror, so the diode's flicker reaches the starved stages
+* at 1:1.67. The resistors are repeated in parallel to keep their geometry.
+xfloor pbias ref_high floor_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense, so its vgs barely drifts
 xrfloor floor_source vss vss sky130_fd_pr__res_high_po_0p35 l=3 $ sets floor and its slope
+xrfloor_2 floor_source vss vss sky130_fd_pr__res_high_po_0p35 l=3
+xrfloor_3 floor_source vss vss sky130_fd_pr__res_high_po_0p35 l=3
 
 * tuning current
-xtune pbias vctrl tune_source vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ wide, so the resistor sets the gain
+xtune pbias vctrl tune_source vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 m=3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ wide, so the resistor sets the gain
 xrtune tune_source tune_foot vss sky130_fd_pr__res_high_po_0p35 l=9 $ sets k_vco
-xtuneen tune_foot osc_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtune_2 tune_source tune_foot vss sky130_fd_pr__res_high_po_0p35 l=9
+xrtune_3 tune_source tune_foot vss sky130_fd_pr__res_high_po_0p35 l=9
+xtuneen tune_foot osc_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias mirrors
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.8 ps=11.8
+* The n side mirrors 1:1 on low-vt devices. In a 1:5 mirror the flicker of
+* a minimum-vt nfet diode set the ring's phase noise (-79 dBc/Hz at 1 MHz).
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=3 ad=1.62 as=1.62 pd=11.8 ps=11.8
 xpoff pbias osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.8 ps=11.8
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.8 ps=11.8
+xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=5 ad=1.62 as=1.62 pd=11.8 ps=11.8
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 m=5 ad=1.62 as=1.62 pd=11.8 ps=11.8
 xnoff nbias osc_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cpbias pbias vss 5f
 cnbias nbias vss 5f
@@ -34,22 +43,22 @@ cnbias nbias vss 5f
 * starved stages
 * the stage inverters stay at minimum length because at 0.3 um they limit the
 * delay and the ring slows when hot, which the floor cannot follow
-xps1 ptail1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ 5x mirror, short to keep tail cap low
+xps1 ptail1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ 5:3 mirror, short to keep tail cap low
 xpi1 ring1 ring3 ptail1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ well above the starve current
 xni1 ring1 ring3 ntail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xns1 ntail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
+xns1 ntail1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
 cring1 ring1 vss 10f
 
 xps2 ptail2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xpi2 ring2 ring1 ptail2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xni2 ring2 ring1 ntail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xns2 ntail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
+xns2 ntail2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
 cring2 ring2 vss 10f
 
 xps3 ptail3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xpi3 ring3 ring2 ptail3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xni3 ring3 ring2 ntail3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xns3 ntail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
+xns3 ntail3 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.6 ps=56.6
 cring3 ring3 vss 10f
 
 * band capacitors
