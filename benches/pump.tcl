@@ -1,23 +1,153 @@
-# pump bench: every code's locked offset, the pump gain and the steps
+# pump benches
 
-proc pump_offsets {{running {}}} {
-    global vdd code_lsb
-    if {$running eq ""} {
-        set running [bench_start pump]
+set pump_bracket 50e-12
+set pump_change 17e-9
+set pump_quiet {16.5e-9 19.5e-9}
+set pump_trim_step 0.032
+set pump_first_codes {7 7 15 8 8 16 17 17 17 23 23 31 24 24}
+set pump_repeat_code 17
+set pump_integrator 1e-12
+set pump_spur_codes {7 15 23 31}
+
+# One reference period a slot, each a code and the applied lead of fdiv1 over
+# the reference. A pass opens with code 0 half a bracket early and half a
+# bracket late, for the pump gain and code 0's zero of net charge, and every
+# other code follows at its ideal lead.
+proc pump_slots {codes} {
+    global code_lsb pump_bracket
+    set slots [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]]
+    foreach code $codes {
+        if {$code != 0} {
+            lappend slots [list $code [expr {$code * $code_lsb}]]
+        }
     }
-    lassign [bench_finish $running] folder log
-    pass_figures pump $log
-    lassign [measure::read_columns [file join $folder pump_current.dat]] time current
-    lassign [measure::read_columns [file join $folder pump_edges.dat]] edge_time reference divider
-    set reference_edges [measure::crossings $edge_time $reference [expr {$vdd / 2}] rise]
-    set divider_edges [measure::crossings $edge_time $divider [expr {$vdd / 2}] rise]
+    return $slots
+}
 
-    set codes [dict create]
-    set gain_points {}
-    foreach line [split [string trim [ngspice::read_file [file join $folder pump_schedule.txt]]] \n] {
-        set kind [lindex $line 0]
-        lassign [lrange $line 1 2] start stop
-        set charge [measure::integral $time $current $start $stop]
+# a value that differs between the two passes of one deck, as an expression in pass
+proc pump_choice {values} {
+    if {[llength [lsort -unique $values]] == 1} {
+        return [lindex $values 0]
+    }
+    lassign $values first second
+    return "{$first*(2-pass)+$second*(pass-1)}"
+}
+
+# sources for the reference edges and the code lines, one list of slots a
+# pass; a shorter pass holds its last slot to the end
+proc pump_stimulus {passes} {
+    global vdd reference_period pump_change
+    if {[llength $passes] < 1 || [llength $passes] > 2} {
+        error "the pump stimulus takes one or two passes"
+    }
+    set count 0
+    foreach slots $passes {
+        if {[llength $slots] == 0} {
+            error "a pump pass needs one slot or more"
+        }
+        set count [expr {max($count, [llength $slots])}]
+    }
+    set names {c0 c1 c2 f0 f1 f2 f3 f4 f5 f6}
+    set reference "vref ref_src 0 pwl(0 {vdd}\n+ {base} {vdd} {base+50p} 0 9.5n 0 9.55n {vdd}"
+    foreach name $names {
+        set line($name) "v$name $name 0 pwl(0 0"
+        set level($name) 0
+    }
+
+    for {set index 0} {$index < $count} {incr index} {
+        set leads {}
+        set levels {}
+        foreach slots $passes {
+            lassign [lindex $slots [expr {min($index, [llength $slots] - 1)}]] code lead
+            if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+                error "not a phase code: $code"
+            }
+            if {![string is double -strict $lead] || abs($lead) > 2e-9} {
+                error "not a lead: $lead"
+            }
+            lappend leads [format %.6e $lead]
+            set values {}
+            for {set bit 0} {$bit < 3} {incr bit} {
+                lappend values [expr {$code / 8 > $bit ? $vdd : 0}]
+            }
+            for {set bit 0} {$bit < 7} {incr bit} {
+                lappend values [expr {$code % 8 > $bit ? $vdd : 0}]
+            }
+            lappend levels $values
+        }
+
+        set change [expr {$index * $reference_period + $pump_change}]
+        foreach name $names position [lsearch -all $names *] {
+            set values {}
+            foreach pass_levels $levels {
+                lappend values [lindex $pass_levels $position]
+            }
+            set value [pump_choice $values]
+            if {$value ne $level($name)} {
+                append line($name) [format "\n+ %.6e %s %.6e %s" $change $level($name) [expr {$change + 50e-12}] $value]
+                set level($name) $value
+            }
+        }
+
+        set period [format %.6e [expr {($index + 1) * $reference_period}]]
+        set edge "base+$period+[string trim [pump_choice $leads] {{}}]"
+        set fall [format %.6e [expr {($index + 1) * $reference_period + 9.5e-9}]]
+        append reference "\n+ {$edge} {vdd} {$edge+50p} 0 $fall 0 [format %.6e [expr {$fall + 50e-12}]] {vdd}"
+    }
+
+    set text "$reference)\n"
+    foreach name $names {
+        append text "$line($name))\n"
+    }
+    set index 1
+    foreach slots $passes {
+        set stop [expr {([llength $slots] + 1) * $reference_period}]
+        append text ".csparam pass${index}_stop=[format %.6e $stop]\n"
+        incr index
+    }
+    return $text
+}
+
+# Each slot's window runs from just after its code change to just before the
+# next, so no switching of the code lines falls inside. The 0.6 ns left out
+# carry the quiet current measured at the end of the window. Codes change
+# 10 ns after the divider edge, so that the tails of the pump pulses and of
+# the code change have both decayed where a window starts.
+proc pump_windows {slots} {
+    global reference_period pump_change pump_quiet
+    set windows {}
+    set index 0
+    foreach slot $slots {
+        set change [expr {$index * $reference_period + $pump_change}]
+        lappend windows [list $index [expr {$change + 0.5e-9}] [expr {$change + $reference_period - 0.1e-9}] \
+            [expr {$change + [lindex $pump_quiet 0]}] [expr {$change + [lindex $pump_quiet 1]}]]
+        incr index
+    }
+    return $windows
+}
+
+# code, lead, net charge of a whole period, window, reference edge and quiet
+# current of every slot of a pass, from its wrdata file of time, pump current,
+# reference, fdiv1 and the charge integrator
+proc pump_periods {path slots} {
+    global vdd reference_period pump_integrator
+    lassign [measure::read_columns $path] time current reference divider delivered
+    if {$delivered eq ""} {
+        error "$path holds fewer than five columns"
+    }
+    if {abs([lindex $current 0]) > 1e-6} {
+        error "$path starts from an operating point with [format %.3g [lindex $current 0]] A into vctrl"
+    }
+    set reference_edges [measure::crossings $time $reference [expr {$vdd / 2}] rise]
+    set divider_edges [measure::crossings $time $divider [expr {$vdd / 2}] rise]
+    set marks {}
+    foreach window [pump_windows $slots] {
+        lappend marks {*}[lrange $window 1 end]
+    }
+    set levels [measure::sample $time $delivered $marks]
+    set result {}
+    foreach window [pump_windows $slots] {level_start level_stop level_quiet level_end} $levels {
+        lassign $window index start stop quiet_start quiet_stop
         set inside {}
         foreach edge $reference_edges {
             if {$edge >= $start && $edge < $stop} {
@@ -25,31 +155,220 @@ proc pump_offsets {{running {}}} {
             }
         }
         if {[llength $inside] != 1} {
-            error "period $start to $stop holds [llength $inside] reference edges"
+            error "the period from [format %.4g $start] s holds [llength $inside] reference edges"
         }
-        set lead [lindex [measure::phase_errors $inside $divider_edges 20e-9] 0]
-        if {$kind eq "GAIN"} {
-            lappend gain_points [list $lead $charge]
-        } elseif {[string is integer -strict $kind]} {
-            dict set codes $kind [list $lead $charge]
-        } else {
-            error "unreadable line in pump_schedule.txt: $line"
+        set lead [lindex [measure::phase_errors $inside $divider_edges $reference_period] 0]
+        set quiet [expr {($level_end - $level_quiet) * $pump_integrator / ($quiet_stop - $quiet_start)}]
+        set charge [expr {($level_stop - $level_start) * $pump_integrator + $quiet * ($reference_period - ($stop - $start))}]
+        lappend result [list [lindex $slots $index 0] $lead $charge $start $stop [lindex $inside 0] $quiet]
+    }
+    return $result
+}
+
+# gain from the two code 0 periods that open a pass, and the locked offset
+# of every code, as code offset pairs in slot order
+proc pump_locked {periods} {
+    lassign [lrange $periods 0 1] low high
+    if {[lindex $low 0] != 0 || [lindex $high 0] != 0} {
+        error "a pump pass must open with two periods of code 0"
+    }
+    set gain [measure::pump_gain [list [lrange $low 1 2] [lrange $high 1 2]]]
+    set offsets [list 0 [measure::zero_charge_lead [list [lrange $low 1 2] [lrange $high 1 2]]]]
+    foreach period [lrange $periods 2 end] {
+        lassign $period code lead charge
+        lappend offsets $code [measure::locked_offset $lead $charge $gain]
+    }
+    list $gain $offsets
+}
+
+# header at another temperature, for a run of the short bench
+proc pump_header {folder temperature} {
+    global header
+    set text [ngspice::read_file $header]
+    if {$temperature ne ""} {
+        if {![string is double -strict $temperature]} {
+            error "not a temperature: $temperature"
+        }
+        if {[regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temperature" text] != 1} {
+            error "the header holds no single .temp line"
         }
     }
-    set gain [measure::pump_gain $gain_points]
-    report icp_ua [expr {$gain * 1e6}]
+    set path [file join $folder header.in]
+    ngspice::write_file $path $text
+    return $path
+}
 
-    set offsets {}
-    for {set code 0} {$code < 32} {incr code} {
-        if {![dict exists $codes $code]} {
-            error "the pump bench has no period for code $code"
+proc pump_prepare {name deck passes temperature} {
+    global root work netlist lock_trim
+    set folder [file join $work $name]
+    file mkdir $folder
+    ngspice::prepare $folder [pump_header $folder $temperature] $netlist
+    set deck [file join $root benches $deck.sp]
+    ngspice::add_kit_cells $folder [list $deck]
+    ngspice::write_file [file join $folder pump_stimulus.spice] [pump_stimulus $passes]
+    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$lock_trim\n"
+    return [list $folder $deck]
+}
+
+# pump gain (A) and the locked offset (s) of each code, pump fed by the bias
+# cell, at the corner or at another temperature (C)
+proc pump_short {codes {temperature {}}} {
+    if {[llength $codes] == 0} {
+        error "pump_short needs one code or more"
+    }
+    set name pump_short
+    if {$temperature ne ""} {
+        append name _[string map {- m . p} $temperature]
+    }
+    set slots [pump_slots $codes]
+    lassign [pump_prepare $name pump_short [list $slots] $temperature] folder deck
+    set started [clock milliseconds]
+    ngspice::run $folder $deck
+    report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set periods [pump_periods [file join $folder pump_short.dat] $slots]
+    lassign [pump_locked $periods] gain locked
+    set offsets [dict create]
+    foreach {code offset} $locked {
+        if {$code in $codes} {
+            dict set offsets $code $offset
         }
-        lassign [dict get $codes $code] lead charge
-        set offset [measure::locked_offset $lead $charge $gain]
+    }
+    pump_spur_windows [file join $folder spur_windows.txt] $periods
+    dict create gain $gain offsets $offsets folder $folder
+}
+
+# every code at the trim picked from a first pass, with the repeatability
+# and the gain; returns the gain and the 32 offsets
+proc pump_offsets {{running {}}} {
+    global code_lsb pump_repeat_code pump_trim_step
+    lassign [pump_passes] first second
+    if {$running eq ""} {
+        set running [pump_start]
+    }
+    lassign $running - folder started
+    if {![file exists [file join $folder pump_stimulus.spice]]} {
+        error "the pump bench must be started by pump_start"
+    }
+    lassign [bench_finish $running] folder log
+    set figures [ngspice::figures $log]
+    foreach name {trim_first trim_picked} {
+        if {![dict exists $figures $name]} {
+            error "the pump bench printed no $name"
+        }
+    }
+    set first_written [file mtime [file join $folder pump_pass1.dat]]
+    report pump_pass1_run_s [expr {$first_written - $started / 1000}]
+    report pump_pass2_run_s [expr {[file mtime [file join $folder pump_pass2.dat]] - $first_written}]
+
+    # first pass: repeatability and the trim pick
+    set periods [pump_periods [file join $folder pump_pass1.dat] $first]
+    lassign [pump_locked $periods] gain locked
+    set repeats {}
+    set ends [dict create]
+    foreach {code offset} $locked {
+        if {$code == $pump_repeat_code} {
+            lappend repeats $offset
+        } elseif {$code % 8 == 0 || $code % 8 == 7} {
+            dict set ends $code $offset
+        }
+    }
+    if {[llength $repeats] < 2} {
+        error "the first pump pass holds [llength $repeats] periods of code $pump_repeat_code"
+    }
+    report repeat_spread_ps [expr {[measure::wander $repeats] * 1e12}]
+    set trims {}
+    for {set trim 0} {$trim < 16} {incr trim} {
+        lappend trims [expr {1 + $pump_trim_step * ($trim - 7.5)}]
+    }
+    set deck_trim [dict get $figures trim_picked]
+    set present [lindex $trims [dict get $figures trim_first]]
+    set period [expr {32 * $code_lsb}]
+    lassign [measure::trim_pick $ends $present $trims $period] trim predicted
+    lassign [measure::trim_pick $ends $present [list [lindex $trims $deck_trim]] $period] - deck_predicted
+    if {$trim != $deck_trim && $deck_predicted - $predicted > 1e-3} {
+        error "the pump deck picked trim $deck_trim, the measured steps give $trim"
+    }
+    report trim_picked $deck_trim
+    report dnl_predicted_lsb $deck_predicted
+
+    # second pass at that trim
+    set periods [pump_periods [file join $folder pump_pass2.dat] $second]
+    lassign [pump_locked $periods] gain locked
+    report icp_ua [expr {$gain * 1e6}]
+    set offsets {}
+    foreach {code offset} [lsort -integer -stride 2 -index 0 $locked] {
         report [format offset_%02d_ps $code] [expr {$offset * 1e12}]
         lappend offsets $offset
     }
-    set dnl [measure::dnl $offsets [expr {32 * $code_lsb}]]
+    if {[llength $offsets] != 32} {
+        error "the second pump pass gives [llength $offsets] codes, not 32"
+    }
+    set dnl [measure::dnl $offsets $period]
     report dnl_lsb [expr {abs([measure::worst $dnl])}]
+    pump_spur_windows [file join $folder spur_windows.txt] $periods
     return [list $gain $offsets]
+}
+
+# Each measured code follows a change of one IDAC unit or one pump unit,
+# because the first period after seven IDAC units switch reads up to 5 ps off.
+# The first pass repeats a code wherever it jumps further, for the trim pick,
+# and holds code 17 for three periods. The second pass walks the fine code up
+# and down in turn.
+proc pump_passes {} {
+    global pump_first_codes
+    set all {}
+    foreach coarse {0 1 2 3} {
+        for {set fine 0} {$fine < 8} {incr fine} {
+            lappend all [expr {8 * $coarse + ($coarse % 2 ? 7 - $fine : $fine)}]
+        }
+    }
+    list [pump_slots $pump_first_codes] [pump_slots $all]
+}
+
+# starts the pump bench and returns a handle for pump_offsets
+proc pump_start {} {
+    lassign [pump_prepare pump pump [pump_passes] {}] folder deck
+    list pump $folder [clock milliseconds] [ngspice::start $folder $deck]
+}
+
+# one line a code for the spur: code, window, reference edge, the charge
+# left over at the applied lead and the quiet current
+proc pump_spur_windows {path periods} {
+    set text ""
+    set seen {}
+    foreach period [lrange $periods 1 end] {
+        lassign $period code lead charge start stop edge quiet
+        if {$code ni $seen} {
+            append text [format "%d %.9e %.9e %.9e %.6e %.6e\n" $code $start $stop $edge $charge $quiet]
+            lappend seen $code
+        }
+    }
+    ngspice::write_file $path $text
+}
+
+# worst reference spur of the codes in a pump run, through the filter and the
+# oscillator gain; name is the figure printed
+proc pump_spur {kvco r2 c1 c2 {folder {}} {name spur_dbc}} {
+    global work
+    if {$folder eq ""} {
+        set folder [file join $work pump]
+    }
+    set waveform [lindex [glob -nocomplain -directory $folder pump_pass2.dat pump_short.dat] 0]
+    if {$waveform eq ""} {
+        error "no pump waveform in $folder"
+    }
+    set output [exec python3 -m model.spur --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
+        --waveform $waveform --windows [file join $folder spur_windows.txt] --name $name 2>@ stderr]
+    foreach line [split $output \n] {
+        puts $line
+    }
+}
+
+# spur at another temperature from the codes with the most IDAC current
+proc pump_spur_at {temperature kvco r2 c1 c2 name} {
+    global pump_spur_codes
+    set result [pump_short $pump_spur_codes $temperature]
+    pump_spur $kvco $r2 $c1 $c2 [dict get $result folder] $name
+    return $result
 }

@@ -1,24 +1,16 @@
-.subckt pump_aoi22 vdd vss a1 a2 b1 b2 y wn=1 wp=1
-xn1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp1 pm a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp2 pm a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp3 y b1 pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp4 y b2 pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends pump_aoi22
+.subckt pump_nand2 vdd vss a b y wn=1 wp=1.25
+xn1 y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends pump_nand2
 
-.subckt pump_oai22 vdd vss a1 a2 b1 b2 y wn=1 wp=1
-xp1 y a1 pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp2 pa a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp3 y b1 pb vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp4 pb b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn1 y a1 nm vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn2 y a2 nm vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn3 nm b1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn4 nm b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends pump_oai22
+.subckt pump_nor2 vdd vss a b y wn=0.5 wp=2.5
+xp1 y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends pump_nor2
 
 .subckt pump_inv vdd vss a y
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,13 +33,31 @@ xs2b vdd vss en sel s2b pump_nand
 xs1 vdd vss s1b s1 pump_inv
 xs2 vdd vss s2b s2 pump_inv
 
+* detector line gates
+* Each detector line passes a gate held by its select before the drivers, so
+* the other detector's edges never reach a driver output. A single and-or
+* stage coupled pfd1's reset edge into the drivers of the units on pfd2 and
+* stretched the step from code 22 to 23 to 41 ps at typical.
+* Units on pfd2 carry the long up pulses and short down pulses, and with
+* equal gates each coarse step came out 6 ps long and the wrap 19 ps short.
+* Two pull-ups on the pfd2 side are narrower to take that back.
+xup1g vdd vss up1 s1 up1g pump_nand2 wn=1 wp=1.25
+xup2g vdd vss up2 s2 up2g pump_nand2 wn=1 wp=1.25
+xup1bg vdd vss up1b s1b up1bg pump_nor2 wn=0.5 wp=2.5
+xup2bg vdd vss up2b s2b up2bg pump_nor2 wn=0.5 wp=1.75 $ slower start of up on pfd2
+xdn1g vdd vss dn1 s1 dn1g pump_nand2 wn=1 wp=1.25
+xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=1 wp=0.9 $ slower end of dn on pfd2
+xdn1bg vdd vss dn1b s1b dn1bg pump_nor2 wn=0.5 wp=2.5
+xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=0.5 wp=2.5
+
 * switch drivers
-* Both edges of every driver are kept equally fast. Skewing them so that each
-* pair overlaps at the crossing shortened every coarse step by about 10 ps.
-xupon vdd vss up1 s1 up2 s2 upon pump_aoi22 wn=1 wp=2
-xupoff vdd vss up1b s1b up2b s2b upoff pump_oai22 wn=1 wp=2
-xdnon vdd vss dn1b s1b dn2b s2b dnon pump_oai22 wn=1 wp=2
-xdnoff vdd vss dn1 s1 dn2 s2 dnoff pump_aoi22 wn=1 wp=2
+* The nor drivers switch about 20 ps after the nand drivers at typical. Drivers
+* skewed so that each pair overlaps at the crossing shortened every coarse step
+* by about 10 ps.
+xupon vdd vss up1bg up2bg upon pump_nor2 wn=1 wp=5
+xupoff vdd vss up1g up2g upoff pump_nand2 wn=2 wp=2.5
+xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5
+xdnoff vdd vss dn1bg dn2bg dnoff pump_nor2 wn=1 wp=5
 
 * up source and its steering pair
 xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, area for 0.6% sigma
