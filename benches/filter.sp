@@ -38,5 +38,27 @@ alter iprobe ac = 0
 alter rhold = 1e15
 tran 20n 20u 0 20n uic
 wrdata filter_preset.dat v(vctrl) v(xdut.zero)
+
+* admittance at both temperature ends
+alter iprobe ac = 1
+alter rhold = 1e12
+set temp = -40
+ac lin 1 1k 1k
+let y = 1/v(vctrl)
+let omega = 2*pi*frequency
+wrdata filter_low_cold.dat real(y) imag(y) omega
+ac lin 1 1g 1g
+let y = 1/v(vctrl)
+let omega = 2*pi*frequency
+wrdata filter_high_cold.dat real(y) imag(y) omega
+set temp = 125
+ac lin 1 1k 1k
+let y = 1/v(vctrl)
+let omega = 2*pi*frequency
+wrdata filter_low_hot.dat real(y) imag(y) omega
+ac lin 1 1g 1g
+let y = 1/v(vctrl)
+let omega = 2*pi*frequency
+wrdata filter_high_hot.dat real(y) imag(y) omega
 .endc
 .end

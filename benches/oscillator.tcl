@@ -1,24 +1,113 @@
 # oscillator: tuning curves, the searched band and the lock point
 
-proc vco_curves {folder} {
+set window_low 0.5
+set window_margin 0.45
+set cold_temperature -40
+set hot_temperature 125
+
+# band 0 at the window's low edge runs at 0.83 to 1.5 GHz at every corner
+# and temperature end, which a first window sized from 1.1 GHz covers
+set band_zero_guess 1.1e9
+
+proc window_levels {} {
+    global vdd window_low window_margin
+    list $window_low [expr {$vdd / 2.0}] [expr {$vdd - $window_margin}]
+}
+
+proc corner_temperature {} {
+    global header
+    foreach line [split [ngspice::read_file $header] \n] {
+        if {[regexp -nocase {^\s*\.temp\s+([-+0-9.eE]+)} $line -> temperature]} {
+            return $temperature
+        }
+    }
+    error "the model header sets no temperature"
+}
+
+# the ring deck runs the points of a plan in order, each a list of
+# temperature, band and control voltage
+proc ring_plan {points {first_guess 0} {power_point 0}} {
+    if {[llength $points] == 0} {
+        error "a ring plan needs a point"
+    }
+    set temperatures {}
+    set bands {}
+    set levels {}
+    foreach point $points {
+        lassign $point temperature band vctrl
+        if {![string is double -strict $temperature] || ![string is integer -strict $band]
+                || ![string is double -strict $vctrl] || $band < 0 || $band > 15} {
+            error "unreadable ring point: $point"
+        }
+        lappend temperatures $temperature
+        lappend bands $band
+        lappend levels [format %.6g $vctrl]
+    }
+    set text ".control\n"
+    append text "set plan_temp = ( $temperatures )\n"
+    append text "set plan_band = ( $bands )\n"
+    append text "set plan_vctrl = ( $levels )\n"
+    append text "let plan_first_guess = $first_guess\n"
+    append text "let plan_power_point = $power_point\n"
+    append text ".endc\n"
+    return $text
+}
+
+proc ring_start {name points {first_guess 0} {power_point 0}} {
+    global root header netlist work
+    set folder [file join $work $name]
+    set deck [file join $root benches vco.sp]
+    ngspice::prepare $folder $header $netlist
+    ngspice::add_kit_cells $folder [list $deck]
+    ngspice::write_file [file join $folder vco_plan.spice] [ring_plan $points $first_guess $power_point]
+    set table ""
+    foreach point $points {
+        append table $point \n
+    }
+    ngspice::write_file [file join $folder vco_points.txt] $table
+    list $name $folder [clock milliseconds] [ngspice::start $folder $deck]
+}
+
+# measured points of a finished run: temperature, band, vctrl, frequency
+proc ring_points {folder} {
     global vdd
-    set curves [dict create]
-    set points [ngspice::read_file [file join $folder vco_points.txt]]
-    foreach line [split [string trim $points] \n] {
+    set result {}
+    set index 0
+    foreach line [split [string trim [ngspice::read_file [file join $folder vco_points.txt]]] \n] {
+        incr index
         if {[llength $line] != 3} {
             error "unreadable line in vco_points.txt: $line"
         }
-        lassign $line band index vctrl
-        set edges [rising_edges [file join $folder vco_b${band}_v${index}.dat] 1 [expr {$vdd / 2}]]
-        dict lappend curves $band [list $vctrl [measure::frequency $edges]]
+        set edges [rising_edges [file join $folder vco_p$index.dat] 1 [expr {$vdd / 2.0}]]
+        lappend result [list {*}$line [measure::frequency $edges]]
+    }
+    if {[llength $result] == 0} {
+        error "the ring bench gave no points"
+    }
+    return $result
+}
+
+# band to a list of {vctrl frequency} at one temperature, in vctrl order
+proc curves_at {points temperature} {
+    set curves [dict create]
+    foreach point $points {
+        lassign $point point_temperature band vctrl frequency
+        if {$point_temperature == $temperature} {
+            dict lappend curves $band [list $vctrl $frequency]
+        }
     }
     if {[dict size $curves] == 0} {
-        error "the oscillator bench gave no points"
+        error "no ring points at $temperature C"
     }
-    dict for {band points} $curves {
-        dict set curves $band [lsort -real -index 0 $points]
+    dict for {band list} $curves {
+        dict set curves $band [lsort -real -index 0 $list]
     }
     return $curves
+}
+
+proc vco_curves {folder} {
+    set points [ring_points $folder]
+    curves_at $points [lindex $points 0 0]
 }
 
 proc curve_axes {points} {
@@ -31,40 +120,187 @@ proc curve_axes {points} {
     list $abscissas $ordinates
 }
 
-proc oscillator {} {
-    global vdd target_frequency
-    lassign [bench vco] folder log
-    pass_figures vco $log
-    set curves [vco_curves $folder]
-
-    set lowest {}
-    set highest {}
-    set at_preset [dict create]
-    set reach [dict create]
+# each band's frequency at the preset voltage and at the window edges
+proc band_table {curves} {
+    global vdd
+    set table [dict create]
     dict for {band points} $curves {
         lassign [curve_axes $points] vctrls frequencies
-        set sorted [lsort -real $frequencies]
-        dict set reach $band [list [lindex $sorted 0] [lindex $sorted end]]
-        if {$lowest eq "" || [lindex $sorted 0] < $lowest} {
-            set lowest [lindex $sorted 0]
+        dict set table $band [list [measure::interpolate $vctrls $frequencies [expr {$vdd / 2.0}]] \
+            [lindex $frequencies 0] [lindex $frequencies end]]
+    }
+    return $table
+}
+
+proc write_curves {path points generator} {
+    set text "# $generator\n"
+    append text "temp_c,band,vctrl_v,frequency_hz\n"
+    foreach point [lsort -command compare_points $points] {
+        lassign $point temperature band vctrl frequency
+        append text [format "%g,%d,%.4f,%.6e\n" $temperature $band $vctrl $frequency]
+    }
+    ngspice::write_file $path $text
+}
+
+proc compare_points {first second} {
+    foreach index {0 1 2} {
+        set order [expr {[lindex $first $index] < [lindex $second $index] ? -1
+            : [lindex $first $index] > [lindex $second $index] ? 1 : 0}]
+        if {$order != 0} {
+            return $order
         }
-        if {$highest eq "" || [lindex $sorted end] > $highest} {
-            set highest [lindex $sorted end]
+    }
+    return 0
+}
+
+proc oscillator {} {
+    global vdd target_frequency ring_corner band_zero_guess
+    lassign [window_levels] low preset top
+    set temperature [corner_temperature]
+
+    # every band at the window edges and the preset voltage
+    set plan {}
+    for {set band 0} {$band < 16} {incr band} {
+        foreach vctrl [list $low $preset $top] {
+            lappend plan [list $temperature $band $vctrl]
         }
-        dict set at_preset $band [measure::interpolate $vctrls $frequencies [expr {$vdd / 2}]]
+    }
+    set power_point [expr {[lsearch -exact $plan [list $temperature 6 $preset]] + 1}]
+    lassign [bench_finish [ring_start vco $plan $band_zero_guess $power_point]] folder log
+    pass_figures vco $log
+    set points [ring_points $folder]
+    set curves [curves_at $points $temperature]
+
+    set table [band_table $curves]
+    set lowest {}
+    set highest {}
+    set reach [dict create]
+    set at_preset [dict create]
+    dict for {band row} $table {
+        lassign $row frequency bottom upper
+        dict set at_preset $band $frequency
+        dict set reach $band [list $bottom $upper]
+        if {$lowest eq "" || $bottom < $lowest} {
+            set lowest $bottom
+        }
+        if {$highest eq "" || $upper > $highest} {
+            set highest $upper
+        }
     }
     report range_low_ghz [expr {$lowest / 1e9}]
     report range_high_ghz [expr {$highest / 1e9}]
-
     report band_overlap_pct [measure::band_overlap $reach $at_preset]
 
     set band [measure::bracket_band $at_preset $target_frequency]
     set ratio [expr {[dict get $at_preset $band] / $target_frequency}]
     report lock_band $band
     report search_fail [expr {$ratio < 107.0 / 128 || $ratio > 154.0 / 128}]
+
+    # two more points close around the lock, since the loop starts there
+    lassign [curve_axes [dict get $curves $band]] vctrls frequencies
+    set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+    set plan {}
+    foreach offset {-0.04 0.04} {
+        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
+        if {$vctrl > $low && $vctrl < $top} {
+            lappend plan [list $temperature $band $vctrl]
+        }
+    }
+    if {[llength $plan] > 0} {
+        set guess [expr {0.9 * $target_frequency}]
+        lassign [bench_finish [ring_start vco_lock $plan $guess]] lock_folder -
+        lappend points {*}[ring_points $lock_folder]
+        set curves [curves_at $points $temperature]
+    }
     lassign [curve_axes [dict get $curves $band]] vctrls frequencies
     lassign [measure::solve_curve $vctrls $frequencies $target_frequency] vlock kvco
     report lock_vctrl_v $vlock
     report kvco_mhz_per_v [expr {$kvco / 1e6}]
+    set ring_corner [dict create temperature $temperature points $points lock [list $band $vlock $kvco]]
     return [list $band $vlock $kvco]
+}
+
+# the bands near the corner's own at both temperature ends: each end's band
+# by the search rule, its lock point and gain, and whether the band chosen at
+# one end still reaches the target at the other
+proc oscillator_ends {band {span 2}} {
+    global work target_frequency ring_corner cold_temperature hot_temperature
+    set first [expr {max(0, min($band - $span, 15 - 2 * $span))}]
+    set last [expr {min(15, $first + 2 * $span)}]
+    lassign [window_levels] low preset top
+    set levels [list $low 0.7 $preset 1.1 $top]
+
+    # an end at the corner's own temperature takes the corner's points
+    set runs {}
+    set points {}
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        if {[info exists ring_corner] && [dict get $ring_corner temperature] == $temperature} {
+            foreach point [dict get $ring_corner points] {
+                if {[lindex $point 1] >= $first && [lindex $point 1] <= $last} {
+                    lappend points $point
+                }
+            }
+            continue
+        }
+        set plan {}
+        for {set each $first} {$each <= $last} {incr each} {
+            foreach vctrl $levels {
+                lappend plan [list $temperature $each $vctrl]
+            }
+        }
+        # the corner's own curve of the first band gives the window a start
+        set guess 0
+        if {[info exists ring_corner]} {
+            set corner [curves_at [dict get $ring_corner points] [dict get $ring_corner temperature]]
+            if {[dict exists $corner $first]} {
+                set guess [expr {0.75 * [lindex [dict get $corner $first] 0 1]}]
+            }
+        }
+        lappend runs [ring_start vco_$end $plan $guess]
+    }
+    foreach running $runs {
+        lassign [bench_finish $running] folder -
+        lappend points {*}[ring_points $folder]
+    }
+    write_curves [file join $work curves_ends.csv] $points \
+        "oscillator_ends in benches/oscillator.tcl: ring bench (benches/vco.sp) on the schematic, bands $first to $last at both temperature ends"
+
+    set result [dict create]
+    set tables [dict create]
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        set curves [curves_at $points $temperature]
+        set table [band_table $curves]
+        dict set tables $end $table
+        set at_preset [dict create]
+        dict for {each row} $table {
+            dict set at_preset $each [lindex $row 0]
+        }
+        set chosen [measure::bracket_band $at_preset $target_frequency]
+        measure::check_bracket $at_preset $target_frequency
+
+        # The corner's own lock point is kept where an end shares its
+        # temperature, because a parabola through points of two runs, 40 mV
+        # apart, turns their small offset into a large error in the slope.
+        if {[info exists ring_corner] && [dict get $ring_corner temperature] == $temperature
+                && [lindex [dict get $ring_corner lock] 0] == $chosen} {
+            lassign [dict get $ring_corner lock] - vlock kvco
+        } else {
+            lassign [curve_axes [dict get $curves $chosen]] vctrls frequencies
+            set vlock [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+            set kvco [measure::curve_slope $vctrls $frequencies $vlock]
+        }
+        report lock_band_$end $chosen
+        report lock_vctrl_${end}_v $vlock
+        report kvco_${end}_mhz_per_v [expr {$kvco / 1e6}]
+        dict set result $end [list $chosen $vlock $kvco]
+    }
+
+    # drift of the corner's band at the preset voltage
+    set cold_preset [lindex [dict get $tables cold $band] 0]
+    set hot_preset [lindex [dict get $tables hot $band] 0]
+    report ring_drift_pct [expr {100.0 * ($hot_preset - $cold_preset) / $cold_preset}]
+
+    report cross_temp_margin_pct [measure::cross_temp_margin [dict get $tables cold] \
+        [dict get $tables hot] $target_frequency]
+    return $result
 }

@@ -1,11 +1,11 @@
-vco tuning curves for every band at the corner temperature
+ring oscillator tuning points from a plan of temperature, band and control voltage
 .include header.spice
 .include cells.spice
+.include vco_plan.spice
 
 .csparam supply={vdd}
-.csparam vtop={vdd-0.45}
 
-* loads sit on their own supply so the power figure covers the vco alone
+* the next stages sit on their own supply so the power figure covers the ring alone
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 vctrl vctrl 0 0.9
@@ -17,20 +17,18 @@ ven osc_en 0 {vdd}
 
 xvco vdd 0 vctrl b0 b1 b2 b3 osc_en clk_out clk_div vco
 
-* output buffer input stage
-xbufn buf_in clk_out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufp buf_in clk_out vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* next stages
+xdivider vddl 0 clk_div div_out divider
+xretimer vddl 0 clk_div div_out fdiv1 fdiv2 retimer
+xbuffer vddl 0 clk_out out buffer
+csampler out 0 200f
 
-* divider and retimer clock inputs
-* four inverters stand in for the tspc clock gate and the three flop clocks, about 20 fF
-xclkn1 clk_load1 clk_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkp1 clk_load1 clk_div vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkn2 clk_load2 clk_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkp2 clk_load2 clk_div vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkn3 clk_load3 clk_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkp3 clk_load3 clk_div vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkn4 clk_load4 clk_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkp4 clk_load4 clk_div vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire loads as on the top level, with a detector input on each fdiv
+cw_clk_div clk_div 0 15f
+cw_clk_out clk_out 0 10f
+cw_div_out div_out 0 10f
+cw_fdiv1 fdiv1 0 12f
+cw_fdiv2 fdiv2 0 12f
 
 * ring kick
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
@@ -38,69 +36,78 @@ xclkp4 clk_load4 clk_div vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 .options method=trap
 
 .control
-let levels = vector(7)
-let levels[0] = 0.5
-let levels[1] = 0.65
-let levels[2] = 0.8
-let levels[3] = 0.9
-let levels[4] = 1.0
-let levels[5] = 1.15
-let levels[6] = vtop
-
-* each window is sized from the previous point, which is always slower because
-* frequency rises with vctrl, and a band starts from 85% of the band before it
 let half = supply / 2
-set first_guess = 0.6e9
+let index = 1
+let last_temp = -999
+let last_band = -1
+let band_first = 0
+let guess = 0
 
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $band
-  let level0 = (code % 2) * supply
-  let level1 = (floor(code / 2) % 2) * supply
-  let level2 = (floor(code / 4) % 2) * supply
-  let level3 = (floor(code / 8) % 2) * supply
-  alter vb0 dc=$&level0
-  alter vb1 dc=$&level1
-  alter vb2 dc=$&level2
-  alter vb3 dc=$&level3
-  set guess = $first_guess
+while index le $#plan_band
+  set point = $&index
+  let band = $plan_band[$point]
+  let vc = $plan_vctrl[$point]
+  let temperature = $plan_temp[$point]
 
-  foreach index 0 1 2 3 4 5 6
-    let position = $index
-    let vc = levels[position]
-    alter vctrl dc=$&vc
-    let settle = 3 / $guess
-    let stop = settle + 9.5 / $guess
-    let step = 1 / (80 * $guess)
-
-    * the first run has only a rough guess, so it takes a fixed fine step
-    if code = 0 & position = 0
-      let step = 4e-12
-    end
-
-    tran $&step $&stop $&settle $&step
-    meas tran span trig v(clk_div) val=$&half rise=1 targ v(clk_div) val=$&half rise=9
-    let freq = 8 / span
-    echo "f_b{$band}_v{$index} = $&freq"
-    wrdata vco_b{$band}_v{$index}.dat v(clk_div)
-    if code = 0 & position = 0
-      echo "$band $index $&vc" > vco_points.txt
-    else
-      echo "$band $index $&vc" >> vco_points.txt
-    end
-
-    if code = 6 & position = 3
-      meas tran drain avg i(vsup)
-      let power = -drain * supply * 1000
-      echo "vco_power_mw = $&power"
-    end
-
-    if position = 0
-      let next = 0.85 * freq
-      set first_guess = $&next
-    end
-    set guess = $&freq
-    destroy all
+  * a new temperature starts from the plan's guess, or from none with a fine
+  * step that costs as much as ten points
+  let fresh = 0
+  if temperature ne last_temp
+    set temp = $&temperature
+    let fresh = 1
   end
+  if band ne last_band
+    let level0 = (band % 2) * supply
+    let level1 = (floor(band / 2) % 2) * supply
+    let level2 = (floor(band / 4) % 2) * supply
+    let level3 = (floor(band / 8) % 2) * supply
+    alter vb0 dc=$&level0
+    alter vb1 dc=$&level1
+    alter vb2 dc=$&level2
+    alter vb3 dc=$&level3
+    if fresh = 0
+      let guess = 0.85 * band_first
+    end
+  end
+  alter vctrl dc=$&vc
+
+  * frequency rises with vctrl and falls with band, so each window sized from
+  * the point before is long enough, and its step fine enough for 45 a cycle
+  if fresh = 1 & plan_first_guess gt 0
+    let settle = 3 / (0.8 * plan_first_guess)
+    let stop = settle + 8 / (0.8 * plan_first_guess)
+    let step = 1 / (65 * plan_first_guess)
+  end
+  if fresh = 1 & plan_first_guess le 0
+    let settle = 3 / 0.6e9
+    let stop = settle + 6.5 / 0.6e9
+    let step = 4e-12
+  end
+  if fresh = 0
+    let settle = 2 / guess
+    let stop = settle + 6 / guess
+    let step = 1 / (55 * guess)
+  end
+  tran $&step $&stop $&settle $&step
+  meas tran span trig v(clk_div) val=$&half rise=1 targ v(clk_div) val=$&half rise=6
+  let freq = 5 / span
+  echo "point_{$point} = $&freq"
+  wrdata vco_p{$point}.dat v(clk_div)
+
+  if index = plan_power_point
+    meas tran drain avg i(vsup)
+    let power = -drain * supply * 1000
+    echo "vco_power_mw = $&power"
+  end
+
+  if band ne last_band
+    let band_first = freq
+  end
+  let guess = freq
+  let last_band = band
+  let last_temp = temperature
+  let index = index + 1
+  destroy all
 end
 .endc
 .end

@@ -20,8 +20,24 @@ xr3 vp vpc vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 0.15 v across at 2.
 xc2 vp vpc sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * output mirror
-xm9 po vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times the 2.5 ua branch
-xm10 ibias vpc po vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times xm8
+xm9 po vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 m=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 times the 2.5 ua branch
+xm10 ibias vpc po vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 m=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 times xm8
+
+* share falling with temperature
+* Nearly two thirds of the output is a gate voltage over a resistor of the
+* same type as r1, and falls as the threshold drops when hot. The pump current
+* times r2 then rises by about 15% from -40 to 125 c instead of 60%, and the
+* loop bandwidth moves less between the temperature ends.
+xm24 ctat_g vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua into the sensing device
+xm25 ctat_g ctat_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion for a steep vgs drift
+xm26 ctat_d ctat_g ctat_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr4 ctat_s vss vss sky130_fd_pr__res_high_po w=0.35 l=95 $ sets the share, about 6.25 ua
+xm27 ctat_d ctat_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ same density as xm9
+xm28 po2 ctat_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm31 ibias vpc po2 vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 m=4 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ shares the cascode bias of xm10
+xm29 ctat_g bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm30 ctat_d bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm32 po2 bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xm15, against the lvt leak
 
 * shutdown
 * po is grounded while disabled because the lvt output pair alone leaks
@@ -54,4 +70,8 @@ c3 vpc vss 5f
 c4 idle vss 5f
 c5 bias_en vss 2f
 c6 ibias vss 5f
+c7 ctat_g vss 5f
+c8 ctat_s vss 5f
+c9 ctat_d vss 5f
+c10 po2 vss 2f
 .ends

@@ -69,6 +69,7 @@ def main(arguments=None):
     parser.add_argument("--c1", type=float, required=True, help="ripple capacitor, F")
     parser.add_argument("--c2", type=float, required=True, help="integrating capacitor, F")
     parser.add_argument("--bandwidth", type=float, help="print the R2 for this bandwidth, Hz")
+    parser.add_argument("--label", default="", help="word put into the figure names, such as cold")
     options = parser.parse_args(arguments)
 
     try:
@@ -81,8 +82,12 @@ def main(arguments=None):
         print(f"model: {problem}", file=sys.stderr)
         return 1
 
-    print(f"bandwidth_mhz = {crossing / 1e6:.4f}")
-    print(f"phase_margin_deg = {margin:.2f}")
+    if options.label and not options.label.isidentifier():
+        print(f"model: the label {options.label!r} cannot go into a figure name", file=sys.stderr)
+        return 1
+    infix = f"_{options.label}" if options.label else ""
+    print(f"bandwidth{infix}_mhz = {crossing / 1e6:.4f}")
+    print(f"phase_margin{infix}_deg = {margin:.2f}")
     if options.bandwidth:
         print(f"r2_for_bandwidth_kohm = {r2 / 1e3:.4f}")
     return 0

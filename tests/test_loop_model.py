@@ -75,3 +75,16 @@ def test_command_refuses_a_missing_value():
 
 def test_command_fails_on_a_zero_gain(capsys):
     assert loop.main(["--icp", "0", "--kvco", "5e8", "--r2", "4e3", "--c1", "4.7e-12", "--c2", "1.65e-10"]) == 1
+
+
+def test_command_names_the_figures_by_label(capsys):
+    assert loop.main(["--icp", "1e-4", "--kvco", "5e8", "--r2", "4e3", "--c1", "4.7e-12", "--c2", "1.65e-10",
+                      "--label", "cold"]) == 0
+    printed = capsys.readouterr().out
+    assert "bandwidth_cold_mhz = " in printed and "phase_margin_cold_deg = " in printed
+    assert "bandwidth_mhz" not in printed
+
+
+def test_command_refuses_a_label_that_is_no_name(capsys):
+    assert loop.main(["--icp", "1e-4", "--kvco", "5e8", "--r2", "4e3", "--c1", "4.7e-12", "--c2", "1.65e-10",
+                      "--label", "cold end"]) == 1
