@@ -3,57 +3,76 @@
 proc divider_check {} {
     global vdd divide_ratio
     lassign [bench divider] folder log
-    pass_figures divider $log
+    set figures [ngspice::figures $log]
+    if {![dict exists $figures divider_fmax_ghz]} {
+        error "the divider bench printed no divider_fmax_ghz"
+    }
+    report divider_fmax_ghz [dict get $figures divider_fmax_ghz]
+
+    # one ck step from each forced state, q0 the highest bit
+    set lines [lrange [split [string trim [ngspice::read_file [file join $folder divider_states.txt]]] \n] 1 end]
+    if {[llength $lines] != 32} {
+        error "the divider bench listed [llength $lines] states, not 32"
+    }
+    set next [dict create]
+    foreach line $lines {
+        if {[llength $line] != 11 || ![string is integer -strict [lindex $line 0]]} {
+            error "unreadable line in divider_states.txt: $line"
+        }
+        set state [format %05b [lindex $line 0]]
+        set forced [join [measure::logic_levels [lrange $line 1 5] $vdd] ""]
+        if {$forced ne $state} {
+            error "the divider bench forced $forced in the slot of $state"
+        }
+        dict set next $state [join [measure::logic_levels [lrange $line 6 10] $vdd] ""]
+    }
+
+    # every state must join the count within one output period
+    set cycle [expr {$divide_ratio / 2}]
+    set steps [measure::settling_steps $next 00000 $cycle]
     set bad 0
-    set states [split [string trim [ngspice::read_file [file join $folder divider_states.txt]]] \n]
-    if {[llength $states] == 0} {
-        error "the divider bench ran no states"
-    }
-    set states [lsearch -all -inline -regexp $states {^\s*[01]+\s*$}]
-    if {[llength $states] == 0} {
-        error "the divider bench listed no states"
-    }
-    foreach state $states {
-        set state [string trim $state]
-        set columns [measure::read_columns [file join $folder divider_s$state.dat]]
-        lassign $columns time out clock
-        set output_edges [measure::crossings $time $out [expr {$vdd / 2}] rise]
-        set clock_edges [measure::crossings $time $clock [expr {$vdd / 2}] rise]
-        # the first period may still be wrong, every later one must not
-        if {[llength $output_edges] < 2} {
+    set longest 0
+    dict for {state count} $steps {
+        if {$count < 0 || $count > $cycle} {
             incr bad
-            continue
-        }
-        set counts [measure::period_counts $clock_edges $output_edges]
-        if {[llength $counts] > 1} {
-            set counts [lrange $counts 1 end]
-        }
-        foreach count $counts {
-            if {$count != $divide_ratio} {
-                incr bad
-                break
-            }
+        } else {
+            set longest [expr {max($longest, $count)}]
         }
     }
-    report divider_states [llength $states]
+    report divider_states [dict size $steps]
     report divider_wrong_states $bad
+    report divider_settle_steps $longest
 }
 
 # filter values at the corner, loaded by the ring
 
-proc filter_values {} {
-    global vdd
-    lassign [bench filter] folder log
-    lassign [measure::read_columns [file join $folder filter_low.dat]] - real_low imaginary_low omega_low
-    lassign [measure::read_columns [file join $folder filter_high.dat]] - real_high imaginary_high omega_high
+proc filter_admittance {folder {end {}}} {
+    set suffix [expr {$end eq "" ? "" : "_$end"}]
+    lassign [measure::read_columns [file join $folder filter_low$suffix.dat]] - real_low imaginary_low omega_low
+    lassign [measure::read_columns [file join $folder filter_high$suffix.dat]] - real_high imaginary_high omega_high
     set total [expr {[lindex $imaginary_low 0] / [lindex $omega_low 0]}]
     set c1 [expr {[lindex $imaginary_high 0] / [lindex $omega_high 0]}]
     set r2 [expr {1.0 / [lindex $real_high 0]}]
-    set c2 [expr {$total - $c1}]
+    list $r2 $c1 [expr {$total - $c1}]
+}
+
+proc filter_values {} {
+    global vdd filter_ends
+    lassign [bench filter] folder log
+    lassign [filter_admittance $folder] r2 c1 c2
     report filter_r2_kohm [expr {$r2 / 1e3}]
     report filter_c1_pf [expr {$c1 * 1e12}]
     report filter_c2_pf [expr {$c2 * 1e12}]
     report filter_ratio [expr {$c2 / $c1}]
+
+    set filter_ends [dict create]
+    foreach end {cold hot} {
+        set values [filter_admittance $folder $end]
+        lassign $values end_r2 end_c1 end_c2
+        report filter_r2_${end}_kohm [expr {$end_r2 / 1e3}]
+        report filter_c2_${end}_pf [expr {$end_c2 * 1e12}]
+        dict set filter_ends $end $values
+    }
 
     lassign [measure::read_columns [file join $folder filter_preset.dat]] time vctrl zero
     set settled [measure::settle_time $time $zero [lindex $zero end] 0.005]
@@ -62,11 +81,40 @@ proc filter_values {} {
     return [list $r2 $c1 $c2]
 }
 
-proc model_figures {gain kvco r2 c1 c2} {
-    global root
-    set output [exec python3 -m model.loop --icp $gain --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
-        --bandwidth 1.5e6 2>@ stderr]
+proc model_figures {gain kvco r2 c1 c2 {label {}}} {
+    set options [list --icp $gain --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2]
+    if {$label eq ""} {
+        lappend options --bandwidth 1.5e6
+    } else {
+        lappend options --label $label
+    }
+    set output [exec python3 -m model.loop {*}$options 2>@ stderr]
     foreach line [split $output \n] {
         puts $line
+    }
+}
+
+# the linear model and the spur at both temperature ends, each with its own
+# band's gain, the pump gain from the short bench fed by the bias cell, and
+# the filter there
+proc model_ends {ends {corner_gain {}}} {
+    global filter_ends cold_temperature hot_temperature
+    if {![info exists filter_ends]} {
+        error "the filter has not been measured at the temperature ends"
+    }
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        lassign [dict get $ends $end] band vlock kvco
+        lassign [dict get $filter_ends $end] r2 c1 c2
+
+        # an end at the corner's own temperature reuses the pump bench
+        if {$corner_gain ne "" && [corner_temperature] == $temperature} {
+            set gain $corner_gain
+            pump_spur $kvco $r2 $c1 $c2 {} spur_${end}_dbc
+        } else {
+            set short [pump_spur_at $temperature $kvco $r2 $c1 $c2 spur_${end}_dbc]
+            set gain [dict get $short gain]
+        }
+        report icp_${end}_ua [expr {$gain * 1e6}]
+        model_figures $gain $kvco $r2 $c1 $c2 $end
     }
 }

@@ -1,43 +1,154 @@
-buffer testbench
+buffer testbench, driven by the ring at 1.0 GHz with the divider and retimer on clk_div
 .include header.spice
 .include cells.spice
+.include clock_point.spice
 
 .options method=trap
+.csparam vstart={vstart}
+.csparam kvco={kvco}
+.csparam supply={vdd}
 
-* supplies
+* the buffer, divider and retimer have their own supplies for their power figures
 vsupply vdd 0 {vdd}
-vdrive vdrive 0 {vdd}
+vring vring 0 {vdd}
+vdivider vdivider 0 {vdd}
+vretimer vretimer 0 {vdd}
+vlogic vlogic 0 {vdd}
+vctrl vctrl 0 {vstart}
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+vb3 b3 0 {band3*vdd}
 
-* vco clock through a small inverter
-vclock clock 0 pulse(0 {vdd} 0.2n 100p 100p 400p 1n)
-xdrive clock 0 0 vdrive vdrive in sky130_fd_sc_hd__inv_1
+xvco vring 0 vctrl b0 b1 b2 b3 vring clk_out clk_div vco
+xbuffer vdd 0 clk_out out buffer
+xdiv vdivider 0 clk_div div_out divider
+xretimer vretimer 0 clk_div div_out fdiv1 fdiv2 retimer
 
-xbuffer vdd 0 in out buffer
+* wires between blocks
+cw_clk_out clk_out 0 10f
+cw_clk_div clk_div 0 15f
+cw_div_out div_out 0 10f
+cw_fdiv1 fdiv1 0 10f
+cw_fdiv2 fdiv2 0 10f
+ccount fdiv1 0 5f
 
 * adc sampler
 cload out 0 200f
 
-.tran 1p 12n 0 2p
+* detector inputs
+* The clock input stage of the detector's kit flop (sky130_fd_sc_hd__dfrtp_1)
+* stands in for the whole flop, with 3 fF for the gates behind it and 2 fF of
+* detector wiring, to keep the run short.
+xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload1p load1 fdiv1 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cload1 load1 0 3f
+cpin1 fdiv1 0 2f
+xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload2p load2 fdiv2 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cload2 load2 0 3f
+cpin2 fdiv2 0 2f
+
+* ring kick, and the divider three ck edges before div_out rises
+* The divider's half is started low so that ck is low and its slave latches hold q.
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
+.ic v(xdiv.q0)={vdd} v(xdiv.q1)={vdd} v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0 v(xdiv.half)=0
 
 .control
-run
-let supply = v(vdd)[0]
-let half = 0.5*supply
+set wr_singlescale
+set wr_vecnames
+let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
 
-meas tran buffer_delay_s trig v(in) val=$&half rise=6 targ v(out) val=$&half rise=6
-meas tran buffer_rise_s trig v(out) val=$&low rise=6 targ v(out) val=$&high rise=6
-meas tran buffer_fall_s trig v(out) val=$&high fall=6 targ v(out) val=$&low fall=6
-meas tran buffer_current_a avg i(vsupply) from=4n to=12n
+* control voltage for 1.0 GHz
+* Short runs see the frequency over two periods after the ring has settled.
+* The first step takes the ring's gain at the corner, later steps the
+* measured slope, until the ring is within 0.3% of the target.
+let target = 1e9
+let vc = vstart
+let slope = kvco
+let previous_vc = 0
+let previous_frequency = 0
+let attempt = 0
+let error = 1
+let frequency = 0
+while attempt < 4 & error > 0.003
+  alter vctrl dc=$&vc
+  tran 10p 6n 2n
+  meas tran span trig v(clk_div) val=$&half rise=1 targ v(clk_div) val=$&half rise=3
+  let frequency = 2/span
+  let error = abs(frequency/target - 1)
+  if attempt > 0 & abs(frequency - previous_frequency) > 1e6
+    let slope = (frequency - previous_frequency)/(vc - previous_vc)
+  end
+  let previous_vc = vc
+  let previous_frequency = frequency
+  if error > 0.003
+    let vc = vc + (target - frequency)/slope
+  end
+  let attempt = attempt + 1
+  destroy all
+end
 
-let buffer_delay_ps = buffer_delay_s*1e12
-let buffer_rise_ps = buffer_rise_s*1e12
-let buffer_fall_ps = buffer_fall_s*1e12
-let buffer_power_mw = -buffer_current_a*supply*1e3
+* the edges, with the divider three ck edges before div_out rises, so that
+* it falls near 14.5 periods in
+alter vctrl dc=$&vc
+let slowest = frequency
+if slowest > target
+  let slowest = target
+end
+let stop = 14.6/(0.97*slowest) + 0.8n
+tran 1p $&stop 0 5p
+meas tran first_edge when v(clk_div)=$&half rise=4
+meas tran span trig v(clk_div) val=$&half rise=4 targ v(clk_div) val=$&half rise=12
+let period = span/8
+let clock_frequency_ghz = 1e-9/period
+meas tran out_edge when v(clk_out)=$&half rise=1 td=$&first_edge
+meas tran out_rise when v(out)=$&half rise=1 td=$&out_edge
+meas tran buffer_rise trig v(out) val=$&low rise=1 td=$&out_edge targ v(out) val=$&high rise=1 td=$&out_edge
+meas tran buffer_fall trig v(out) val=$&high fall=1 td=$&out_edge targ v(out) val=$&low fall=1 td=$&out_edge
+let eighth = first_edge + 8*period
+meas tran buffer_current avg i(vsupply) from=$&first_edge to=$&eighth
+
+* divider output and retimer, edges after the ring has settled
+meas tran div_rise when v(div_out)=$&half rise=1 td=3n
+meas tran div_fall when v(div_out)=$&half fall=1 td=3n
+meas tran fdiv1_rise when v(fdiv1)=$&half rise=1 td=$&div_rise
+meas tran fdiv2_rise when v(fdiv2)=$&half rise=1 td=$&fdiv1_rise
+meas tran clock_before_fdiv1 when v(clk_div)=$&half rise=1 td=$&div_rise
+
+* divider delay from the clk_div edge that launched it, folded into one period
+let before_rise = div_rise - period
+let before_fall = div_fall - period
+meas tran clock_near_rise when v(clk_div)=$&half rise=1 td=$&before_rise
+meas tran clock_near_fall when v(clk_div)=$&half rise=1 td=$&before_fall
+
+* Divider and retimer power is averaged over the ten periods that hold the
+* rising edges of div_out, fdiv1 and fdiv2, half a reference period.
+meas tran divider_current avg i(vdivider) from=$&clock_near_rise to=$&clock_near_fall
+meas tran retimer_current avg i(vretimer) from=$&clock_near_rise to=$&clock_near_fall
+
+* The skew is taken to 1.0 GHz as a share of the period, because the ring's
+* phases spread with its period.
+let clock_skew_ps = (out_edge - first_edge)*1e12*1n/period
+let buffer_delay_ps = (out_rise - out_edge)*1e12
+let buffer_rise_ps = buffer_rise*1e12
+let buffer_fall_ps = buffer_fall*1e12
+let buffer_power_mw = -buffer_current*supply*1e3
+let retimer_delay_ps = (fdiv1_rise - clock_before_fdiv1)*1e12
+let fdiv_spacing_ps = (fdiv2_rise - fdiv1_rise)*1e12
+let divider_rise_ps = (div_rise - clock_near_rise)*1e12
+let divider_fall_ps = (div_fall - clock_near_fall)*1e12
+let divider_power_uw = -divider_current*supply*1e6
+let retimer_power_uw = -retimer_current*supply*1e6
+let clock_period_ps = period*1e12
+let clock_vctrl_v = vc
+print clock_frequency_ghz clock_period_ps clock_vctrl_v clock_skew_ps
 print buffer_delay_ps buffer_rise_ps buffer_fall_ps buffer_power_mw
-
-wrdata buffer.dat v(in) v(out)
+print retimer_delay_ps fdiv_spacing_ps divider_rise_ps divider_fall_ps
+print divider_power_uw retimer_power_uw
+wrdata buffer.dat v(clk_div) v(clk_out) v(out) v(div_out) v(fdiv1) v(fdiv2)
 .endc
 
 .end

@@ -1,95 +1,85 @@
-retimer testbench
+retimer testbench, setup and hold of the first flop
 .include header.spice
 .include cells.spice
 .options method=trap
 
-* In every run one of dmain (the 50 MHz pattern) and dsweep (the setup and
-* hold pattern) is zero.
-.param dmain={vdd} dsweep=0
-.param setup_rise=300p hold_rise=300p setup_fall=300p hold_fall=300p
+.csparam supply={vdd}
 
-* supplies
 vdd vdd 0 {vdd}
-vdut vdd_dut 0 {vdd}
+vdrive vlogic 0 {vdd}
 
-* clock, rising at the pin near 0.545 ns and every 1 ns after
-vclk clk_src 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
-xclk clk_src 0 0 vdd vdd clk_in sky130_fd_sc_hd__inv_2
+* clock through the ring's level restore and clk_div stage, rising near 0.55 ns
+* and every 1 ns after
+vclk source 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+xrestore source 0 0 vlogic vlogic restored sky130_fd_sc_hd__inv_1
+xclkp clk_in restored vlogic vlogic sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclkn clk_in restored 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_clk clk_in 0 20f
 
-* data, the source is inverted by the kit inverter
-vdmain d_src d_mid pulse({dmain} 0 5.85n 50p 50p 10n 20n)
-vdsweep d_mid 0 pwl(
-+ 0 {dsweep} {1.5n-setup_rise} {dsweep} {1.55n-setup_rise} 0
-+ 3.0n 0 3.05n {dsweep} {3.5n+hold_rise} {dsweep} {3.55n+hold_rise} 0
-+ {5.5n-setup_fall} 0 {5.55n-setup_fall} {dsweep}
-+ 7.0n {dsweep} 7.05n 0 {7.5n+hold_fall} 0 {7.55n+hold_fall} {dsweep})
-xd d_src 0 0 vdd vdd d_in sky130_fd_sc_hd__inv_1
+* divider clock input
+* The four clock gates of the divider's tspc stage stand in for the divider,
+* with their channels held at the rails.
+xdivclk1 vlogic clk_in vlogic vlogic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivclk2 vlogic clk_in vlogic vlogic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivclk3 0 clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivclk4 0 clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut vdd_dut 0 clk_in d_in fdiv1 fdiv2 retimer
+* data through a copy of the divider's output stage
+* The source is inverted by that stage, so d_in rises where d_src falls.
+vdata d_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0 3.0n 0 3.05n {vdd} 3.8n {vdd} 3.85n 0
++ 5.2n 0 5.25n {vdd} 7.0n {vdd} 7.05n 0 7.8n 0 7.85n {vdd})
+xdatap d_in d_src vlogic vlogic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdatan d_in d_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_data d_in 0 10f
 
-* detector fdiv inputs
+xdut vdd 0 clk_in d_in fdiv1 fdiv2 retimer
+
+* wires, lock counter tap and detector inputs
 * The clock input stage of the detector's kit flop (sky130_fd_sc_hd__dfrtp_1)
-* stands in for the whole flop, with 3 fF for the gates behind it, to keep the
-* run short. 10 fF of route is added to each.
-xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1p load1 fdiv1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload1 load1 0 3f
-croute1 fdiv1 0 10f
-xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2p load2 fdiv2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload2 load2 0 3f
-croute2 fdiv2 0 10f
-
-* lock counter tap
+* stands in for the whole flop, with 3 fF for the gates behind it and 2 fF of
+* detector wiring, to keep the search short.
+cw_fdiv1 fdiv1 0 10f
+cw_fdiv2 fdiv2 0 10f
 ccount fdiv1 0 5f
+xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload1p load1 fdiv1 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cload1 load1 0 3f
+cpin1 fdiv1 0 2f
+xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload2p load2 fdiv2 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cload2 load2 0 3f
+cpin2 fdiv2 0 2f
 
 .control
 set wr_singlescale
 set wr_vecnames
+let half = supply/2
 
-* locked pattern, three reference periods
-tran 1p 58n 0 5p
-let vsup = v(vdd)[0]
-let half = vsup/2
-meas tran t1 when v(fdiv1)=$&half rise=1 td=45.9n
-meas tran t2 when v(fdiv2)=$&half rise=1 td=45.9n
-meas tran tcq_rise trig v(clk_in) val=$&half td=45.9n rise=1 targ v(fdiv1) val=$&half td=45.9n rise=1
-meas tran tcq_fall trig v(clk_in) val=$&half td=55.9n rise=1 targ v(fdiv1) val=$&half td=55.9n fall=1
-meas tran idut avg i(vdut) from=38n to=58n
-let fdiv_spacing_ps = (t2 - t1)*1e12
-let retimer_clk_to_q_ps = tcq_rise*1e12
-let retimer_power_uw = -idut*vsup*1e6
-wrdata retimer.dat v(clk_in) v(fdiv1) v(fdiv2)
-
-* setup and hold of the first flop
-* Each run holds four binary searches, each on its own clock edge with a
-* settling edge between them. A search starts from a failing lower and a passing
-* upper offset and ends within 1 ps. A pass means the output is past half supply
-* at 1.1 times the nominal clock-to-q and stays there until the next edge.
-setplot const
-let vsup = tran1.vsup
-let half = tran1.half
-let tcq_rise = tran1.tcq_rise
-let tcq_fall = tran1.tcq_fall
+* setup and hold by binary search
+* Each run holds four searches, each on its own clock edge with a settling
+* edge between them. A search starts from a failing lower and a passing upper
+* offset and ends within 4 ps. A pass means the output is past half supply at
+* 1.1 times the clock-to-q of the first run and stays there until the next
+* edge. The first run, at the upper offsets, sets that clock-to-q.
 let low = vector(4)*0 - 200p
 let high = vector(4)*0 + 300p
 let offset = high
 let result = vector(4)*0
 let bracket_ok = 1
 let step = 0
-alterparam dmain=0
-alterparam dsweep=$&vsup
-repeat 10
-  let value = offset[0]
-  alterparam setup_rise=$&value
-  let value = offset[1]
-  alterparam hold_rise=$&value
-  let value = offset[2]
-  alterparam setup_fall=$&value
-  let value = offset[3]
-  alterparam hold_fall=$&value
-  reset
-  tran 1p 8.45n 0 2p
+let tcq_rise = 0
+let tcq_fall = 0
+repeat 7
+  let t1 = 1.5n - offset[0]
+  let t2 = t1 + 50p
+  let t3 = 3.5n + offset[1]
+  let t4 = t3 + 50p
+  let t5 = 5.5n - offset[2]
+  let t6 = t5 + 50p
+  let t7 = 7.5n + offset[3]
+  let t8 = t7 + 50p
+  alter @vdata[pwl] = [ 0 $&supply $&t1 $&supply $&t2 0 3.0n 0 3.05n $&supply $&t3 $&supply $&t4 0 $&t5 0 $&t6 $&supply 7.0n $&supply 7.05n 0 $&t7 0 $&t8 $&supply ]
+  tran 2p 8.45n 0 5p
   meas tran e1 when v(clk_in)=$&half rise=2
   meas tran e3 when v(clk_in)=$&half rise=4
   meas tran e5 when v(clk_in)=$&half rise=6
@@ -98,6 +88,12 @@ repeat 10
   meas tran db when v(d_in)=$&half cross=3
   meas tran dc when v(d_in)=$&half cross=4
   meas tran dd when v(d_in)=$&half cross=6
+  if step = 0
+    meas tran q_rise when v(fdiv1)=$&half rise=1 td=$&e1
+    meas tran q_fall when v(fdiv1)=$&half fall=1 td=$&e5
+    let tcq_rise = q_rise - e1
+    let tcq_fall = q_fall - e5
+  end
   let ta = e1 + 1.1*tcq_rise
   let tb = e3 + 1.1*tcq_fall
   let tc = e5 + 1.1*tcq_fall
@@ -133,31 +129,30 @@ repeat 10
     let index = index + 1
   end
   let step = step + 1
+  destroy all
 end
 
-setplot const
-let setup_rise_ps = result[0]*1e12
-let setup_fall_ps = result[2]*1e12
-let hold_rise_ps = result[1]*1e12
-let hold_fall_ps = result[3]*1e12
-let setup_ps = setup_rise_ps
-if setup_fall_ps gt setup_ps
-  let setup_ps = setup_fall_ps
+* A search that never failed ends near its lower offset, which hides the
+* flop's own setup or hold. It is reported as a failed measure, like an
+* upper offset that fails, so that the run tool stops.
+let index = 0
+repeat 4
+  if high[index] lt -195p
+    let bracket_ok = 0
+  end
+  let index = index + 1
 end
-let hold_ps = hold_rise_ps
-if hold_fall_ps gt hold_ps
-  let hold_ps = hold_fall_ps
-end
-let fdiv_spacing_ps = tran1.fdiv_spacing_ps
-let retimer_clk_to_q_ps = tran1.retimer_clk_to_q_ps
-let retimer_power_uw = tran1.retimer_power_uw
-* An upper offset that fails is reported in the form of a failed measure, so
-* the run tool stops instead of printing a wrong setup or hold.
 if bracket_ok eq 0
   echo setup_hold_bracket failed
 end
 
-print fdiv_spacing_ps retimer_clk_to_q_ps setup_ps hold_ps retimer_power_uw
-print setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps
+let retimer_setup_rise_ps = result[0]*1e12
+let retimer_hold_rise_ps = result[1]*1e12
+let retimer_setup_fall_ps = result[2]*1e12
+let retimer_hold_fall_ps = result[3]*1e12
+let retimer_tcq_rise_ps = tcq_rise*1e12
+let retimer_tcq_fall_ps = tcq_fall*1e12
+print retimer_setup_rise_ps retimer_hold_rise_ps retimer_setup_fall_ps retimer_hold_fall_ps
+print retimer_tcq_rise_ps retimer_tcq_fall_ps
 .endc
 .end

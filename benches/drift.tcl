@@ -1,0 +1,207 @@
+# phase drift between the temperature ends and the retimer's capture margin
+
+set drift_codes {0 7 8 15 16 23 24 31}
+
+# one block deck at a temperature, the corner's own when temperature is empty
+proc drift_start {deck name temperature {files {}}} {
+    global root header netlist work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set text [ngspice::read_file $header]
+    if {$temperature ne ""
+            && [regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temperature" text] != 1} {
+        error "the header holds no single .temp line"
+    }
+    set header_path [file join $folder header.in]
+    ngspice::write_file $header_path $text
+    ngspice::prepare $folder $header_path $netlist
+    set deck_path [file join $root benches $deck.sp]
+    ngspice::add_kit_cells $folder [list $deck_path]
+    dict for {file content} $files {
+        ngspice::write_file [file join $folder $file] $content
+    }
+    list $name $folder [clock milliseconds] [ngspice::start $folder $deck_path]
+}
+
+# runs of {deck name temperature files}, two at a time; returns name to figures
+proc drift_runs {jobs} {
+    set results [dict create]
+    set running {}
+    foreach job $jobs {
+        if {[llength $running] == 2} {
+            set oldest [lindex $running 0]
+            set running [lrange $running 1 end]
+            lassign [bench_finish $oldest] - log
+            dict set results [lindex $oldest 0] [ngspice::figures $log]
+        }
+        lappend running [drift_start {*}$job]
+    }
+    foreach each $running {
+        lassign [bench_finish $each] - log
+        dict set results [lindex $each 0] [ngspice::figures $log]
+    }
+    return $results
+}
+
+proc drift_value {results run name} {
+    set figures [dict get $results $run]
+    if {![dict exists $figures $name]} {
+        error "the $run run printed no $name"
+    }
+    dict get $figures $name
+}
+
+proc drift_json {ends} {
+    set parts {}
+    dict for {end values} $ends {
+        set fields {}
+        dict for {key value} $values {
+            if {$key eq "offsets"} {
+                set leads {}
+                dict for {code lead} $value {
+                    lappend leads [format {"%d": %.9e} $code $lead]
+                }
+                lappend fields "\"offsets\": {[join $leads {, }]}"
+            } else {
+                lappend fields [format {"%s": %.9e} $key $value]
+            }
+        }
+        lappend parts "\"$end\": {[join $fields {, }]}"
+    }
+    return "{\"ends\": {[join $parts {, }]}}\n"
+}
+
+# pumps maps an end to a pump_short result that holds the drift codes, where
+# one has been run already
+proc drift_figures {band vlock kvco {pumps {}}} {
+    global work drift_codes cold_temperature hot_temperature
+    set started [clock milliseconds]
+
+    # block decks at the corner and both ends
+    set point [format ".param band0=%d band1=%d band2=%d band3=%d vstart=%.6f kvco=%.6e\n" \
+        [expr {$band & 1}] [expr {($band >> 1) & 1}] [expr {($band >> 2) & 1}] \
+        [expr {($band >> 3) & 1}] $vlock $kvco]
+    # an end at the corner's own temperature takes the corner's runs
+    set corner [setting SIGNOFF_TEMP]
+    set runs [dict create corner {}]
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        if {$temperature != $corner} {
+            dict set runs $end $temperature
+        }
+    }
+    set jobs {}
+    dict for {label temperature} $runs {
+        lappend jobs [list buffer buffer_$label $temperature [dict create clock_point.spice $point]]
+        lappend jobs [list retimer retimer_$label $temperature]
+    }
+    dict for {label temperature} $runs {
+        lappend jobs [list refbuf refbuf_$label $temperature]
+    }
+    set results [drift_runs $jobs]
+    foreach end {cold hot} {
+        if {![dict exists $runs $end]} {
+            foreach deck {buffer retimer refbuf} {
+                dict set results ${deck}_$end [dict get $results ${deck}_corner]
+            }
+        }
+    }
+
+    # corner figures of the block benches
+    foreach {run name reported} {
+        refbuf_corner refbuf_delay_ps refbuf_delay_ps
+        refbuf_corner refbuf_rise_ps refbuf_rise_ps
+        refbuf_corner refbuf_power_uw refbuf_power_uw
+        buffer_corner buffer_delay_ps buffer_delay_ps
+        buffer_corner buffer_rise_ps buffer_rise_ps
+        buffer_corner buffer_fall_ps buffer_fall_ps
+        buffer_corner buffer_power_mw buffer_power_mw
+        buffer_corner clock_frequency_ghz clock_frequency_ghz
+        buffer_corner clock_skew_ps clock_skew_ps
+        buffer_corner fdiv_spacing_ps fdiv_spacing_ps
+        buffer_corner retimer_delay_ps retimer_clk_to_q_ps
+        buffer_corner retimer_power_uw retimer_power_uw
+        buffer_corner divider_rise_ps divider_delay_ps
+        buffer_corner divider_fall_ps divider_fall_delay_ps
+        buffer_corner divider_power_uw divider_power_uw
+    } {
+        report $reported [drift_value $results $run $name]
+    }
+    set setup {}
+    set hold {}
+    foreach edge {rise fall} {
+        lappend setup [drift_value $results retimer_corner retimer_setup_${edge}_ps]
+        lappend hold [drift_value $results retimer_corner retimer_hold_${edge}_ps]
+    }
+    report retimer_setup_ps [tcl::mathfunc::max {*}$setup]
+    report retimer_hold_ps [tcl::mathfunc::max {*}$hold]
+
+    # capture of the divider output at the first retimer flop
+    set margins {}
+    foreach label {corner cold hot} {
+        set window {}
+        foreach name {setup_rise hold_rise setup_fall hold_fall} {
+            lappend window [expr {[drift_value $results retimer_$label retimer_${name}_ps] * 1e-12}]
+        }
+        set margin [measure::capture_margin \
+            [expr {[drift_value $results buffer_$label clock_period_ps] * 1e-12}] \
+            [expr {[drift_value $results buffer_$label divider_rise_ps] * 1e-12}] \
+            [expr {[drift_value $results buffer_$label divider_fall_ps] * 1e-12}] {*}$window]
+        report capture_margin_${label}_ps [expr {$margin * 1e12}]
+        dict set margins $label $margin
+    }
+    report capture_margin_ps [expr {[tcl::mathfunc::min {*}[dict values $margins]] * 1e12}]
+    set clock_runs {}
+    foreach label [dict keys $runs] {
+        lappend clock_runs buffer_$label retimer_$label
+    }
+    puts "capture margin: schematic, runs [join $clock_runs {, }]"
+
+    # path delays and pump offsets at both ends, into the model
+    set ends [dict create]
+    set model_runs {}
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        foreach {key deck name} {
+            refbuf refbuf refbuf_delay
+            buffer buffer buffer_delay
+            skew buffer clock_skew
+            retimer buffer retimer_delay
+        } {
+            set value [drift_value $results ${deck}_$end ${name}_ps]
+            report ${name}_${end}_ps $value
+            dict set ends $end $key [expr {$value * 1e-12}]
+        }
+        foreach name {divider_rise divider_fall} {
+            report ${name}_${end}_ps [drift_value $results buffer_$end ${name}_ps]
+        }
+        dict set ends $end capture_margin [dict get $margins $end]
+
+        set pump {}
+        if {[dict exists $pumps $end]} {
+            set pump [dict get $pumps $end]
+            foreach code $drift_codes {
+                if {![dict exists $pump offsets $code]} {
+                    set pump {}
+                    break
+                }
+            }
+        }
+        if {$pump eq ""} {
+            set pump [pump_short $drift_codes $temperature]
+        }
+        set run [expr {[dict exists $runs $end] ? $end : "corner"}]
+        lappend model_runs refbuf_$run buffer_$run [file tail [dict get $pump folder]]
+        set offsets [dict create]
+        foreach code $drift_codes {
+            dict set offsets $code [dict get $pump offsets $code]
+        }
+        dict set ends $end offsets $offsets
+    }
+    set inputs [file join $work drift_inputs.json]
+    ngspice::write_file $inputs [drift_json $ends]
+    puts "phase drift: model (model/drift.py) with schematic delays, runs [join $model_runs {, }]"
+    set output [exec python3 -m model.drift $inputs 2>@ stderr]
+    foreach line [split $output \n] {
+        puts $line
+    }
+    report drift_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+}
