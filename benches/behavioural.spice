@@ -74,3 +74,19 @@ r2 vctrl zero 4k
 c2 zero vss 165p
 c1 vctrl vss 4.7p
 .ends
+
+* ring, divider and retimer in one, for the settling run
+* A controlled oscillator at the divider's rate stands in for the ring and
+* its dividers, and its event times are exact, so no 1 GHz node sets the time
+* step. The run defines ring_first, ring_period and ring_bridge from the
+* band's tuning curve and the divider's rise.
+* fdiv2 is fdiv1 delayed by the locked ring period. A second oscillator from
+* the same control drifted about 0.7 ps a cycle against the first, which
+* moved the lock point of the detector pair.
+.subckt ring_dividers vdd vss vctrl fdiv1 fdiv2
+afirst vctrl first ring_first
+asecond first second ring_period
+aout [first second] [fdiv1 fdiv2] ring_bridge
+* gate of the ring's tuning device
+cinput vctrl vss 50f
+.ends

@@ -31,13 +31,17 @@ vt0 t0 0 {vdd*trim0}
 vt1 t1 0 {vdd*trim1}
 vt2 t2 0 {vdd*trim2}
 vt3 t3 0 {vdd*trim3}
-vpump_en pump_en 0 {vdd*pumps_on}
-* detectors held in reset until just before the first divider edge
-vpfd_en pfd_en 0 pwl(0 0 {release} 0 {release + 100p} {vdd*pumps_on})
+vpump_en pump_en 0 {vdd}
 vosc_en osc_en 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vpreset preset 0 0
 vpresetb presetb 0 {vdd}
+vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+
+* detector release on fdiv1's falling edge, the logic's own gate
+* A trial run holds its data input low to keep the detectors in reset.
+varm arm 0 {vdd*detectors_on}
+xrelease fdiv1 arm rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
 
 xdut vdd 0 ref_pin out b0 b1 b2 b3 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3
 + pump_en pfd_en osc_en bias_en preset presetb fdiv1 goshift
