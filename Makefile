@@ -8,16 +8,24 @@ PYTHON ?= python3
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# transistor loop at one corner and its lock-transient plot
+# loop bench at one corner and its lock-transient plot
 loop: setup
 	tclsh benches/run.tcl loop $(CORNER)
-	$(PYTHON) -m model.plots lock build/run/loop-$(CORNER)/loop doc/lock_transient.png
+	$(PYTHON) -m model.plots lock build/run/loop-$(CORNER) doc/lock_transient.png
 
 blocks: setup
 	tclsh benches/run.tcl blocks $(CORNER)
 
 pump: setup
 	signoff sim $(CONFIG) pump --corner typical --samples 10
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+# tuning curves for the logic bench and the datasheet, at every corner
+curves:
+	for corner in typical slow fast; do tclsh benches/curves.tcl $$corner || exit 1; done
+	$(PYTHON) -m model.plots curves tests/cases/curves_typical.csv doc/tuning_curves.png
 
 # loop with the named blocks on transistors and the rest behavioural
 swap:

@@ -102,6 +102,7 @@ proc model_ends {ends {corner_gain {}}} {
     if {![info exists filter_ends]} {
         error "the filter has not been measured at the temperature ends"
     }
+    set shorts [dict create]
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         lassign [dict get $ends $end] band vlock kvco
         lassign [dict get $filter_ends $end] r2 c1 c2
@@ -113,8 +114,10 @@ proc model_ends {ends {corner_gain {}}} {
         } else {
             set short [pump_spur_at $temperature $kvco $r2 $c1 $c2 spur_${end}_dbc]
             set gain [dict get $short gain]
+            dict set shorts $end $short
         }
         report icp_${end}_ua [expr {$gain * 1e6}]
         model_figures $gain $kvco $r2 $c1 $c2 $end
     }
+    return $shorts
 }

@@ -4,7 +4,7 @@
 # reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ngspice measure common oscillator pump blocks loop} {
+foreach part {ngspice measure common oscillator pump blocks loop timeline noise drift} {
     source [file join $root benches $part.tcl]
 }
 
@@ -19,20 +19,42 @@ proc main {mode} {
 
     switch -- $mode {
         blocks {
+            # the pump bench runs beside the ring bench
+            set running [pump_start]
             lassign [oscillator] band vlock kvco
-            lassign [pump_offsets] gain offsets
+            set ends [oscillator_ends $band]
+            lassign [pump_offsets $running] gain offsets
             lassign [filter_values] r2 c1 c2
             model_figures $gain $kvco $r2 $c1 $c2
+            pump_spur $kvco $r2 $c1 $c2
+            jitter_estimate $band $vlock $kvco $gain $r2 $c1 $c2
+
+            # the short pump runs at the temperature ends serve the spur, the
+            # time model and the drift; an end at the corner's temperature
+            # takes the pump bench's own offsets
+            set pumps [model_ends $ends $gain]
+            timeline_figures [file join $work curves_ends.csv] $gain $r2 $c1 $c2
             divider_check
-            foreach block {bias pfd retimer refbuf buffer} {
+            set corner_pump [dict create gain $gain folder [file join $work pump] offsets {}]
+            for {set code 0} {$code < 32} {incr code} {
+                dict set corner_pump offsets $code [lindex $offsets $code]
+            }
+            foreach end {cold hot} {
+                if {![dict exists $pumps $end]} {
+                    dict set pumps $end $corner_pump
+                }
+            }
+            drift_figures $band $vlock $kvco $pumps
+            foreach block {bias pfd} {
                 lassign [bench $block] folder log
                 pass_figures $block $log
             }
         }
         loop {
             lassign [oscillator] band vlock kvco
-            set pump [bench_start pump]
-            closed_loop $band $vlock [list pump_offsets $pump]
+            set pump [pump_short [list $::lock_code]]
+            lassign [filter_values] r2 c1 c2
+            loop_bench $band $vlock $kvco $pump $r2 $c1 $c2
         }
         pump {
             pump_offsets

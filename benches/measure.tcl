@@ -341,3 +341,339 @@ proc measure::pump_gain {points} {
     }
     expr {($charge_low - $charge_high) / ($lead_high - $lead_low)}
 }
+
+# slope at an abscissa of the parabola through the three points nearest it
+proc measure::curve_slope {abscissas ordinates at} {
+    if {[llength $abscissas] != [llength $ordinates] || [llength $abscissas] < 3} {
+        error "a slope needs three points or more of each"
+    }
+    set sorted [lsort -real $abscissas]
+    if {$at < [lindex $sorted 0] || $at > [lindex $sorted end]} {
+        error "[format %.6g $at] lies outside the curve"
+    }
+    set nearest {}
+    foreach x $abscissas y $ordinates {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "not a number in the curve: $x $y"
+        }
+        lappend nearest [list [expr {abs($x - $at)}] $x $y]
+    }
+    lassign [lrange [lsort -real -index 0 $nearest] 0 2] first second third
+    lassign $first - x0 y0
+    lassign $second - x1 y1
+    lassign $third - x2 y2
+    if {$x0 == $x1 || $x1 == $x2 || $x0 == $x2} {
+        error "the curve repeats an abscissa"
+    }
+    # derivative of the Lagrange parabola
+    expr {$y0 * ((2.0 * $at - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)))
+        + $y1 * ((2.0 * $at - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)))
+        + $y2 * ((2.0 * $at - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1)))}
+}
+
+# a band chosen from part of the band set is only the search's choice when
+# the target lies between two of the bands simulated, or beyond an end band;
+# frequencies maps band to its frequency at the preset voltage
+proc measure::check_bracket {frequencies target} {
+    if {[dict size $frequencies] == 0} {
+        error "no bands to check"
+    }
+    set slow 0
+    set fast 0
+    set bands [lsort -integer [dict keys $frequencies]]
+    dict for {band frequency} $frequencies {
+        if {$frequency < $target} {
+            incr slow
+        } else {
+            incr fast
+        }
+    }
+    if {$slow == 0 && [lindex $bands end] != 15} {
+        error "every band from [lindex $bands 0] to [lindex $bands end] is fast, so slower ones must be simulated too"
+    }
+    if {$fast == 0 && [lindex $bands 0] != 0} {
+        error "every band from [lindex $bands 0] to [lindex $bands end] is slow, so faster ones must be simulated too"
+    }
+}
+
+# margin of the target to the nearer edge of a band's reach, in percent of
+# the target; negative when the band cannot reach it
+proc measure::reach_margin {low high target} {
+    if {$high < $low} {
+        error "reach from [format %.6g $low] down to [format %.6g $high]"
+    }
+    expr {100.0 * min($high - $target, $target - $low) / $target}
+}
+
+# the band that the search picks at one temperature end must still reach the
+# target inside the window at the other; each table maps band to its
+# frequency at the preset voltage and at the window's low and high edges.
+# The worse of the two directions is returned.
+proc measure::cross_temp_margin {cold hot target} {
+    set result {}
+    foreach from [list $cold $hot] to [list $hot $cold] {
+        set at_preset [dict create]
+        dict for {band row} $from {
+            if {[llength $row] != 3} {
+                error "band $band needs three frequencies, got: $row"
+            }
+            dict set at_preset $band [lindex $row 0]
+        }
+        set band [measure::bracket_band $at_preset $target]
+        if {![dict exists $to $band]} {
+            error "band $band has no curve at the other temperature end"
+        }
+        lassign [dict get $to $band] - low high
+        set margin [measure::reach_margin $low $high $target]
+        if {$result eq "" || $margin < $result} {
+            set result $margin
+        }
+    }
+    return $result
+}
+
+# lead at which the net charge of a period would be zero, by a straight line
+# through the two periods of most different lead
+proc measure::zero_charge_lead {points} {
+    if {[llength $points] < 2} {
+        error "zero charge needs two periods or more, got [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "a period must be a lead and a charge, not $point"
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] lead_low charge_low
+    lassign [lindex $points end] lead_high charge_high
+    if {$lead_high <= $lead_low || $charge_high == $charge_low} {
+        error "zero charge needs two leads with different charges"
+    }
+    expr {$lead_low - $charge_low * ($lead_high - $lead_low) / ($charge_high - $charge_low)}
+}
+
+# trim whose predicted steps have the least worst dnl; offsets holds the
+# first and last code of every coarse segment (code offset pairs), measured
+# at the relative fine current present, and gains the relative fine current of
+# every trim code; returns the trim and its predicted worst dnl in LSB
+proc measure::trim_pick {offsets present gains period} {
+    if {[llength $offsets] % 2 != 0} {
+        error "the trim pick needs code offset pairs"
+    }
+    set segments [expr {[dict size $offsets] / 2}]
+    if {$segments < 1 || [dict size $offsets] != 2 * $segments} {
+        error "the trim pick needs the first and last code of every coarse segment"
+    }
+    if {$present <= 0} {
+        error "the present fine current must be positive"
+    }
+    set codes [lsort -integer [dict keys $offsets]]
+    set count [expr {[lindex $codes end] + 1}]
+    set per_segment [expr {$count / $segments}]
+    set lsb [expr {double($period) / $count}]
+    set fine_sums {}
+    set coarse_steps {}
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set first [expr {$segment * $per_segment}]
+        set last [expr {$first + $per_segment - 1}]
+        set next [expr {($first + $per_segment) % $count}]
+        foreach code [list $first $last] {
+            if {![dict exists $offsets $code]} {
+                error "the trim pick has no offset for code $code"
+            }
+        }
+        lappend fine_sums [expr {[dict get $offsets $last] - [dict get $offsets $first]}]
+        set coarse [expr {[dict get $offsets $next] - [dict get $offsets $first]}]
+        if {$next == 0} {
+            set coarse [expr {$coarse + $period}]
+        }
+        lappend coarse_steps $coarse
+    }
+    set best {}
+    set index 0
+    foreach gain $gains {
+        set scale [expr {$gain / double($present)}]
+        set worst 0.0
+        foreach fine_sum $fine_sums coarse $coarse_steps {
+            set fine [expr {$fine_sum * $scale / ($per_segment - 1)}]
+            set boundary [expr {$coarse - $fine_sum * $scale}]
+            set worst [expr {max($worst, abs($fine / $lsb - 1), abs($boundary / $lsb - 1))}]
+        }
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $index $worst]
+        }
+        incr index
+    }
+    if {$best eq ""} {
+        error "the trim pick needs one trim code or more"
+    }
+    return $best
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of an empty list"
+    }
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+    }
+    expr {$total / [llength $values]}
+}
+
+# mean of the last window values less the mean of the window before them
+proc measure::window_move {values window} {
+    if {$window < 1 || [llength $values] < 2 * $window} {
+        error "a window move needs two windows of $window values, got [llength $values]"
+    }
+    set last [lrange $values end-[expr {$window - 1}] end]
+    set before [lrange $values end-[expr {2 * $window - 1}] end-$window]
+    expr {[mean $last] - [mean $before]}
+}
+
+# the fewest values after which the window move stays under limit for every
+# longer run of them, so that a turning point that merely passes the test
+# once does not count
+proc measure::settled_at {values window limit} {
+    set count [llength $values]
+    if {abs([window_move $values $window]) >= $limit} {
+        error "the values have not settled by their end"
+    }
+    set result $count
+    for {set length $count} {$length >= 2 * $window} {incr length -1} {
+        if {abs([window_move [lrange $values 0 [expr {$length - 1}]] $window]) >= $limit} {
+            break
+        }
+        set result $length
+    }
+    return $result
+}
+
+# 1 when a lead started step away from lock has moved back against the step
+# by at least a quarter of it, so that cycle-to-cycle wander of a few
+# picoseconds cannot pass for a correction, 0 otherwise
+proc measure::correction_sign {start final step} {
+    if {$step == 0} {
+        error "a correction needs a step"
+    }
+    set move [expr {$final - $start}]
+    expr {$move * $step < 0 && abs($move) >= abs($step) / 4.0}
+}
+
+# least margin of a data edge against the capturing clock: each edge's delay
+# after the clock edge that launched it, folded into one period, against the
+# flop's setup and hold for that edge; times in seconds
+proc measure::capture_margin {period rise_delay fall_delay setup_rise hold_rise setup_fall hold_fall} {
+    foreach name {period rise_delay fall_delay setup_rise hold_rise setup_fall hold_fall} {
+        if {![string is double -strict [set $name]]} {
+            error "capture margin: $name is not a number: [set $name]"
+        }
+    }
+    if {$period <= 0} {
+        error "capture margin: the period must be positive"
+    }
+    foreach delay [list $rise_delay $fall_delay] {
+        if {$delay < 0 || $delay > $period} {
+            error "capture margin: a delay of [format %.4g $delay] lies outside one period"
+        }
+    }
+    set margins [list \
+        [expr {$period - $rise_delay - $setup_rise}] [expr {$rise_delay - $hold_rise}] \
+        [expr {$period - $fall_delay - $setup_fall}] [expr {$fall_delay - $hold_fall}]]
+    tcl::mathfunc::min {*}$margins
+}
+
+# logic levels of node voltages; a level between 20% and 80% of the supply
+# is neither and fails
+proc measure::logic_levels {values supply} {
+    set bits {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a voltage: $value"
+        }
+        if {$value > 0.8 * $supply} {
+            lappend bits 1
+        } elseif {$value < 0.2 * $supply} {
+            lappend bits 0
+        } else {
+            error "[format %.3g $value] V is no logic level at a [format %.3g $supply] V supply"
+        }
+    }
+    return $bits
+}
+
+# ck steps from each state of a counter into the cycle through start, from
+# its next-state map; -1 where a state never enters it. The cycle through
+# start must hold exactly length states.
+proc measure::settling_steps {next start length} {
+    if {![dict exists $next $start]} {
+        error "the state map has no state $start"
+    }
+    set cycle [list $start]
+    set state [dict get $next $start]
+    while {$state ne $start} {
+        if {![dict exists $next $state]} {
+            error "the state map has no successor for $state"
+        }
+        if {$state in $cycle || [llength $cycle] > [dict size $next]} {
+            error "the counter leaves $start and never returns"
+        }
+        lappend cycle $state
+        set state [dict get $next $state]
+    }
+    if {[llength $cycle] != $length} {
+        error "the cycle through $start holds [llength $cycle] states, not $length"
+    }
+    set result [dict create]
+    dict for {first -} $next {
+        set state $first
+        set steps 0
+        while {$state ni $cycle && $steps <= [dict size $next]} {
+            if {![dict exists $next $state]} {
+                error "the state map has no successor for $state"
+            }
+            set state [dict get $next $state]
+            incr steps
+        }
+        dict set result $first [expr {$state in $cycle ? $steps : -1}]
+    }
+    return $result
+}
+
+# values of a sampled signal at each of a list of times, by linear
+# interpolation in one pass over the data; every time must lie inside it
+proc measure::sample {times values marks} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a signal needs two samples or more of each"
+    }
+    foreach mark $marks {
+        if {![string is double -strict $mark]} {
+            error "not a time: $mark"
+        }
+    }
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {$later <= $earlier} {
+            error "times must rise"
+        }
+    }
+    set order [lsort -real -indices $marks]
+    set result [lrepeat [llength $marks] {}]
+    set index 0
+    set count [llength $times]
+    foreach position $order {
+        set mark [lindex $marks $position]
+        if {$mark < [lindex $times 0] || $mark > [lindex $times end]} {
+            error "[format %.6g $mark] s lies outside the data"
+        }
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $mark} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lset result $position [expr {$v0 + ($v1 - $v0) * ($mark - $t0) / double($t1 - $t0)}]
+    }
+    return $result
+}

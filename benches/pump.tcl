@@ -7,7 +7,8 @@ set pump_trim_step 0.032
 set pump_first_codes {7 7 15 8 8 16 17 17 17 23 23 31 24 24}
 set pump_repeat_code 17
 set pump_integrator 1e-12
-set pump_spur_codes {7 15 23 31}
+# the spur's worst codes and the drift's segment ends, in one short run an end
+set pump_spur_codes {0 7 8 15 16 23 24 31}
 
 # One reference period a slot, each a code and the applied lead of fdiv1 over
 # the reference. A pass opens with code 0 half a bracket early and half a

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -49,3 +51,14 @@ def test_wrong_header_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.read_curves(tmp_path / "none.csv")
+
+
+def test_main_draws_curves(tmp_path):
+    output = tmp_path / "curves.png"
+    table = pathlib.Path(__file__).parent / "cases" / "curves_typical.csv"
+    assert plots.main(["curves", str(table), str(output)]) == 0
+    assert output.stat().st_size > 1000
+
+
+def test_main_refuses_missing_table(tmp_path):
+    assert plots.main(["curves", str(tmp_path / "none.csv"), str(tmp_path / "curves.png")]) == 1
