@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements and the plan. A second reading of the plan added three
-cases (S1 to S3). Every finding below was worked by hand on the kit's model
-values. The last column names the test or run that covers it now, or says
-that its test comes with a later part and is on the pending list.
+cases (S1 to S3). Those findings were worked by hand on the kit's model
+values. The first transistor loop was reviewed at its landing (R9 to R21),
+from whole sign-off runs, bench runs at two crossings of the ranges and the
+README's commands on a clean clone, and by reading the updated plan. The last
+column names the test or run that covers each finding now, or says that it is
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,8 @@ that its test comes with a later part and is on the pending list.
        picks the nearer one.
      - ``measure::bracket_band`` applies the rule to the ring bench's
        tuning curves in the ``blocks`` and ``loop`` benches, with tcltest
-       cases for both end bands. The logic bench and its planted fault come
-       with the logic (pending).
+       cases for both end bands, and the cross-temperature margin. The logic
+       bench's band cases and its planted farther-band fault.
    * - R2
      - The search counts while the filter is still charging to the preset
        voltage, reads 13 % slow and ends one band too high.
@@ -35,14 +38,17 @@ that its test comes with a later part and is on the pending list.
      - Preset from reset through a divider of at most 5 kohm, and a wait
        of 512 reference cycles before every search.
      - The filter bench prints the preset settling time and voltage at each
-       corner. The sequencer's wait comes with the logic (pending).
+       corner. The logic bench's case preset_wait fails with the wait
+       removed.
    * - R3
      - The divider edge reaches the logic inside the reference flops'
        window in lock, so a binary count misreads a carry and drops lock.
      - serious
      - Gray-coded counter in the fdiv domain, two-flop synchroniser, a
        listed crossing, and fdiv declared in the flow's constraints.
-     - Comes with the logic and its flow (pending).
+     - The logic bench's case fdiv_in_reference_window sweeps the edge
+       through the reference edge in 1 ps steps. The flow's constraints
+       come with the flow (pending).
    * - R4
      - The loop budget left out the bias and filter spread, giving 54.9
        degrees at slow and 0.99 MHz at fast.
@@ -51,13 +57,14 @@ that its test comes with a later part and is on the pending list.
        measured oscillator gain, and a weak-inversion bias (S3).
      - The filter bench prints C2/C1 with the ring as its load, and the
        linear model prints bandwidth and phase margin from the corner's own
-       benches. The corner rows are pending.
+       benches, at the corner and both temperature ends.
    * - R5
      - A planted swap of two fine thermometer lines cannot move DNL, since
        the IDAC units are equal.
      - serious
      - The planted slip is one IDAC unit at twice its width.
-     - Comes with the trim pick on the pump bench (pending).
+     - The planted IDAC unit at twice its width fails the pump bench's
+       nominal DNL row (``dnl_nominal``).
    * - R6
      - The benches as planned would exceed a bench's time limit, and a loop
        started from an operating point cannot start in lock.
@@ -81,6 +88,119 @@ that its test comes with a later part and is on the pending list.
      - minor
      - Each number was corrected in the plan.
      - The rows and benches that hold each of them.
+   * - R9
+     - Inside one coarse segment the pump bench's steps scattered from 23 to
+       45 ps, and at slow pfd1's reset edge met fdiv2 at codes 16 to 19, so
+       dnl read 1.15 LSB and the gain, taken at code 16, read 88.6 uA.
+     - serious
+     - The bench runs at reltol 1e-4, integrates the charge in the
+       simulator and walks its codes so that no period follows a large
+       change. The gain is taken at code 0. Each unit's detector lines pass
+       a gate held by its select, so one detector's reset edge no longer
+       reaches the other's drivers.
+     - The ``pump`` bench prints ``repeat_spread_ps`` (one code over
+       several periods) and ``dnl_lsb`` after the trim pick at every corner
+       and at ten mismatch samples.
+   * - R10
+     - The pump bench took its current from an ideal source, so bandwidth
+       and margin never saw the bias cell, and at ss and -40 C the bandwidth
+       was estimated near 1.05 MHz.
+     - serious
+     - Every pump in every bench is fed by the bias cell. Part of the bias
+       is a gate voltage over a high-poly resistor, which falls with
+       temperature, so I_CP R2 rises about 15% from -40 to 125 C instead of
+       60%.
+     - The ``blocks`` bench prints bandwidth, phase margin and spur at both
+       temperature ends of each corner, each with its own row.
+   * - R11
+     - Whole CI runs timed out: the loop bench ran past 30 minutes, the
+       pump samples past 10 and ``blocks`` reached 21 to 25 of its 30.
+     - serious
+     - The loop is the specification's two-run replacement (a settling run
+       with the ring and dividers behavioural, then 24 reference cycles on
+       transistors from lock). The pump bench and the divider bench were
+       made cheaper, the temperature ends run only the bands and codes that
+       their figures need, and each bench's ``minutes`` is at least twice
+       its run in CI.
+     - Every bench prints the run time of each of its simulations, and the
+       README records the run times of CI's own run.
+   * - R12
+     - The ring bench loaded its outputs with kit inverters standing in for
+       the next stages.
+     - minor
+     - The ring drives the divider, retimer and buffer subcircuits, with
+       200 fF on the buffer.
+     - The ring bench in ``blocks`` and ``loop``.
+   * - R13
+     - The retimer's capture of the divider output was never measured at
+       the temperature ends.
+     - minor
+     - None needed: the measured capture window at the retimer's input is
+       about -28 to +51 ps around the clock edge at typical, far narrower
+       than the estimate.
+     - ``capture_margin_ps`` in ``blocks`` at the corner and both
+       temperature ends, with its own row of at least 150 ps.
+   * - R14
+     - The loop used 3.7 of its 14 mW while the ring's noise was not known.
+     - minor
+     - The jitter estimate found the ring's bias mirror dominant, and the
+       ring now spends 1 mW more in a low-threshold 1:1 mirror.
+     - ``jitter_ps`` in ``blocks`` with the share of each source.
+   * - R15
+     - With band 0 the fastest, a bracket kept by band code keeps the
+       farthest pair, so at fast the search ends on band 8 and fails.
+     - serious
+     - The search keeps its bracket by count.
+     - The logic bench's cases every_band_fast, every_band_slow and
+       only_band0_fast, and the planted farther-band fault.
+   * - R16
+     - A stopped reference leaves locked asserted while vctrl falls to the
+       window's floor.
+     - serious
+     - A watchdog in the fdiv domain clears locked and pump_en after four
+       fdiv periods without a reference edge.
+     - The logic bench's case reference_stops.
+   * - R17
+     - A runt reference edge under lock puts the detectors a cycle apart,
+       and the loop settles there with the count moved by 1.
+     - serious
+     - The logic samples the four detector outputs mid-period and, after
+       two periods with one still active, resets both detectors and
+       releases them again on fdiv1's falling edge.
+     - The logic bench's case reference_edge_slip at codes 8, 16 and 24.
+   * - R18
+     - The wrap from code 31 to 0, walked one LSB at a time, sweeps the
+       sampling phase through every code for about 40 us.
+     - minor
+     - None within the specification. A one-cycle modulus change of the
+       divider would make the wrap one step.
+     - The logic bench's case code_walk records the walk.
+   * - R19
+     - A band whose count passes the search but which cannot reach 1.0 GHz
+       leaves the loop at a rail with neither locked nor search_fail.
+     - minor
+     - A lock not reached within 16 windows counts as a failed try.
+     - The logic bench's case lock_timeout.
+   * - R20
+     - The README's main command ran the loop and then failed, because
+       ``signoff sim`` exits non-zero for a row without a figure, and a new
+       machine would lack the Python packages.
+     - serious
+     - ``make loop`` installs its packages and runs the loop bench through
+       ``benches/run.tcl`` outside the sign-off, so it fails only when a
+       simulation or a measurement fails. ``make test`` installs its own
+       packages too.
+     - Both commands run on a clean clone at the end of each change.
+   * - R21
+     - At ss, 1.71 V and -40 C the loop ended its 100 cycles still moving
+       1.5 ps a cycle, 65 ps short of the pump bench's offset, while the
+       16-cycle spread passed.
+     - serious
+     - The settling run lasts until the mean of the last 16 cycles moves
+       less than a tenth of an LSB from the 16 before, and prints that
+       figure and its offset against the pump bench.
+     - ``settle_move_ps`` in the ``loop`` bench with its own row, and the
+       crossing as a case of the crossing runs.
    * - S1
      - With the pumps off the two detectors free-run and can settle one
        reference cycle apart. The loop then holds zero net charge with the
@@ -93,8 +213,9 @@ that its test comes with a later part and is on the pending list.
      - The pump bench met the case: with the enable tied high, pfd2 came up
        reading fdiv2 19 ns ahead, and one unit sank 25 uA for the whole
        period at codes 8 to 15. The pump bench and the loop deck now hold
-       both detectors in reset at the start. The release in the logic and a
-       logic case at every divider phase are pending.
+       both detectors in reset at the start. The logic releases them on
+       fdiv1's falling edge (case release_every_divider_phase), and that
+       release is a kit flip-flop in the loop decks.
    * - S2
      - With the control voltage at its limit the ring runs 0.5 % fast, every
        window reads within 1 of 128, and lock is reported while the phase
@@ -102,7 +223,7 @@ that its test comes with a later part and is on the pending list.
      - serious
      - The lock detector keeps a running difference of divider and
        reference edges across windows and reports loss when it moves by 3.
-     - Comes with the logic (pending).
+     - The logic bench's case control_limit.
    * - S3
      - A strong-inversion bias gives I_CP proportional to 1/(mu R^2). On one
        fast die warming from -40 to 125 C the bandwidth reaches about
@@ -110,6 +231,6 @@ that its test comes with a later part and is on the pending list.
      - serious
      - The beta multiplier runs in weak inversion, so I_CP R2 follows
        absolute temperature alone.
-     - The bias bench prints its current at -40 and 125 C. Bandwidth,
-       margin and spur at both temperature ends of each corner come with the
-       corner model (pending).
+     - The bias bench prints its current at -40 and 125 C, and ``blocks``
+       prints bandwidth, margin and spur at both temperature ends of each
+       corner (R10).

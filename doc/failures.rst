@@ -5,7 +5,9 @@ Each entry is a failure met while the design was built, with its cause and
 the fix now in the sources. Every figure here is from the schematic: from the
 block's own bench run by hand with ``tclsh benches/sim.tcl`` at typical
 unless a corner is named, from a ``make swap`` run of the loop where the note
-says so, or from a scratch copy of a bench where the note says so.
+says so, from a ``signoff sim`` run of the named bench, or from a scratch
+copy of a bench where the note says so. Jitter figures are estimates from
+device noise and simulated sensitivities, from the model.
 
 Behavioural loop locked 1 ns off
 --------------------------------
@@ -241,3 +243,206 @@ Multiplied devices and mismatch
 
 A device multiplied with ``m`` alone keeps the kit's mismatch term at the size
 of a single device. Every multiplied pump device also carries ``mult``.
+
+Pump bench charge drifted between periods
+-----------------------------------------
+
+At reltol 3e-4 the charge of one code drifted by 0.5 fC (about 5 ps of
+offset) over ten consecutive periods, so steps inside one coarse segment
+read from 23 to 45 ps. ngspice's ``meas integ`` of the held source's current
+also differed by up to 1.7 fC a period from the charge the simulator itself
+integrated. The bench runs at reltol 1e-4 and integrates the current with an
+F source into 1 pF, and prints the spread of one code over several periods
+(``repeat_spread_ps``, 0.27 to 0.85 ps in the ``pump`` bench at the three
+corners).
+
+Pump periods read after a code change
+-------------------------------------
+
+The first period after seven IDAC units switch read about 5 ps off, and the
+first after a unit moves from pfd2 to pfd1 about 4 ps off. Windows closing
+2 ns after the pulses cut their tails, so the gain read 101 against 108 uA.
+The second pass walks the fine code up and down alternately, a code is
+repeated after a larger jump, and codes change 10 ns after the divider edge.
+
+Reset edge coupled into the other detector's units
+--------------------------------------------------
+
+One and-or driver per switch took both detectors' lines, so pfd1's reset edge
+reached the drivers of the units on pfd2, and the step from code 22 to 23 was
+41 ps at typical. An ideal dump node (41.0 ps) and ideal bias lines (40.8 ps)
+left it unchanged, while tying off the unused detector's inputs gave 29.7 to
+32.6 ps. Each unit's detector lines now pass a gate held by its select ahead
+of the drivers. The coarse steps then came out 249, 257, 263 and 231 ps, and
+narrower pull-ups on the pfd2 path give 245, 251, 256 and 248 ps.
+
+Narrow IDAC device in the planted fault
+---------------------------------------
+
+An IDAC pfet drawn at w=2 instead of w=1 (l=8) carries 1.34 times the
+current, not 2, because of the narrow-width effect, and the planted fault
+gave only 0.465 LSB. The planted unit is two fingers (m=2), which doubles it.
+
+Pump bench operating point at fast
+----------------------------------
+
+After ``reset`` at fast the operating point settled with the bench's input
+inverters at mid-rail and the bias cell off. The bench sets node values with
+``.nodeset`` and refuses a pass that starts with more than 1 uA into vctrl.
+
+Ring noise from its bias mirror
+-------------------------------
+
+The first jitter estimate was 25.9 ps at typical, with the ring at
+-79.4 dBc/Hz at 1 MHz. One regular-threshold nfet diode, mirrored 1:5 into
+the starve devices, gave 80% of the ring's noise, since its flicker is about
+13 dB above a low-threshold device's of the same size. The n side now
+mirrors 1:1 on low-threshold devices and the p-side branch runs at three
+times its current, which gives 7.7 ps at typical for 1 mW more in the ring.
+On the way, the n mirror at 1:1 alone gave 15.2 ps and low-threshold devices
+alone 12.0 ps. The kit's ``res_high_po_0p35`` ignores ``m`` and ``mult``, so
+the ring's resistors are repeated in parallel.
+
+Ring bench with its real loads
+------------------------------
+
+The divider, retimer and buffer as the ring's loads cost about four times as
+much a time step as the kit inverters that stood in for them, and the first
+point's fixed 4 ps step alone cost about 10 s. The bench runs fewer points a
+band, eight cycles a point, and sizes its first window from a guess. The
+impulse-sensitivity run keeps only the loads' input stages, which sit behind
+the ring's level restorers.
+
+Oscillator gain from two runs
+-----------------------------
+
+A parabola through points from two runs 40 mV apart read 548 against
+519 MHz/V at slow and 125 C. Where a temperature end is the corner's own
+temperature, the corner's own slope is used.
+
+Bias with a falling share, first cut
+------------------------------------
+
+A share of 53% falling with temperature gave 11.65 uA at typical, its output
+without a cascode raised the compliance error from 0.34% to 2.4%, and its
+low-threshold output leaked 1.3 nA when disabled at slow. The share was
+resized, the output has a cascode on the shared gate, and the node between
+the output devices is grounded in shutdown.
+
+Band search restart
+-------------------
+
+A band search cut short by the enable bit kept running, and its late result
+ended the next search on band 4 instead of 6 in the logic bench. A start now
+restarts the search from any state, and the calibration case checks it.
+
+Coarse steps spread by detector mismatch
+----------------------------------------
+
+Under mismatch at typical, sample 10 of the ``pump`` bench gave 0.73 LSB of
+DNL after its trim pick, with coarse spans of 234.5, 242.6, 250.1 and
+272.8 ps, while the other nine samples stayed at or under 0.41 LSB. No trim
+can correct it, because the trim scales only the fine steps. Hand runs of
+that sample (signoff's header with seed 10, the mismatch of a group of
+devices turned off by a large ``mult``) found the cause in the detectors.
+With every pump device's mismatch removed the wrap stayed at 272 ps, and
+with only the detectors' kit flip-flops matched the spans became 242.5,
+249.9, 258.9 and 248.6 ps and DNL 0.26 LSB. A timing skew between the two
+detectors adds a quarter of itself to each coarse step and takes three
+quarters off the wrap. A Monte Carlo run of the detectors alone gives a
+skew of 34 ps sigma, and the kit's larger flip-flops (``dfrtp_2``,
+``dfrtp_4``) give 37 and 38 ps.
+
+The attempts on record, each on the same sample:
+
+#. The trim picked from each sample's measured steps: 0.73 LSB, since the
+   error is in the coarse steps.
+#. Gates on each unit's detector lines, so that one detector's reset edge
+   does not reach the other's drivers: nominal DNL fell from 0.38 to
+   0.21 LSB, sample 10 unchanged.
+#. Narrower pull-ups on the pfd2 path to even the nominal coarse steps:
+   sample 10 unchanged.
+#. Eight sizings of the pump's drivers, steering switches and line buffers:
+   0.58 to 0.94 LSB. The better ones only shift timing between the two
+   detector paths, which would hurt samples skewed the other way, so none
+   was kept.
+
+Halving the flip-flops' mismatch alone gives 0.48 LSB in that sample. The
+row stays open until the two detectors are matched in their own circuit,
+with flip-flops and output drivers well above minimum size.
+
+Behavioural oscillators drifted apart
+-------------------------------------
+
+The first settling run made fdiv1 and fdiv2 with two XSPICE ``d_osc``
+oscillators on one control voltage. Their phases drifted apart by about
+0.64 ps a cycle, so the gap between fdiv1 and fdiv2 shrank from 999 to 904 ps
+over 122 cycles. With two units on each detector the loop balances where the
+lead is about half the gap plus 125 ps, so the lead walked down about 0.3 ps
+a cycle and the run locked 45 to 53 ps below the pump bench's offset. The
+settling figure read 3.04, 4.69 and 8.26 ps at typical, slow and fast in the
+``loop`` bench. fdiv2 is now fdiv1's oscillator through a digital delay of one
+locked ring period, which gives 2.66, 1.24 and 1.75 ps and offsets within
+7.2 ps of the pump bench. A run at code 11 with the two oscillators, where
+pfd2 carries one unit, gave 2.49 ps and 18.8 ps low, which pointed to the gap
+rather than to the detectors' edge coincidence at code 19.
+
+Behavioural ring edges
+----------------------
+
+A ring model that integrates its phase on a capacitor and shapes its output
+smoothly let the simulator step over the fdiv edges, for about 50 ps of
+cycle-to-cycle scatter at 200 ps steps, and at 50 ps steps it cost 1.85 s a
+cycle. ``d_osc`` places its edges exactly at 500 ps steps, but in ngspice 45
+it ignores its delay parameters and its first rising edge starts from
+mid-rail, so the detectors are released on its first falling edge. Fixed
+40 ps edges made the run lock 8 ps lower than the retimer's measured 61 ps
+edges, so the trial run measures the rise time first.
+
+Settling test at the turning point
+----------------------------------
+
+At its turning point a step's undershoot passes the test of 16 cycles
+against the 16 before once (the linear model does at cycle 41). The test
+must hold from there to the end of the run, and a tcltest case covers it.
+
+Transistor run started off frequency
+------------------------------------
+
+The ring in the loop runs 0.95 to 1.4 per mille fast against the ring
+bench's curve at the same control voltage (1.16 per mille slow at ss, 1.71 V
+and -40 C), so a transistor run started at the settling run's voltages walked
+off. The trial run measures the error and the start voltages are trimmed by it.
+
+Divider bench time
+------------------
+
+Each of the divider's 32 start states was a run of its own with
+``alterparam`` and ``reset``, and ``reset`` reads the kit models again, so the
+bench took 165 s. All 32 states are now forced in one transient by strong
+bench device pairs on the slave nodes and released (13 s). Kit tri-state
+buffers could not overdrive the flop's output inverter or its keeper.
+
+Divider power printed as a table
+--------------------------------
+
+A node named ``supply`` shadowed the deck's ``.csparam supply``, so the
+power figure was computed from a waveform and printed 5,000 rows. The node
+is ``vlogic``.
+
+Clock-path bench at fast
+------------------------
+
+The window that probes the ring's control voltage was too short for a ring
+starting about 10% slow, and a vector made after ``tran`` was lost to
+``destroy all``. The window is 4 ns, the vector is made before the first run,
+and the last run is sized from the probed frequency.
+
+Control voltage at the window's edge in the time model
+------------------------------------------------------
+
+Clipping only the ripple capacitor's voltage at the window's edge while C2
+kept charging let the control voltage creep past the edge, and a loop held
+at the edge read a headroom of exactly 0, which meets its row. Both
+capacitors are clipped where a source loses compliance, and the headroom is
+printed as minus the overshoot there, so a railed loop fails.
