@@ -30,20 +30,13 @@ proc main {mode} {
             jitter_estimate $band $vlock $kvco $gain $r2 $c1 $c2
 
             # the short pump runs at the temperature ends serve the spur, the
-            # time model and the drift; an end at the corner's temperature
-            # takes the pump bench's own offsets
+            # time model and the drift
+            # The drift runs its own short run at an end that is the corner's
+            # temperature, because the pump bench there runs at its picked
+            # trim and the short runs at the default one.
             set pumps [model_ends $ends $gain]
             timeline_figures [file join $work curves_ends.csv] $gain $r2 $c1 $c2
             divider_check
-            set corner_pump [dict create gain $gain folder [file join $work pump] offsets {}]
-            for {set code 0} {$code < 32} {incr code} {
-                dict set corner_pump offsets $code [lindex $offsets $code]
-            }
-            foreach end {cold hot} {
-                if {![dict exists $pumps $end]} {
-                    dict set pumps $end $corner_pump
-                }
-            }
             drift_figures $band $vlock $kvco $pumps
             foreach block {bias pfd} {
                 lassign [bench $block] folder log
