@@ -13,7 +13,7 @@ LOOP = dict(icp=100e-6, kvco=500e6, r2=3.9e3, c1=4.7e-12, c2=165e-12)
 # ngspice output
 
 def test_raw_file_gives_each_device_flicker_and_thermal():
-    frequency, vectors = noise.read_raw(CASES / "noise_two_devices.raw")
+    frequency, vectors = noise.read_raw(CASES / "noise_two_devices.txt")
     spectra = noise.device_spectra(vectors)
     assert list(frequency) == [1e3, 1e6]
     assert sorted(spectra) == ["xa.msky130_fd_pr__nfet_01v8", "xb.x0.rbody"]
@@ -26,9 +26,9 @@ def test_raw_file_gives_each_device_flicker_and_thermal():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("noise_garbled.raw", "not a number"),
-    ("noise_truncated.raw", "holds"),
-    ("no_such_file.raw", "no noise file"),
+    ("noise_garbled.txt", "not a number"),
+    ("noise_truncated.txt", "holds"),
+    ("no_such_file.txt", "no noise file"),
 ])
 def test_broken_raw_file_fails(name, message):
     with pytest.raises((ValueError, OSError), match=message):
@@ -37,7 +37,7 @@ def test_broken_raw_file_fails(name, message):
 
 def test_negative_device_noise_fails():
     with pytest.raises(ValueError, match="negative"):
-        noise.read_spectra(CASES / "noise_negative.raw")
+        noise.read_spectra(CASES / "noise_negative.txt")
 
 
 # integration

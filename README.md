@@ -16,10 +16,15 @@ which puts fdiv1 ahead of the reference by
 
     dt = I_DAC·T_REF/I_CP + (I_CP2/I_CP)·T_VCO
 
-so code = 8·coarse + fine maps onto dt in steps of T_REF/640 = 31.25 ps. The
-technique follows section II of "Beamforming Transmitter IC for Far-Field
-Wireless Charging" (S.-J. Hur, J.-H. Kim, M.-S. Park, H.-W. Kim and K.-Y. Lee,
-2024), here with current-steering pumps and a down-only IDAC.
+so code = 8·coarse + fine maps onto dt in steps of T_REF/640 = 31.25 ps. A
+4-bit trim scales the IDAC's unit so that eight fine steps equal one coarse
+step. The technique follows section II of "Beamforming Transmitter IC for
+Far-Field Wireless Charging" (S.-J. Hur, J.-H. Kim, M.-S. Park, H.-W. Kim and
+K.-Y. Lee, 2024), here with current-steering pumps and a down-only IDAC.
+
+The logic (ctrl) starts the loop, searches the oscillator band, watches lock
+and reruns the search when lock is lost, and walks phase and trim codes one
+LSB at a time. It runs in the reference domain and counts fdiv in its own.
 
 ## Block diagram
 
@@ -33,84 +38,171 @@ ref ──► refbuf ──┬──────────► pfd1 ──► u
                             divider ◄─┴── clk_div ── vco ◄── filter
                                                      │
                                           clk_out ───┴──► buffer ──► out (200 fF)
+
+ctrl (reference domain): sequencer, band search, lock detector, registers,
+code controller; fdiv1 and up1, dn1, up2, dn2 in; band, codes, trim, preset,
+pump_en, pfd_en, osc_en, bias_en out
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in
-ngspice with the kit's models, junction areas and estimated wire loads. Each
-column is one corner of signoff/goshift.limits.toml (typical: tt, 1.8 V, 27 C;
-slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast: ff, 1.89 V,
--40 C, low resistors and capacitors). The run column names the bench that
-printed the figure, in `signoff sim signoff/goshift.toml BENCH --corner
-CORNER` and again, with the same values, in the `signoff run` of CI. The run
-times are those of CI, where about six benches share eight cores. The loop
-figures come from the whole transistor deck, started at code 19 (coarse 2,
-fine 3, trim 7) with a 0.5 ns phase error and run for 100 reference cycles.
+Every figure below is from CI's own `signoff run` of commit 8f91e71, the run
+recorded with this README. The analog blocks are schematics simulated in
+ngspice with the kit's models, junction areas and estimated wire loads; no
+block is drawn yet. Each column is one corner of signoff/goshift.limits.toml
+(typical: tt, 1.8 V, 27 C; slow: ss, 1.71 V, 125 C, high resistors and
+capacitors; fast: ff, 1.89 V, -40 C, low resistors and capacitors). Rows
+that name the ends come from the same bench's runs at -40 and 125 C at the
+corner's process and supply.
 
-| Figure | Typical | Slow | Fast | Limit | Run |
+The run column names the bench and the part of it that made the figure:
+
+| Run | What it is |
+|---|---|
+| blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
+| blocks: pump | pump bench, the 32 codes in one transient after a first pass that picks the trim, pump fed by the bias cell (schematic) |
+| blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches |
+| blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
+| loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors, pump and filter on transistors, from a 0.5 ns phase error at code 19 |
+| loop: transistors | every block on transistors for 24 reference cycles, started in lock one LSB past the pump bench's offset, figures over the last 16 |
+| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim |
+| logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model |
+
+| Row | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lock wander, last 16 reference cycles (ps) | 14.8 | 18.7 | 9.1 | 31.25 | loop |
-| Count error, last 16 reference cycles | 0 | 0 | 0 | 0 | loop |
-| Settled lead of fdiv1 at code 19 (ps) | 603.0 | 633.8 | 617.3 | | loop |
-| Same lead from the pump bench (ps) | 599.4 | 610.8 | 603.7 | | loop |
-| Supply power in lock (mW) | 3.72 | 3.25 | 4.22 | 14 at typical | loop |
-| Bench run time (min) | 18.0 | 17.9 | 20.4 | | loop |
-| Band chosen for 1.0 GHz by the bracket rule | 6 | 0 | 15 | | blocks |
-| Control voltage for 1.0 GHz in that band (V) | 0.933 | 0.841 | 0.810 | | blocks |
-| K_VCO there (MHz/V) | 510 | 519 | 555 | | blocks |
-| Band set inside the window (GHz) | 0.56 to 1.58 | 0.39 to 1.21 | 0.85 to 2.21 | 0.9 to 1.1 covered | blocks |
-| I_CP from the pump bench (uA) | 101.5 | 88.6 | 98.4 | | blocks |
-| Largest DNL of the 32 steps, trim 7 (LSB) | 0.45 | 1.15 | 0.39 | 0.5 after trim | blocks |
-| Same under mismatch, 10 samples (LSB) | 0.34 to 0.65 | | | 0.5 after trim | pump |
-| Unity-gain frequency, linear model (MHz) | 1.50 | 1.56 | 1.36 | 1.45 to 1.55 typical, 1 to 2.5 | blocks |
-| Phase margin, linear model (deg) | 66.1 | 65.2 | 64.9 | 55 | blocks |
-| C2/C1 with the ring as load | 36.6 | 36.7 | 36.5 | | blocks |
-| Preset settling to 5 mV (us) | 7.0 | 9.3 | 5.2 | | blocks |
-| Divider start states that miss the ratio | 0 of 32 | 0 of 32 | 0 of 32 | | blocks |
-| Bench run time (min) | 10.1 | 10.3 | 11.0 | | blocks |
+| Lowest frequency of the band set (GHz) | 0.572 | 0.391 | 0.874 | at most 0.9 | blocks: ring |
+| Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
+| Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
+| Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
+| Unity-gain frequency (MHz) | 1.497 | 1.645 | 1.482 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency, ends (MHz), lower end | 1.359 | 1.345 | 1.482 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency, ends (MHz), higher end | 1.727 | 1.645 | 1.752 | 1 to 2.5 | blocks: model |
+| Phase margin (deg) | 66.0 | 64.7 | 64.9 | at least 55 | blocks: model |
+| Phase margin, worse end (deg) | 65.1 | 64.7 | 64.9 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.76 | 8.88 | 7.58 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -42.4 | -43.3 | -40.1 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -41.6 | -43.3 | -39.3 | at most -35 | blocks: pump and model |
+| Largest DNL after trim (LSB) | 0.207 | 0.225 | 0.109 | under 0.5 | blocks: pump |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.731 (sample 10) | | | under 0.5 | pump |
+| Phase drift, -40 to 125 C, worst code (ps) | 7.0 | 27.5 | 19.0 | at most 62.5 | blocks: clock path, pump and model |
+| Control headroom through the ramp (mV) | 285 | 324 | 207 | at least 0 | blocks: model |
+| Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
+| Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
+| Lock wander, last 16 cycles (ps) | 5.5 | 10.8 | 10.1 | at most 31.25 | loop: transistors |
+| Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
+| Supply power in lock (mW) | 4.78 |  |  | at most 14 at typical | loop: transistors |
+| Correction of a one-LSB error, right sign | 1 | 1 | 1 | 1 | loop: transistors |
+| Settling, move of the last 16 cycles' mean (ps) | 2.66 | 1.24 | 1.75 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 8.7 | 5.6 | 10.7 | at most 20 | loop: settling and model |
+| Logic bench, failed checks | 0 |  |  | 0 | logic |
+| Outputs unknown after reset | 0 |  |  | 0 | logic |
 
 The linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same
-run and the detector's half-period delay. R2 (3.74 kohm at typical) was set
-from the typical K_VCO and I_CP for 1.50 MHz. The slow I_CP reads low because
-its gain periods at code 16 fall where pfd1's reset edge meets fdiv2, which
-also sets the slow DNL, and the trim is not yet picked from the measured
-steps.
+run and the detector's half-period delay. R2 was set from the typical K_VCO
+and I_CP for 1.50 MHz. Jitter is an estimate from device noise and simulated
+sensitivities: the ring's impulse sensitivity from charge kicks in one
+transient, the devices' noise from .noise at 16 bias points of the cycle,
+and the pump, IDAC, R2, bias, refbuf and retimer from .noise, each shaped by
+the closed loop. ngspice has no periodic noise analysis and its devices are
+silent in transient, so no random jitter here comes from a transient.
 
-The lock transient below is from the typical `loop` run of CI. The reference
-starts 0.5 ns away from lock, with the control voltage preset to the ring
-bench's lock voltage, and the detectors are held in reset until just before
-the first divider edge.
+DNL under mismatch is missed in one of the ten samples. Its coarse steps
+spread with the timing skew between the two detectors' kit flip-flops, which
+no trim corrects (Design failures, "Coarse steps spread by detector
+mismatch"). The logic's OpenROAD flow, the drawn pump, the block benches at
+the crossings of the ranges and the datasheet are not built yet.
+signoff/pending lists each open item with its reason, and CI prints that
+list.
+
+The run times below are from the same CI run, in which up to eight benches
+shared eight cores. The whole `.ci/run` took 23.9 minutes, of which the
+benches took 16.6 and the three planted faults 6.9, and all three faults
+were caught. Each `minutes` is at least twice its bench's run here, because
+machines of CI's kind differ by about two times (blocks ran with 40 set and
+was raised to 50 after this run):
+
+| Bench | Typical | Slow | Fast | minutes set |
+|---|---|---|---|---|
+| blocks | 9.5 | 9.3 | 9.9 | 50 |
+| loop | 12.8 | 12.4 | 14.4 | 60 |
+| pump, nominal | 4.2 | | | 25 |
+| pump, 10 mismatch samples, each | 3.0 to 5.3 | | | 25 |
+| logic | 1.2 | | | 10 |
+
+The lock transient below is from the loop bench's settling run at typical,
+with the linear model on the same step.
 
 ![lock transient at typical](doc/lock_transient.png)
 
-Jitter, spur, the cross-temperature margin, phase drift, the temperature
-ramp, the model's agreement with the transistors and the logic are not built
-yet, and DNL is missed at slow. signoff/pending lists each of them with its
-reason, and CI prints that list.
+![tuning curves at typical, both temperature ends](doc/tuning_curves.png)
+
+![phase noise by source at typical](doc/phase_noise.png)
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| bias | beta multiplier with its pair in weak inversion, so I_CP·R2 follows absolute temperature, with a start-up latch; 10 uA into the pump |
-| pump | four steering units of 25 uA driven by pfd1 or pfd2 per coarse bit, a follower holding the dump node at vctrl, an IDAC of seven 156 nA units and its 4-bit trim |
+| bias | beta multiplier with its pair in weak inversion and a start-up latch; part of its output is a gate voltage over a high-poly resistor, which falls with temperature, so I_CP·R2 rises about 15% from -40 to 125 C; 10 uA into the pump |
+| pump | four steering units of 25 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 156 nA units and its 4-bit trim |
 | pfd | tri-state detector from kit flip-flops with an enable that holds both in reset; complementary outputs for the steering switches |
 | refbuf | reference input buffer built like the output buffer |
 | retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period |
 | divider | TSPC divide-by-2 and a self-correcting static divide-by-10 |
 | filter | R2 in high-poly resistor, C2 and C1 in MIM, preset switch to a vdd/2 divider that draws current only while preset |
-| vco | three current-starved stages, 4-bit MIM bands, a threshold-referenced floor current, level-restored outputs |
+| vco | three current-starved stages on a low-threshold 1:1 mirror, 4-bit MIM bands, a threshold-referenced floor current, level-restored outputs |
 | buffer | tapered inverter chain into the 200 fF sampler |
 
 Each block is one hand-written subcircuit in circuits/. The top level,
-circuits/goshift.spice, connects them and is included by the loop deck. The
-control inputs (band, coarse, fine, trim, enables, preset) come from logic
-that is not built yet, so the benches drive them as static levels.
+circuits/goshift.spice, connects them and is included by the loop decks. In
+the loop decks the detectors are released by the logic's one synthesised
+gate, a kit falling-edge flip-flop (sky130_fd_sc_hd__dfrtn_1) clocked by
+fdiv1 with pump_en as data. The other controls are static levels there.
+
+## Logic
+
+ctrl is synthesisable SystemVerilog in rtl/, one module a file, with an
+active-low asynchronous reset. The band search waits 512 reference cycles
+after preset, counts fdiv over 128 reference cycles against 128, keeps its
+bracket by count (band 0 is the fastest), and sets search_fail when the
+chosen band's count lies outside 107 to 154, with three retries. Lock is
+declared when the running difference of divider edges and reference cycles
+stays within 1 over four windows of 128, and lost when it moves by 3. A
+watchdog in the fdiv domain clears locked and pump_en when the reference
+stops. Under lock the four detector outputs are sampled at the reference's
+falling edge, and two periods in a row with one still active reset both
+detectors, which are released again on fdiv1's falling edge. fdiv is counted
+by a Gray-coded counter and crosses by a two-flop synchroniser.
+
+| Port | Direction | Description |
+|---|---|---|
+| rst_n | input | active-low asynchronous reset |
+| ref_clk | input | 50 MHz reference |
+| fdiv1 | input | divider edge after the retimer |
+| up1, dn1, up2, dn2 | input | detector outputs, sampled mid-period under lock |
+| reg_addr[2:0], reg_wdata[7:0], reg_write | input | register port |
+| reg_rdata[7:0] | output | read data, registered |
+| band[3:0], trim[3:0] | output | oscillator band and IDAC trim |
+| coarse_t[2:0], fine_t[6:0] | output | thermometer codes, changed at the reference's falling edge |
+| preset, pump_en, pfd_en, osc_en, bias_en | output | analog controls; preset is high in reset |
+| locked, search_fail | output | status |
+
+Writes take effect at a rising reference edge. Unused bits and addresses
+read as zero, and writes to them change nothing.
+
+| Address | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|
+| 0 | [4:0] | 0 | read/write | phase code, walked one LSB every 64 reference cycles |
+| 1 | [3:0] | 7 | read/write | trim, walked the same way |
+| 2 | [0] enable, [1] band override | 0x01 | read/write | enable low holds the loop idle with preset on; setting it again restarts from the 512-cycle wait |
+| 3 | [3:0] | 0 | read/write | band used without a search while the override bit is set |
+| 4 | [0] locked, [1] search_fail, [2] stopped, [4:3] failed tries | 0 | read only | status |
+| 5 | [3:0] | 0 | read only | band in use |
+| 6 | [4:0] | 0 | read only | code now at the pumps |
+| 7 | | 0 | | unused |
 
 ## Running
 
-Run the transistor loop at typical and redraw its lock transient:
+Run the loop bench at typical and redraw its lock transient:
 
     make loop
 
@@ -118,10 +210,16 @@ Run the tests and the whole sign-off:
 
     make test
 
-`make blocks` runs the block benches and the linear model at one corner
-(`CORNER=slow` or `fast` for the others), and `make swap BLOCKS="vco pump"`
-closes the loop with the named blocks on transistors and the rest from the
-bench-only behavioural models in benches/behavioural.spice.
+Each command installs the Python packages it needs (requirements.txt) first.
+`make loop` runs the bench outside the sign-off, in build/run/loop-CORNER,
+and fails only when a simulation or a measurement fails. `make blocks` does
+the same for the block benches and the model (`CORNER=slow` or `fast` for the
+other corners), `make pump` runs the ten mismatch samples, `make logic` the
+logic bench, and `make curves` remakes the tuning-curve tables that the logic
+bench reads (tests/cases/curves_CORNER.csv, from the ring bench) and their
+plot. `make swap BLOCKS="vco pump"` closes the loop with the named blocks on
+transistors and the rest from the bench-only behavioural models in
+benches/behavioural.spice.
 
 ## Tools
 
@@ -129,16 +227,19 @@ The project needs `signoff`, its sign-off command, which judges the benches
 against the locked limits in signoff/goshift.limits.toml at the typical, slow
 and fast corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. It also needs
-ngspice, the sky130A PDK under $PDK_ROOT, tclsh with tcltest, and Python 3
-with NumPy, SciPy, matplotlib and pytest. `.ci/run` installs the packages.
+ngspice, the sky130A PDK under $PDK_ROOT, Icarus Verilog, Yosys, tclsh with
+tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb.
+`.ci/run` installs the system packages, and the Makefile the Python ones.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level |
-| benches/ | one ngspice deck a block, the loop deck, the bench script goshift.tcl and its measurement procedures |
-| model/ | the phase-domain model (the linear loop so far) and the plots |
-| tests/ | tcltest cases for the measurements, pytest cases for the model, and their inputs in tests/cases/ |
+| benches/ | one ngspice deck a block, the loop decks, the bench script goshift.tcl with one file a concern, and the tested measurement procedures in measure.tcl |
+| rtl/ | the logic, one SystemVerilog module a file |
+| tb/ | the logic's cocotb bench, its reset test and their runner |
+| model/ | the phase-domain model: linear loop, step response, per-cycle plant, time model, noise, spur, drift, and the plots |
+| tests/ | tcltest and pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | the design review table, the design failure notes and the plots |
