@@ -61,13 +61,18 @@ def resistor_for_bandwidth(bandwidth, icp, kvco, c1, c2, **options):
     return float(brentq(error, 100.0, 100e3, xtol=1e-3))
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--icp", type=float, required=True, help="pump current, A")
+def add_loop_arguments(parser):
+    """The loop's measured parameters as command-line options."""
+    parser.add_argument("--icp", type=float, required=True, help="pump gain, A")
     parser.add_argument("--kvco", type=float, required=True, help="oscillator gain, Hz/V")
     parser.add_argument("--r2", type=float, required=True, help="zero resistor, ohm")
     parser.add_argument("--c1", type=float, required=True, help="ripple capacitor, F")
     parser.add_argument("--c2", type=float, required=True, help="integrating capacitor, F")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    add_loop_arguments(parser)
     parser.add_argument("--bandwidth", type=float, help="print the R2 for this bandwidth, Hz")
     parser.add_argument("--label", default="", help="word put into the figure names, such as cold")
     options = parser.parse_args(arguments)

@@ -87,11 +87,7 @@ def read_leads(path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--icp", type=float, required=True, help="pump gain, A")
-    parser.add_argument("--kvco", type=float, required=True, help="oscillator gain, Hz/V")
-    parser.add_argument("--r2", type=float, required=True, help="zero resistor, ohm")
-    parser.add_argument("--c1", type=float, required=True, help="ripple capacitor, F")
-    parser.add_argument("--c2", type=float, required=True, help="integrating capacitor, F")
+    loop.add_loop_arguments(parser)
     parser.add_argument("--phase", help="phase table of the run")
     parser.add_argument("--offset", type=float, help="settled lead of the run, s")
     parser.add_argument("--output", help="table of the run's and the model's leads")
