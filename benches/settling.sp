@@ -67,7 +67,7 @@ ccounter fdiv1 0 5f
 .ic v(xbias.idle)=0 v(xbias.running)={vdd}
 .nodeset v(xbias.vp)={vdd - 0.6} v(xbias.vn)=0.52
 
-* The oscillators integrate their phase at each step's end frequency, so
+* The oscillator integrates its phase at each step's end frequency, so
 * steps are held to 500 ps. Against 100 ps steps the leads then differ by a
 * few picoseconds.
 .save v(ref_buf) v(fdiv1) v(vctrl) v(xfilter.zero)
