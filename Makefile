@@ -35,5 +35,22 @@ unit-tests: setup
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run whole, so the pump's layout checks report even when the loop fails
 test: unit-tests
-	signoff run $(CONFIG)
+	$(MAKE) layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/pump.toml || status=1; \
+	exit $$status
+
+# the pump drawn in Magic into build/layout; Magic exits 0 after a script
+# error, so the written GDS is the test
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	mkdir -p build
+	rm -f build/layout/pump.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl < /dev/null > build/layout.log 2>&1; \
+	if test -s build/layout/pump.gds; then grep '^pump:' build/layout.log; \
+	else tail -20 build/layout.log; exit 1; fi

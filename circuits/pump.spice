@@ -38,34 +38,35 @@ xs2 vdd vss s2b s2 pump_inv
 * the other detector's edges never reach a driver output. A single and-or
 * stage coupled pfd1's reset edge into the drivers of the units on pfd2 and
 * stretched the step from code 22 to 23 to 41 ps at typical.
-* Units on pfd2 carry the long up pulses and short down pulses, and with
-* equal gates each coarse step came out 6 ps long and the wrap 19 ps short.
-* Two pull-ups on the pfd2 side are narrower to take that back.
-xup1g vdd vss up1 s1 up1g pump_nand2 wn=1 wp=1.25
-xup2g vdd vss up2 s2 up2g pump_nand2 wn=1 wp=1.25
-xup1bg vdd vss up1b s1b up1bg pump_nor2 wn=0.5 wp=2.5
-xup2bg vdd vss up2b s2b up2bg pump_nor2 wn=0.5 wp=1.75 $ slower start of up on pfd2
-xdn1g vdd vss dn1 s1 dn1g pump_nand2 wn=1 wp=1.25
-xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=1 wp=0.9 $ slower end of dn on pfd2
-xdn1bg vdd vss dn1b s1b dn1bg pump_nor2 wn=0.5 wp=2.5
-xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=0.5 wp=2.5
+* The gates and drivers are sized for the drawn wiring of 10 to 30 fF a net.
+* At half these widths they lost the reset-width pulses, and with those loads
+* the two narrower pfd2 pull-ups of the first sizing made every coarse step
+* 16 to 29 ps short, so both detectors' gates are equal.
+xup1g vdd vss up1 s1 up1g pump_nand2 wn=2 wp=2.5
+xup2g vdd vss up2 s2 up2g pump_nand2 wn=2 wp=2.5
+xup1bg vdd vss up1b s1b up1bg pump_nor2 wn=1 wp=5
+xup2bg vdd vss up2b s2b up2bg pump_nor2 wn=1 wp=5
+xdn1g vdd vss dn1 s1 dn1g pump_nand2 wn=2 wp=2.5
+xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
+xdn1bg vdd vss dn1b s1b dn1bg pump_nor2 wn=1 wp=5
+xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=1 wp=5
 
 * switch drivers
 * The nor drivers switch about 20 ps after the nand drivers at typical. Drivers
 * skewed so that each pair overlaps at the crossing shortened every coarse step
 * by about 10 ps.
-xupon vdd vss up1bg up2bg upon pump_nor2 wn=1 wp=5
-xupoff vdd vss up1g up2g upoff pump_nand2 wn=2 wp=2.5
-xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5
-xdnoff vdd vss dn1bg dn2bg dnoff pump_nor2 wn=1 wp=5
+xupon vdd vss up1bg up2bg upon pump_nor2 wn=2 wp=10
+xupoff vdd vss up1g up2g upoff pump_nand2 wn=4 wp=5
+xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=4 wp=5
+xdnoff vdd vss dn1bg dn2bg dnoff pump_nor2 wn=2 wp=10
 
 * up source and its steering pair
-xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, area for 0.6% sigma
+xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 uA, area for 0.6% sigma
 xpout vctrl upon su vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at the top of the window
 xpdump dump upoff su vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * down sink, cascode and steering pair
-xnsrc nc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, area for 0.6% sigma
+xnsrc nc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 uA, area for 0.6% sigma
 xncas sd ncas nc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as the reference cascode
 xnout vctrl dnon sd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndump dump dnoff sd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,7 +74,7 @@ xndump dump dnoff sd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 .subckt pump_idac_unit vdd vss f pi dump vctrl
 xfb vdd vss f fb pump_inv
-xsrc si pi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 156 nA, about 2% sigma
+xsrc si pi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 139 nA, about 2% sigma
 xout vctrl fb si vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump dump f si vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pump_idac_unit
@@ -85,7 +86,7 @@ xdump dump f si vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * ibias is the cascode gate and the resistor drops it to the mirror gate
 xrcas ibias nb vss sky130_fd_pr__res_high_po_0p35 l=22 $ leaves about 0.19 V on the mirror drains
 xcasref nb ibias nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref nref nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref nref nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=2 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ wider than the feeds to take back the gain that the drawn wiring adds
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against switching kicks
 
 * pfet mirror gate
@@ -109,9 +110,9 @@ xinp mirror vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=4 mult=4 ad=
 xinn dump dump tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadp mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xloadn dump mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ holds the dump through a 1 ns burst
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4 $ holds the dump through a 1 ns burst, one 45 um square in four units
 
-* trim reference, 125 nA per bank device
+* trim reference, 111 nA per bank device
 * the bank runs at low density on l = 8 devices so that a 4-device bit is a clean 3.2% step
 xtfeed nt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtdiode nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,11 +142,4 @@ xidac4 vdd vss f4 pi dump vctrl pump_idac_unit
 xidac5 vdd vss f5 pi dump vctrl pump_idac_unit
 xidac6 vdd vss f6 pi dump vctrl pump_idac_unit
 
-* wiring
-cwire_vctrl vctrl vss 20f
-cwire_dump dump vss 20f
-cwire_ibias ibias vss 5f
-cwire_nb nb vss 10f
-cwire_pb pb vss 10f
-cwire_pi pi vss 10f
 .ends pump
