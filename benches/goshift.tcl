@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # block benches and the closed loop at one corner, for signoff:
-#   tclsh benches/goshift.tcl blocks|loop|pump
+#   tclsh benches/goshift.tcl blocks|loop|pump ?--schematics bias,pfd,...?
 # reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,7 +8,7 @@ foreach part {ngspice measure common oscillator pump blocks loop timeline noise 
     source [file join $root benches $part.tcl]
 }
 
-proc main {mode} {
+proc main {mode args} {
     global root header netlist work vdd
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
@@ -16,6 +16,22 @@ proc main {mode} {
     set vdd [setting SIGNOFF_VDD]
     cd $root
     set started [clock milliseconds]
+
+    # blocks that the configuration leaves out of its netlist
+    switch -- [llength $args] {
+        0 {}
+        2 {
+            lassign $args option blocks
+            if {$option ne "--schematics"} {
+                error "unknown option $option"
+            }
+            set netlist [ngspice::with_schematics $netlist [split $blocks ,] $work $root]
+        }
+        default {
+            error "usage: goshift.tcl blocks|loop|pump ?--schematics block,block?"
+        }
+    }
+    set netlist [ngspice::merged_netlist $netlist $work]
 
     switch -- $mode {
         blocks {
@@ -45,7 +61,8 @@ proc main {mode} {
         }
         loop {
             lassign [oscillator] band vlock kvco
-            set pump [pump_short [list $::lock_code]]
+            # the start is taken from the pump's offset at the loop's own control voltage
+            set pump [pump_short [list $::lock_code] {} $vlock]
             lassign [filter_values] r2 c1 c2
             loop_bench $band $vlock $kvco $pump $r2 $c1 $c2
         }
@@ -60,7 +77,7 @@ proc main {mode} {
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {main [lindex $argv 0]} message]} {
+    if {[catch {main {*}$argv} message]} {
         puts stderr "goshift.tcl: $message"
         exit 1
     }

@@ -113,3 +113,143 @@ proc ngspice::add_kit_cells {folder decks {cells_name cells.spice}} {
     }
     write_file $cells_path $cells
 }
+
+# A configuration that lists one block alone gives only that block in its
+# netlist. The blocks around it in a bench come from their schematics in
+# circuits/, written with the netlist and the kit cells they use into one file.
+proc ngspice::with_schematics {netlist blocks folder root} {
+    if {[llength $blocks] == 0} {
+        error "no schematic blocks given"
+    }
+    set text [read_file $netlist]
+    set paths {}
+    foreach block $blocks {
+        if {![regexp {^[a-z][a-z0-9_]*$} $block]} {
+            error "not a block name: $block"
+        }
+        if {[regexp -nocase "(^|\\n)\\s*\\.subckt\\s+$block\\s" $text]} {
+            error "the netlist already holds $block"
+        }
+        set path [file join $root circuits $block.spice]
+        if {![file exists $path]} {
+            error "no schematic of $block in circuits"
+        }
+        append text "\n* $block from its schematic\n" [read_file $path] \n
+        lappend paths $path
+    }
+    file mkdir $folder
+    set merged [file join $folder cells_schematics.spice]
+    write_file $merged $text
+    add_kit_cells $folder $paths [file tail $merged]
+    return $merged
+}
+
+proc ngspice::number {text} {
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    set scales {T 1e12 G 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp {^([-+0-9.eE]+)([TGkmunpf])$} $text -> value suffix] && [string is double -strict $value]} {
+        return [expr {$value * [dict get $scales $suffix]}]
+    }
+    error "not a number: $text"
+}
+
+# Magic writes every finger of a device as its own transistor. Fingers that
+# share all four nets, model, width and length are written back as one device
+# with m and mult, which ngspice evaluates once, and mult keeps the kit's
+# mismatch per device area. Areas and perimeters are averaged with each
+# finger's drain and source in one order. A finger whose perimeter is under
+# its width stays apart, because the junction model is not linear there.
+# Dummies with all four terminals on one net carry no current and are left out.
+proc ngspice::merge_fingers {text} {
+    set lines [split $text \n]
+    set groups [dict create]
+    set kept {}
+    set scope ""
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        set next [lindex $lines [expr {$index + 1}]]
+        set fields [regexp -all -inline {\S+} $line]
+        set key ""
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> subckt]} {
+            set scope $subckt
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set scope ""
+        }
+        if {[regexp {^[Xx]} $line] && ![string match +* $next] && [llength $fields] == 12
+                && [regexp {^sky130_fd_pr__[np]fet_} [lindex $fields 5]]} {
+            set values [dict create]
+            foreach field [lrange $fields 6 end] {
+                if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
+                    set values {}
+                    break
+                }
+                dict set values [string tolower $name] $value
+            }
+            # sizes given as expressions belong to a schematic
+            if {[lsort [dict keys $values]] eq {ad as l pd ps w}
+                    && ![string match *\{* [join [dict values $values]]]} {
+                lassign [lrange $fields 1 5] drain gate source bulk model
+                lassign [lmap name {w pd ps} {number [dict get $values $name]}] width drain_perimeter source_perimeter
+                if {[llength [lsort -unique [list $drain $gate $source $bulk]]] == 1} {
+                    continue
+                }
+                if {$drain_perimeter >= $width && $source_perimeter >= $width} {
+                    set swap [expr {[string compare $drain $source] > 0}]
+                    if {$swap} {
+                        lassign [list $source $drain] drain source
+                    }
+                    set key [list $drain $gate $source $bulk $model [dict get $values w] [dict get $values l] $scope]
+                    set sides [list ad as pd ps]
+                    if {$swap} {
+                        set sides [list as ad ps pd]
+                    }
+                    set finger {}
+                    foreach side $sides {
+                        lappend finger [number [dict get $values $side]]
+                    }
+                    if {![dict exists $groups $key]} {
+                        lappend kept [list group $key $line]
+                    }
+                    dict lappend groups $key $finger
+                }
+            }
+        }
+        if {$key eq ""} {
+            lappend kept [list line $line]
+        }
+    }
+
+    set result {}
+    foreach entry $kept {
+        lassign $entry kind value first
+        if {$kind eq "line"} {
+            lappend result $value
+            continue
+        }
+        set fingers [dict get $groups $value]
+        if {[llength $fingers] == 1} {
+            lappend result $first
+            continue
+        }
+        set name [lindex [regexp -inline {\S+} $first] 0]
+        lassign $value drain gate source bulk model width length
+        set sums {0 0 0 0}
+        foreach finger $fingers {
+            set sums [lmap sum $sums part $finger {expr {$sum + $part}}]
+        }
+        set size [llength $fingers]
+        lassign [lmap sum $sums {format %.6g [expr {$sum / $size}]}] ad as pd ps
+        lappend result "$name $drain $gate $source $bulk $model ad=$ad pd=$pd as=$as ps=$ps w=$width l=$length m=$size mult=$size"
+    }
+    join $result \n
+}
+
+proc ngspice::merged_netlist {netlist folder} {
+    file mkdir $folder
+    set merged [file join $folder cells_merged.spice]
+    write_file $merged [merge_fingers [read_file $netlist]]
+    return $merged
+}

@@ -199,21 +199,50 @@ proc pump_header {folder temperature} {
     return $path
 }
 
-proc pump_prepare {name deck passes temperature} {
-    global root work netlist lock_trim
+proc pump_prepare {name deck passes temperature {hold {}}} {
+    global root work netlist lock_trim vdd
+    if {$hold eq ""} {
+        set hold [expr {$vdd / 2.0}]
+    } elseif {![string is double -strict $hold] || $hold <= 0 || $hold >= $vdd} {
+        error "not a control voltage: $hold"
+    }
     set folder [file join $work $name]
     file mkdir $folder
-    ngspice::prepare $folder [pump_header $folder $temperature] $netlist
+    set header [pump_header $folder $temperature]
+    ngspice::prepare $folder $header $netlist
     set deck [file join $root benches $deck.sp]
     ngspice::add_kit_cells $folder [list $deck]
     ngspice::write_file [file join $folder pump_stimulus.spice] [pump_stimulus $passes]
-    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$lock_trim\n"
+    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$lock_trim vctrl_hold=$hold\n"
+    ngspice::write_file [file join $folder bias_point.spice] ".ic v(xbias.vn)=[pump_bias_point $folder $header]\n"
     return [list $folder $deck]
+}
+
+# The pump decks hold the bias cell's vn at its own operating point while
+# ngspice finds theirs. At the fast corner the extracted pump's operating
+# point otherwise settled by gmin stepping with the bias cell off.
+proc pump_bias_point {folder header} {
+    global root netlist
+    set bias [file join $folder bias_point]
+    ngspice::prepare $bias $header $netlist
+    set deck [file join $root benches bias_point.sp]
+    ngspice::add_kit_cells $bias [list $deck]
+    set figures [ngspice::figures [ngspice::run $bias $deck]]
+    foreach name {bias_vn bias_supply_a} {
+        if {![dict exists $figures $name]} {
+            error "the bias operating point printed no $name"
+        }
+    }
+    set vn [dict get $figures bias_vn]
+    if {$vn < 0.3 || $vn > 0.9 || [dict get $figures bias_supply_a] < 5e-6} {
+        error "the bias cell is off at its operating point (vn [format %.3f $vn] V)"
+    }
+    format %.6f $vn
 }
 
 # pump gain (A) and the locked offset (s) of each code, pump fed by the bias
 # cell, at the corner or at another temperature (C)
-proc pump_short {codes {temperature {}}} {
+proc pump_short {codes {temperature {}} {hold {}}} {
     if {[llength $codes] == 0} {
         error "pump_short needs one code or more"
     }
@@ -222,7 +251,7 @@ proc pump_short {codes {temperature {}}} {
         append name _[string map {- m . p} $temperature]
     }
     set slots [pump_slots $codes]
-    lassign [pump_prepare $name pump_short [list $slots] $temperature] folder deck
+    lassign [pump_prepare $name pump_short [list $slots] $temperature $hold] folder deck
     set started [clock milliseconds]
     ngspice::run $folder $deck
     report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]

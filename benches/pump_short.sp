@@ -3,6 +3,7 @@ pump short gain testbench, a few codes with the pump fed by the bias cell
 .include cells.spice
 .include pump_trim.spice
 .include pump_stimulus.spice
+.include bias_point.spice
 * at reltol=3e-4 the charge of a period drifts by 0.5 fC over ten periods of
 * one code (5 ps of offset), at 1e-4 it holds within 0.1 fC
 .options method=trap klu bypass=1 reltol=1e-4
@@ -80,7 +81,7 @@ cw_dn2 dn2 0 5f
 cw_dn2b dn2b 0 5f
 
 * pump into a held control voltage
-vhold vctrl 0 {vdd/2}
+vhold vctrl 0 {vctrl_hold}
 
 * charge into vctrl, 1 mV a femtocoulomb
 * The charge is integrated on a capacitor by the simulator's own method. meas
@@ -96,6 +97,9 @@ xpump vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* the extracted pump takes steps under 1e-16 s at some breakpoints, which
+* print as repeated times at the default precision
+set numdgt=15
 let half = supply / 2
 
 * calibration at code 0, where the reference should meet fdiv1

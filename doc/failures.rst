@@ -446,3 +446,96 @@ kept charging let the control voltage creep past the edge, and a loop held
 at the edge read a headroom of exactly 0, which meets its row. Both
 capacitors are clipped where a source loses compliance, and the headroom is
 printed as minus the overshoot there, so a railed loop fails.
+
+Drawn detector lines stopped the pump
+-------------------------------------
+
+The first drawing of the pump ran the eight detector lines side by side
+across the four units, and each line carried 57 to 72 fF, about 20 fF of it
+to its neighbours. The detector's output stage (1 um and 2 um devices) then
+no longer reached the rail within a reset-width pulse (up1 peaked at
+1.24 V), and the pump bench on the extraction read 0.57 uA of pump current.
+With the line gates in mixed n and p rows, one channel a line and an empty
+track between lines, the lines came down to 28 to 34 fF and the unit nets
+to 9 to 19 fF. That still missed dnl_extracted at 0.95 LSB (``signoff sim``
+of the pump bench of the pump's own configuration at typical, extracted
+layout), with a pump gain read 4 to 5 times too high, because the short
+pulses were still lost. Removing all drawn wiring from the extraction gave
+0.18 LSB and a quarter of it 0.42 LSB, so the devices were right and the
+gates too weak. The unit line gates and drivers are now twice their first
+widths and the detector's output stages twice theirs, which gave 0.22 LSB
+at typical and 0.39 LSB at slow on the extraction.
+
+Narrower pfd2 pull-ups against drawn wiring
+-------------------------------------------
+
+Two pull-ups on the pfd2 side of each unit (``xup2bg`` and ``xdn2g``) were
+narrower than their pfd1 twins, which took back 6 ps a coarse step against
+the schematic's estimated wire loads. With the drawn wiring they made every
+coarse step 16 to 29 ps short (1.01 LSB at typical on the extraction), and
+equal pull-ups brought it to 0.34 LSB, so both detectors' gates are now
+equal.
+
+Layout script pitfalls
+----------------------
+
+The kit's device generators work in Magic's starting units, so a device
+drawn after ``units microns`` came out 200 times too small; the script
+restores the units before every generator call. A second run loaded the
+old ``pump.mag`` and refused to place a cell on a copy of itself, so the
+script deletes its old outputs first. Magic exits 0 after a script error,
+so ``make layout`` deletes the old GDS and fails when no new one is
+written. The 24-finger tail was first listed with ``concat`` over
+``lrepeat`` of a two-element list and got 13 strips, which LVS caught.
+Smaller DRC faults were unused gate contacts under the metal1 area rule,
+via1 enclosure on two adjacent sides, MIM top-plate drops within 1.2 um of
+the bottom plate, and n-wells of aligned unit columns under 1.27 um apart.
+
+Repeated time stamps from the extracted pump
+--------------------------------------------
+
+The extracted pump made ngspice take steps under 1e-16 s, and ``wrdata``
+at its default precision wrote equal time stamps, which the pump bench's
+reader refused. The pump decks set ``numdgt`` to 15.
+
+Extracted pump started with the bias cell off
+---------------------------------------------
+
+At fast the pump bench's operating point on the extracted pump settled by
+gmin stepping with the bias cell off and 2.6 mA into vctrl, and the bench
+stopped at its start check. The ``.nodeset`` guesses were ignored there. A
+short deck (benches/bias_point.sp) now finds the bias cell's vn at the
+run's corner and temperature, and the pump decks hold it by ``.ic`` during
+the operating point, which starts them with 7 pA into vctrl as on the
+schematic. A bias cell found off is an error.
+
+Extracted pump simulated twice as slowly
+----------------------------------------
+
+Magic writes every finger as its own transistor, so the extracted pump had
+734 transistors against 341 devices in the schematic, and one pump run took
+365 s instead of 222 s. The benches write fingers that share all four nets,
+model and size back as one device with ``m`` and ``mult`` before they
+simulate, and drop dummies with all four terminals on one net. On one
+extraction this moved the DNL from 0.1776 to 0.1787 LSB and the pump gain
+from 101.148 to 101.164 uA (pump bench at typical).
+
+Extracted pump raised the loop gain
+-----------------------------------
+
+With the drawn wiring the pump bench read a gain of 116.8 uA against
+101.6 uA on the schematic, and the model put the unity-gain frequency at
+typical at 1.709 MHz, outside its 1.45 to 1.55 MHz window. The input
+mirror's reference device is now 4.5 um wide instead of 4 um, so every
+pump, trim and IDAC current is 0.89 of before, and the same bench read
+1.510 MHz (``signoff sim`` of blocks at typical, extracted pump).
+
+Correction run started from the wrong offset at fast
+----------------------------------------------------
+
+The transistor loop run starts one LSB past the pump's locked offset, which
+a short pump run measured with vctrl held at vdd/2. On the extracted pump
+at fast the loop locks at 0.77 V, where the pump's offset lies 28 ps from
+the one at vdd/2, so the run started with only 3 ps of error and took back
+6.3 ps against the 7.8 ps needed. The short run now holds vctrl at the
+loop's own lock voltage.
