@@ -2,18 +2,22 @@ CONFIG := signoff/goshift.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: setup loop blocks pump logic curves swap unit-tests test
+.PHONY: setup extract loop blocks pump logic curves swap unit-tests test
 
 # python packages of the model, the plots and the logic bench
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# the drawn pump's extraction, for the design runs
+extract: layout
+	signoff extract signoff/pump.toml pump
+
 # loop bench at one corner and its lock-transient plot
-loop: setup
+loop: setup extract
 	tclsh benches/run.tcl loop $(CORNER)
 	$(PYTHON) -m model.plots lock build/run/loop-$(CORNER) doc/lock_transient.png
 
-blocks: setup
+blocks: setup extract
 	tclsh benches/run.tcl blocks $(CORNER)
 
 pump: setup

@@ -24,12 +24,21 @@ file mkdir $folder
 set header [file join $folder header.spice]
 ngspice::write_file $header [corners::header $corner]
 
-# the bench's cells, as signoff lists them, and the kit cells they use
+# the bench's cells, as signoff lists them, and the kit cells they use; the
+# drawn pump comes from its extraction (make extract)
 set cells {bias pump pfd refbuf retimer divider filter vco buffer}
+set drawn {pump}
 set paths {}
 set netlist "* cells for a design run\n"
 foreach cell $cells {
     set path [file join $root circuits $cell.spice]
+    if {$cell in $drawn} {
+        set path [file join $root build extracted $cell.spice]
+        if {![file exists $path]} {
+            puts stderr "no extraction of $cell in build/extracted: run make extract first"
+            exit 1
+        }
+    }
     lappend paths $path
     append netlist "* $cell\n" [ngspice::read_file $path] \n
 }
