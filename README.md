@@ -46,26 +46,28 @@ pump_en, pfd_en, osc_en, bias_en out
 
 ## Results
 
-Every figure below is from CI's own `signoff run` of commit 8f91e71, the run
-recorded with this README. The analog blocks are schematics simulated in
-ngspice with the kit's models, junction areas and estimated wire loads; no
-block is drawn yet. Each column is one corner of signoff/goshift.limits.toml
-(typical: tt, 1.8 V, 27 C; slow: ss, 1.71 V, 125 C, high resistors and
-capacitors; fast: ff, 1.89 V, -40 C, low resistors and capacitors). Rows
-that name the ends come from the same bench's runs at -40 and 125 C at the
-corner's process and supply.
+Every figure below is from CI's own `signoff run` of commit 82e055c, the run
+recorded with this README. The pump is simulated from its drawn layout,
+extracted by Magic (capacitance only); the other analog blocks are schematics
+simulated in ngspice with the kit's models, junction areas and estimated wire
+loads. Each column is one corner of signoff/goshift.limits.toml (typical: tt,
+1.8 V, 27 C; slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast:
+ff, 1.89 V, -40 C, low resistors and capacitors). Rows that name the ends
+come from the same bench's runs at -40 and 125 C at the corner's process and
+supply.
 
 The run column names the bench and the part of it that made the figure:
 
 | Run | What it is |
 |---|---|
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
-| blocks: pump | pump bench, the 32 codes in one transient after a first pass that picks the trim, pump fed by the bias cell (schematic) |
+| blocks: pump | pump bench, the 32 codes in one transient after a first pass that picks the trim, pump fed by the bias cell (extracted pump) |
 | blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches |
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
-| loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors, pump and filter on transistors, from a 0.5 ns phase error at code 19 |
-| loop: transistors | every block on transistors for 24 reference cycles, started in lock one LSB past the pump bench's offset, figures over the last 16 |
-| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim |
+| loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
+| loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
+| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim (extracted pump) |
+| pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer and retimer schematics |
 | logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model |
 
 | Row | Typical | Slow | Fast | Limit | Run |
@@ -74,26 +76,26 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Unity-gain frequency (MHz) | 1.497 | 1.645 | 1.482 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency, ends (MHz), lower end | 1.359 | 1.345 | 1.482 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency, ends (MHz), higher end | 1.727 | 1.645 | 1.752 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency (MHz) | 1.510 | 1.639 | 1.522 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.347 | 1.292 | 1.522 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.789 | 1.639 | 1.876 | 1 to 2.5 | blocks: model |
 | Phase margin (deg) | 66.0 | 64.7 | 64.9 | at least 55 | blocks: model |
-| Phase margin, worse end (deg) | 65.1 | 64.7 | 64.9 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.76 | 8.88 | 7.58 | at most 12 (stretch 9) | blocks: model |
-| Reference spur, worst of 32 codes (dBc) | -42.4 | -43.3 | -40.1 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -41.6 | -43.3 | -39.3 | at most -35 | blocks: pump and model |
-| Largest DNL after trim (LSB) | 0.207 | 0.225 | 0.109 | under 0.5 | blocks: pump |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.731 (sample 10) | | | under 0.5 | pump |
-| Phase drift, -40 to 125 C, worst code (ps) | 7.0 | 27.5 | 19.0 | at most 62.5 | blocks: clock path, pump and model |
+| Phase margin, worse end (deg) | 64.7 | 64.7 | 64.6 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.68 | 8.85 | 7.42 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -43.0 | -44.1 | -41.0 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -43.3 | -44.1 | -40.7 | at most -35 | blocks: pump and model |
+| Largest DNL after trim (LSB) | 0.277 | 0.429 | 0.291 | under 0.5 | blocks: pump, and pump.toml alike |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.650 (sample 10) | | | under 0.5 | pump |
+| Phase drift, -40 to 125 C, worst code (ps) | 15.6 | 27.8 | 19.6 | at most 62.5 | blocks: clock path, pump and model |
 | Control headroom through the ramp (mV) | 285 | 324 | 207 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 5.5 | 10.8 | 10.1 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 12.8 | 10.1 | 6.1 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
-| Supply power in lock (mW) | 4.78 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, right sign | 1 | 1 | 1 | 1 | loop: transistors |
-| Settling, move of the last 16 cycles' mean (ps) | 2.66 | 1.24 | 1.75 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 8.7 | 5.6 | 10.7 | at most 20 | loop: settling and model |
+| Supply power in lock (mW) | 4.94 |  |  | at most 14 at typical | loop: transistors |
+| Correction of a one-LSB error, taken back (ps) | 12.8 | 7.6 | 8.6 | at least 7.81 | loop: transistors |
+| Settling, move of the last 16 cycles' mean (ps) | 1.55 | 2.23 | 0.01 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 11.3 | 9.8 | 15.3 | at most 20 | loop: settling and model |
 | Logic bench, failed checks | 0 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
 
@@ -106,31 +108,52 @@ and the pump, IDAC, R2, bias, refbuf and retimer from .noise, each shaped by
 the closed loop. ngspice has no periodic noise analysis and its devices are
 silent in transient, so no random jitter here comes from a transient.
 
-DNL under mismatch is missed in one of the ten samples. Its coarse steps
-spread with the timing skew between the two detectors' kit flip-flops, which
-no trim corrects (Design failures, "Coarse steps spread by detector
-mismatch"). The logic's OpenROAD flow, the drawn pump, the block benches at
-the crossings of the ranges and the datasheet are not built yet.
-signoff/pending lists each open item with its reason, and CI prints that
-list.
+The drawn pump's own configuration, signoff/pump.toml, ended SIGNOFF PASS
+in the same CI run: no DRC error in either deck, an LVS match of 368
+devices, extraction, and dnl_extracted at 0.277, 0.429 and 0.291 LSB at
+typical, slow and fast. Against the schematic pump of the CI run before the
+drawing (commit 8f91e71), the DNL after trim rose from 0.207, 0.225 and
+0.109 LSB and the phase drift at typical from 7.0 to 15.6 ps, and the other
+rows moved by a few percent. Those figures mix the drawn wiring with the
+resizing it needed (Design failures,
+"Drawn detector lines stopped the pump" and "Extracted pump raised the
+loop gain").
+
+Two rows are missed. DNL under mismatch is over 0.5 LSB in three of the ten
+samples, because the coarse steps spread with the timing skew between the
+two detectors' kit flip-flops, which no trim corrects (Design failures,
+"Coarse steps spread by detector mismatch"). The correction run at slow
+takes back 7.59 ps of the 7.81 ps needed, because the transistor loop locks
+20 to 24 ps past the pump's offset at every corner and a start one LSB past
+that offset leaves little error to take back (Design failures, "Correction
+run started from the wrong offset at fast"). The logic's OpenROAD flow, the
+block benches at the crossings of the ranges and the datasheet are not
+built yet. signoff/pending lists each open item with its reason, and CI
+prints that list.
 
 The run times below are from the same CI run, in which up to eight benches
-shared eight cores. The whole `.ci/run` took 23.9 minutes, of which the
-benches took 16.6 and the three planted faults 6.9, and all three faults
-were caught. Each `minutes` is at least twice its bench's run here, because
-machines of CI's kind differ by about two times (blocks ran with 40 set and
-was raised to 50 after this run):
+shared eight cores. The whole `.ci/run` took 24.1 minutes. In the loop's
+configuration the benches took 14.3 minutes and the three planted faults
+6.2, and in the pump's the bench took 3.1 and its layout fault 0.2; all four
+faults were caught. Each `minutes` is at least twice its bench's run here,
+because machines of CI's kind differ by about two times:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 9.5 | 9.3 | 9.9 | 50 |
-| loop | 12.8 | 12.4 | 14.4 | 60 |
-| pump, nominal | 4.2 | | | 25 |
-| pump, 10 mismatch samples, each | 3.0 to 5.3 | | | 25 |
-| logic | 1.2 | | | 10 |
+| blocks | 8.3 | 8.0 | 8.7 | 50 |
+| loop | 10.8 | 10.1 | 11.6 | 60 |
+| pump, nominal | 3.3 | | | 25 |
+| pump, 10 mismatch samples, each | 2.6 to 4.5 | | | 25 |
+| pump.toml pump | 2.8 | 2.7 | 2.9 | 25 |
+| logic | 0.8 | | | 10 |
 
-The lock transient below is from the loop bench's settling run at typical,
-with the linear model on the same step.
+The lock transient below is from `make loop` at typical on a clean clone of
+commit 1e6f159, the loop bench's settling run with the extracted pump,
+with the linear model on the same step. The tuning curves are from the ring
+bench (`make curves`, schematic). The phase noise by source is the plot
+that the blocks bench drew in its noise folder in the CI run above at
+typical, with the extracted pump (model, from device noise and simulated
+sensitivities).
 
 ![lock transient at typical](doc/lock_transient.png)
 
@@ -143,7 +166,7 @@ with the linear model on the same step.
 | Cell | Contents |
 |---|---|
 | bias | beta multiplier with its pair in weak inversion and a start-up latch; part of its output is a gate voltage over a high-poly resistor, which falls with temperature, so I_CP·R2 rises about 15% from -40 to 125 C; 10 uA into the pump |
-| pump | four steering units of 25 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 156 nA units and its 4-bit trim |
+| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim; drawn in Magic (layout/pump.tcl) |
 | pfd | tri-state detector from kit flip-flops with an enable that holds both in reset; complementary outputs for the steering switches |
 | refbuf | reference input buffer built like the output buffer |
 | retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period |
@@ -157,6 +180,33 @@ circuits/goshift.spice, connects them and is included by the loop decks. In
 the loop decks the detectors are released by the logic's one synthesised
 gate, a kit falling-edge flip-flop (sky130_fd_sc_hd__dfrtn_1) clocked by
 fdiv1 with pump_en as data. The other controls are static levels there.
+
+## Pump layout
+
+The pump is the one drawn block. layout/pump.tcl places the kit's device
+generators in Magic and draws its own short wires, and `make layout` runs it
+in batch into build/layout/pump.gds in a few seconds. The block is
+207.4 um by 311.8 um (64,683 um2).
+
+The four steering units stand side by side in columns, with dummies at both
+ends of the current-source row and the mirror references beyond them. Each
+unit's gates sit in mixed n and p rows so that every detector line has one
+channel, and the eight lines run on tracks of one common length with an
+empty track between them. The nets of each unit's pfd1 and pfd2 sides are
+routed alike and extract within 1 to 2 fF of each other. The trim bank is an
+interleaved array of 97 finger pairs and 3 dummy pairs, and the IDAC sources
+are spread among the 100 fingers of their gate diode, with 3 dummies.
+
+signoff/pump.toml checks the drawing on its own: DRC in the kit's KLayout
+deck and in Magic's full rules, LVS against circuits/pump.spice,
+capacitance extraction, and dnl_extracted from the pump bench with the
+extracted pump and the bias, detector, reference buffer and retimer
+schematics. In signoff/goshift.toml every bench that lists the pump
+simulates the same extraction. The benches write parallel fingers of one
+device back as one device with m before they simulate, which halves the
+run time and moved the DNL by 0.001 LSB on one extraction.
+
+![pump layout, drawn by layout/plot.py from build/layout/pump.gds](doc/pump_layout.png)
 
 ## Logic
 
@@ -211,24 +261,28 @@ Run the tests and the whole sign-off:
     make test
 
 Each command installs the Python packages it needs (requirements.txt) first.
-`make loop` runs the bench outside the sign-off, in build/run/loop-CORNER,
-and fails only when a simulation or a measurement fails. `make blocks` does
-the same for the block benches and the model (`CORNER=slow` or `fast` for the
-other corners), `make pump` runs the ten mismatch samples, `make logic` the
-logic bench, and `make curves` remakes the tuning-curve tables that the logic
-bench reads (tests/cases/curves_CORNER.csv, from the ring bench) and their
-plot. `make swap BLOCKS="vco pump"` closes the loop with the named blocks on
-transistors and the rest from the bench-only behavioural models in
-benches/behavioural.spice.
+`make test` runs both configurations whole, the loop's and the drawn pump's.
+`make loop` draws and extracts the pump (`make extract`), runs the bench
+outside the sign-off in build/run/loop-CORNER, and fails only when a
+simulation or a measurement fails. `make blocks` does the same for the block
+benches and the model (`CORNER=slow` or `fast` for the other corners),
+`make pump` runs the ten mismatch samples, `make logic` the logic bench, and
+`make curves` remakes the tuning-curve tables that the logic bench reads
+(tests/cases/curves_CORNER.csv, from the ring bench) and their plot.
+`make layout` draws the pump into build/layout. `make swap BLOCKS="vco pump"`
+closes the loop with the named blocks' schematics on transistors and the
+rest from the bench-only behavioural models in benches/behavioural.spice.
 
 ## Tools
 
 The project needs `signoff`, its sign-off command, which judges the benches
-against the locked limits in signoff/goshift.limits.toml at the typical, slow
-and fast corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list. It also needs
-ngspice, the sky130A PDK under $PDK_ROOT, Icarus Verilog, Yosys, tclsh with
-tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb.
+against the locked limits in signoff/goshift.limits.toml and the drawn pump
+against signoff/pump.limits.toml, at the typical, slow and fast corners.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. It also needs ngspice, the
+sky130A PDK under $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+tclsh with tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and
+cocotb.
 `.ci/run` installs the system packages, and the Makefile the Python ones.
 
 ## Repository
@@ -236,10 +290,11 @@ tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level |
+| layout/ | the pump's Magic script and the script that draws its plot |
 | benches/ | one ngspice deck a block, the loop decks, the bench script goshift.tcl with one file a concern, and the tested measurement procedures in measure.tcl |
 | rtl/ | the logic, one SystemVerilog module a file |
 | tb/ | the logic's cocotb bench, its reset test and their runner |
 | model/ | the phase-domain model: linear loop, step response, per-cycle plant, time model, noise, spur, drift, and the plots |
 | tests/ | tcltest and pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | the design review table, the design failure notes and the plots |
