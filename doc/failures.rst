@@ -538,4 +538,8 @@ a short pump run measured with vctrl held at vdd/2. On the extracted pump
 at fast the loop locks at 0.77 V, where the pump's offset lies 28 ps from
 the one at vdd/2, so the run started with only 3 ps of error and took back
 6.3 ps against the 7.8 ps needed. The short run now holds vctrl at the
-loop's own lock voltage.
+loop's own lock voltage, and in CI's run of commit 82e055c the transistor
+run took back 12.8, 7.59 and 8.6 ps at typical, slow and fast. Slow is now
+0.2 ps short, because the transistor loop locks 20 to 24 ps past the short
+run's offset at every corner and a start one LSB past that offset leaves
+only 7 to 11 ps to take back. The row stays open with those two attempts.
