@@ -204,7 +204,8 @@ extracted pump and the bias, detector, reference buffer and retimer
 schematics. In signoff/goshift.toml every bench that lists the pump
 simulates the same extraction. The benches write parallel fingers of one
 device back as one device with m before they simulate, which halves the
-run time and moved the DNL by 0.001 LSB on one extraction.
+run time and moved the DNL by 0.001 LSB on one extraction (hand runs of
+the pump bench at typical, with and without the merge).
 
 ![pump layout, drawn by layout/plot.py from build/layout/pump.gds](doc/pump_layout.png)
 
