@@ -452,7 +452,8 @@ class Plant:
                     next_edge += 1
                 needed = next_edge - self.phase
                 span = phase_span(self.v1, self.v2, current, elapsed)
-                if span >= needed:
+                # a segment that ends on the edge can sum to it by rounding alone
+                if span >= needed or self.phase + span >= next_edge:
                     elapsed = self._crossing(needed, current, preset, frequency, elapsed, phase_span)
                     phase_event = next_edge
             if elapsed > 0:

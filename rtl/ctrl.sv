@@ -74,7 +74,7 @@ module ctrl (
     );
 
     reference_watchdog reference_watchdog (
-        .rst_n, .ref_clk, .fdiv1, .stalled
+        .rst_n, .ref_clk, .fdiv1, .armed(lock_run), .stalled
     );
 
     detector_check detector_check (

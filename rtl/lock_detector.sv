@@ -13,6 +13,7 @@ module lock_detector #(
     localparam int WINDOW = 128;
     localparam int LOCK_WINDOWS = 4;
     localparam int MAX_WINDOWS = 16;
+    localparam int RECENT = 5;
 
     logic [6:0]             timer;
     logic [COUNT_WIDTH-1:0] window_start;
@@ -32,6 +33,22 @@ module lock_detector #(
     assign within_one = moved >= -1 && moved <= 1;
     assign beyond_two = moved >= 3 || moved <= -3;
 
+    // A ring that starts to slip from one below its value at lock would need
+    // 4 counts to pass 3 from it, so a move of 3 within five windows is a loss
+    // too. Single reference glitches step the difference by 1 and stay locked.
+    logic [RECENT-1:0][3:0]        recent;
+    logic                          fast_move;
+
+    always_comb begin
+        logic signed [COUNT_WIDTH+1:0] earlier;
+        fast_move = 1'b0;
+        for (int i = 0; i < RECENT; i++) begin
+            earlier = $signed(recent[i]);
+            if (moved - earlier >= 3 || earlier - moved >= 3)
+                fast_move = 1'b1;
+        end
+    end
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             timer        <= '0;
@@ -39,6 +56,7 @@ module lock_detector #(
             steady       <= '0;
             windows      <= '0;
             drift        <= '0;
+            recent       <= '0;
             locked       <= 1'b0;
             lost         <= 1'b0;
             timed_out    <= 1'b0;
@@ -52,6 +70,7 @@ module lock_detector #(
                 steady       <= '0;
                 windows      <= '0;
                 drift        <= '0;
+                recent       <= '0;
                 locked       <= 1'b0;
             end else begin
                 timer <= timer + 1'b1;
@@ -59,15 +78,18 @@ module lock_detector #(
                     window_start <= fdiv_count;
 
                     if (locked) begin
-                        if (beyond_two) begin
+                        if (beyond_two || fast_move) begin
                             drift  <= '0;
+                            recent <= '0;
                             locked <= 1'b0;
                             lost   <= 1'b1;
                         end else begin
-                            drift <= moved[3:0];
+                            drift  <= moved[3:0];
+                            recent <= {recent[RECENT-2:0], moved[3:0]};
                         end
                     end else if (within_one) begin
                         drift   <= moved[3:0];
+                        recent  <= {recent[RECENT-2:0], moved[3:0]};
                         steady  <= steady + 1'b1;
                         windows <= windows + 1'b1;
                         if (steady == 2'(LOCK_WINDOWS - 1))
@@ -77,6 +99,7 @@ module lock_detector #(
                     end else begin
                         // start the four windows again from here
                         drift   <= '0;
+                        recent  <= '0;
                         steady  <= '0;
                         windows <= windows + 1'b1;
                         if (windows == 4'(MAX_WINDOWS - 1))

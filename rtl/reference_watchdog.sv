@@ -2,54 +2,73 @@ module reference_watchdog (
     input  logic rst_n,
     input  logic ref_clk,
     input  logic fdiv1,
+    input  logic armed,
     output logic stalled
 );
 
     // reference edge count, two-bit gray
     logic [1:0] ref_gray;
+    logic       armed_ref;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            ref_gray <= 2'b00;
-        else
-            ref_gray <= {ref_gray[0], ~ref_gray[1]};
+        if (!rst_n) begin
+            ref_gray  <= 2'b00;
+            armed_ref <= 1'b0;
+        end else begin
+            ref_gray  <= {ref_gray[0], ~ref_gray[1]};
+            armed_ref <= armed;
+        end
     end
 
     // fdiv domain
     logic [1:0] gray_meta;
     logic [1:0] gray_sync;
     logic [1:0] gray_last;
-    logic [1:0] quiet;
+    logic       armed_meta;
+    logic       armed_sync;
+    logic       quiet;
     logic [1:0] resumed;
     logic       moved;
 
     assign moved = gray_sync != gray_last;
 
+    // A move reaches `moved` three fdiv edges after its reference edge, so two
+    // quiet fdiv edges in a row mean four fdiv periods without a reference edge.
+    // That also trips on an fdiv over twice the reference, which only a band
+    // search can give, so the watchdog is armed while the loop runs.
     always_ff @(posedge fdiv1 or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta <= 2'b00;
-            gray_sync <= 2'b00;
-            gray_last <= 2'b00;
-            quiet     <= 2'd0;
-            resumed   <= 2'd0;
-            stalled   <= 1'b0;
+            gray_meta  <= 2'b00;
+            gray_sync  <= 2'b00;
+            gray_last  <= 2'b00;
+            armed_meta <= 1'b0;
+            armed_sync <= 1'b0;
+            quiet      <= 1'b0;
+            resumed    <= 2'd0;
+            stalled    <= 1'b0;
         end else begin
-            gray_meta <= ref_gray;
-            gray_sync <= gray_meta;
-            gray_last <= gray_sync;
+            gray_meta  <= ref_gray;
+            gray_sync  <= gray_meta;
+            gray_last  <= gray_sync;
+            armed_meta <= armed_ref;
+            armed_sync <= armed_meta;
 
-            if (moved) begin
-                quiet <= 2'd0;
+            if (!armed_sync) begin
+                quiet   <= 1'b0;
+                resumed <= 2'd0;
+                stalled <= 1'b0;
+            end else if (moved) begin
+                quiet <= 1'b0;
                 if (stalled) begin
                     resumed <= resumed + 1'b1;
                     if (resumed == 2'd3)
                         stalled <= 1'b0;
                 end
-            end else if (quiet == 2'd3) begin
+            end else if (quiet) begin
                 stalled <= 1'b1;
                 resumed <= 2'd0;
             end else begin
-                quiet <= quiet + 1'b1;
+                quiet <= 1'b1;
             end
         end
     end

@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT))
 from model.plant import REFERENCE_PERIOD, TuningCurves, formula_curves, load_curves  # noqa: E402
 
 WINDOW = 128
+RECENT_WINDOWS = 5
 PRESET_WAIT = 512
 REACH = (107, 154)
 
@@ -97,8 +98,9 @@ class LockRule:
     """The lock detector's rule, applied to one window count at a time.
 
     The running difference of divider edges and reference cycles is kept from
-    its starting value. Four windows within 1 of it give lock, a move of 3 under
-    lock is a loss, and sixteen windows without lock are a failed try.
+    its starting value. Four windows within 1 of it give lock. Under lock, a
+    move of 3 from the starting value, or from any value of the last five
+    windows, is a loss. Sixteen windows without lock are a failed try.
     """
 
     def __init__(self):
@@ -106,29 +108,36 @@ class LockRule:
 
     def restart(self):
         self.drift = 0
+        self.recent = [0] * RECENT_WINDOWS
         self.steady = 0
         self.windows = 0
         self.locked = False
+
+    def _keep(self, moved):
+        self.drift = moved
+        self.recent = [moved] + self.recent[:-1]
 
     def window(self, count):
         if not 0 <= count < 1024:
             raise ValueError(f"window count {count} out of range")
         moved = self.drift + count - WINDOW
         if self.locked:
-            if abs(moved) >= 3:
+            if abs(moved) >= 3 or any(abs(moved - value) >= 3 for value in self.recent):
                 self.drift = 0
+                self.recent = [0] * RECENT_WINDOWS
                 self.locked = False
                 return "lost"
-            self.drift = moved
+            self._keep(moved)
             return None
         self.windows += 1
         if abs(moved) <= 1:
-            self.drift = moved
+            self._keep(moved)
             self.steady += 1
             if self.steady == 4:
                 self.locked = True
                 return "locked"
         else:
             self.drift = 0
+            self.recent = [0] * RECENT_WINDOWS
             self.steady = 0
         return "timed out" if self.windows == 16 else None

@@ -13,6 +13,7 @@ from model.plant import REFERENCE_PERIOD, Plant, locked_lead
 
 PERIOD_PS = 20000
 MID_PS = 10000
+# clock-to-output delay of the kit release flop (dfrtn_1)
 RELEASE_DELAY = 300e-12
 
 # sequencer states as encoded in rtl/sequencer.sv

@@ -200,7 +200,7 @@ async def control_limit(dut, checks):
         return
     checks(lost_at >= rail, f"lock fell at cycle {lost_at}, before the control reached its limit at {rail}")
     late = lost_at - max(rail, ramp_end)
-    checks(late <= 6 * WINDOW, f"loss read {late} cycles after the ramp ended at the limit")
+    checks(late <= 5 * WINDOW, f"loss read {late} cycles after the ramp ended at the limit")
     dut._log.info("band %d, limit reached at cycle %d, ramp ended at %d, lock lost at %d",
                   harness.history[ramp_start].band, rail, ramp_end, lost_at)
 
@@ -221,11 +221,35 @@ async def control_limit(dut, checks):
     for first in range(mark, len(harness.history) - WINDOW + 1, WINDOW):
         counts.append(sum(len(period.rises) for period in harness.history[first:first + WINDOW]))
     dut._log.info("0.5%% fast: window counts %s, lost after %d cycles", counts, len(harness.history) - mark)
-    # a move of 3 from one below the starting value is 4 counts, at most 7 windows at 0.64 a window
-    checks(lost and len(harness.history) - mark <= 7 * WINDOW,
-           f"a ring 0.5% fast read as locked for {len(harness.history) - mark} cycles, over 7 windows")
+    # a move of 3 at 0.64 a window takes 5 windows at most
+    checks(lost and len(harness.history) - mark <= 5 * WINDOW,
+           f"a ring 0.5% fast read as locked for {len(harness.history) - mark} cycles, over 5 windows")
     checks(all(abs(count - WINDOW) <= 1 for count in counts),
            f"window counts {counts} of a ring 0.5% fast are not all within 1 of 128")
+
+
+@case
+async def slip_from_below(dut, checks):
+    curves, _ = corner_curves("typical")
+    # the ring turns fast at four points of the lock detector's window
+    for delay in (0, 32, 64, 96):
+        label = f"fast {delay} cycles later"
+        harness = await start_up(dut, checks, curves, label=label)
+        await harness.run(256)
+
+        # an extra reference edge leaves the running difference one below its value at lock
+        harness.reference[harness.cycle + 3] = (0.0, 12e-9)
+        await harness.run(3 * WINDOW + delay)
+        checks(harness.history[-1].locked == 1, f"{label}: lock fell after the extra reference edge")
+
+        band = harness.history[-1].band
+        harness.curves = harness.plant.curves = flat_curves(1.005e9, band)
+        mark = len(harness.history)
+        lost = await harness.run(8 * WINDOW, until=lambda period: period.locked == 0)
+        cycles = len(harness.history) - mark
+        checks(lost and cycles <= 5 * WINDOW,
+               f"{label}: a ring 0.5% fast from one below its lock value read as locked for {cycles} cycles")
+        dut._log.info("%s: 0.5%% fast from one below the lock value, lost after %d cycles", label, cycles)
 
 
 @case
@@ -305,7 +329,7 @@ async def reference_stops(dut, checks):
     await harness.run(200)
     stopped = harness.history[mark:]
     cleared = harness.first(lambda period: period.locked == 0 and period.pump_en == 0, after=mark)
-    checks(cleared is not None and cleared - stop <= 8,
+    checks(cleared is not None and cleared - stop <= 5,
            f"locked and pump_en cleared {None if cleared is None else cleared - stop} periods after the stop")
     if cleared is not None:
         index = cleared - harness.history[0].cycle

@@ -101,6 +101,38 @@ def test_lock_rule_loses_lock_at_a_move_of_three():
     assert [rule.window(count) for count in (127, 127, 127)] == [None, None, "lost"]
 
 
+def test_lock_rule_loses_a_slip_that_starts_below_the_lock_value():
+    rule = LockRule()
+    for count in (128, 127, 129, 127):
+        rule.window(count)
+    assert rule.locked
+    assert [rule.window(count) for count in (129, 129, 129)] == [None, None, "lost"]
+    rule = LockRule()
+    for count in (128, 129, 127, 129):
+        rule.window(count)
+    assert rule.locked
+    assert [rule.window(count) for count in (127, 127, 127)] == [None, None, "lost"]
+
+
+def test_lock_rule_holds_through_single_steps_apart():
+    rule = LockRule()
+    for count in (129, 128, 128, 128):
+        rule.window(count)
+    assert rule.locked
+    counts = [127] + [128] * 5 + [127] + [128] * 5 + [127] + [128] * 5
+    assert all(rule.window(count) is None for count in counts)
+    assert rule.locked and rule.drift == -2
+
+
+def test_lock_rule_loses_a_slow_drift_at_three_from_the_start():
+    rule = LockRule()
+    for count in (128, 128, 128, 128):
+        rule.window(count)
+    counts = ([129] + [128] * 5) * 2 + [129]
+    results = [rule.window(count) for count in counts]
+    assert results[:-1] == [None] * (len(counts) - 1) and results[-1] == "lost"
+
+
 def test_lock_rule_restarts_its_run_of_windows():
     rule = LockRule()
     results = [rule.window(count) for count in (128, 128, 128, 131, 128, 128, 128, 128)]

@@ -150,6 +150,21 @@ def test_pfd_enable_can_rise_inside_the_period():
         device.step(6, 2, 0, 7, False, True, [(1e-9, True)], True)
 
 
+@pytest.mark.parametrize("divider_phase", [16.5, 18.0, 19.5, 19.8])
+def test_release_on_the_fall_keeps_every_edge(divider_phase):
+    curves = typical()
+    vctrl = curves.control_voltage(6, 1e9, 27.0)
+    device = plant.Plant(curves, vdd=VDD, vctrl=vctrl, divider_phase=divider_phase, temperature=27.0)
+    for _ in range(3):
+        device.step(6, 2, 0, 7, False, False, False, True)
+    preview = device.preview(6, 2, 0, 7, False, True, False, True)
+    fall = preview.fdiv1_falls[0]
+    result = device.step(6, 2, 0, 7, False, True, [(0.0, False), (fall, True)], True)
+    assert result.fdiv1_rises == pytest.approx(preview.fdiv1_rises)
+    assert result.fdiv1_falls == pytest.approx([fall])
+    assert result.fdiv2_rises == pytest.approx(preview.fdiv2_rises)
+
+
 @pytest.mark.parametrize("kind", plant.FORMULA_KINDS)
 def test_formula_curves_give_each_case(kind):
     curves = plant.formula_curves(kind, vdd=VDD)
