@@ -35,7 +35,6 @@ vpump_en pump_en 0 {vdd}
 vosc_en osc_en 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vpreset preset 0 0
-vpresetb presetb 0 {vdd}
 vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * detector release on fdiv1's falling edge, the logic's own gate
@@ -44,11 +43,15 @@ varm arm 0 {vdd*detectors_on}
 xrelease fdiv1 arm rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
 
 xdut vdd 0 ref_pin out b0 b1 b2 b3 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3
-+ pump_en pfd_en osc_en bias_en preset presetb fdiv1 goshift
++ pump_en pfd_en osc_en bias_en preset fdiv1 up1 dn1 up2 dn2 goshift
 
-* the sampler and the lock counter
+* the sampler and the logic's inputs
 csampler out 0 200f
 ccounter fdiv1 0 5f
+csample_up1 up1 0 2f
+csample_dn1 dn1 0 2f
+csample_up2 up2 0 2f
+csample_dn2 dn2 0 2f
 
 .include loop_ic.spice
 

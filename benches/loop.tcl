@@ -197,50 +197,54 @@ proc filter_state {folder edge before} {
     list [measure::interpolate $time $vctrl $at] [measure::interpolate $time $zero $at]
 }
 
-# transistor run from the settled filter voltages, with the lead one step
-# past the pump bench's offset
-proc transistor_run {band vlock kvco offset trial settling} {
-    global transistor_cycles transistor_step reference_period target_frequency vdd
-    global settled_cycles divide_ratio
+# transistor run from the settled filter voltages, with fdiv1 started at a
+# given lead
+proc transistor_run {band vlock kvco start trial settling name} {
+    global transistor_cycles reference_period target_frequency settled_cycles
 
     # ring speed in the loop against its bench, and the start in lock
     set expected [expr {$target_frequency + $kvco * ([dict get $trial vctrl] - $vlock)}]
     set ring_error [expr {[dict get $trial frequency] / $expected - 1}]
-    report ring_error_ppm [expr {$ring_error * 1e6}]
     set correction [expr {-$ring_error * $expected / $kvco}]
-    set target [expr {$offset + $transistor_step}]
-    set estimate [expr {[dict get $trial first] + $target}]
+    set estimate [expr {[dict get $trial first] + $start}]
     lassign [filter_state [dict get $settling folder] [lindex [dict get $settling edges] end] $estimate] \
         vctrl zero
     set frequency [expr {[dict get $trial frequency] + $kvco * ($vctrl + $correction - $vlock)}]
     set first [expr {[dict get $trial first] * [dict get $trial frequency] / $frequency}]
-    set ref_delay [expr {$first + $target - 250e-12 - [dict get $trial input_delay]}]
+    set ref_delay [expr {$first + $start - 250e-12 - [dict get $trial input_delay]}]
     set tstop [expr {$ref_delay + $transistor_cycles * $reference_period + 1e-9}]
     set values [dict create vlock [expr {$vctrl + $correction}] vzero [expr {$zero + $correction}] \
         detectors_on 1 ref_delay $ref_delay tstop $tstop]
-    set folder [loop_deck loop loop $band $values]
+    set folder [loop_deck $name loop $band $values]
 
     lassign [edge_table [file join $folder loop_edges.dat]] reference_edges - divider_edges - clock_edges -
     set leads [measure::phase_errors $reference_edges $divider_edges $reference_period]
     write_phase [file join $folder loop_phase.txt] $reference_edges $leads
-    set last [lrange $leads end-[expr {$settled_cycles - 1}] end]
-    set static [measure::mean $last]
+    set static [measure::mean [lrange $leads end-[expr {$settled_cycles - 1}] end]]
+    dict create folder $folder ring_error $ring_error leads $leads static $static \
+        reference_edges $reference_edges clock_edges $clock_edges
+}
+
+# count, wander and power of a transistor run over its last cycles
+proc lock_figures {run offset} {
+    global settled_cycles divide_ratio vdd
+    set leads [dict get $run leads]
+    set reference_edges [dict get $run reference_edges]
+    set static [dict get $run static]
+    report ring_error_ppm [expr {[dict get $run ring_error] * 1e6}]
     report first_error_ps [expr {([lindex $leads 0] - $offset) * 1e12}]
-    report lock_wander_ps [expr {[measure::wander $last] * 1e12}]
-    report count_error [measure::count_error $clock_edges $reference_edges $settled_cycles $divide_ratio]
+    report lock_wander_ps [expr {[measure::wander [lrange $leads end-[expr {$settled_cycles - 1}] end]] * 1e12}]
+    report count_error [measure::count_error [dict get $run clock_edges] $reference_edges $settled_cycles \
+        $divide_ratio]
     report static_offset_ps [expr {$static * 1e12}]
     report offset_difference_ps [expr {($static - $offset) * 1e12}]
-    set move [expr {$static - [lindex $leads 0]}]
-    report correction_ps [expr {$move * 1e12}]
-    report correction_sign [measure::correction_sign [lindex $leads 0] $static $transistor_step]
 
-    lassign [measure::read_columns [file join $folder loop_supply.dat]] time vctrl supply
+    lassign [measure::read_columns [file join [dict get $run folder] loop_supply.dat]] time vctrl supply
     set start [lindex $reference_edges end-$settled_cycles]
     set stop [lindex $reference_edges end]
     set charge [measure::integral $time $supply $start $stop]
     report power_mw [expr {-$vdd * $charge / ($stop - $start) * 1e3}]
     report vctrl_final_v [lindex $vctrl end]
-    return $folder
 }
 
 # cycles that the linear model takes to settle from the step, with one
@@ -275,7 +279,7 @@ proc describe_run {folder text} {
 
 # the loop bench: settling run, model on the same step, transistor run
 proc loop_bench {band vlock kvco pump r2 c1 c2} {
-    global lock_code ring_corner
+    global lock_code ring_corner transistor_step
     set gain [dict get $pump gain]
     set offset [dict get [dict get $pump offsets] $lock_code]
     set curve [dict get [curves_at [dict get $ring_corner points] [dict get $ring_corner temperature]] $band]
@@ -289,8 +293,21 @@ proc loop_bench {band vlock kvco pump r2 c1 c2} {
     describe_run $folder "settling run with the ring and dividers behavioural and the rest on transistors"
     step_agreement $folder $gain $kvco $r2 $c1 $c2 [dict get $settling static]
 
-    set folder [transistor_run $band $vlock $kvco $offset $trial $settling]
-    describe_run $folder "transistor run with every block on transistors, started in lock"
+    # The transistor loop locks some 20 ps past the pump's offset, so the
+    # correction is judged on a second run started one LSB past the first
+    # run's own lock point.
+    set run [transistor_run $band $vlock $kvco [expr {$offset + $transistor_step}] $trial $settling loop]
+    lock_figures $run $offset
+    describe_run [dict get $run folder] "transistor run with every block on transistors, started in lock"
+
+    set lock [dict get $run static]
+    set run [transistor_run $band $vlock $kvco [expr {$lock + $transistor_step}] $trial $settling loop_step]
+    set leads [dict get $run leads]
+    report step_first_error_ps [expr {([lindex $leads 0] - $lock) * 1e12}]
+    report correction_ps [expr {([dict get $run static] - [lindex $leads 0]) * 1e12}]
+    report correction_sign [measure::correction_sign [lindex $leads 0] [dict get $run static] $transistor_step]
+    describe_run [dict get $run folder] \
+        "transistor run started one LSB past the lock point of the first, for the correction"
 }
 
 # the whole loop on transistors from a phase step, for the swap from models
