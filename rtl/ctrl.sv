@@ -53,36 +53,48 @@ module ctrl (
     logic [4:0]             applied_code;
     logic                   detector_arm;
 
+    // each clock domain leaves reset on its own clock
+    logic                   ref_rst_n;
+    logic                   fdiv_rst_n;
+
+    reset_synchroniser ref_reset (
+        .clk(ref_clk), .rst_n, .synced_rst_n(ref_rst_n)
+    );
+
+    reset_synchroniser fdiv_reset (
+        .clk(fdiv1), .rst_n, .synced_rst_n(fdiv_rst_n)
+    );
+
     registers registers (
-        .rst_n, .ref_clk, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+        .rst_n(ref_rst_n), .ref_clk, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .locked, .search_fail, .stopped, .failed_tries, .band, .applied_code,
         .phase_code, .trim_code, .enable, .override, .override_band
     );
 
     fdiv_counter #(.WIDTH(COUNT_WIDTH)) fdiv_counter (
-        .rst_n, .fdiv1, .ref_clk, .count(fdiv_count)
+        .ref_rst_n, .fdiv_rst_n, .fdiv1, .ref_clk, .count(fdiv_count)
     );
 
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) band_search (
-        .rst_n, .ref_clk, .start(search_start), .fdiv_count,
+        .rst_n(ref_rst_n), .ref_clk, .start(search_start), .fdiv_count,
         .band(search_band), .done(search_done), .in_reach(search_in_reach)
     );
 
     lock_detector #(.COUNT_WIDTH(COUNT_WIDTH)) lock_detector (
-        .rst_n, .ref_clk, .run(lock_run), .fdiv_count,
+        .rst_n(ref_rst_n), .ref_clk, .run(lock_run), .fdiv_count,
         .locked(lock_locked), .lost(lock_lost), .timed_out(lock_timed_out)
     );
 
     reference_watchdog reference_watchdog (
-        .rst_n, .ref_clk, .fdiv1, .armed(lock_run), .stalled
+        .ref_rst_n, .fdiv_rst_n, .ref_clk, .fdiv1, .armed(lock_run), .stalled
     );
 
     detector_check detector_check (
-        .rst_n, .ref_clk, .check(sequence_locked), .up1, .dn1, .up2, .dn2, .hold(detector_hold)
+        .rst_n(ref_rst_n), .ref_clk, .check(sequence_locked), .up1, .dn1, .up2, .dn2, .hold(detector_hold)
     );
 
     sequencer sequencer (
-        .rst_n, .ref_clk, .enable, .override, .override_band,
+        .rst_n(ref_rst_n), .ref_clk, .enable, .override, .override_band,
         .search_start, .search_band, .search_done, .search_in_reach,
         .lock_run, .lock_locked, .lock_lost, .lock_timed_out, .stalled,
         .detector_hold,
@@ -92,7 +104,7 @@ module ctrl (
     );
 
     code_controller code_controller (
-        .rst_n, .ref_clk, .phase_code, .trim_code, .coarse_t, .fine_t, .trim, .applied_code
+        .rst_n(ref_rst_n), .ref_clk, .phase_code, .trim_code, .coarse_t, .fine_t, .trim, .applied_code
     );
 
     // the watchdog runs without the reference clock and gates these outputs directly

@@ -1,7 +1,8 @@
 module fdiv_counter #(
     parameter int WIDTH = 10
 ) (
-    input  logic             rst_n,
+    input  logic             ref_rst_n,
+    input  logic             fdiv_rst_n,
     input  logic             fdiv1,
     input  logic             ref_clk,
     output logic [WIDTH-1:0] count
@@ -14,8 +15,8 @@ module fdiv_counter #(
     // fdiv domain
     assign next_binary = binary + 1'b1;
 
-    always_ff @(posedge fdiv1 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fdiv1 or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n) begin
             binary <= '0;
             gray   <= '0;
         end else begin
@@ -30,8 +31,8 @@ module fdiv_counter #(
     logic [WIDTH-1:0] gray_sync;
     logic [WIDTH-1:0] decoded;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
         end else begin
@@ -44,8 +45,8 @@ module fdiv_counter #(
         assign decoded[i] = ^gray_sync[WIDTH-1:i];
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             count <= '0;
         else
             count <= decoded;

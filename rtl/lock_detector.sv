@@ -33,19 +33,27 @@ module lock_detector #(
     assign within_one = moved >= -1 && moved <= 1;
     assign beyond_two = moved >= 3 || moved <= -3;
 
-    // A ring that starts to slip from one below its value at lock would need
-    // 4 counts to pass 3 from it, so a move of 3 within five windows is a loss
-    // too. Single reference glitches step the difference by 1 and stay locked.
+    // From lock on, the difference counts from its value at lock. A ring
+    // that starts to slip from one below that value would need 4 counts to
+    // pass 3 from it, so a move of 3 within five windows is a loss too.
+    // Single reference glitches step the difference by 1 and stay locked.
+    // Every kept value lies within 2 of the reference, and a larger move is
+    // lost anyway, so four bits hold the comparisons.
     logic [RECENT-1:0][3:0]        recent;
+    logic [RECENT-1:0][3:0]        kept;
+    logic [RECENT-1:0][3:0]        rebased;
     logic                          fast_move;
 
+    assign kept = {recent[RECENT-2:0], moved[3:0]};
+
     always_comb begin
-        logic signed [COUNT_WIDTH+1:0] earlier;
+        logic signed [3:0] step;
         fast_move = 1'b0;
         for (int i = 0; i < RECENT; i++) begin
-            earlier = $signed(recent[i]);
-            if (moved - earlier >= 3 || earlier - moved >= 3)
+            step = $signed(moved[3:0]) - $signed(recent[i]);
+            if (step >= 3 || step <= -3)
                 fast_move = 1'b1;
+            rebased[i] = kept[i] - moved[3:0];
         end
     end
 
@@ -85,17 +93,21 @@ module lock_detector #(
                             lost   <= 1'b1;
                         end else begin
                             drift  <= moved[3:0];
-                            recent <= {recent[RECENT-2:0], moved[3:0]};
+                            recent <= kept;
                         end
                     end else if (within_one) begin
-                        drift   <= moved[3:0];
-                        recent  <= {recent[RECENT-2:0], moved[3:0]};
                         steady  <= steady + 1'b1;
                         windows <= windows + 1'b1;
-                        if (steady == 2'(LOCK_WINDOWS - 1))
+                        if (steady == 2'(LOCK_WINDOWS - 1)) begin
+                            drift  <= '0;
+                            recent <= rebased;
                             locked <= 1'b1;
-                        else if (windows == 4'(MAX_WINDOWS - 1))
-                            timed_out <= 1'b1;
+                        end else begin
+                            drift  <= moved[3:0];
+                            recent <= kept;
+                            if (windows == 4'(MAX_WINDOWS - 1))
+                                timed_out <= 1'b1;
+                        end
                     end else begin
                         // start the four windows again from here
                         drift   <= '0;

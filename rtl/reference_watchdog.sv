@@ -1,5 +1,6 @@
 module reference_watchdog (
-    input  logic rst_n,
+    input  logic ref_rst_n,
+    input  logic fdiv_rst_n,
     input  logic ref_clk,
     input  logic fdiv1,
     input  logic armed,
@@ -10,8 +11,8 @@ module reference_watchdog (
     logic [1:0] ref_gray;
     logic       armed_ref;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             ref_gray  <= 2'b00;
             armed_ref <= 1'b0;
         end else begin
@@ -36,8 +37,8 @@ module reference_watchdog (
     // quiet fdiv edges in a row mean four fdiv periods without a reference edge.
     // That also trips on an fdiv over twice the reference, which only a band
     // search can give, so the watchdog is armed while the loop runs.
-    always_ff @(posedge fdiv1 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fdiv1 or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n) begin
             gray_meta  <= 2'b00;
             gray_sync  <= 2'b00;
             gray_last  <= 2'b00;

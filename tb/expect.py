@@ -98,9 +98,10 @@ class LockRule:
     """The lock detector's rule, applied to one window count at a time.
 
     The running difference of divider edges and reference cycles is kept from
-    its starting value. Four windows within 1 of it give lock. Under lock, a
-    move of 3 from the starting value, or from any value of the last five
-    windows, is a loss. Sixteen windows without lock are a failed try.
+    its starting value. Four windows within 1 of it give lock. From lock on it
+    counts from its value at lock, and a move of 3 from that value, or from
+    any value of the last five windows, is a loss. Sixteen windows without
+    lock are a failed try.
     """
 
     def __init__(self):
@@ -134,6 +135,8 @@ class LockRule:
             self._keep(moved)
             self.steady += 1
             if self.steady == 4:
+                self.drift = 0
+                self.recent = [value - moved for value in self.recent]
                 self.locked = True
                 return "locked"
         else:

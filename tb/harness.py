@@ -87,6 +87,7 @@ class Harness:
         self.start = math.ceil((self.now + 1) / PERIOD_PS) * PERIOD_PS
         self.reference = {}
         self.reference_stopped = False
+        self.rule_losses = 0
         self.fdiv_delay = 0
         self.bus = None
         self.read_value = None
@@ -122,6 +123,8 @@ class Harness:
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
+        # the register port leaves reset two reference edges later
+        await self.run(2)
 
     async def run(self, cycles, until=None):
         """Run whole periods; stop early when until(period) holds, and say whether it did."""
@@ -302,7 +305,8 @@ class Harness:
             self.rule.restart()
             self.window_start = previous[2]
         elif previous[1] == 127:
-            self.rule.window((previous[2] - self.window_start) % 1024)
+            if self.rule.window((previous[2] - self.window_start) % 1024) == "lost":
+                self.rule_losses += 1
             self.window_start = previous[2]
         if bool(locked) != self.rule.locked:
             protocol_errors.append(f"cycle {cycle}: lock detector reads {locked}, its rule {int(self.rule.locked)}")

@@ -8,7 +8,7 @@ from pathlib import Path
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["fdiv_counter.sv", "reference_watchdog.sv", "band_search.sv", "lock_detector.sv",
+SOURCES = ["reset_synchroniser.sv", "fdiv_counter.sv", "reference_watchdog.sv", "band_search.sv", "lock_detector.sv",
            "detector_check.sv", "registers.sv", "code_controller.sv", "sequencer.sv",
            "detector_release.sv", "ctrl.sv"]
 

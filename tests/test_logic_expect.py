@@ -103,28 +103,28 @@ def test_lock_rule_loses_lock_at_a_move_of_three():
 
 def test_lock_rule_loses_a_slip_that_starts_below_the_lock_value():
     rule = LockRule()
-    for count in (128, 127, 129, 127):
+    for count in (128, 128, 128, 128):
         rule.window(count)
     assert rule.locked
-    assert [rule.window(count) for count in (129, 129, 129)] == [None, None, "lost"]
+    assert [rule.window(count) for count in (127, 129, 129, 129)] == [None, None, None, "lost"]
     rule = LockRule()
-    for count in (128, 129, 127, 129):
+    for count in (128, 128, 128, 128):
         rule.window(count)
-    assert rule.locked
-    assert [rule.window(count) for count in (127, 127, 127)] == [None, None, "lost"]
+    assert [rule.window(count) for count in (129, 127, 127, 127)] == [None, None, None, "lost"]
 
 
-def test_lock_rule_holds_through_single_steps_apart():
+def test_lock_rule_counts_from_the_value_at_lock():
     rule = LockRule()
-    for count in (129, 128, 128, 128):
+    for count in (127, 128, 128, 128):
         rule.window(count)
     assert rule.locked
-    counts = [127] + [128] * 5 + [127] + [128] * 5 + [127] + [128] * 5
+    counts = [127] + [128] * 5 + [127] + [128] * 5
     assert all(rule.window(count) is None for count in counts)
     assert rule.locked and rule.drift == -2
+    assert rule.window(127) == "lost"
 
 
-def test_lock_rule_loses_a_slow_drift_at_three_from_the_start():
+def test_lock_rule_loses_a_slow_drift_at_three_from_the_lock_value():
     rule = LockRule()
     for count in (128, 128, 128, 128):
         rule.window(count)
