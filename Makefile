@@ -58,3 +58,32 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl < /dev/null > build/layout.log 2>&1; \
 	if test -s build/layout/pump.gds; then grep '^pump:' build/layout.log; \
 	else tail -20 build/layout.log; exit 1; fi
+
+# datasheet table and plots from a sign-off run, for example
+#   make datasheet VALUES=/path/build/signoff/goshift/spec/values.csv RUN_LABEL="CI run of commit 1234567"
+# the figures come from the bench folders beside VALUES, the pump's row from its own run
+VALUES ?= build/signoff/goshift/spec/values.csv
+PUMP_VALUES ?= $(dir $(VALUES))../../pump/spec/values.csv
+RUN_LABEL ?=
+
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) -m model.datasheet table $(VALUES) $(PUMP_VALUES) --run "$(RUN_LABEL)" --output doc/datasheet_rows.rst
+	$(PYTHON) -m model.datasheet figures $(dir $(VALUES)) --run "$(RUN_LABEL)" --output doc
+
+# block benches at the four crossings of the ranges, outside the sign-off;
+# every crossing runs even when one fails
+CROSSINGS := slow_cold fast_hot slow_low_passives fast_high_passives
+
+.PHONY: crossings
+crossings: setup extract
+	status=0; \
+	for crossing in $(CROSSINGS); do tclsh benches/crossings.tcl $$crossing || status=1; done; \
+	exit $$status
+
+# the logic through the stock OpenROAD flow into build/flow, its slack and
+# route figures, and the plot of the routed block
+.PHONY: flow
+flow:
+	tclsh flow/bench.tcl
+	$(PYTHON_EXE) layout/plot.py logic build/flow doc/logic_layout.png

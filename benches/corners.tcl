@@ -6,6 +6,10 @@ namespace eval corners {
         typical {process tt vdd 1.8 temp 27 rescap typical}
         slow {process ss vdd 1.71 temp 125 rescap high}
         fast {process ff vdd 1.89 temp -40 rescap low}
+        slow_cold {process ss vdd 1.71 temp -40 rescap high}
+        fast_hot {process ff vdd 1.71 temp 125 rescap low}
+        slow_low_passives {process ss vdd 1.71 temp 125 rescap low}
+        fast_high_passives {process ff vdd 1.89 temp -40 rescap high}
     }
 }
 
@@ -24,9 +28,14 @@ proc corners::header {corner {temp {}} {vdd {}}} {
     if {$vdd eq ""} {
         set vdd [dict get $settings vdd]
     }
-    set spread [dict get {typical nom high high low low} $rescap]
+    # the passives take their own spread, which may differ from the transistors'
+    set spreads {typical nom high high low low}
+    if {![dict exists $spreads $rescap]} {
+        error "unknown resistor and capacitor spread $rescap in $corner"
+    }
+    set spread [dict get $spreads $rescap]
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    set text "* $corner for a hand run\n"
+    set text "* $corner for a hand run: $process, $vdd V, $temp C, resistors and capacitors $rescap\n"
     foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
         append text ".param $name=0\n"
     }

@@ -158,8 +158,11 @@ on the pending list.
        window's floor.
      - serious
      - A watchdog in the fdiv domain clears locked and pump_en after four
-       fdiv periods without a reference edge.
-     - The logic bench's case reference_stops.
+       fdiv periods without a reference edge. Its threshold allows for the
+       synchroniser's own delay, and it is armed only while the loop runs,
+       because a band search can run fdiv at over twice the reference.
+     - The logic bench's case reference_stops, which allows five reference
+       periods from the last edge (the first design took seven).
    * - R17
      - A runt reference edge under lock puts the detectors a cycle apart,
        and the loop settles there with the count moved by 1.
@@ -222,8 +225,13 @@ on the pending list.
        slips every cycle.
      - serious
      - The lock detector keeps a running difference of divider and
-       reference edges across windows and reports loss when it moves by 3.
-     - The logic bench's case control_limit.
+       reference edges across windows and reports loss when it moves by 3
+       from its value at lock, or from any of the last five windows' values.
+       The second test catches a slip that starts one below the value at
+       lock, which the first takes up to seven windows to see.
+     - The logic bench's cases control_limit and slip_from_below (a ring
+       0.5 % fast after an extra reference edge, at four points of the
+       window).
    * - S3
      - A strong-inversion bias gives I_CP proportional to 1/(mu R^2). On one
        fast die warming from -40 to 125 C the bandwidth reaches about

@@ -539,7 +539,92 @@ at fast the loop locks at 0.77 V, where the pump's offset lies 28 ps from
 the one at vdd/2, so the run started with only 3 ps of error and took back
 6.3 ps against the 7.8 ps needed. The short run now holds vctrl at the
 loop's own lock voltage, and in CI's run of commit 82e055c the transistor
-run took back 12.8, 7.59 and 8.6 ps at typical, slow and fast. Slow is now
-0.2 ps short, because the transistor loop locks 20 to 24 ps past the short
-run's offset at every corner and a start one LSB past that offset leaves
-only 7 to 11 ps to take back. The row stays open with those two attempts.
+run took back 12.8, 7.59 and 8.6 ps at typical, slow and fast. Slow was
+then 0.2 ps short, because the transistor loop locks 20 to 24 ps past the
+short run's offset at every corner (the settling run, with the ring and
+dividers behavioural, locks within 11 ps of it), so a start one LSB past
+that offset leaves only 7 to 11 ps to take back. The loop bench now runs
+the transistor deck twice. The first run, started as before, gives the
+count, wander and power, and its mean lead over the last 16 cycles is its
+lock point. The second starts one LSB past that point and gives the
+correction, 31.3 ps taken back from a start 31.4 ps out at slow
+(``signoff sim`` of loop at slow, extracted pump). The bench takes 4 to 5
+minutes longer.
+
+Reference watchdog cleared lock late
+------------------------------------
+
+The watchdog counted four quiet fdiv periods after its two-flop
+synchroniser and the register that compares the Gray count, so locked and
+pump_en fell 6.9 to 7.0 fdiv periods after the last reference edge, not
+four (an Icarus run of the watchdog alone with fdiv 0.4 to 2.6 ns ahead
+of the reference). It now stalls on the second quiet fdiv edge in a row,
+4.9 to 5.0 periods after the last edge in the same run. Two quiet edges
+in a row also occur when fdiv runs at over twice the reference, which a
+band search can give at fast, so the watchdog is armed only while the loop
+runs (lock_run, synchronised into the fdiv domain).
+
+Lock loss read late from below the lock value
+---------------------------------------------
+
+The lock detector reported loss when the running difference moved by 3
+from its value at lock. After an extra reference edge the difference sits
+one below that value, and a ring 0.5% fast then needs 4 counts, so the
+loss came 671 to 703 cycles after the ring turned fast in two of four
+cases of the logic bench's slip_from_below, over the five windows (640
+cycles) allowed. A first fix, a move of 3 from the lowest or highest value
+held since lock, dropped lock in reference_edge_slip, where three extra
+reference edges at codes 8, 16 and 24 step the difference from +1 to -2.
+The rule now also counts a move of 3 from any of the last five windows'
+values, and the four cases read loss after 415 to 511 cycles.
+
+The running difference was also counted from the start of the lock windows,
+not from its value at lock, so reference_edge_slip passed only when the
+first window read 129. With reset synchronisers in both clock domains the
+first window read 127, and the three extra reference edges of that case,
+each leaving the difference one lower, reached -3 and dropped lock. The
+difference now counts from its value at lock. In the case as it runs now,
+the three extra edges still move it by 3 from that value (0, -1, -2, -3),
+which the rule reads as lost, so the case accepts a loss that the lock rule
+reads and then requires lock again at the code.
+
+Plant dropped a divider edge on the release
+-------------------------------------------
+
+The per-cycle plant stops its phase integration at every event of the
+period. When pfd_en rose exactly on fdiv1's falling edge, the segment up
+to the release summed the ring's phase to exactly the edge by rounding, so
+no crossing was found and the edge was never emitted (18 of 67 starting
+phases in a scratch run of the plant). A segment whose phase reaches the
+next edge now counts as a crossing, and tests/test_plant.py holds four
+such releases. The logic bench keeps its release 300 ps after the fall,
+the clock-to-output delay of the kit flip-flop that makes it.
+
+Detector lines coupled across the detectors
+-------------------------------------------
+
+At ss, 1.71 V and -40 C the pump bench on the extracted pump gave 0.560 LSB
+of DNL after trim (coarse spans 246.9, 244.4, 242.7 and 266.0 ps), against
+0.250 LSB with the pump's schematic. The extraction coupled each detector
+line to its twin of the other detector by 9 fF, and up1b and dn1b also to
+up2 and dn2, because the channel tracks ran the eight lines with one empty
+track between them. Lines of opposite sense that switch together then load
+one detector more than the other. Two changes to the detectors' output
+drivers (0.443 and 0.575 LSB) did not touch the cause. Three empty tracks
+now follow every line, which brings the coupling to 5 fF and the pump to
+207.4 by 323.0 um, and the same bench gives 0.305 LSB (``signoff sim`` of
+pump at slow with temp=-40, samples 0). In a whole ``signoff run`` of
+signoff/pump.toml the DNL at typical, slow and fast became 0.280, 0.294 and
+0.360 LSB, against 0.277, 0.429 and 0.291 before. Spreading the metal4
+spines of the lines to three pitches had left the coupling at 9 fF.
+
+Short pump run over-predicted the DNL
+-------------------------------------
+
+The crossing script first ran its short pump run over codes 0, 7, 8 and on
+to 31 in order, and predicted 0.352 LSB at typical against 0.262 from the
+pump bench's own first pass, because each segment end was read just after
+seven IDAC units had switched. It also lost code 0, since pump_short returns
+offsets only for the codes that it is given. The script now passes code 0
+and runs the codes in the order of the pump bench's first pass, which
+predicts 0.263 LSB.

@@ -447,8 +447,10 @@ set spines [lsort -decreasing -command {apply {{a b} {
 # The eight detector lines load the two detectors alike only if their wires
 # are alike, so they get spines side by side left of the units and tracks of
 # one common length in every channel, each line beside its twin of the other
-# detector and an empty track after every line against coupling.
+# detector. Three empty tracks follow every line: with one, each line coupled
+# 9 fF to the other detector's lines, which skewed the two in the cold.
 set lines {up1 up2 up1b up2b dn1 dn2 dn1b dn2b}
+set line_gap 3
 set linex 1e9
 foreach net $lines {
     set linex [expr {min($linex, [tcl::mathfunc::min {*}$netx($net)])}]
@@ -536,7 +538,7 @@ foreach key $keys {
     set interval [list $net [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
     lappend intervals($c) $interval
     if {$net in $lines} {
-        lappend intervals($c) [lreplace $interval 0 0 ""]
+        lappend intervals($c) {*}[lrepeat $line_gap [lreplace $interval 0 0 ""]]
     }
 }
 set nchannels [expr {2 * [llength $rows]}]

@@ -1,0 +1,501 @@
+goshift datasheet
+=================
+
+goshift is a 1.0 GHz sampling-clock PLL for one channel of a time-interleaved
+ADC, on SKY130 at 1.8 V. It multiplies a 50 MHz reference by 20 and places the
+phase of its clock in 32 steps of 31.25 ps (11.25 degrees) inside the loop, so
+no delay line or interpolator follows the oscillator. Each ADC channel has its
+own instance on the shared reference, and the ADC's timing-skew estimator sets
+each channel's phase and trim through a small register port.
+
+Description
+-----------
+
+The loop is an integer-N charge-pump PLL with a divide ratio of 20. Two
+tri-state detectors compare the buffered reference with the divider edge
+(fdiv1) and with the same edge one oscillator period later (fdiv2, from a
+retimer clocked by the oscillator). Four pump units of I_CP/4 are each steered
+by one detector or the other as the coarse code selects, and an IDAC sources
+fine·I_CP/640 into the filter for the whole reference period. The loop settles
+where the pumps return the IDAC's charge, which puts fdiv1 ahead of the
+reference by
+
+::
+
+   dt = I_DAC·T_REF/I_CP + (I_CP2/I_CP)·T_VCO
+
+so that code = 8·coarse + fine maps onto dt in steps of T_REF/640 = 31.25 ps.
+A coarse step is a quarter of the oscillator period (250 ps). A 4-bit trim
+scales the IDAC's unit by -24% to +24% in steps of 3.2%, so that eight fine
+steps can be made equal to one coarse step on the chip as built. The technique
+follows section II of "Beamforming Transmitter IC for Far-Field Wireless
+Charging" (S.-J. Hur, J.-H. Kim, M.-S. Park, H.-W. Kim and K.-Y. Lee, 2024),
+here with current-steering pumps and a down-only IDAC.
+
+The oscillator is a three-stage current-starved ring with 16 bands of switched
+MIM capacitors. The band is chosen once by a search after power-up and held
+under lock, because a band switch would throw the sampling phase by many
+steps. The control range of the chosen band absorbs the drift from -40 to
+125 C.
+
+The logic (ctrl) starts the loop, searches the band, detects lock and loss of
+lock, reruns the search when lock is lost, and walks phase and trim codes one
+LSB at a time. It runs in the reference domain and counts fdiv in its own
+domain through a Gray-coded counter and a two-flop synchroniser.
+
+Block diagram
+-------------
+
+::
+
+   ref ──► refbuf ──┬──────────► pfd1 ──► up1, dn1 ──┐
+                    └──────────► pfd2 ──► up2, dn2 ──┤
+                            fdiv1 ▲   ▲ fdiv2         ▼
+                                  │   │             pump ◄── bias
+                               retimer ◄─┐            │  ◄── coarse_t, fine_t, trim
+                                  ▲      │            ▼ vctrl
+                               divider ◄─┴── clk_div ── vco ◄── filter
+                                                        │
+                                             clk_out ───┴──► buffer ──► out (200 fF)
+
+   ctrl (reference domain): sequencer, band search, lock detector, registers,
+   code controller; fdiv1 and up1, dn1, up2, dn2 in; band, codes, trim, preset,
+   pump_en, pfd_en, osc_en, bias_en out
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Block
+     - Contents
+   * - bias
+     - Beta multiplier with its pair in weak inversion and a start-up latch. It
+       delivers 10 uA into the pump's mirror.
+   * - pump
+     - Four steering units driven by pfd1 or pfd2 per coarse bit, a follower
+       that holds the dump node at vctrl, an IDAC of seven units and its 4-bit
+       trim. This block is drawn in Magic.
+   * - pfd
+     - Tri-state detector from kit flip-flops, with an enable that holds both
+       flip-flops in reset. Two instances.
+   * - refbuf
+     - Reference input buffer, built like the output buffer.
+   * - retimer
+     - Three static flip-flops on the oscillator clock. fdiv2 trails fdiv1 by
+       one oscillator period.
+   * - divider
+     - TSPC divide-by-2 and a self-correcting static divide-by-10.
+   * - filter
+     - R2 in high-poly resistor, C2 and C1 in MIM, and a preset switch to a
+       vdd/2 divider that draws current only while preset is asserted.
+   * - vco
+     - Three current-starved stages on a low-threshold mirror, 4-bit MIM
+       bands, a threshold-referenced floor current and level-restored outputs.
+   * - buffer
+     - Tapered inverter chain into the 200 fF sampler.
+   * - ctrl
+     - Synthesisable SystemVerilog: sequencer, band search, lock detector,
+       register block and code controller.
+
+Ports
+-----
+
+The analog macro is the subcircuit goshift (one hand-written SPICE file a
+block, connected at the top level). Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - ref
+     - input
+     - 50 MHz CMOS reference
+   * - out
+     - output
+     - 1.0 GHz sampling clock into the 200 fF sampler
+   * - b0 to b3
+     - input
+     - oscillator band, from ctrl's band[3:0]; band 0 is the fastest
+   * - c0 to c2
+     - input
+     - coarse thermometer code, from coarse_t[2:0]
+   * - f0 to f6
+     - input
+     - fine thermometer code, from fine_t[6:0]
+   * - t0 to t3
+     - input
+     - IDAC trim, from trim[3:0]
+   * - bias_en, osc_en, pump_en, pfd_en
+     - input
+     - enables of the bias, the oscillator, the pumps and the detectors;
+       pfd_en low holds both detectors in reset
+   * - preset
+     - input
+     - connects the filter to its vdd/2 divider; a kit inverter inside the
+       macro drives the complementary gates
+   * - fdiv1
+     - output
+     - divider edge after the retimer, to ctrl
+   * - up1, dn1, up2, dn2
+     - output
+     - detector outputs, to ctrl's mid-period check
+
+In the loop testbenches pfd_en is released by a kit falling-edge flip-flop
+(sky130_fd_sc_hd__dfrtn_1) clocked by fdiv1, and the other controls are
+static levels.
+
+The ports of the logic are listed below. Codes and the trim change at the
+falling edge of the reference, when the pumps are idle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Port
+     - Direction
+     - Description
+   * - rst_n
+     - input
+     - active-low reset, asserted asynchronously and released through a
+       two-flop synchroniser in each clock domain
+   * - ref_clk
+     - input
+     - 50 MHz reference
+   * - fdiv1
+     - input
+     - divider edge after the retimer
+   * - up1, dn1, up2, dn2
+     - input
+     - detector outputs, sampled mid-period under lock
+   * - reg_addr[2:0], reg_wdata[7:0], reg_write
+     - input
+     - register port, written at a rising reference edge
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered
+   * - band[3:0], trim[3:0]
+     - output
+     - oscillator band and IDAC trim
+   * - coarse_t[2:0], fine_t[6:0]
+     - output
+     - thermometer codes
+   * - preset, pump_en, pfd_en, osc_en, bias_en
+     - output
+     - analog controls; preset is high in reset
+   * - locked, search_fail
+     - output
+     - status
+
+Registers
+---------
+
+Writes take effect at a rising reference edge, from the third one after
+rst_n rises. Unused bits and addresses read as zero, and writes to them
+change nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 10 14 42
+
+   * - Address
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0
+     - [4:0]
+     - 0
+     - read/write
+     - phase code, walked one LSB every 64 reference cycles
+   * - 1
+     - [3:0]
+     - 7
+     - read/write
+     - trim, walked the same way
+   * - 2
+     - [0] enable, [1] band override
+     - 0x01
+     - read/write
+     - enable low holds the loop idle with preset on; setting it again
+       restarts from the 512-cycle wait
+   * - 3
+     - [3:0]
+     - 0
+     - read/write
+     - band used without a search while the override bit is set
+   * - 4
+     - [0] locked, [1] search_fail, [2] stopped, [4:3] failed tries
+     - 0
+     - read only
+     - status
+   * - 5
+     - [3:0]
+     - 0
+     - read only
+     - band in use
+   * - 6
+     - [4:0]
+     - 0
+     - read only
+     - code now at the pumps
+   * - 7
+     -
+     - 0
+     -
+     - unused
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.71 to 1.89 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Reference
+     - 50 MHz rail-to-rail square wave; simulated with 500 ps edges through
+       50 ohm and a 1 pF pad
+   * - Output load
+     - 200 fF sampler
+   * - Temperature drift under lock
+     - -40 to 125 C and back within 1 ms, band held
+
+Every row of the specification is checked at three corners, which pair the
+process with the worse supply and temperature for it and with the kit's
+resistor and MIM capacitor spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.80
+     - 27
+     - nominal
+   * - slow
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - fast
+     - ff
+     - 1.89
+     - -40
+     - low
+
+Rows that name a temperature end (cold, hot) run the same bench at -40 and
+125 C at the corner's process and supply. The crossings of these ranges (slow
+process cold, fast process hot at low supply, and passives against
+transistors) are not sign-off corners.
+
+Start-up and operation
+----------------------
+
+Reset holds preset high with the bias, the oscillator, the pumps and the
+detectors off, so the filter sits at vdd/2. After rst_n is released with the
+enable bit set, ctrl raises bias_en and osc_en and waits 512 reference cycles
+for the filter to settle at the preset voltage. It then searches the 16 bands
+by counting fdiv over 128 reference cycles against 128, keeps its bracket by
+count, and chooses the band whose count is nearer 128. A chosen count outside 107 to 154
+means that 1.0 GHz lies beyond the band set's reach from the preset voltage.
+ctrl then sets search_fail, retries three times and stops, with the number of
+failed tries in the status register. With the band override bit set, the
+band of address 3 is used and the search is skipped.
+
+With a band chosen, ctrl releases preset and raises pump_en. pfd_en rises on
+the next falling edge of fdiv1, so both detectors start in the same reference
+cycle. locked is asserted when the running difference of divider edges and
+reference cycles stays within 1 over four windows of 128 cycles. The time
+from power-up to locked in the time model is given with the further figures
+below. locked falls when that difference moves by 3 from its value at lock or
+from its value at any of the last five windows, and the search is then run
+again. A rerun may choose another band, so the ADC must treat a fall of
+locked as a loss of the sampling phase.
+
+The phase code and the trim are written at addresses 0 and 1 at any time.
+ctrl walks the code at the pumps one LSB every 64 reference cycles (1.28 us),
+and the loop follows each step. A write from code 31 to 0 moves the phase
+back by 31 LSB, so the walk passes through every code on the way, for about
+40 us. The time model walks the code from 19 to 31, to 0 and back at each
+corner, and its losses of lock are given with the further figures. The reset
+trim is 7. The pump bench picks the trim from its measured coarse and fine
+steps, and the trim it picked at each corner is given with the further
+figures. In the product the skew estimator writes the trim.
+
+Under lock ctrl samples the four detector outputs at the falling edge of the
+reference. Two periods in a row with an output still active (a runt or a
+missing reference edge) reset both detectors, which are released again on
+fdiv1's falling edge. When the reference stops, a watchdog in the fdiv
+domain clears locked and pump_en four to five fdiv periods after its last
+edge.
+
+The first closing of the loop on transistors, block by block, is recorded in
+"Loop bring-up".
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from one CI sign-off run, named in the title of each
+table. The pump is simulated from its drawn layout, extracted by Magic
+(capacitance only). The other analog blocks are schematics simulated in
+ngspice with the kit's models, junction areas and estimated wire loads. Each
+corner column gives the value and, in parentheses, its margin, the distance
+to the limit in the row's unit, which is negative where the row is missed.
+Rows with mismatch samples give the worst sample. The status names each miss,
+and "pending" marks a row on the project's open list, which is printed below
+the table with its reason.
+
+The run column names the bench and its part, then what was simulated:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Run
+     - What it is
+   * - blocks: ring
+     - ring bench, every band at the corner and the bands near the chosen one
+       at both temperature ends, the ring loaded by the divider, retimer and
+       buffer
+   * - blocks: pump
+     - pump bench, the 32 codes in one transient after a first pass that
+       picks the trim, pump fed by the bias cell
+   * - blocks: model
+     - the phase-domain model, with every parameter from the same run's block
+       benches
+   * - blocks: noise
+     - the ring's impulse sensitivity from charge kicks in one transient, and
+       .noise of every block at its bias points
+   * - blocks: clock path
+     - the ring at 1.0 GHz driving the buffer into 200 fF and the divider and
+       retimer, with the retimer's setup and hold and the refbuf, at the
+       corner and both temperature ends
+   * - blocks: time model
+     - the per-reference-cycle model of the loop under its logic: start-up,
+       search, lock, code walks and temperature ramps
+   * - loop: settling
+     - settling run from a 0.5 ns phase error at code 19, ring and dividers
+       behavioural (fitted to the ring bench at the corner), the rest on
+       transistors
+   * - loop: transistors
+     - every block on transistors for 24 reference cycles, started in lock,
+       figures over the last 16
+   * - loop: second transistor run
+     - the same deck started one LSB past the first transistor run's own lock
+       point (its mean lead over the last 16 cycles), for the correction
+   * - pump
+     - the pump bench alone, 10 fixed-seed mismatch samples at typical, each
+       picking its own trim
+   * - pump.toml: pump
+     - the pump bench of the drawn pump's own configuration, with the bias,
+       detector, reference buffer and retimer schematics
+   * - logic
+     - the RTL in Icarus, with cocotb closing its loops around the
+       per-cycle plant model
+   * - flow
+     - the kit's stock OpenROAD flow on sky130hd at its slow and fast corners
+       with a 5% derate
+
+.. include:: datasheet_rows.rst
+
+Jitter and phase noise are estimates from device noise and simulated
+sensitivities. ngspice has no periodic noise analysis and its devices are
+silent in transient, so no random jitter here comes from a transient. The
+linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same run
+and the detector's half-period delay.
+
+Further figures that the same run's benches print, and that no row holds,
+are listed below.
+
+.. include:: datasheet_characteristics.rst
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Tuning curves of every band at -40 C and 125 C at typical (tt, 1.8 V),
+   from the ring bench on the schematic (benches/curves.tcl, by
+   ``make curves``). A rerun of the bench at commit 91ed792 wrote the
+   committed table exactly, and the bands near the chosen one, which the CI
+   run of commit 82e055c measured at both ends, agree with it within 0.03%.
+
+.. figure:: lock_transient.png
+
+   Lock transient at typical from a 0.5 ns phase error at code 19, the loop
+   bench's settling run (ring and dividers behavioural, the other blocks'
+   schematics and the extracted pump on transistors) with the linear model
+   on the same step, from ``make loop`` on a clean clone of commit 1e6f159.
+
+.. figure:: phase_noise.png
+
+   Phase noise at the output by source at typical, each source labelled with
+   its rms jitter from 10 kHz to 25 MHz. This is an estimate from device noise
+   and simulated sensitivities (model), from the blocks bench's noise run,
+   with the extracted pump. The run is named in the plot's title.
+
+.. figure:: spur_codes.png
+
+   Reference spur of each phase code at each corner, from the pump bench's
+   current waveform of every code (extracted pump) through the measured
+   filter and the ring's gain (model). The codes with seven fine units are
+   the worst, because the spur follows the IDAC's current, whose charge the
+   pumps return as a short pulse each period.
+
+.. figure:: phase_steps.png
+
+   DNL of the 32 circular phase steps after trim at each corner (blocks
+   bench), and of the pump bench's ten mismatch samples at typical (grey),
+   with the extracted pump. The right axis gives the step in ps. The largest
+   steps of the samples fall at coarse boundaries, where the timing skew
+   between the two detectors adds to the step and no trim corrects it.
+
+.. figure:: temperature_ramp.png
+
+   Temperature ramps from -40 C to 125 C and back, and from 125 C to -40 C and
+   back, each in 1 ms with the band held, from the time model (model) with the
+   ring's curves at both ends, the pump gains and the filter of each corner's
+   blocks bench. The shaded band is the control voltage's range within each
+   reference period, the dotted lines are the edges of each corner's control
+   window, and the legend gives the least headroom of each ramp.
+
+Layout
+------
+
+.. figure:: pump_layout.png
+
+   The pump, drawn in Magic from the kit's device generators by
+   layout/pump.tcl, 207.4 um by 323.0 um, plotted from its GDS by
+   layout/plot.py.
+
+The four steering units stand side by side in columns, with dummies at both
+ends of the current-source row and the mirror references beyond them. Each
+detector line runs on a track of one common length, with three empty tracks
+to the next, and the nets of each unit's pfd1 and pfd2 sides are routed
+alike. The trim
+bank and the IDAC sources are interleaved arrays with dummies at their ends.
+In the CI run of commit 82e055c the drawn pump had no DRC error in the kit's
+KLayout deck or in Magic's full rules (density and antenna rules were not
+run), and matched its schematic in LVS (341 devices and 27 ports).
+
+.. figure:: logic_layout.png
+
+   The logic (ctrl) routed by the kit's stock OpenROAD flow on sky130hd. Its
+   slack and route violations are the rows setup_slack, hold_slack and
+   route_violations above.

@@ -186,14 +186,15 @@ fdiv1 with pump_en as data. The other controls are static levels there.
 The pump is the one drawn block. layout/pump.tcl places the kit's device
 generators in Magic and draws its own short wires, and `make layout` runs it
 in batch into build/layout/pump.gds in a few seconds. The block is
-207.4 um by 311.8 um (64,683 um2).
+207.4 um by 323.0 um (67,007 um2).
 
 The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
 unit's gates sit in mixed n and p rows so that every detector line has one
-channel, and the eight lines run on tracks of one common length with an
-empty track between them. The nets of each unit's pfd1 and pfd2 sides are
-routed alike and extract within 1 to 2 fF of each other. The trim bank is an
+channel, and the eight lines run on tracks of one common length with three
+empty tracks between them, which holds the coupling between a line and the
+other detector's lines to 5 fF (each line extracts at 25 to 33 fF). The nets
+of each unit's pfd1 and pfd2 sides are routed alike. The trim bank is an
 interleaved array of 97 finger pairs and 3 dummy pairs, and the IDAC sources
 are spread among the 100 fingers of their gate diode, with 3 dummies.
 
@@ -217,16 +218,20 @@ after preset, counts fdiv over 128 reference cycles against 128, keeps its
 bracket by count (band 0 is the fastest), and sets search_fail when the
 chosen band's count lies outside 107 to 154, with three retries. Lock is
 declared when the running difference of divider edges and reference cycles
-stays within 1 over four windows of 128, and lost when it moves by 3. A
-watchdog in the fdiv domain clears locked and pump_en when the reference
-stops. Under lock the four detector outputs are sampled at the reference's
+stays within 1 over four windows of 128, and lost when it moves by 3 from
+its value at lock or from any of the last five windows' values, so a ring
+0.5% fast reads as lost within five windows. While the loop runs, a
+watchdog in the fdiv domain clears locked and pump_en four to five fdiv
+periods after the last reference edge. Each clock domain leaves reset
+through its own two-flop synchroniser, so the register port takes writes
+from the third rising reference edge after rst_n rises. Under lock the four detector outputs are sampled at the reference's
 falling edge, and two periods in a row with one still active reset both
 detectors, which are released again on fdiv1's falling edge. fdiv is counted
 by a Gray-coded counter and crosses by a two-flop synchroniser.
 
 | Port | Direction | Description |
 |---|---|---|
-| rst_n | input | active-low asynchronous reset |
+| rst_n | input | active-low reset, asserted asynchronously and released through a synchroniser in each clock domain |
 | ref_clk | input | 50 MHz reference |
 | fdiv1 | input | divider edge after the retimer |
 | up1, dn1, up2, dn2 | input | detector outputs, sampled mid-period under lock |
