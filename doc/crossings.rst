@@ -415,6 +415,21 @@ dnl_slow_cold of signoff/goshift.toml, the pump bench at the slow corner at
    above gave 0.305 LSB with trim 9, and ``tclsh benches/run.tcl pump
    fast_high_passives`` gave 0.444 LSB. This is the drawing now.
 
+Loop at slow_cold
+-----------------
+
+The loop bench was run once at slow_cold by ``tclsh benches/run.tcl loop
+slow_cold`` (run folder build/run/loop-slow_cold, 16 minutes), with the
+settling run on behavioural ring and dividers and the two transistor runs
+on every block's schematic and the extracted pump. The ring locked at
+0.860 V. The settling run ended with its last 16 cycles' mean moving
+0.12 ps (row loop_settling, under 3.125) and the model within 8.6% of it
+(row agreement, at most 20). The first transistor run gave a lock wander of
+8.15 ps (row lock, at most 31.25), no count error and 4.12 mW, and locked
+23 ps short of the pump's offset at code 19. The second, started 31.5 ps
+past that lock point, took back 28.1 ps (row loop_correction, at least
+7.81).
+
 Cases outside the sign-off
 --------------------------
 
@@ -426,4 +441,4 @@ no row of its own.
 
 Not run at the crossings: the cross-temperature band margin, the jitter
 estimate, the phase drift and the temperature ramp, which need both
-temperature ends, and the transistor loop.
+temperature ends, and the loop bench at any crossing but slow_cold.

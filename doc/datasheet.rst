@@ -302,7 +302,9 @@ resistor and MIM capacitor spread.
 Rows that name a temperature end (cold, hot) run the same bench at -40 and
 125 C at the corner's process and supply. The crossings of these ranges (slow
 process cold, fast process hot at low supply, and passives against
-transistors) are not sign-off corners.
+transistors) are not sign-off corners. Their block bench runs are recorded
+in "Crossings of the ranges", and the DNL at the slow corner at -40 C is a
+row of its own (dnl_slow_cold).
 
 Start-up and operation
 ----------------------
@@ -441,7 +443,7 @@ Plots
    Lock transient at typical from a 0.5 ns phase error at code 19, the loop
    bench's settling run (ring and dividers behavioural, the other blocks'
    schematics and the extracted pump on transistors) with the linear model
-   on the same step, from ``make loop`` on a clean clone of commit 1e6f159.
+   on the same step, from ``make loop`` on a clean clone of commit 5083f5d.
 
 .. figure:: phase_noise.png
 
@@ -488,14 +490,18 @@ The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
 detector line runs on a track of one common length, with three empty tracks
 to the next, and the nets of each unit's pfd1 and pfd2 sides are routed
-alike. The trim
-bank and the IDAC sources are interleaved arrays with dummies at their ends.
-In the CI run of commit 82e055c the drawn pump had no DRC error in the kit's
+alike. The trim bank and the IDAC sources are interleaved arrays with
+dummies at their ends.
+In the CI run of commit 5083f5d the drawn pump had no DRC error in the kit's
 KLayout deck or in Magic's full rules (density and antenna rules were not
 run), and matched its schematic in LVS (341 devices and 27 ports).
 
 .. figure:: logic_layout.png
 
-   The logic (ctrl) routed by the kit's stock OpenROAD flow on sky130hd. Its
-   slack and route violations are the rows setup_slack, hold_slack and
-   route_violations above.
+   The logic (ctrl) routed by the kit's stock OpenROAD flow on sky130hd
+   (``make flow`` with the RTL and flow settings of commit 5083f5d, routed
+   layout), 1,601 cells on a
+   186.5 um square die, drawn by layout/plot.py. Its slack and route
+   violations are the rows setup_slack, hold_slack and route_violations
+   above, from the same flow in the CI run. The routed layout's DRC and LVS
+   were not run.

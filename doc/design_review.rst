@@ -48,7 +48,9 @@ on the pending list.
        listed crossing, and fdiv declared in the flow's constraints.
      - The logic bench's case fdiv_in_reference_window sweeps the edge
        through the reference edge in 1 ps steps. The flow's constraints
-       come with the flow (pending).
+       (flow/ctrl.sdc) declare fdiv1 as a clock of 125 MHz and bound each
+       crossing between it and the reference by one fdiv1 period, and the
+       ``flow`` bench times the routed logic at its slow and fast corners.
    * - R4
      - The loop budget left out the bias and filter spread, giving 54.9
        degrees at slow and 0.99 MHz at fast.
@@ -202,8 +204,9 @@ on the pending list.
      - The settling run lasts until the mean of the last 16 cycles moves
        less than a tenth of an LSB from the 16 before, and prints that
        figure and its offset against the pump bench.
-     - ``settle_move_ps`` in the ``loop`` bench with its own row, and the
-       crossing as a case of the crossing runs.
+     - ``settle_move_ps`` in the ``loop`` bench with its own row, and a
+       hand run of the loop bench at that crossing, recorded in "Crossings
+       of the ranges".
    * - S1
      - With the pumps off the two detectors free-run and can settle one
        reference cycle apart. The loop then holds zero net charge with the

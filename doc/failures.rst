@@ -367,6 +367,12 @@ The attempts on record, each on the same sample:
    detector paths, which would hurt samples skewed the other way, so none
    was kept.
 
+After the detector lines were spaced three tracks apart (Design failures,
+"Detector lines coupled across the detectors"), CI's run of commit 5083f5d
+gave 0.276 to 0.947 LSB over the ten samples, five of them over 0.5, against
+0.252 to 0.650 before. The largest steps still fall at the coarse
+boundaries. The cause of the wider spread was not looked into.
+
 Halving the flip-flops' mismatch alone gives 0.48 LSB in that sample. The
 row stays open until the two detectors are matched in their own circuit,
 with flip-flops and output drivers well above minimum size.

@@ -46,7 +46,7 @@ pump_en, pfd_en, osc_en, bias_en out
 
 ## Results
 
-Every figure below is from CI's own `signoff run` of commit 82e055c, the run
+Every figure below is from CI's own `signoff run` of commit 5083f5d, the run
 recorded with this README. The pump is simulated from its drawn layout,
 extracted by Magic (capacitance only); the other analog blocks are schematics
 simulated in ngspice with the kit's models, junction areas and estimated wire
@@ -54,7 +54,10 @@ loads. Each column is one corner of signoff/goshift.limits.toml (typical: tt,
 1.8 V, 27 C; slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast:
 ff, 1.89 V, -40 C, low resistors and capacitors). Rows that name the ends
 come from the same bench's runs at -40 and 125 C at the corner's process and
-supply.
+supply. "Goshift datasheet" (doc/datasheet.rst) gives every row with its
+margin and a table of further figures, and "Crossings of the ranges"
+(doc/crossings.rst) the block benches at four other pairings of process,
+supply, temperature and passives.
 
 The run column names the bench and the part of it that made the figure:
 
@@ -66,9 +69,11 @@ The run column names the bench and the part of it that made the figure:
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
 | loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
-| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim (extracted pump) |
+| loop: second run | the same deck started one LSB past the first transistor run's own lock point (its mean lead over the last 16 cycles) |
+| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim (extracted pump), and one run at the slow corner at -40 C |
 | pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer and retimer schematics |
 | logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model |
+| flow | the logic through the stock OpenROAD flow on sky130hd, timed at the kit's slow and fast corners with a 5% derate (routed layout) |
 
 | Row | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -76,28 +81,32 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Unity-gain frequency (MHz) | 1.510 | 1.639 | 1.522 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency at -40 C (MHz) | 1.347 | 1.292 | 1.522 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency at 125 C (MHz) | 1.789 | 1.639 | 1.876 | 1 to 2.5 | blocks: model |
-| Phase margin (deg) | 66.0 | 64.7 | 64.9 | at least 55 | blocks: model |
-| Phase margin, worse end (deg) | 64.7 | 64.7 | 64.6 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.68 | 8.85 | 7.42 | at most 12 (stretch 9) | blocks: model |
-| Reference spur, worst of 32 codes (dBc) | -43.0 | -44.1 | -41.0 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -43.3 | -44.1 | -40.7 | at most -35 | blocks: pump and model |
-| Largest DNL after trim (LSB) | 0.277 | 0.429 | 0.291 | under 0.5 | blocks: pump, and pump.toml alike |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.650 (sample 10) | | | under 0.5 | pump |
-| Phase drift, -40 to 125 C, worst code (ps) | 15.6 | 27.8 | 19.6 | at most 62.5 | blocks: clock path, pump and model |
+| Unity-gain frequency (MHz) | 1.522 | 1.611 | 1.534 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.362 | 1.287 | 1.534 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.796 | 1.611 | 1.894 | 1 to 2.5 | blocks: model |
+| Phase margin (deg) | 65.9 | 64.9 | 64.9 | at least 55 | blocks: model |
+| Phase margin, worse end (deg) | 64.7 | 64.9 | 64.6 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.65 | 8.93 | 7.38 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -43.0 | -44.3 | -41.0 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -43.3 | -44.3 | -40.7 | at most -35 | blocks: pump and model |
+| Largest DNL after trim (LSB) | 0.280 | 0.294 | 0.360 | under 0.5 | blocks: pump, and pump.toml alike |
+| Largest DNL after trim at -40 C (LSB) | | 0.305 | | under 0.5 | pump |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.947 (sample 2) | | | under 0.5 | pump |
+| Phase drift, -40 to 125 C, worst code (ps) | 17.0 | 27.8 | 19.2 | at most 62.5 | blocks: clock path, pump and model |
 | Control headroom through the ramp (mV) | 285 | 324 | 207 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 12.8 | 10.1 | 6.1 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 7.0 | 8.5 | 8.1 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
 | Supply power in lock (mW) | 4.94 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, taken back (ps) | 12.8 | 7.6 | 8.6 | at least 7.81 | loop: transistors |
-| Settling, move of the last 16 cycles' mean (ps) | 1.55 | 2.23 | 0.01 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 11.3 | 9.8 | 15.3 | at most 20 | loop: settling and model |
+| Correction of a one-LSB error, taken back (ps) | 33.8 | 29.0 | 37.5 | at least 7.81 | loop: second run |
+| Settling, move of the last 16 cycles' mean (ps) | 1.31 | 0.79 | 0.93 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 12.1 | 9.0 | 15.3 | at most 20 | loop: settling and model |
 | Logic bench, failed checks | 0 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
+| Worst setup slack, slow and fast (ns) | 0.846 |  |  | at least 0 | flow |
+| Worst hold slack, slow and fast (ns) | 0.143 |  |  | at least 0 | flow |
+| Detailed-route violations | 0 |  |  | 0 | flow |
 
 The linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same
 run and the detector's half-period delay. R2 was set from the typical K_VCO
@@ -109,51 +118,43 @@ the closed loop. ngspice has no periodic noise analysis and its devices are
 silent in transient, so no random jitter here comes from a transient.
 
 The drawn pump's own configuration, signoff/pump.toml, ended SIGNOFF PASS
-in the same CI run: no DRC error in either deck, an LVS match of 368
-devices, extraction, and dnl_extracted at 0.277, 0.429 and 0.291 LSB at
-typical, slow and fast. Against the schematic pump of the CI run before the
-drawing (commit 8f91e71), the DNL after trim rose from 0.207, 0.225 and
-0.109 LSB and the phase drift at typical from 7.0 to 15.6 ps, and the other
-rows moved by a few percent. Those figures mix the drawn wiring with the
-resizing it needed (Design failures,
-"Drawn detector lines stopped the pump" and "Extracted pump raised the
-loop gain").
+in the same CI run: no DRC error in either deck, an LVS match of 341
+devices and 27 ports, extraction, and dnl_extracted at 0.280, 0.294 and
+0.360 LSB at typical, slow and fast. The transistor loop locks 10 to 27 ps
+past the short pump run's offset at code 19, so the correction is judged on a
+second run started from the first run's own lock point (Design failures,
+"Correction run started from the wrong offset at fast").
 
-Two rows are missed. DNL under mismatch is over 0.5 LSB in three of the ten
+One row is missed. DNL under mismatch is over 0.5 LSB in five of the ten
 samples, because the coarse steps spread with the timing skew between the
 two detectors' kit flip-flops, which no trim corrects (Design failures,
-"Coarse steps spread by detector mismatch"). The correction run at slow
-takes back 7.59 ps of the 7.81 ps needed, because the transistor loop locks
-20 to 24 ps past the pump's offset at every corner and a start one LSB past
-that offset leaves little error to take back (Design failures, "Correction
-run started from the wrong offset at fast"). The logic's OpenROAD flow, the
-block benches at the crossings of the ranges and the datasheet are not
-built yet. signoff/pending lists each open item with its reason, and CI
-prints that list.
+"Coarse steps spread by detector mismatch"). signoff/pending lists it with
+its reason, and CI prints that list.
 
 The run times below are from the same CI run, in which up to eight benches
-shared eight cores. The whole `.ci/run` took 24.1 minutes. In the loop's
-configuration the benches took 14.3 minutes and the three planted faults
-6.2, and in the pump's the bench took 3.1 and its layout fault 0.2; all four
-faults were caught. Each `minutes` is at least twice its bench's run here,
-because machines of CI's kind differ by about two times:
+shared eight cores. The whole `.ci/run` took 36 minutes. In the loop's
+configuration the benches took 21.6 minutes and the three planted faults
+8.5, and in the pump's the benches took 4.7 and its layout fault 0.3; all
+four faults were caught. Each `minutes` is at least twice its bench's run
+here, because machines of CI's kind differ by about two times:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 8.3 | 8.0 | 8.7 | 50 |
-| loop | 10.8 | 10.1 | 11.6 | 60 |
-| pump, nominal | 3.3 | | | 25 |
-| pump, 10 mismatch samples, each | 2.6 to 4.5 | | | 25 |
-| pump.toml pump | 2.8 | 2.7 | 2.9 | 25 |
-| logic | 0.8 | | | 10 |
+| blocks | 11.0 | 10.5 | 11.6 | 50 |
+| loop | 19.3 | 18.6 | 21.4 | 60 |
+| pump, nominal | 3.8 | 3.9 at -40 C | | 25 |
+| pump, 10 mismatch samples, each | 3.7 to 5.2 | | | 25 |
+| pump.toml pump | 4.1 | 3.8 | 4.5 | 25 |
+| logic | 1.1 | | | 10 |
+| flow | 4.6 | | | 30 |
 
 The lock transient below is from `make loop` at typical on a clean clone of
-commit 1e6f159, the loop bench's settling run with the extracted pump,
+commit 5083f5d, the loop bench's settling run with the extracted pump,
 with the linear model on the same step. The tuning curves are from the ring
-bench (`make curves`, schematic). The phase noise by source is the plot
-that the blocks bench drew in its noise folder in the CI run above at
-typical, with the extracted pump (model, from device noise and simulated
-sensitivities).
+bench (`make curves`, schematic). The phase noise by source is drawn by
+`make datasheet` from the blocks bench's noise run at typical in the CI run
+above, with the jitter of each source (model, from device noise and
+simulated sensitivities, with the extracted pump).
 
 ![lock transient at typical](doc/lock_transient.png)
 
@@ -213,8 +214,8 @@ the pump bench at typical, with and without the merge).
 ## Logic
 
 ctrl is synthesisable SystemVerilog in rtl/, one module a file, with an
-active-low asynchronous reset. The band search waits 512 reference cycles
-after preset, counts fdiv over 128 reference cycles against 128, keeps its
+active-low reset. The band search waits 512 reference cycles after preset,
+counts fdiv over 128 reference cycles against 128, keeps its
 bracket by count (band 0 is the fastest), and sets search_fail when the
 chosen band's count lies outside 107 to 154, with three retries. Lock is
 declared when the running difference of divider edges and reference cycles
@@ -224,10 +225,11 @@ its value at lock or from any of the last five windows' values, so a ring
 watchdog in the fdiv domain clears locked and pump_en four to five fdiv
 periods after the last reference edge. Each clock domain leaves reset
 through its own two-flop synchroniser, so the register port takes writes
-from the third rising reference edge after rst_n rises. Under lock the four detector outputs are sampled at the reference's
-falling edge, and two periods in a row with one still active reset both
-detectors, which are released again on fdiv1's falling edge. fdiv is counted
-by a Gray-coded counter and crosses by a two-flop synchroniser.
+from the third rising reference edge after rst_n rises. Under lock the four
+detector outputs are sampled at the reference's falling edge, and two
+periods in a row with one still active reset both detectors, which are
+released again on fdiv1's falling edge. fdiv is counted by a Gray-coded
+counter and crosses by a two-flop synchroniser.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -256,6 +258,24 @@ read as zero, and writes to them change nothing.
 | 6 | [4:0] | 0 | read only | code now at the pumps |
 | 7 | | 0 | | unused |
 
+`make flow` takes ctrl through the stock OpenROAD flow in $FLOW_HOME on
+sky130hd into build/flow (flow/Makefile, flow/config.mk), and the `flow`
+bench does the same in CI and prints its figures from the flow's reports.
+The constraints (flow/ctrl.sdc) give ref_clk 20 ns and fdiv1 8 ns (up to
+125 MHz), asynchronous to each other, with a 5% derate on cells and nets.
+Each crossing between the two clocks (the Gray count and its synchroniser,
+the watchdog's Gray toggle and armed flag, its stall flag and the detectors'
+release) is listed in a comment and bounded by one fdiv1 period with
+`set_max_delay -ignore_clock_latency`, and has no hold check. The flow
+times the routed block with the kit's ss 1.60 V 100 C Liberty as its slow
+corner, the nearest view to 1.71 V and 125 C, and ff 1.95 V -40 C as its
+fast one. In the CI run above it placed 1,601 cells on a 186.5 um square
+die, with the worst setup slack (0.846 ns) on pfd_en at slow and the worst
+hold slack (0.143 ns) in the fdiv counter's synchroniser at fast. The
+routed layout's DRC and LVS were not run.
+
+![ctrl routed by the stock OpenROAD flow, drawn by layout/plot.py from build/flow](doc/logic_layout.png)
+
 ## Running
 
 Run the loop bench at typical and redraw its lock transient:
@@ -275,7 +295,12 @@ benches and the model (`CORNER=slow` or `fast` for the other corners),
 `make pump` runs the ten mismatch samples, `make logic` the logic bench, and
 `make curves` remakes the tuning-curve tables that the logic bench reads
 (tests/cases/curves_CORNER.csv, from the ring bench) and their plot.
-`make layout` draws the pump into build/layout. `make swap BLOCKS="vco pump"`
+`make layout` draws the pump into build/layout, `make flow` takes the logic
+through the OpenROAD flow, `make crossings` runs the block benches at the
+four crossings of the ranges (outside the sign-off, recorded in
+doc/crossings.rst), and `make datasheet VALUES=... RUN_LABEL=...` redraws
+the datasheet's table and plots from a sign-off run's values.csv and bench
+folders. `make swap BLOCKS="vco pump"`
 closes the loop with the named blocks' schematics on transistors and the
 rest from the bench-only behavioural models in benches/behavioural.spice.
 
@@ -287,7 +312,8 @@ against signoff/pump.limits.toml, at the typical, slow and fast corners.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. It also needs ngspice, the
 sky130A PDK under $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
-tclsh with tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and
+OpenROAD with its stock flow in $FLOW_HOME (default /opt/orfs/flow), tclsh
+with tcltest, and Python 3 with NumPy, SciPy, matplotlib, pytest and
 cocotb.
 `.ci/run` installs the system packages, and the Makefile the Python ones.
 
@@ -296,11 +322,12 @@ cocotb.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level |
-| layout/ | the pump's Magic script and the script that draws its plot |
+| layout/ | the pump's Magic script and the script that draws the layout plots |
+| flow/ | the logic's OpenROAD flow settings, constraints and flow bench |
 | benches/ | one ngspice deck a block, the loop decks, the bench script goshift.tcl with one file a concern, and the tested measurement procedures in measure.tcl |
 | rtl/ | the logic, one SystemVerilog module a file |
 | tb/ | the logic's cocotb bench, its reset test and their runner |
 | model/ | the phase-domain model: linear loop, step response, per-cycle plant, time model, noise, spur, drift, and the plots |
 | tests/ | tcltest and pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | the design review table, the design failure notes and the plots |
+| doc/ | the datasheet with its generated tables, the crossing runs, the bring-up record, the design review table, the design failure notes and the plots |
