@@ -1,7 +1,7 @@
 module ctrl (
     input  logic       rst_n,
     input  logic       ref_clk,
-    input  logic       fdiv1,
+    input  logic       fdiv3,
     input  logic       up1,
     input  logic       dn1,
     input  logic       up2,
@@ -62,7 +62,7 @@ module ctrl (
     );
 
     reset_synchroniser fdiv_reset (
-        .clk(fdiv1), .rst_n, .synced_rst_n(fdiv_rst_n)
+        .clk(fdiv3), .rst_n, .synced_rst_n(fdiv_rst_n)
     );
 
     registers registers (
@@ -72,7 +72,7 @@ module ctrl (
     );
 
     fdiv_counter #(.WIDTH(COUNT_WIDTH)) fdiv_counter (
-        .ref_rst_n, .fdiv_rst_n, .fdiv1, .ref_clk, .count(fdiv_count)
+        .ref_rst_n, .fdiv_rst_n, .fdiv3, .ref_clk, .count(fdiv_count)
     );
 
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) band_search (
@@ -86,11 +86,12 @@ module ctrl (
     );
 
     reference_watchdog reference_watchdog (
-        .ref_rst_n, .fdiv_rst_n, .ref_clk, .fdiv1, .armed(lock_run), .stalled
+        .ref_rst_n, .fdiv_rst_n, .ref_clk, .fdiv3, .armed(lock_run), .stalled
     );
 
     detector_check detector_check (
-        .rst_n(ref_rst_n), .ref_clk, .check(sequence_locked), .up1, .dn1, .up2, .dn2, .hold(detector_hold)
+        .rst_n(ref_rst_n), .fdiv_rst_n, .ref_clk, .fdiv3, .check(lock_run), .pfd_en,
+        .up1, .dn1, .up2, .dn2, .hold(detector_hold)
     );
 
     sequencer sequencer (
@@ -113,7 +114,7 @@ module ctrl (
     assign detector_arm = sequence_arm & ~stalled;
 
     detector_release detector_release (
-        .fdiv1, .arm(detector_arm), .pfd_en
+        .fdiv3, .arm(detector_arm), .pfd_en
     );
 
 endmodule

@@ -1,7 +1,10 @@
 module detector_check (
     input  logic rst_n,
+    input  logic fdiv_rst_n,
     input  logic ref_clk,
+    input  logic fdiv3,
     input  logic check,
+    input  logic pfd_en,
     input  logic up1,
     input  logic dn1,
     input  logic up2,
@@ -9,45 +12,79 @@ module detector_check (
     output logic hold
 );
 
-    // an output still high at mid-period means a slip, because every pulse has ended by then
-    logic active_mid;
+    // Compare each detector with its twin rather than look for any active
+    // output. Paired on one reference edge, the two differ only in the VCO
+    // period after fdiv1, whatever their error in acquisition. A cycle apart,
+    // they differ everywhere but in that period.
+    logic differ;
+
+    assign differ = (up1 ^ up2) | (dn1 ^ dn2);
+
+    // first instant, the reference's falling edge
+    logic differ_mid;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
-            active_mid <= 1'b0;
+            differ_mid <= 1'b0;
         else
-            active_mid <= up1 | dn1 | up2 | dn2;
+            differ_mid <= differ;
     end
 
-    logic       active;
-    logic       streak;
-    logic [1:0] hold_timer;
+    // Second instant, fdiv3's falling edge, twelve VCO periods after fdiv1.
+    // It sees the slips that fall between up1's end and dn2's start at coarse 2,
+    // through up1 of the next reference period. A sample is kept only once the
+    // detectors have run a whole fdiv period since their release.
+    logic differ_late;
+
+    always_ff @(negedge fdiv3 or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n)
+            differ_late <= 1'b0;
+        else
+            differ_late <= differ & pfd_en;
+    end
+
+    // crossings into the reference domain
+    logic late_meta;
+    logic late_seen;
+    logic enable_meta;
+    logic enable_seen;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            active     <= 1'b0;
-            streak     <= 1'b0;
-            hold_timer <= '0;
-            hold       <= 1'b0;
+            late_meta   <= 1'b0;
+            late_seen   <= 1'b0;
+            enable_meta <= 1'b0;
+            enable_seen <= 1'b0;
         end else begin
-            active <= active_mid;
+            late_meta   <= differ_late;
+            late_seen   <= late_meta;
+            enable_meta <= pfd_en;
+            enable_seen <= enable_meta;
+        end
+    end
 
-            if (!check) begin
-                streak     <= 1'b0;
-                hold_timer <= '0;
-                hold       <= 1'b0;
-            end else if (hold) begin
-                streak     <= 1'b0;
-                hold_timer <= hold_timer - 1'b1;
-                if (hold_timer == 2'd0)
-                    hold <= 1'b0;
-            end else if (active && streak) begin
-                hold       <= 1'b1;
-                hold_timer <= 2'd1;
-                streak     <= 1'b0;
-            end else begin
-                streak <= active;
-            end
+    // two periods in a row drop the detectors, held until their reset is seen
+    logic active;
+    logic streak;
+
+    assign active = enable_seen & (differ_mid | late_seen);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            streak <= 1'b0;
+            hold   <= 1'b0;
+        end else if (!check) begin
+            streak <= 1'b0;
+            hold   <= 1'b0;
+        end else if (hold) begin
+            streak <= 1'b0;
+            if (!enable_seen)
+                hold <= 1'b0;
+        end else if (active && streak) begin
+            streak <= 1'b0;
+            hold   <= 1'b1;
+        end else begin
+            streak <= active;
         end
     end
 

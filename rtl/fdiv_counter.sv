@@ -3,7 +3,7 @@ module fdiv_counter #(
 ) (
     input  logic             ref_rst_n,
     input  logic             fdiv_rst_n,
-    input  logic             fdiv1,
+    input  logic             fdiv3,
     input  logic             ref_clk,
     output logic [WIDTH-1:0] count
 );
@@ -15,7 +15,7 @@ module fdiv_counter #(
     // fdiv domain
     assign next_binary = binary + 1'b1;
 
-    always_ff @(posedge fdiv1 or negedge fdiv_rst_n) begin
+    always_ff @(posedge fdiv3 or negedge fdiv_rst_n) begin
         if (!fdiv_rst_n) begin
             binary <= '0;
             gray   <= '0;

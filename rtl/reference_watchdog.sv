@@ -2,7 +2,7 @@ module reference_watchdog (
     input  logic ref_rst_n,
     input  logic fdiv_rst_n,
     input  logic ref_clk,
-    input  logic fdiv1,
+    input  logic fdiv3,
     input  logic armed,
     output logic stalled
 );
@@ -37,7 +37,7 @@ module reference_watchdog (
     // quiet fdiv edges in a row mean four fdiv periods without a reference edge.
     // That also trips on an fdiv over twice the reference, which only a band
     // search can give, so the watchdog is armed while the loop runs.
-    always_ff @(posedge fdiv1 or negedge fdiv_rst_n) begin
+    always_ff @(posedge fdiv3 or negedge fdiv_rst_n) begin
         if (!fdiv_rst_n) begin
             gray_meta  <= 2'b00;
             gray_sync  <= 2'b00;

@@ -127,6 +127,7 @@ module sequencer #(
                     end
 
                     ACQUIRING: begin
+                        detector_arm <= !detector_hold;
                         if (lock_locked) begin
                             locked       <= 1'b1;
                             search_fail  <= 1'b0;

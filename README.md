@@ -225,18 +225,24 @@ its value at lock or from any of the last five windows' values, so a ring
 watchdog in the fdiv domain clears locked and pump_en four to five fdiv
 periods after the last reference edge. Each clock domain leaves reset
 through its own two-flop synchroniser, so the register port takes writes
-from the third rising reference edge after rst_n rises. Under lock the four
-detector outputs are sampled at the reference's falling edge, and two
-periods in a row with one still active reset both detectors, which are
-released again on fdiv1's falling edge. fdiv is counted by a Gray-coded
-counter and crosses by a two-flop synchroniser.
+from the third rising reference edge after rst_n rises. From the detectors'
+release on, in acquisition as in lock, the slip check compares each detector
+output with its twin in the other detector at the reference's falling edge
+and at fdiv3's falling edge. Two detectors paired on one reference edge differ
+only in the VCO period after fdiv1, whatever their error, while a cycle apart
+they differ at every other instant. fdiv3's falling edge comes twelve VCO
+periods after fdiv1 in every state, so it alone sees every slip, including
+those at coarse 2 that fall between up1's end and dn2's start. Two reference
+periods in a row with a difference at either instant reset both detectors,
+which are released again on fdiv3's falling edge. fdiv is counted by a
+Gray-coded counter and crosses by a two-flop synchroniser.
 
 | Port | Direction | Description |
 |---|---|---|
 | rst_n | input | active-low reset, asserted asynchronously and released through a synchroniser in each clock domain |
 | ref_clk | input | 50 MHz reference |
-| fdiv1 | input | divider edge after the retimer |
-| up1, dn1, up2, dn2 | input | detector outputs, sampled mid-period under lock |
+| fdiv3 | input | the retimer's third flop, two VCO periods after fdiv1, which clocks the fdiv domain and times pfd_en's release |
+| up1, dn1, up2, dn2 | input | detector state, active high, sampled at the falls of ref_clk and fdiv3 |
 | reg_addr[2:0], reg_wdata[7:0], reg_write | input | register port |
 | reg_rdata[7:0] | output | read data, registered |
 | band[3:0], trim[3:0] | output | oscillator band and IDAC trim |
@@ -261,11 +267,12 @@ read as zero, and writes to them change nothing.
 `make flow` takes ctrl through the stock OpenROAD flow in $FLOW_HOME on
 sky130hd into build/flow (flow/Makefile, flow/config.mk), and the `flow`
 bench does the same in CI and prints its figures from the flow's reports.
-The constraints (flow/ctrl.sdc) give ref_clk 20 ns and fdiv1 8 ns (up to
+The constraints (flow/ctrl.sdc) give ref_clk 20 ns and fdiv3 8 ns (up to
 125 MHz), asynchronous to each other, with a 5% derate on cells and nets.
 Each crossing between the two clocks (the Gray count and its synchroniser,
-the watchdog's Gray toggle and armed flag, its stall flag and the detectors'
-release) is listed in a comment and bounded by one fdiv1 period with
+the watchdog's Gray toggle and armed flag, its stall flag, the detectors'
+release and the slip check's fdiv3 sample) is listed in a comment and bounded
+by one fdiv3 period with
 `set_max_delay -ignore_clock_latency`, and has no hold check. The flow
 times the routed block with the kit's ss 1.60 V 100 C Liberty as its slow
 corner, the nearest view to 1.71 V and 125 C, and ff 1.95 V -40 C as its
