@@ -23,6 +23,12 @@ PRESET_RESISTANCE = 5e3
 RESET_DELAY = 200e-12
 CURVE_HEADER = ("temp_c", "band", "vctrl_v", "frequency_hz")
 
+# divider positions, in VCO periods into the divide-by-20 cycle, of the retimer's edges
+FDIV1_RISE, FDIV2_RISE, FDIV3_RISE = 0, 1, 2
+FDIV1_FALL = DIVIDE_RATIO // 2
+FDIV3_FALL = FDIV1_FALL + 2
+DIVIDER_EDGES = (FDIV1_RISE, FDIV2_RISE, FDIV3_RISE, FDIV1_FALL, FDIV3_FALL)
+
 # gauss-legendre nodes and weights on [0, 1]
 _NODES = (0.5 - math.sqrt(15) / 10, 0.5, 0.5 + math.sqrt(15) / 10)
 _WEIGHTS = (5 / 18, 8 / 18, 5 / 18)
@@ -247,11 +253,17 @@ class CycleResult:
     vctrl is sampled mid-period with the detector outputs, vctrl_low and
     vctrl_high are its extremes over the period, and overshoot is how far
     (V) the pumps pushed beyond the window's edge where they lost compliance.
+    fdiv3 is the retimer's third flop, two VCO periods after fdiv1.
+    detector_changes lists (time, (up1, dn1, up2, dn2)) from the levels at
+    the period's start through every change in the period.
     """
 
     fdiv1_rises: list = field(default_factory=list)
     fdiv1_falls: list = field(default_factory=list)
     fdiv2_rises: list = field(default_factory=list)
+    fdiv3_rises: list = field(default_factory=list)
+    fdiv3_falls: list = field(default_factory=list)
+    detector_changes: list = field(default_factory=list)
     up1: bool = False
     dn1: bool = False
     up2: bool = False
@@ -372,7 +384,7 @@ class Plant:
         band, coarse (0-3), fine (0-7) and trim (0-15) are held for the period.
         preset and osc_en are levels. pump_en and pfd_en are levels, or lists
         of (time, level) changes from the period's start for a change inside
-        the period (pfd_en rising on fdiv1's falling edge, say). pfd_en low
+        the period (pfd_en rising on fdiv3's falling edge, say). pfd_en low
         holds both detectors in reset. reference_edges lists the reference's
         rising edges in the period: (0.0,) normally, () for a missing edge,
         (0.0, t) for an extra one at t. temperature, when given, holds from
@@ -425,6 +437,16 @@ class Plant:
             if detector.up and detector.dn:
                 detector.reset_at = now + self.reset_delay
 
+        def record(now):
+            levels = (detectors[0].up, detectors[0].dn, detectors[1].up, detectors[1].dn)
+            changes = result.detector_changes
+            if changes and changes[-1][0] == now:
+                changes.pop()
+            if not changes or changes[-1][1] != levels:
+                changes.append((now, levels))
+
+        record(0.0)
+
         def phase_span(v1, v2, current, elapsed):
             total = 0.0
             for node, weight in zip(_NODES, _WEIGHTS):
@@ -448,7 +470,7 @@ class Plant:
             span = 0.0
             if osc_en and elapsed > 0:
                 next_edge = math.floor(self.phase) + 1
-                while next_edge % DIVIDE_RATIO not in (0, 1, DIVIDE_RATIO // 2):
+                while next_edge % DIVIDE_RATIO not in DIVIDER_EDGES:
                     next_edge += 1
                 needed = next_edge - self.phase
                 span = phase_span(self.v1, self.v2, current, elapsed)
@@ -478,14 +500,19 @@ class Plant:
 
             if phase_event is not None:
                 position = phase_event % DIVIDE_RATIO
-                if position == 0:
+                if position == FDIV1_RISE:
                     result.fdiv1_rises.append(now)
                     set_detector(0, "dn", now)
-                elif position == 1:
+                elif position == FDIV2_RISE:
                     result.fdiv2_rises.append(now)
                     set_detector(1, "dn", now)
-                else:
+                elif position == FDIV3_RISE:
+                    result.fdiv3_rises.append(now)
+                elif position == FDIV1_FALL:
                     result.fdiv1_falls.append(now)
+                else:
+                    result.fdiv3_falls.append(now)
+                record(now)
                 continue
 
             for detector in detectors:
@@ -510,6 +537,7 @@ class Plant:
                     result.vctrl = self.v1
             if now >= period:
                 break
+            record(now)
 
         for detector in detectors:
             if detector.reset_at is not None:

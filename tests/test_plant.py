@@ -229,3 +229,44 @@ def test_control_voltage_inverts_the_curve():
     assert curves.frequency(6, vctrl, 27.0) == pytest.approx(1e9)
     assert curves.control_voltage(15, 1e9, 27.0) is None
     assert math.isfinite(vctrl)
+
+
+def test_fdiv3_trails_fdiv1_by_two_vco_periods():
+    device = locked_plant(typical())
+    result = run_locked(device, 6, 2, 0, 7, 600)
+    later = device.step(6, 2, 0, 7, False, True, True, True)
+    rises = result.fdiv1_rises + [rise + plant.REFERENCE_PERIOD for rise in later.fdiv1_rises]
+    threes = result.fdiv3_rises + [rise + plant.REFERENCE_PERIOD for rise in later.fdiv3_rises]
+    falls = result.fdiv1_falls + [fall + plant.REFERENCE_PERIOD for fall in later.fdiv1_falls]
+    three_falls = result.fdiv3_falls + [fall + plant.REFERENCE_PERIOD for fall in later.fdiv3_falls]
+    # each fdiv3 edge is the first one after its fdiv1 edge
+    for first, third in ((rises[0], next(t for t in threes if t > rises[0])),
+                         (falls[0], next(t for t in three_falls if t > falls[0]))):
+        assert third - first == pytest.approx(2e-9, abs=2e-12)
+    two = next(t for t in result.fdiv2_rises + [r + plant.REFERENCE_PERIOD for r in later.fdiv2_rises]
+               if t > rises[0])
+    assert two - rises[0] == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_detector_changes_in_lock_are_reset_pulses():
+    device = locked_plant(typical())
+    result = run_locked(device, 6, 2, 0, 7, 600)
+    changes = result.detector_changes
+    assert changes[0][0] == 0.0
+    assert all(later[0] > earlier[0] for earlier, later in zip(changes, changes[1:]))
+    assert all(later[1] != earlier[1] for earlier, later in zip(changes, changes[1:]))
+    # code 16 leads by 0.5 ns, so dn1 is set before the reference and every output ends within
+    # a VCO period and a reset of it
+    assert changes[-1][1] == (False, True, False, False)
+    quiet = [time for time, levels in changes if not any(levels)]
+    assert quiet and max(time for time, levels in changes[:-1]) < 1e-9 + plant.RESET_DELAY + 1e-12
+    assert changes[-1][0] == pytest.approx(plant.REFERENCE_PERIOD - 0.5e-9, abs=20e-12)
+
+
+def test_detector_changes_follow_an_extra_edge():
+    device = locked_plant(typical())
+    run_locked(device, 6, 2, 0, 7, 600)
+    result = device.step(6, 2, 0, 7, False, True, True, True, reference_edges=(0.0, 12e-9))
+    # the extra edge sets both up outputs at 12 ns, with no fdiv edge before the next period
+    at_extra = [levels for time, levels in result.detector_changes if time == pytest.approx(12e-9)]
+    assert at_extra == [(True, False, True, False)]
