@@ -2,6 +2,7 @@ import heapq
 import json
 import math
 import os
+import random
 from dataclasses import dataclass, field
 
 import cocotb
@@ -15,6 +16,12 @@ PERIOD_PS = 20000
 MID_PS = 10000
 # clock-to-output delay of the kit release flop (dfrtn_1)
 RELEASE_DELAY = 300e-12
+# A reference edge this close to an fdiv3 rise captures a random mix of the old
+# and new bits of the count crossing into the reference domain.
+CAPTURE_WINDOW_PS = 300
+CAPTURE_SEED = 30
+# the detectors differ for at most a VCO period and a reset after fdiv1 when paired on one edge
+APART_PS = 5000
 
 # sequencer states as encoded in rtl/sequencer.sv
 IDLE, SETTLING, SEARCHING, ACQUIRING, LOCKED, STOPPED = range(6)
@@ -67,6 +74,7 @@ class Period:
     arm: int
     vctrl: float = 0.0
     active: bool = False
+    apart: bool = False
     rises: list = field(default_factory=list)
     falls: list = field(default_factory=list)
 
@@ -93,7 +101,13 @@ class Harness:
         self.read_value = None
         self.release_times = []
         self.fall_times = set()
-        self.detectors_set = False
+        self.capture = random.Random(CAPTURE_SEED)
+        self.captures = 0
+        self.last_reference_rise = None
+        self.last_fdiv_rise = None
+        self.count_before_rise = None
+        # (events, reference fall in ps) of one period replayed in place of the plant's edges
+        self.replay = None
         self.result = None
         self.probe = None
         self.signals = {name: getattr(dut, name) for name in (
@@ -105,7 +119,7 @@ class Harness:
         self.last_lock_sample = None
         self.window_start = 0
         dut.ref_clk.value = 0
-        dut.fdiv1.value = 0
+        dut.fdiv3.value = 0
         for name in ("up1", "dn1", "up2", "dn2", "reg_write"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
@@ -179,14 +193,13 @@ class Harness:
         edges = () if self.reference_stopped else self.reference.get(cycle, (0.0,))
         if 0.0 in edges:
             self._push(start, "ref", 1)
-            self._push(start + MID_PS, "ref", 0)
+            self._push(start + (MID_PS if self.replay is None else self.replay[1]), "ref", 0)
         for edge in edges:
             if edge > 0.0:
                 rise = start + round(edge * 1e12)
                 self._push(rise, "ref", 1)
                 self._push(rise + 1000, "ref", 0)
         self._push(start + 1, "sample", edges)
-        self._push(start + MID_PS - 1000, "detectors")
         if self.bus is not None:
             self._push(start + 5000, "bus", self.bus)
             self.bus = None
@@ -196,20 +209,28 @@ class Harness:
             time, _, kind, value = heapq.heappop(self.queue)
             await self._wait(time)
             if kind == "fdiv":
-                self.dut.fdiv1.value = value
+                if value == 1:
+                    self.count_before_rise = self._crossing_count()
+                    self.last_fdiv_rise = time
+                    if self.last_reference_rise is not None \
+                            and time - self.last_reference_rise <= CAPTURE_WINDOW_PS:
+                        self._push(time + 1, "capture", "reference first")
+                self.dut.fdiv3.value = value
                 if value == 0:
                     self.fall_times.add(time)
             elif kind == "ref":
                 self.dut.ref_clk.value = value
+                if value == 1:
+                    self.last_reference_rise = time
+                    if self.last_fdiv_rise is not None and time - self.last_fdiv_rise <= CAPTURE_WINDOW_PS:
+                        self._push(time + 1, "capture", "fdiv first")
+            elif kind == "capture":
+                self._capture(value)
             elif kind == "sample":
                 self._sample(cycle, start, value)
             elif kind == "detectors":
-                result = self.result
-                self.dut.up1.value = int(result.up1)
-                self.dut.dn1.value = int(result.dn1)
-                self.dut.up2.value = int(result.up2)
-                self.dut.dn2.value = int(result.dn2)
-                self.detectors_set = True
+                for name, level in zip(("up1", "dn1", "up2", "dn2"), value):
+                    getattr(self.dut, name).value = int(level)
             elif kind == "bus":
                 self._bus(value)
             elif kind == "bus_end":
@@ -219,6 +240,33 @@ class Harness:
             elif kind == "call":
                 value()
         self.cycle += 1
+
+    def _crossing_count(self):
+        value = self.dut.fdiv_counter.gray.value
+        return int(value) if value.is_resolvable else None
+
+    def _capture(self, order):
+        """Mix old and new bits in the reference domain's first flop of the count crossing.
+
+        Icarus moves every bit of the count in one step, so a capture inside the
+        flop's window is modelled here. Fed a Gray count, the mix reads the old
+        or the new value; fed any other count, it can read neither.
+        """
+        meta = self.dut.fdiv_counter.gray_meta
+        captured = meta.value
+        if not captured.is_resolvable or self.count_before_rise is None:
+            return
+        captured = int(captured)
+        if order == "fdiv first":
+            old, new = self.count_before_rise, captured
+        else:
+            old, new = captured, self._crossing_count()
+            if new is None:
+                return
+        changed = old ^ new
+        mask = self.capture.getrandbits(max(changed.bit_length(), 1))
+        meta.value = old ^ (changed & mask)
+        self.captures += 1
 
     def _bus(self, operation):
         action, address, data = operation
@@ -231,10 +279,6 @@ class Harness:
             self._push(self.now + PERIOD_PS - 4000, "read")
 
     def _sample(self, cycle, start, edges):
-        if self.detectors_set:
-            for name in ("up1", "dn1", "up2", "dn2"):
-                getattr(self.dut, name).value = 0
-            self.detectors_set = False
         values = {}
         for name, handle in self.signals.items():
             value = handle.value
@@ -260,11 +304,11 @@ class Harness:
                          reference_edges=edges)
         pfd_en = values["pfd_en"] == 1
         if not pfd_en and values["detector_arm"] == 1:
-            # the release comes one clock-to-output delay after the first fdiv1 fall
+            # the release comes one clock-to-output delay after the first fdiv3 fall
             # that the logic sees in this period
             preview = self.plant.preview(pfd_en=False, **arguments)
             release = None
-            for fall in preview.fdiv1_falls:
+            for fall in preview.fdiv3_falls:
                 if start + round(fall * 1e12) + delay > self.now:
                     release = max(0.0, fall + delay * 1e-12) + RELEASE_DELAY
                     break
@@ -274,10 +318,16 @@ class Harness:
         result = self.plant.step(pfd_en=pfd_en, **arguments)
         self.result = result
 
-        for rise in result.fdiv1_rises:
-            self._push(start + round(rise * 1e12) + delay, "fdiv", 1)
-        for fall in result.fdiv1_falls:
-            self._push(start + round(fall * 1e12) + delay, "fdiv", 0)
+        if self.replay is None:
+            for rise in result.fdiv3_rises:
+                self._push(start + round(rise * 1e12) + delay, "fdiv", 1)
+            for fall in result.fdiv3_falls:
+                self._push(start + round(fall * 1e12) + delay, "fdiv", 0)
+            for time, levels in result.detector_changes:
+                self._push(start + round(time * 1e12), "detectors", levels)
+        else:
+            for offset, kind, value in self.replay[0]:
+                self._push(start + offset, kind, value)
         self._follow_lock_rule(cycle)
         if self.probe is not None:
             self.probe(cycle)
@@ -288,6 +338,7 @@ class Harness:
             search_fail=values["search_fail"], state=state, arm=values["detector_arm"],
             vctrl=result.vctrl,
             active=result.up1 or result.dn1 or result.up2 or result.dn2,
+            apart=differing_ps(result.detector_changes) > APART_PS,
             rises=result.fdiv1_rises, falls=result.fdiv1_falls))
 
     def _follow_lock_rule(self, cycle):
@@ -319,7 +370,7 @@ class Harness:
         return cocotb.start_soon(watch())
 
     def stray_releases(self, after=0):
-        """Releases of pfd_en, from a sim time on, that did not come on an fdiv1 falling edge."""
+        """Releases of pfd_en, from a sim time on, that did not come on an fdiv3 falling edge."""
         return [time for time in self.release_times if time >= after and time not in self.fall_times]
 
     # summaries of the history
@@ -345,3 +396,13 @@ class Harness:
                 found.append((period.cycle, period.cycle - since))
             previous = period
         return found
+
+
+def differing_ps(changes, period=REFERENCE_PERIOD):
+    """Time in a period in which a detector output differs from its twin in the other detector."""
+    total = 0.0
+    for (time, levels), (end, _) in zip(changes, list(changes[1:]) + [(period, None)]):
+        up1, dn1, up2, dn2 = levels
+        if up1 != up2 or dn1 != dn2:
+            total += end - time
+    return total * 1e12

@@ -1,4 +1,6 @@
 import functools
+import os
+from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
@@ -6,6 +8,7 @@ from cocotb.triggers import Edge
 
 from expect import PRESET_WAIT, WINDOW, corner_curves, exact_curves, flat_curves
 import harness as bench
+import timed
 from harness import PERIOD_PS, SEARCHING, STOPPED, Checks, Harness
 from model.plant import formula_curves
 
@@ -65,6 +68,7 @@ async def check_held(harness, checks, label, cycles=384):
     checks(all(period.locked == 1 for period in held), f"{label}: locked fell while held")
     checks(not any(period.active for period in held[8:]),
            f"{label}: a detector output was active at mid-period under lock")
+    checks(not any(period.apart for period in held), f"{label}: the detectors were a cycle apart under lock")
     checks(all(period.arm == 1 and period.pfd_en == 1 for period in held),
            f"{label}: detectors were reset under steady lock")
     last = held[-1]
@@ -274,7 +278,7 @@ async def release_every_divider_phase(dut, checks):
                      if period.cycle >= armed.cycle and period.rises), None)
         phases.append(None if rise is None else round(rise * 1e9, 2))
         checks(len(harness.release_times) >= 1 and not harness.stray_releases(),
-               f"{label}: pfd_en rose off fdiv1's falling edge at {harness.stray_releases()} ps")
+               f"{label}: pfd_en rose off fdiv3's falling edge at {harness.stray_releases()} ps")
         if locked:
             await check_held(harness, checks, label, cycles=256)
         watcher.cancel()
@@ -288,8 +292,9 @@ async def fdiv_in_reference_window(dut, checks):
     harness = await start_up(dut, checks, curves, label="typical")
     await harness.run(128)
 
-    # sweep the edge from 500 ps before the reference edge to 500 ps after, 1 ps each two periods
-    base = PERIOD_PS - round(harness.history[-1].rises[0] * 1e12)
+    # sweep fdiv3's rise from 500 ps before the reference edge to 500 ps after, 1 ps each two periods
+    base = PERIOD_PS - round(harness.result.fdiv3_rises[0] * 1e12)
+    captures = harness.captures
     sweep_start = harness.cycle
 
     def delay(cycle):
@@ -310,8 +315,10 @@ async def fdiv_in_reference_window(dut, checks):
     steps = [(after - before) % 1024 for before, after in zip(counts, counts[1:])]
     checks(all(step in (0, 1, 2) for step in steps),
            f"the synchronised count moved by {sorted(set(steps))} in one period")
-    checks(all(period.locked == 1 for period in swept), "lock fell while fdiv1 crossed the reference edge")
+    checks(all(period.locked == 1 for period in swept), "lock fell while fdiv3 crossed the reference edge")
     checks(any(step != 1 for step in steps[8:]), "the sweep never moved a count across a reference edge")
+    checks(harness.captures - captures > 100,
+           f"only {harness.captures - captures} captures inside the crossing's window")
     dut._log.info("count steps over the sweep: %s", {step: steps.count(step) for step in set(steps)})
     harness.fdiv_delay = 0
     await harness.run(200)
@@ -359,14 +366,18 @@ async def slip_event(dut, checks, harness, code, kind):
     losses = harness.rule_losses
     await harness.run(400)
     after = harness.history[mark:]
+    apart = any(period.apart for period in after[:8])
     dropped = next((period.cycle for period in after if period.pfd_en == 0), None)
-    checks(any(period.active for period in after[:8]), f"{label}: the detectors were never a cycle apart")
-    checks(dropped is not None and dropped - cycle <= 6,
-           f"{label}: pfd_en dropped {None if dropped is None else dropped - cycle} periods after the edge")
-    releases = harness.release_times[released_before:]
-    checks(releases and not harness.stray_releases(releases[0] if releases else 0),
-           f"{label}: detectors not released again on fdiv1's falling edge")
-    checks(not any(period.active for period in after[-200:]), f"{label}: detectors still a cycle apart")
+    if apart:
+        checks(dropped is not None and dropped - cycle <= 6,
+               f"{label}: pfd_en dropped {None if dropped is None else dropped - cycle} periods after the edge")
+        releases = harness.release_times[released_before:]
+        checks(releases and not harness.stray_releases(releases[0] if releases else 0),
+               f"{label}: detectors not released again on fdiv3's falling edge")
+    else:
+        # both detectors can gain or lose the edge together, and the loop then slews one period
+        checks.notes.append(f"{label}: both detectors took the edge alike")
+    checks(not any(period.apart for period in after[-200:]), f"{label}: detectors still a cycle apart")
     if after[-1].locked != 1 and harness.rule_losses > losses:
         # Each extra edge leaves the running difference one lower, so three in
         # one lock can move it by 3, which the lock rule reads as a loss (the
@@ -382,6 +393,7 @@ async def slip_event(dut, checks, harness, code, kind):
     checks(abs(error) < 1.0, f"{label}: lead off the code's by {error:.2f} LSB after the release")
     dut._log.info("%s: pfd_en dropped %s periods after the edge, locked throughout %s", label,
                   None if dropped is None else dropped - cycle, all(period.locked == 1 for period in after))
+    return apart
 
 
 @case
@@ -397,9 +409,59 @@ async def reference_edge_slip(dut, checks):
         last = harness.history[-1]
         checks(last.coarse * 8 + last.fine == code and last.locked == 1,
                f"code {code}: not locked at the code before the edges")
-        await slip_event(dut, checks, harness, code, "extra")
-        await slip_event(dut, checks, harness, code, "missing")
+        split = [await slip_event(dut, checks, harness, code, kind) for kind in ("extra", "missing")]
+        checks(any(split), f"code {code}: neither edge put the detectors a cycle apart")
     watcher.cancel()
+
+
+async def acquisition_slip(dut, checks, code, kind, after_release):
+    label = f"{kind} edge {after_release} periods into acquisition at code {code}"
+    curves, _ = corner_curves("typical")
+    harness = Harness(dut, curves)
+    watcher = harness.watch_releases()
+    await harness.reset()
+    await harness.write(0, code)
+    released = await harness.run(START_CYCLES, until=lambda period: period.pfd_en == 1
+                                 and period.coarse * 8 + period.fine == code)
+    checks(released, f"{label}: detectors not released at the code")
+    await harness.run(after_release)
+    checks(harness.history[-1].locked == 0, f"{label}: locked before the edge")
+    cycle = harness.cycle + 1
+    harness.reference[cycle] = (0.0, 12e-9) if kind == "extra" else ()
+    mark = len(harness.history)
+    released_before = len(harness.release_times)
+    await harness.run(48)
+    apart = any(period.apart for period in harness.history[mark:mark + 8])
+    if not apart:
+        checks.notes.append(f"{label}: both detectors took the edge alike")
+    dropped = next((period.cycle for period in harness.history[mark:] if period.pfd_en == 0), None)
+    if apart:
+        checks(dropped is not None and dropped - cycle <= 6,
+               f"{label}: pfd_en dropped {None if dropped is None else dropped - cycle} periods after the edge")
+        checks(len(harness.release_times) > released_before and not harness.stray_releases(),
+               f"{label}: detectors not released again on fdiv3's falling edge")
+    locked = await harness.run(START_CYCLES, until=lambda period: period.locked == 1)
+    checks(locked, f"{label}: no lock after the edge")
+    await harness.run(256)
+    held = harness.history[-256:]
+    checks(not any(period.apart for period in held), f"{label}: the detectors ended a cycle apart")
+    checks(all(period.locked == 1 for period in held), f"{label}: lock did not hold")
+    error = harness.lead_error()
+    checks(abs(error) < 1.0, f"{label}: lead off the code's by {error:.2f} LSB at the end")
+    dut._log.info("%s: pfd_en dropped %s periods after the edge, lead error %.2f LSB", label,
+                  None if dropped is None else dropped - cycle, error)
+    watcher.cancel()
+    return apart
+
+
+@case
+async def acquisition_edge_slip(dut, checks):
+    for code in (16, 20):
+        split = []
+        for kind in ("extra", "missing"):
+            for after_release in (20, 200):
+                split.append(await acquisition_slip(dut, checks, code, kind, after_release))
+        checks(any(split), f"code {code}: no edge put the detectors a cycle apart in acquisition")
 
 
 @case
@@ -532,11 +594,17 @@ async def preset_wait(dut, checks):
         vctrl = harness.history[index].vctrl
         checks(abs(vctrl - preset) < 0.01, f"the search began with vctrl at {vctrl:.3f} V, not the preset voltage")
 
-    # the rerun after a loss starts from the top of the window
+    # The rerun after a loss starts from the top of the window. The loop pulls back
+    # from a single throw to the rail without losing lock, so the control is held
+    # there, as by a stuck pump, until lock falls.
     await harness.run(128)
-    harness.plant.v1 = harness.plant.v2 = harness.plant.window[1]
     mark = len(harness.history)
-    lost = await harness.run(8 * WINDOW, until=lambda period: period.locked == 0)
+    lost = False
+    for _ in range(8 * WINDOW):
+        harness.plant.v1 = harness.plant.v2 = harness.plant.window[1]
+        lost = await harness.run(1, until=lambda period: period.locked == 0)
+        if lost:
+            break
     checks(lost, "no loss of lock with the control voltage thrown to the rail")
     locked = await harness.run(START_CYCLES + 64, until=lambda period: period.locked == 1)
     checks(locked, "no lock after the rerun")
@@ -547,3 +615,35 @@ async def preset_wait(dut, checks):
         index = searches[0][0] - harness.history[0].cycle
         vctrl = harness.history[index].vctrl
         checks(abs(vctrl - preset) < 0.01, f"the rerun began with vctrl at {vctrl:.3f} V, not the preset voltage")
+
+
+@case
+async def timed_detectors(dut, checks):
+    # the transistor detectors' state outputs, in lock and a cycle apart, replayed into ctrl
+    path = os.environ.get("LOGIC_TIMED")
+    checks(bool(path) and Path(path).is_file(), f"no waveform of the transistor detectors at {path}")
+    if not path or not Path(path).is_file():
+        return
+    found = timed.groups(timed.read(path))
+    curves, _ = corner_curves("typical")
+    harness = await start_up(dut, checks, curves, code=16, label="code 16")
+    await harness.run(128)
+    for name in timed.GROUPS:
+        harness.replay = timed.replay(found[name])
+        if name.startswith("lock"):
+            released = await harness.run(16, until=lambda period: period.pfd_en == 1)
+            checks(released, f"{name}: detectors not released")
+            mark = len(harness.history)
+            await harness.run(64)
+            held = harness.history[mark:]
+            checks(all(period.pfd_en == 1 and period.arm == 1 for period in held),
+                   f"{name}: the slip check reset the detectors in lock")
+            checks(all(period.locked == 1 for period in held), f"{name}: locked fell")
+        else:
+            mark = len(harness.history)
+            dropped = await harness.run(12, until=lambda period: period.pfd_en == 0)
+            periods = len(harness.history) - mark
+            checks(dropped and periods <= 6, f"{name}: pfd_en dropped {periods if dropped else None} periods "
+                   "into the replay")
+            checks.notes.append(f"{name}: pfd_en dropped {periods if dropped else None} periods into the replay")
+    harness.replay = None
