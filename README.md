@@ -237,6 +237,20 @@ periods in a row with a difference at either instant reset both detectors,
 which are released again on fdiv3's falling edge. fdiv is counted by a
 Gray-coded counter and crosses by a two-flop synchroniser.
 
+The logic bench checks both instants on the transistor detectors as well. It
+runs two detectors of circuits/pfd.spice (schematic, tt, 27 C) from kit
+inverter edges into the pump's loads and state taps, in lock and a cycle
+apart at codes 16 and 23, judges the instants on their state outputs, and
+replays one period of each into ctrl, where a slip must drop pfd_en and lock
+must not. In the bench run of 2e06a0c, no output was active at either instant
+in lock, 8.6 ns from the nearest change, and both slips differed at fdiv3's
+fall 8.9 ns from the nearest change. The reference's fall saw them only
+345 ps (code 16) and 127 ps (code 23) before up1 ended. The bench also models
+the crossing's capture window: a reference edge within 300 ps of an fdiv3
+rise reads a random mix of the count's old and new bits (fixed seed), so a
+binary count fails the sweep of fdiv3 through the reference edge (the planted
+fault gray_binary).
+
 | Port | Direction | Description |
 |---|---|---|
 | rst_n | input | active-low reset, asserted asynchronously and released through a synchroniser in each clock domain |
