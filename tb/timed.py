@@ -12,7 +12,7 @@ DECK = ROOT / "benches" / "slip.sp"
 DETECTOR = ROOT / "circuits" / "pfd.spice"
 VDD = 1.8
 PERIOD = 20e-9
-# the name's first word says what the check must find
+# lock or slip, then the code
 GROUPS = ("lock16", "slip16", "lock23", "slip23")
 OUTPUTS = ("up1", "dn1", "up2", "dn2")
 SIGNALS = ("ref", "fdiv3") + OUTPUTS
