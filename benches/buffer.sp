@@ -23,7 +23,7 @@ vb3 b3 0 {band3*vdd}
 xvco vring 0 vctrl b0 b1 b2 b3 vring clk_out clk_div vco
 xbuffer vdd 0 clk_out out buffer
 xdiv vdivider 0 clk_div div_out divider
-xretimer vretimer 0 clk_div div_out fdiv1 fdiv2 retimer
+xretimer vretimer 0 clk_div div_out fdiv1 fdiv2 fdiv3 retimer
 
 * wires between blocks
 cw_clk_out clk_out 0 10f
@@ -31,7 +31,10 @@ cw_clk_div clk_div 0 15f
 cw_div_out div_out 0 10f
 cw_fdiv1 fdiv1 0 10f
 cw_fdiv2 fdiv2 0 10f
-ccount fdiv1 0 5f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 
 * adc sampler
 cload out 0 200f

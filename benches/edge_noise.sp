@@ -13,18 +13,21 @@ xdetector1 ref_out vlogic vlogic 0 0 vlogic vlogic q1 sky130_fd_sc_hd__dfrtp_1
 xdetector2 ref_out vlogic vlogic 0 0 vlogic vlogic q2 sky130_fd_sc_hd__dfrtp_1
 cw_ref ref_out 0 20f
 
-* retimer with the detector fdiv inputs and the lock counter tap
-xretimer vdd 0 clk d fdiv1 fdiv2 retimer
+* retimer with the detector fdiv inputs and ctrl's clock load
+xretimer vdd 0 clk d fdiv1 fdiv2 fdiv3 retimer
 vd d 0 {vdd}
 xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload1p load1 fdiv1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cload1 load1 0 3f
 croute1 fdiv1 0 10f
-ccount fdiv1 0 5f
 xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload2p load2 fdiv2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cload2 load2 0 3f
 croute2 fdiv2 0 10f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 
 * Every node of each edge path is held. Node k is the output of stage k.
 * refbuf path to the rising reference edge

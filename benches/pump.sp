@@ -59,9 +59,13 @@ vclk clk_src 0 pwl(0 {vdd}
 xclk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 vdiv div_src 0 pulse({vdd} 0 5.85n 50p 50p 3n 20n)
 xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__inv_1
-xretimer vdd vss clk div fdiv1 fdiv2 retimer
+xretimer vdd vss clk div fdiv1 fdiv2 fdiv3 retimer
 cw_fdiv1 fdiv1 0 10f
 cw_fdiv2 fdiv2 0 10f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 
 * reference, its edges from pump_stimulus.spice
 xrefdrive ref_src vss vss vdd vdd ref_pin sky130_fd_sc_hd__inv_2

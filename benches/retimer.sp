@@ -32,15 +32,18 @@ xdatap d_in d_src vlogic vlogic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdatan d_in d_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_data d_in 0 10f
 
-xdut vdd 0 clk_in d_in fdiv1 fdiv2 retimer
+xdut vdd 0 clk_in d_in fdiv1 fdiv2 fdiv3 retimer
 
-* wires, lock counter tap and detector inputs
+* wires, ctrl's clock load and detector inputs
 * The clock input stage of the detector's kit flop (sky130_fd_sc_hd__dfrtp_1)
 * stands in for the whole flop, with 3 fF for the gates behind it and 2 fF of
 * detector wiring, to keep the search short.
 cw_fdiv1 fdiv1 0 10f
 cw_fdiv2 fdiv2 0 10f
-ccount fdiv1 0 5f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload1p load1 fdiv1 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cload1 load1 0 3f

@@ -19,7 +19,7 @@ xvco vdd 0 vctrl b0 b1 b2 b3 osc_en clk_out clk_div vco
 
 * next stages
 xdivider vddl 0 clk_div div_out divider
-xretimer vddl 0 clk_div div_out fdiv1 fdiv2 retimer
+xretimer vddl 0 clk_div div_out fdiv1 fdiv2 fdiv3 retimer
 xbuffer vddl 0 clk_out out buffer
 csampler out 0 200f
 
@@ -29,6 +29,10 @@ cw_clk_out clk_out 0 10f
 cw_div_out div_out 0 10f
 cw_fdiv1 fdiv1 0 12f
 cw_fdiv2 fdiv2 0 12f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 
 * ring kick
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0

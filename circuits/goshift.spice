@@ -11,7 +11,7 @@ xpreset_inverter preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1
 xfilter vdd vss vctrl preset presetb filter
 xvco vdd vss vctrl b0 b1 b2 b3 osc_en clk_out clk_div vco
 xdivider vdd vss clk_div div_out divider
-xretimer vdd vss clk_div div_out fdiv1 fdiv2 retimer
+xretimer vdd vss clk_div div_out fdiv1 fdiv2 fdiv3 retimer
 xbuffer vdd vss clk_out out buffer
 
 * estimated wire loads between blocks

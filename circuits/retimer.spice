@@ -29,7 +29,7 @@ xm17 q s vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 xm18 q s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends retimer_flop
 
-.subckt retimer vdd vss clk d fdiv1 fdiv2
+.subckt retimer vdd vss clk d fdiv1 fdiv2 fdiv3
 
 * clock buffer shared by all three flops
 * The gate load of the transmission gates on clkb depends on the data held in
@@ -42,7 +42,7 @@ xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 
 xflop1 vdd vss clkp clkb d fdiv1 retimer_flop
 xflop2 vdd vss clkp clkb fdiv1 fdiv2 retimer_flop
-xflop3 vdd vss clkp clkb fdiv2 spare retimer_flop
+xflop3 vdd vss clkp clkb fdiv2 fdiv3 retimer_flop
 
 * wiring
 c1 clk vss 1f
@@ -51,9 +51,5 @@ c3 clkb vss 4f
 c4 clkp vss 4f
 c5 fdiv1 vss 1f
 c6 fdiv2 vss 1f
-c7 spare vss 1f
-
-* Route fdiv2 with 5 fF of extra wire to balance the lock counter tap on fdiv1,
-* which would otherwise delay fdiv1 and shorten the spacing.
-c8 fdiv2 vss 5f
+c7 fdiv3 vss 1f
 .ends retimer
