@@ -60,6 +60,7 @@ aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] goshift_dac
 .ends
 
 .subckt pump vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 pump_en vctrl
++ up1_state dn1_state up2_state dn2_state
 rbias ibias vss 60k
 * pfd2 drives as many of the four units as coarse bits are set
 bunits units vss v = (v(c0, vss) + v(c1, vss) + v(c2, vss))/{vdd}
@@ -67,6 +68,11 @@ bpump vss vctrl i = v(pump_en, vss)/{vdd}*(25u*((4 - v(units, vss))*(v(up1, vss)
 + + v(units, vss)*(v(up2, vss) - v(dn2, vss)))/{vdd}
 + + 156.25n*(1 + 0.032*(8*v(t3, vss) + 4*v(t2, vss) + 2*v(t1, vss) + v(t0, vss))/{vdd} - 0.24)
 + * (v(f0, vss) + v(f1, vss) + v(f2, vss) + v(f3, vss) + v(f4, vss) + v(f5, vss) + v(f6, vss))/{vdd})
+* detector state taps
+bup1_state up1_state vss v = {vdd} - v(up1b, vss)
+bdn1_state dn1_state vss v = {vdd} - v(dn1b, vss)
+bup2_state up2_state vss v = {vdd} - v(up2b, vss)
+bdn2_state dn2_state vss v = {vdd} - v(dn2b, vss)
 .ends
 
 .subckt filter vdd vss vctrl preset presetb
@@ -83,10 +89,11 @@ c1 vctrl vss 4.7p
 * fdiv2 is fdiv1 delayed by the locked ring period. A second oscillator from
 * the same control drifted about 0.7 ps a cycle against the first, which
 * moved the lock point of the detector pair.
-.subckt ring_dividers vdd vss vctrl fdiv1 fdiv2
+.subckt ring_dividers vdd vss vctrl fdiv1 fdiv2 fdiv3
 afirst vctrl first ring_first
 asecond first second ring_period
-aout [first second] [fdiv1 fdiv2] ring_bridge
+athird second third ring_period
+aout [first second third] [fdiv1 fdiv2 fdiv3] ring_bridge
 * gate of the ring's tuning device
 cinput vctrl vss 50f
 .ends

@@ -37,25 +37,29 @@ vbias_en bias_en 0 {vdd}
 vpreset preset 0 0
 vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* detector release on fdiv1's falling edge, the logic's own gate
+* detector release on fdiv3's falling edge, the logic's own gate
 * A trial run holds its data input low to keep the detectors in reset.
 varm arm 0 {vdd*detectors_on}
-xrelease fdiv1 arm rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
+xrelease fdiv3 arm rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
 
 xdut vdd 0 ref_pin out b0 b1 b2 b3 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3
-+ pump_en pfd_en osc_en bias_en preset fdiv1 up1 dn1 up2 dn2 goshift
++ pump_en pfd_en osc_en bias_en preset fdiv3 up1_state dn1_state up2_state dn2_state goshift
 
 * the sampler and the logic's inputs
 csampler out 0 200f
-ccounter fdiv1 0 5f
-csample_up1 up1 0 2f
-csample_dn1 dn1 0 2f
-csample_up2 up2 0 2f
-csample_dn2 dn2 0 2f
+* ctrl's fdiv domain: 34 kit flop clock pins (1.79 fF each) beside the
+* release flop, and about 100 um of route
+cpins_fdiv3 fdiv3 0 61f
+cw_fdiv3 fdiv3 0 20f
+* detector state: one kit flop pin and about 100 um of route each
+cstate_up1 up1_state 0 22f
+cstate_dn1 dn1_state 0 22f
+cstate_up2 up2_state 0 22f
+cstate_dn2 dn2_state 0 22f
 
 .include loop_ic.spice
 
-.save v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div) v(xdut.vctrl) v(xdut.xfilter.zero) i(vsupply)
+.save v(xdut.ref_buf) v(xdut.fdiv1) v(xdut.clk_div) v(xdut.vctrl) v(xdut.xfilter.zero) i(vsupply)
 .tran 20p {tstop} 0 20p
 
 .control
@@ -63,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata loop_edges.dat v(xdut.ref_buf) v(fdiv1) v(xdut.clk_div)
+wrdata loop_edges.dat v(xdut.ref_buf) v(xdut.fdiv1) v(xdut.clk_div)
 wrdata loop_supply.dat v(xdut.vctrl) i(vsupply) v(xdut.xfilter.zero)
 .endc
 .end

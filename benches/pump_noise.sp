@@ -36,7 +36,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 
 xpump vdd 0 ibias_pump up upb dn dnb up upb dn dnb c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ t0 t1 t2 t3 pump_en vctrl pump
++ t0 t1 t2 t3 pump_en vctrl up1_state dn1_state up2_state dn2_state pump
 
 * the filter node is held at the lock voltage, and the pump's noise current
 * into it is read through hpump

@@ -95,7 +95,12 @@ fcharge 0 delivered vhold 1
 cdelivered delivered 0 1p
 rdelivered delivered 0 1e9
 xpump vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ t0 t1 t2 t3 pump_en vctrl pump
++ t0 t1 t2 t3 pump_en vctrl up1_state dn1_state up2_state dn2_state pump
+* detector state into ctrl: one kit flop pin and about 100 um of route each
+cstate_up1 up1_state 0 22f
+cstate_dn1 dn1_state 0 22f
+cstate_up2 up2_state 0 22f
+cstate_dn2 dn2_state 0 22f
 
 .control
 set noaskquit

@@ -33,8 +33,8 @@ vpreset preset 0 0
 vpresetb presetb 0 {vdd}
 vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* detector release on fdiv1's falling edge, the logic's own gate
-xrelease fdiv1 pump_en rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
+* detector release on fdiv3's falling edge, the logic's own gate
+xrelease fdiv3 pump_en rst_n 0 0 vdd vdd pfd_en sky130_fd_sc_hd__dfrtn_1
 
 * blocks and wire loads as in the top level
 xbias vdd 0 bias_en ibias bias
@@ -42,9 +42,9 @@ xrefbuf vdd 0 ref_pin ref_buf refbuf
 xpfd1 vdd 0 ref_buf fdiv1 pfd_en up1 up1b dn1 dn1b pfd
 xpfd2 vdd 0 ref_buf fdiv2 pfd_en up2 up2b dn2 dn2b pfd
 xpump vdd 0 ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3
-+ pump_en vctrl pump
++ pump_en vctrl up1_state dn1_state up2_state dn2_state pump
 xfilter vdd 0 vctrl preset presetb filter
-xring vdd 0 vctrl fdiv1 fdiv2 ring_dividers
+xring vdd 0 vctrl fdiv1 fdiv2 fdiv3 ring_dividers
 cw_ibias ibias 0 20f
 cw_ref_buf ref_buf 0 20f
 cw_fdiv1 fdiv1 0 10f
@@ -59,8 +59,15 @@ cw_dn2 dn2 0 5f
 cw_dn2b dn2b 0 5f
 cw_vctrl vctrl 0 20f
 
-* the lock counter
-ccounter fdiv1 0 5f
+* ctrl's fdiv domain: 34 kit flop clock pins (1.79 fF each) beside the
+* release flop, and about 100 um of route
+cpins_fdiv3 fdiv3 0 61f
+cw_fdiv3 fdiv3 0 20f
+* detector state: one kit flop pin and about 100 um of route each
+cstate_up1 up1_state 0 22f
+cstate_dn1 dn1_state 0 22f
+cstate_up2 up2_state 0 22f
+cstate_dn2 dn2_state 0 22f
 
 * filter at the lock voltage, bias core running
 .ic v(vctrl)={vlock} v(xfilter.zero)={vzero}

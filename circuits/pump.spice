@@ -80,7 +80,7 @@ xdump dump f si vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .ends pump_idac_unit
 
 .subckt pump vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ t0 t1 t2 t3 pump_en vctrl
++ t0 t1 t2 t3 pump_en vctrl up1_state dn1_state up2_state dn2_state
 
 * input mirror
 * ibias is the cascode gate and the resistor drops it to the mirror gate
@@ -141,5 +141,17 @@ xidac3 vdd vss f3 pi dump vctrl pump_idac_unit
 xidac4 vdd vss f4 pi dump vctrl pump_idac_unit
 xidac5 vdd vss f5 pi dump vctrl pump_idac_unit
 xidac6 vdd vss f6 pi dump vctrl pump_idac_unit
+
+* detector state taps for the logic
+* A minimum inverter on each complementary line gives the active-high state,
+* and a dummy on each twin line keeps the two lines of a pair equally loaded.
+xtapup1 vdd vss up1b up1_state pump_inv
+xtapdn1 vdd vss dn1b dn1_state pump_inv
+xtapup2 vdd vss up2b up2_state pump_inv
+xtapdn2 vdd vss dn2b dn2_state pump_inv
+xdummyup1 vdd vss up1 up1_dummy pump_inv
+xdummydn1 vdd vss dn1 dn1_dummy pump_inv
+xdummyup2 vdd vss up2 up2_dummy pump_inv
+xdummydn2 vdd vss dn2 dn2_dummy pump_inv
 
 .ends pump

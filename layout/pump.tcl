@@ -21,7 +21,8 @@ array set kinds {
 }
 
 set ports {vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2
-    f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 pump_en vctrl}
+    f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 pump_en vctrl
+    up1_state dn1_state up2_state dn2_state}
 
 # wiring rules in um
 set track_pitch 0.7
@@ -391,6 +392,11 @@ foreach u {0 1 2 3} sel {vss c0 c1 c2} {
     align $unitrows
     unit unit$u $sel $unitrows
 }
+
+# state taps for the logic where the lines end, with a dummy on each twin line
+align [list $unitrow(upgates) $unitrow(dngates)]
+mixed $unitrow(upgates) {{inv up1b up1_state} {inv up1 up1_dummy} {inv up2b up2_state} {inv up2 up2_dummy}}
+mixed $unitrow(dngates) {{inv dn1b dn1_state} {inv dn1 dn1_dummy} {inv dn2b dn2_state} {inv dn2 dn2_dummy}}
 align [list $analog]
 fet $analog pfet 8 2 {vdd vdd} vdd
 fet $analog nfet 4.5 2 {nref vss nref} nb
