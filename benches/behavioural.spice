@@ -35,12 +35,13 @@ adiv clk_d out_d divide_by_20
 aout [out_d] [out] goshift_dac
 .ends
 
-.subckt retimer vdd vss clk d fdiv1 fdiv2
+.subckt retimer vdd vss clk d fdiv1 fdiv2 fdiv3
 ain [clk d] [clk_d d_d] goshift_adc
 afirst d_d clk_d null null q1 q1b flop
 asecond q1 clk_d null null q2 q2b flop
+athird q2 clk_d null null q3 q3b flop
 .model flop d_dff(clk_delay=100p rise_delay=10p fall_delay=10p)
-aout [q1 q2] [fdiv1 fdiv2] goshift_dac
+aout [q1 q2 q3] [fdiv1 fdiv2 fdiv3] goshift_dac
 .ends
 
 .subckt pfd vdd vss ref fdiv en up upb dn dnb
