@@ -59,9 +59,13 @@ vclk clk_src 0 pwl(0 {vdd}
 xclk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 vdiv div_src 0 pulse({vdd} 0 5.85n 50p 50p 3n 20n)
 xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__inv_1
-xretimer vdd vss clk div fdiv1 fdiv2 retimer
+xretimer vdd vss clk div fdiv1 fdiv2 fdiv3 retimer
 cw_fdiv1 fdiv1 0 10f
 cw_fdiv2 fdiv2 0 10f
+* ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
+* about 100 um of route
+cpins_fdiv3 fdiv3 0 63f
+cw_fdiv3 fdiv3 0 20f
 
 * reference, its edges from pump_stimulus.spice
 xrefdrive ref_src vss vss vdd vdd ref_pin sky130_fd_sc_hd__inv_2
@@ -91,7 +95,12 @@ fcharge 0 delivered vhold 1
 cdelivered delivered 0 1p
 rdelivered delivered 0 1e9
 xpump vdd vss ibias up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ t0 t1 t2 t3 pump_en vctrl pump
++ t0 t1 t2 t3 pump_en vctrl up1_state dn1_state up2_state dn2_state pump
+* detector state into ctrl: one kit flop pin and about 100 um of route each
+cstate_up1 up1_state 0 22f
+cstate_dn1 dn1_state 0 22f
+cstate_up2 up2_state 0 22f
+cstate_dn2 dn2_state 0 22f
 
 .control
 set noaskquit
