@@ -81,43 +81,94 @@ proc filter_values {} {
     return [list $r2 $c1 $c2]
 }
 
-proc model_figures {gain kvco r2 c1 c2 {label {}}} {
+proc model_figures {gain kvco r2 c1 c2 {label {}} {bandwidth {}}} {
     set options [list --icp $gain --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2]
-    if {$label eq ""} {
-        lappend options --bandwidth 1.5e6
-    } else {
+    if {$label ne ""} {
         lappend options --label $label
+    }
+    if {$bandwidth ne ""} {
+        lappend options --bandwidth $bandwidth
     }
     set output [exec python3 -m model.loop {*}$options 2>@ stderr]
     foreach line [split $output \n] {
         puts $line
     }
+    ngspice::figures $output
+}
+
+# slope that the pump bench measured about one code's own offset
+proc pump_slope_at {code} {
+    global pump_slope
+    if {![info exists pump_slope] || ![dict exists $pump_slope slopes $code]} {
+        error "the pump bench measured no slope at code $code"
+    }
+    dict get $pump_slope slopes $code
+}
+
+# The loop can sit at any code, so the model is judged at the smallest and
+# at the largest slope over the codes; each figure is printed once a slope.
+proc model_at_extremes {slopes kvco r2 c1 c2 {label {}}} {
+    set infix [expr {$label eq "" ? "" : "_$label"}]
+    set bandwidths {}
+    foreach extreme {min max} words {smallest largest} {
+        set gain [dict get $slopes $extreme]
+        puts [format "loop model%s at the %s slope, code %d (%.2f uA):" \
+            [expr {$label eq "" ? "" : " at the $label end"}] $words [dict get $slopes ${extreme}_code] [expr {$gain * 1e6}]]
+        set figures [model_figures $gain $kvco $r2 $c1 $c2 $label]
+        lappend bandwidths [dict get $figures bandwidth${infix}_mhz]
+    }
+    return $bandwidths
+}
+
+proc model_slopes {kvco r2 c1 c2} {
+    global pump_slope
+    lassign [model_at_extremes $pump_slope $kvco $r2 $c1 $c2] low high
+    report bandwidth_spread_pct [expr {200.0 * ($high - $low) / ($high + $low)}]
+
+    # R2 for 1.50 MHz at the mean of the two extreme slopes
+    set mean [expr {0.5 * ([dict get $pump_slope min] + [dict get $pump_slope max])}]
+    puts [format "loop model at the mean of the extreme slopes (%.2f uA), for the R2 of 1.50 MHz:" [expr {$mean * 1e6}]]
+    model_figures $mean $kvco $r2 $c1 $c2 slope_mean 1.5e6
 }
 
 # the linear model and the spur at both temperature ends, each with its own
-# band's gain, the pump gain from the short bench fed by the bias cell, and
-# the filter there
-proc model_ends {ends {corner_gain {}}} {
-    global filter_ends cold_temperature hot_temperature
+# band's gain, the slopes at the corner's extreme codes from the short bench
+# fed by the bias cell at that end's lock voltage, and the filter there;
+# offsets are the pump bench's, reused at an end that is the corner's own
+# temperature
+proc model_ends {ends offsets} {
+    global filter_ends cold_temperature hot_temperature pump_slope end_slopes work
     if {![info exists filter_ends]} {
         error "the filter has not been measured at the temperature ends"
     }
+    set codes [lsort -unique [list [dict get $pump_slope min_code] [dict get $pump_slope max_code]]]
     set shorts [dict create]
+    set end_slopes [dict create]
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         lassign [dict get $ends $end] band vlock kvco
         lassign [dict get $filter_ends $end] r2 c1 c2
 
         # an end at the corner's own temperature reuses the pump bench
-        if {$corner_gain ne "" && [corner_temperature] == $temperature} {
-            set gain $corner_gain
+        if {[corner_temperature] == $temperature} {
+            set slopes $pump_slope
             pump_spur $kvco $r2 $c1 $c2 {} spur_${end}_dbc
+            set pump_offsets [dict create]
+            foreach offset $offsets code [lsearch -all $offsets *] {
+                dict set pump_offsets $code $offset
+            }
+            dict set shorts $end [dict create offsets $pump_offsets folder [file join $work pump]]
         } else {
-            set short [pump_spur_at $temperature $kvco $r2 $c1 $c2 spur_${end}_dbc]
-            set gain [dict get $short gain]
+            set short [pump_spur_at $temperature $vlock $codes $kvco $r2 $c1 $c2 spur_${end}_dbc]
+            lassign [measure::extremes [dict get $short slopes]] low_code low high_code high
+            set slopes [dict create slopes [dict get $short slopes] min $low max $high \
+                min_code $low_code max_code $high_code]
             dict set shorts $end $short
         }
-        report icp_${end}_ua [expr {$gain * 1e6}]
-        model_figures $gain $kvco $r2 $c1 $c2 $end
+        # icp_END_ua is the slope that the time model takes
+        report icp_${end}_ua [expr {[dict get $slopes min] * 1e6}]
+        report icp_${end}_max_ua [expr {[dict get $slopes max] * 1e6}]
+        dict set end_slopes $end $slopes
+        model_at_extremes $slopes $kvco $r2 $c1 $c2 $end
     }
     return $shorts
 }

@@ -330,7 +330,7 @@ proc crossing_main {crossing folder parts} {
             lassign $lock - - kvco
             lassign $filter r2 c1 c2
             if {[catch {
-                model_figures [dict get $short gain] $kvco $r2 $c1 $c2
+                model_figures [dict get $short gain] $kvco $r2 $c1 $c2 {} 1.5e6
                 pump_spur $kvco $r2 $c1 $c2 [dict get $short folder]
             } message]} {
                 lappend failures model $message

@@ -72,8 +72,8 @@ proc drift_json {ends} {
 }
 
 # pumps maps an end to a pump_short result that holds the drift codes, where
-# one has been run already
-proc drift_figures {band vlock kvco {pumps {}}} {
+# one has been run already; ends maps an end to its band, lock voltage and gain
+proc drift_figures {band vlock kvco pumps ends} {
     global work drift_codes cold_temperature hot_temperature
     set started [clock milliseconds]
 
@@ -157,6 +157,7 @@ proc drift_figures {band vlock kvco {pumps {}}} {
     puts "capture margin: schematic, runs [join $clock_runs {, }]"
 
     # path delays and pump offsets at both ends, into the model
+    set locks $ends
     set ends [dict create]
     set model_runs {}
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
@@ -186,7 +187,7 @@ proc drift_figures {band vlock kvco {pumps {}}} {
             }
         }
         if {$pump eq ""} {
-            set pump [pump_short $drift_codes $temperature]
+            set pump [pump_short $drift_codes $temperature [lindex [dict get $locks $end] 1]]
         }
         set run [expr {[dict exists $runs $end] ? $end : "corner"}]
         lappend model_runs refbuf_$run buffer_$run [file tail [dict get $pump folder]]

@@ -35,39 +35,44 @@ proc main {mode args} {
 
     switch -- $mode {
         blocks {
-            # the pump bench runs beside the ring bench
-            set running [pump_start]
+            # the bias and detector benches run beside the ring bench, and the
+            # pump, held at the ring's lock voltage, beside the ends
+            set side {}
+            foreach block {bias pfd} {
+                lappend side [bench_start $block]
+            }
             lassign [oscillator] band vlock kvco
+            foreach running $side {
+                lassign [bench_finish $running] folder log
+                pass_figures [lindex $running 0] $log
+            }
+            set running [pump_start $vlock]
             set ends [oscillator_ends $band]
             lassign [pump_offsets $running] gain offsets
             lassign [filter_values] r2 c1 c2
-            model_figures $gain $kvco $r2 $c1 $c2
+            model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
-            jitter_estimate $band $vlock $kvco $gain $r2 $c1 $c2
+            # the jitter takes the slope at the code the loop is locked to
+            jitter_estimate $band $vlock $kvco [pump_slope_at $::lock_code] $r2 $c1 $c2
 
             # the short pump runs at the temperature ends serve the spur, the
-            # time model and the drift
-            # The drift runs its own short run at an end that is the corner's
-            # temperature, because the pump bench there runs at its picked
-            # trim and the short runs at the default one.
-            set pumps [model_ends $ends $gain]
-            timeline_figures [file join $work curves_ends.csv] $gain $r2 $c1 $c2
+            # time model and the drift, each at its end's lock voltage
+            set pumps [model_ends $ends $offsets]
+            timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2
             divider_check
-            drift_figures $band $vlock $kvco $pumps
-            foreach block {bias pfd} {
-                lassign [bench $block] folder log
-                pass_figures $block $log
-            }
+            drift_figures $band $vlock $kvco $pumps $ends
         }
         loop {
             lassign [oscillator] band vlock kvco
-            # the start is taken from the pump's offset at the loop's own control voltage
-            set pump [pump_short [list $::lock_code] {} $vlock]
+            # the start is taken from the pump's offset at the loop's own
+            # control voltage, and the gain from the slope about the lock code
+            set pump [pump_short [list $::lock_code] {} $vlock [list $::lock_code]]
             lassign [filter_values] r2 c1 c2
             loop_bench $band $vlock $kvco $pump $r2 $c1 $c2
         }
         pump {
-            pump_offsets
+            lassign [ring_lock] band vlock
+            pump_offsets [pump_start $vlock]
         }
         default {
             error "mode must be blocks, loop or pump, not $mode"

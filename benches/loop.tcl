@@ -264,10 +264,12 @@ proc step_agreement {folder gain kvco r2 c1 c2 static} {
     global root
     set output [exec python3 -m model.step --icp $gain --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
         --phase [file join $folder settling_phase.txt] --offset $static \
-        --output [file join $folder settling_model.txt] 2>@ stderr]
+        --output [file join $folder settling_model.txt] --fit 2>@ stderr]
     puts $output
-    if {![regexp {step_error_pct = } $output]} {
-        error "the step model printed no step_error_pct"
+    foreach name {step_error_pct settling_gain_ua} {
+        if {![regexp "$name = " $output]} {
+            error "the step model printed no $name"
+        }
     }
 }
 
@@ -280,7 +282,12 @@ proc describe_run {folder text} {
 # the loop bench: settling run, model on the same step, transistor run
 proc loop_bench {band vlock kvco pump r2 c1 c2} {
     global lock_code ring_corner transistor_step
-    set gain [dict get $pump gain]
+    # the slope about the lock code is the gain the loop sees there
+    if {![dict exists $pump slopes $lock_code]} {
+        error "the pump run measured no slope at code $lock_code"
+    }
+    set gain [dict get $pump slopes $lock_code]
+    report loop_gain_ua [expr {$gain * 1e6}]
     set offset [dict get [dict get $pump offsets] $lock_code]
     set curve [dict get [curves_at [dict get $ring_corner points] [dict get $ring_corner temperature]] $band]
 

@@ -677,3 +677,109 @@ proc measure::sample {times values marks} {
     }
     return $result
 }
+
+# pump gain that the loop sees about one code: the least-squares slope of
+# charge against lead, negated, over every period given as lead charge
+proc measure::charge_slope {points} {
+    if {[llength $points] < 2} {
+        error "a charge slope needs two periods or more, got [llength $points]"
+    }
+    set leads {}
+    set charges {}
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "a period must be a lead and a charge, not $point"
+        }
+        lappend leads [lindex $point 0]
+        lappend charges [lindex $point 1]
+    }
+    set lead_mean [measure::mean $leads]
+    set charge_mean [measure::mean $charges]
+    set spread 0.0
+    set product 0.0
+    foreach lead $leads charge $charges {
+        set spread [expr {$spread + ($lead - $lead_mean) ** 2}]
+        set product [expr {$product + ($lead - $lead_mean) * ($charge - $charge_mean)}]
+    }
+    if {$spread == 0} {
+        error "a charge slope needs two different leads"
+    }
+    set slope [expr {-$product / $spread}]
+    if {$slope <= 0} {
+        error "the charge does not fall with the lead (slope [format %.4g $slope] A)"
+    }
+    return $slope
+}
+
+# smallest and largest of a code to value dict: min_code min max_code max
+proc measure::extremes {values} {
+    if {[dict size $values] == 0} {
+        error "extremes of no values"
+    }
+    set low {}
+    set high {}
+    dict for {code value} $values {
+        if {![string is double -strict $value]} {
+            error "not a number for code $code: $value"
+        }
+        if {$low eq "" || $value < [dict get $values $low]} {
+            set low $code
+        }
+        if {$high eq "" || $value > [dict get $values $high]} {
+            set high $code
+        }
+    }
+    list $low [dict get $values $low] $high [dict get $values $high]
+}
+
+# Fixed skew s between the two detector paths, pfd2's less pfd1's, from the
+# locked offsets of codes 0, 8, 16 and 24 (a code offset dict) over one
+# period. Each inner coarse span is a quarter period plus s/4 and the wrap a
+# quarter period less 3s/4; s is their least-squares fit.
+proc measure::detector_skew {offsets period} {
+    set spans {}
+    set codes {0 8 16 24}
+    foreach code $codes next {8 16 24 0} {
+        foreach each [list $code $next] {
+            if {![dict exists $offsets $each]} {
+                error "the skew needs the offset of code $each"
+            }
+            if {![string is double -strict [dict get $offsets $each]]} {
+                error "not an offset for code $each: [dict get $offsets $each]"
+            }
+        }
+        set span [expr {[dict get $offsets $next] - [dict get $offsets $code]}]
+        if {$next == 0} {
+            set span [expr {$span + $period}]
+        }
+        if {$span <= 0 || $span >= $period / 2.0} {
+            error "a coarse span of [format %.4g $span] s is no step of a quarter period"
+        }
+        lappend spans $span
+    }
+    set quarter [expr {$period / 4.0}]
+    set weights {0.25 0.25 0.25 -0.75}
+    set sum 0.0
+    set norm 0.0
+    foreach span $spans weight $weights {
+        set sum [expr {$sum + $weight * ($span - $quarter)}]
+        set norm [expr {$norm + $weight * $weight}]
+    }
+    expr {$sum / $norm}
+}
+
+# mean current of a window less the quiet current: a pump unit's static
+# current while its switches steer it to vctrl
+proc measure::window_current {times currents start stop quiet} {
+    if {$stop <= $start} {
+        error "the current window must have a length"
+    }
+    if {![string is double -strict $quiet]} {
+        error "not a quiet current: $quiet"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "the current window lies outside the data"
+    }
+    expr {[measure::integral $times $currents $start $stop] / ($stop - $start) - $quiet}
+}

@@ -304,3 +304,57 @@ proc oscillator_ends {band {span 2}} {
         [dict get $tables hot] $target_frequency]
     return $result
 }
+
+# The band that the search holds and its lock voltage, from the fewest ring
+# points: every band at the preset voltage, then the chosen band at the
+# window edges and the preset voltage, and close around the estimate, as the ring bench takes them.
+proc ring_lock {} {
+    global target_frequency band_zero_guess
+    lassign [window_levels] low preset top
+    set temperature [corner_temperature]
+
+    set plan {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend plan [list $temperature $band $preset]
+    }
+    lassign [bench_finish [ring_start vco_bands $plan $band_zero_guess]] folder -
+    set points [ring_points $folder]
+    set at_preset [dict create]
+    foreach point $points {
+        dict set at_preset [lindex $point 1] [lindex $point 3]
+    }
+    set band [measure::bracket_band $at_preset $target_frequency]
+
+    set plan {}
+    foreach vctrl [list $low $preset $top] {
+        lappend plan [list $temperature $band $vctrl]
+    }
+    set guess [expr {0.75 * [dict get $at_preset $band]}]
+    lassign [bench_finish [ring_start vco_band $plan $guess]] folder -
+    set curve {}
+    foreach point [ring_points $folder] {
+        lappend curve [lrange $point 2 3]
+    }
+    lassign [curve_axes [lsort -real -index 0 $curve]] vctrls frequencies
+    set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+
+    set plan {}
+    foreach offset {-0.04 0.04} {
+        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
+        if {$vctrl > $low && $vctrl < $top} {
+            lappend plan [list $temperature $band $vctrl]
+        }
+    }
+    if {[llength $plan] > 0} {
+        set guess [expr {0.9 * $target_frequency}]
+        lassign [bench_finish [ring_start vco_lock $plan $guess]] folder -
+        foreach point [ring_points $folder] {
+            lappend curve [lrange $point 2 3]
+        }
+    }
+    lassign [curve_axes [lsort -real -index 0 $curve]] vctrls frequencies
+    set vlock [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+    report lock_band $band
+    report lock_vctrl_v $vlock
+    return [list $band $vlock]
+}

@@ -81,7 +81,7 @@ cw_dn2 dn2 0 5f
 cw_dn2b dn2b 0 5f
 
 * pump into a held control voltage
-vhold vctrl 0 {vdd/2}
+vhold vctrl 0 {vctrl_hold}
 
 * charge into vctrl, 1 mV a femtocoulomb
 * The charge is integrated on a capacitor by the simulator's own method. meas

@@ -9,6 +9,10 @@ set pump_repeat_code 17
 set pump_integrator 1e-12
 # the spur's worst codes and the drift's segment ends, in one short run an end
 set pump_spur_codes {0 7 8 15 16 23 24 31}
+# codes whose slope is measured, the segment ends, code 1 and the lock code
+set pump_slope_codes {0 1 7 8 15 16 19 23 24 30 31}
+set pump_slope_span 100e-12
+set pump_static_lead 1.5e-9
 
 # One reference period a slot, each a code and the applied lead of fdiv1 over
 # the reference. A pass opens with code 0 half a bracket early and half a
@@ -199,12 +203,13 @@ proc pump_header {folder temperature} {
     return $path
 }
 
-proc pump_prepare {name deck passes temperature {hold {}}} {
+proc pump_prepare {name deck passes temperature hold {trim {}}} {
     global root work netlist lock_trim vdd
-    if {$hold eq ""} {
-        set hold [expr {$vdd / 2.0}]
-    } elseif {![string is double -strict $hold] || $hold <= 0 || $hold >= $vdd} {
-        error "not a control voltage: $hold"
+    if {![string is double -strict $hold] || $hold <= 0 || $hold >= $vdd} {
+        error "not a control voltage for the pump: '$hold'"
+    }
+    if {$trim eq ""} {
+        set trim [pump_trim]
     }
     set folder [file join $work $name]
     file mkdir $folder
@@ -213,9 +218,15 @@ proc pump_prepare {name deck passes temperature {hold {}}} {
     set deck [file join $root benches $deck.sp]
     ngspice::add_kit_cells $folder [list $deck]
     ngspice::write_file [file join $folder pump_stimulus.spice] [pump_stimulus $passes]
-    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$lock_trim vctrl_hold=$hold\n"
+    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$trim vctrl_hold=$hold\n"
     ngspice::write_file [file join $folder bias_point.spice] ".ic v(xbias.vn)=[pump_bias_point $folder $header]\n"
     return [list $folder $deck]
+}
+
+# the trim that the pump bench picked, where it has run
+proc pump_trim {} {
+    global lock_trim pump_picked_trim
+    expr {[info exists pump_picked_trim] ? $pump_picked_trim : $lock_trim}
 }
 
 # The pump decks hold the bias cell's vn at its own operating point while
@@ -240,9 +251,85 @@ proc pump_bias_point {folder header} {
     format %.6f $vn
 }
 
+# Slots that read the charge slope about each code's own offset: the code
+# at three leads from -span to +span about its ideal lead, after one period
+# that only repeats the code, since the first period after a code change
+# reads off by up to 1.7 fC. Code 0 also gets a long up and a long down
+# pulse, whose flat middle gives the static current of the four units.
+proc pump_slope_slots {codes {static 0}} {
+    global code_lsb pump_slope_span pump_static_lead
+    set slots {}
+    foreach code $codes {
+        set ideal [expr {$code * $code_lsb}]
+        foreach step {-1 -1 0 1} {
+            lappend slots [list $code [expr {$ideal + $step * $pump_slope_span}]]
+        }
+        if {$static && $code == 0} {
+            lappend slots [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
+        }
+    }
+    return $slots
+}
+
+# slope of each code (A) from the periods of pump_slope_slots; the first
+# period of every code and the long pulses are left out
+proc pump_slopes {periods} {
+    global pump_slope_span code_lsb
+    set points [dict create]
+    set previous {}
+    foreach period $periods {
+        lassign $period code lead charge
+        set repeat [expr {$code eq $previous}]
+        set previous $code
+        if {!$repeat || abs($lead - $code * $code_lsb) > 2 * $pump_slope_span} {
+            continue
+        }
+        dict lappend points $code [list $lead $charge]
+    }
+    set slopes [dict create]
+    dict for {code list} $points {
+        dict set slopes $code [measure::charge_slope $list]
+    }
+    return $slopes
+}
+
+# static up and down current of the four units (A) from the two long pulses
+# of code 0, each over its middle, less the quiet current of its period
+proc pump_static {path periods} {
+    global pump_static_lead
+    lassign [measure::read_columns $path] time current reference divider
+    set divider_edges [measure::crossings $time $divider [expr {$::vdd / 2}] rise]
+    set currents {}
+    foreach period $periods {
+        lassign $period code lead charge start stop edge quiet
+        if {$code != 0 || abs(abs($lead) - $pump_static_lead) > 0.2e-9} {
+            continue
+        }
+        set other {}
+        foreach each $divider_edges {
+            if {$other eq "" || abs($each - $edge) < abs($other - $edge)} {
+                set other $each
+            }
+        }
+        set first [expr {min($edge, $other)}]
+        set last [expr {max($edge, $other)}]
+        lappend currents [measure::window_current $time $current \
+            [expr {$first + 0.5e-9}] [expr {$last - 0.2e-9}] $quiet]
+    }
+    if {[llength $currents] != 2} {
+        error "the slope run holds [llength $currents] long pulses of code 0, not 2"
+    }
+    lassign $currents first second
+    if {$first * $second >= 0} {
+        error "the long up and down pulses gave currents of one sign"
+    }
+    list [expr {abs($first)}] [expr {abs($second)}]
+}
+
 # pump gain (A) and the locked offset (s) of each code, pump fed by the bias
-# cell, at the corner or at another temperature (C)
-proc pump_short {codes {temperature {}} {hold {}}} {
+# cell, at the corner or at another temperature (C), vctrl held at hold; the
+# slope about each of slope_codes' own offset comes with them
+proc pump_short {codes temperature hold {slope_codes {}}} {
     if {[llength $codes] == 0} {
         error "pump_short needs one code or more"
     }
@@ -250,37 +337,109 @@ proc pump_short {codes {temperature {}} {hold {}}} {
     if {$temperature ne ""} {
         append name _[string map {- m . p} $temperature]
     }
-    set slots [pump_slots $codes]
+    set base [pump_slots $codes]
+    set slots [concat $base [pump_slope_slots $slope_codes]]
     lassign [pump_prepare $name pump_short [list $slots] $temperature $hold] folder deck
     set started [clock milliseconds]
     ngspice::run $folder $deck
     report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set periods [pump_periods [file join $folder pump_short.dat] $slots]
-    lassign [pump_locked $periods] gain locked
+    set count [llength $base]
+    set base_periods [lrange $periods 0 [expr {$count - 1}]]
+    lassign [pump_locked $base_periods] gain locked
+    set slopes [pump_slopes [lrange $periods $count end]]
+
+    # Where slopes were measured, each code's charge is taken back over its
+    # own slope, or else over the smallest one, which gives the larger
+    # correction of each residual charge.
+    if {[dict size $slopes] > 0} {
+        set smallest [lindex [measure::extremes $slopes] 1]
+        set locked [lrange $locked 0 1]
+        foreach period [lrange $base_periods 2 end] {
+            lassign $period code lead charge
+            set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $smallest}]
+            lappend locked $code [measure::locked_offset $lead $charge $slope]
+        }
+    }
     set offsets [dict create]
     foreach {code offset} $locked {
         if {$code in $codes} {
             dict set offsets $code $offset
         }
     }
-    pump_spur_windows [file join $folder spur_windows.txt] $periods
-    dict create gain $gain offsets $offsets folder $folder
+    pump_spur_windows [file join $folder spur_windows.txt] $base_periods
+    dict create gain $gain offsets $offsets folder $folder slopes $slopes hold $hold
 }
 
-# every code at the trim picked from a first pass, with the repeatability
-# and the gain; returns the gain and the 32 offsets
-proc pump_offsets {{running {}}} {
-    global code_lsb pump_repeat_code pump_trim_step
-    lassign [pump_passes] first second
-    if {$running eq ""} {
-        set running [pump_start]
+# the slope run of the pump bench, at the trim picked from the first pass
+proc pump_slope_start {hold trim} {
+    global pump_slope_codes
+    set slots [pump_slope_slots $pump_slope_codes 1]
+    lassign [pump_prepare pump_slope pump_short [list $slots] {} $hold $trim] folder deck
+    list pump_slope $folder [clock milliseconds] [ngspice::start $folder $deck] $slots
+}
+
+# Waits for the first pass of the pump deck, which is whole once its file
+# spans the pass and has not changed for a second.
+proc pump_first_pass {running slots} {
+    lassign $running - folder - handle
+    set path [file join $folder pump_pass1.dat]
+    set processes [pid [lindex $handle 0]]
+    while 1 {
+        if {[file exists $path] && [clock seconds] - [file mtime $path] > 1
+                && ![catch {pump_periods $path $slots} periods]} {
+            return $periods
+        }
+        set alive 0
+        foreach process $processes {
+            if {[file exists /proc/$process]} {
+                set alive 1
+            }
+        }
+        if {!$alive && ![file exists $path]} {
+            error "the pump deck ended before its first pass was written"
+        }
+        if {!$alive && [catch {pump_periods $path $slots} message]} {
+            error "the first pump pass is unreadable: $message"
+        }
+        after 2000
     }
-    lassign $running - folder started
-    if {![file exists [file join $folder pump_stimulus.spice]]} {
+}
+
+# trim pick from the segment ends of the first pass, as the deck makes it
+proc pump_pick {periods present} {
+    global code_lsb pump_trim_step
+    lassign [pump_locked $periods] gain locked
+    set ends [dict create]
+    foreach {code offset} $locked {
+        if {$code % 8 == 0 || $code % 8 == 7} {
+            dict set ends $code $offset
+        }
+    }
+    set trims {}
+    for {set trim 0} {$trim < 16} {incr trim} {
+        lappend trims [expr {1 + $pump_trim_step * ($trim - 7.5)}]
+    }
+    lindex [measure::trim_pick $ends [lindex $trims $present] $trims [expr {32 * $code_lsb}]] 0
+}
+
+# every code at the trim picked from a first pass, with the repeatability,
+# the gain, the slope by code and the skew; returns the gain and the 32
+# offsets, and leaves the slopes in pump_slope
+proc pump_offsets {running} {
+    global code_lsb pump_repeat_code pump_trim_step lock_trim pump_picked_trim pump_slope
+    lassign [pump_passes] first second
+    lassign $running - folder started - hold
+    if {![file exists [file join $folder pump_stimulus.spice]] || $hold eq ""} {
         error "the pump bench must be started by pump_start"
     }
-    lassign [bench_finish $running] folder log
+
+    # the slope run starts at the trim that the first pass picks
+    set early [pump_pick [pump_first_pass $running $first] $lock_trim]
+    set slope_running [pump_slope_start $hold $early]
+
+    lassign [bench_finish [lrange $running 0 3]] folder log
     set figures [ngspice::figures $log]
     foreach name {trim_first trim_picked} {
         if {![dict exists $figures $name]} {
@@ -321,6 +480,7 @@ proc pump_offsets {{running {}}} {
     }
     report trim_picked $deck_trim
     report dnl_predicted_lsb $deck_predicted
+    set pump_picked_trim $deck_trim
 
     # second pass at that trim
     set periods [pump_periods [file join $folder pump_pass2.dat] $second]
@@ -336,7 +496,34 @@ proc pump_offsets {{running {}}} {
     }
     set dnl [measure::dnl $offsets $period]
     report dnl_lsb [expr {abs([measure::worst $dnl])}]
+    set coarse [dict create]
+    foreach code {0 8 16 24} {
+        dict set coarse $code [lindex $offsets $code]
+    }
+    report skew_ps [expr {[measure::detector_skew $coarse $period] * 1e12}]
     pump_spur_windows [file join $folder spur_windows.txt] $periods
+
+    # slope about each code's own offset, and the static current
+    lassign [bench_finish [lrange $slope_running 0 3]] slope_folder -
+    set path [file join $slope_folder pump_short.dat]
+    set periods [pump_periods $path [lindex $slope_running 4]]
+    set slopes [pump_slopes $periods]
+    if {$early != $deck_trim} {
+        puts "slope run at trim $early, the first pass's pick in the script, beside the deck's $deck_trim"
+    }
+    dict for {code slope} $slopes {
+        report [format slope_%02d_ua $code] [expr {$slope * 1e6}]
+    }
+    lassign [measure::extremes $slopes] low_code low high_code high
+    report slope_min_ua [expr {$low * 1e6}]
+    report slope_max_ua [expr {$high * 1e6}]
+    report slope_min_code $low_code
+    report slope_max_code $high_code
+    lassign [pump_static $path $periods] up down
+    report icp_static_up_ua [expr {$up * 1e6}]
+    report icp_static_down_ua [expr {$down * 1e6}]
+    report icp_static_ua [expr {($up + $down) * 0.5e6}]
+    set pump_slope [dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code]
     return [list $gain $offsets]
 }
 
@@ -356,10 +543,12 @@ proc pump_passes {} {
     list [pump_slots $pump_first_codes] [pump_slots $all]
 }
 
-# starts the pump bench and returns a handle for pump_offsets
-proc pump_start {} {
-    lassign [pump_prepare pump pump [pump_passes] {}] folder deck
-    list pump $folder [clock milliseconds] [ngspice::start $folder $deck]
+# starts the pump bench with vctrl held at hold and returns a handle for
+# pump_offsets
+proc pump_start {hold} {
+    global lock_trim
+    lassign [pump_prepare pump pump [pump_passes] {} $hold $lock_trim] folder deck
+    list pump $folder [clock milliseconds] [ngspice::start $folder $deck] $hold
 }
 
 # one line a code for the spur: code, window, reference edge, the charge
@@ -395,10 +584,11 @@ proc pump_spur {kvco r2 c1 c2 {folder {}} {name spur_dbc}} {
     }
 }
 
-# spur at another temperature from the codes with the most IDAC current
-proc pump_spur_at {temperature kvco r2 c1 c2 name} {
+# spur at another temperature from the codes with the most IDAC current,
+# vctrl at that end's lock voltage, with the slope of slope_codes
+proc pump_spur_at {temperature hold slope_codes kvco r2 c1 c2 name} {
     global pump_spur_codes
-    set result [pump_short $pump_spur_codes $temperature]
+    set result [pump_short $pump_spur_codes $temperature $hold $slope_codes]
     pump_spur $kvco $r2 $c1 $c2 [dict get $result folder] $name
     return $result
 }

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import minimize_scalar
 
 from model import loop
 
@@ -74,6 +75,31 @@ def settled_cycles(leads, window=16, limit=3.125e-12):
     return result
 
 
+def fitted_gain(measured, kvco, r2, c1, c2, around, span=3.0):
+    """Pump gain at which the model's step best matches a measured one.
+
+    The largest difference in percent of the step is the figure that the
+    agreement is judged by, so it is the one minimised. A coarse scan from
+    around/span to around*span finds the valley before a bounded search.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if around <= 0 or span <= 1:
+        raise ValueError("the fit needs a positive gain to start from and a span above 1")
+
+    def error(log_gain):
+        modelled = step_response(np.exp(log_gain), kvco, r2, c1, c2, measured[0], len(measured))
+        return largest_difference_pct(measured, modelled)
+
+    grid = np.linspace(np.log(around / span), np.log(around * span), 121)
+    errors = [error(value) for value in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise ValueError("the best gain lies at the edge of the search")
+    result = minimize_scalar(error, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                             options={"xatol": 1e-6})
+    return float(np.exp(result.x)), float(result.fun)
+
+
 def read_leads(path):
     """Times and leads of a run's phase table (header line, then time_s lead_s)."""
     path = pathlib.Path(path)
@@ -93,6 +119,8 @@ def main(arguments=None):
     parser.add_argument("--output", help="table of the run's and the model's leads")
     parser.add_argument("--predict", type=float, metavar="ERROR",
                         help="print the cycles that a step of this size takes to settle, s")
+    parser.add_argument("--fit", action="store_true",
+                        help="also print the pump gain that best matches the run")
     options = parser.parse_args(arguments)
 
     if options.predict is not None:
@@ -117,6 +145,9 @@ def main(arguments=None):
         modelled = step_response(options.icp, options.kvco, options.r2, options.c1, options.c2,
                                  measured[0], len(measured))
         error = largest_difference_pct(measured, modelled)
+        if options.fit:
+            gain, fit_error = fitted_gain(measured, options.kvco, options.r2, options.c1,
+                                          options.c2, options.icp)
     except (OSError, ValueError) as problem:
         print(f"step: {problem}", file=sys.stderr)
         return 1
@@ -127,6 +158,9 @@ def main(arguments=None):
     print(f"step_cycles = {len(measured)}")
     print(f"step_initial_ps = {measured[0] * 1e12:.3f}")
     print(f"step_error_pct = {error:.3f}")
+    if options.fit:
+        print(f"settling_gain_ua = {gain * 1e6:.3f}")
+        print(f"settling_fit_error_pct = {fit_error:.3f}")
     return 0
 
 

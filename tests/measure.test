@@ -356,4 +356,114 @@ test pump-gain-4 {equal leads fail} -body {
     measure::pump_gain {{450e-12 5e-15} {450e-12 4e-15}}
 } -returnCodes error -match glob -result {*two different leads}
 
+# charge against lead about code 0 with 89 uA outside +-25 ps and 108 uA
+# inside, as where the reference meets fdiv1 in the reset overlap
+proc kinked_charge {lead} {
+    expr {-89e-6 * $lead - 19e-6 * max(-25e-12, min(25e-12, $lead))}
+}
+
+proc kinked_record {leads} {
+    set result {}
+    foreach lead $leads {
+        lappend result [list $lead [kinked_charge $lead]]
+    }
+    return $result
+}
+
+test charge-slope-1 {a straight record of 89 uA about code 8's lead} {
+    near [measure::charge_slope {{150e-12 8.9e-15} {250e-12 0} {350e-12 -8.9e-15}}] 89e-6 1e-12
+} 1
+
+test charge-slope-2 {the kinked record over -100, 0 and +100 ps gives 93.75 uA, the +-50 ps pair 98.5 uA} {
+    list [near [measure::charge_slope [kinked_record {-100e-12 0 100e-12}]] 93.75e-6 1e-11] \
+        [near [measure::pump_gain [kinked_record {-50e-12 50e-12}]] 98.5e-6 1e-11]
+} {1 1}
+
+test charge-slope-3 {the kinked record at five leads is fitted by least squares, in any order} {
+    list [near [measure::charge_slope [kinked_record {-100e-12 -50e-12 0 50e-12 100e-12}]] 94.7e-6 1e-11] \
+        [near [measure::charge_slope [kinked_record {100e-12 0 -50e-12 50e-12 -100e-12}]] 94.7e-6 1e-11]
+} {1 1}
+
+test charge-slope-4 {charge rising with the lead fails} -body {
+    measure::charge_slope {{-100e-12 -8.9e-15} {100e-12 8.9e-15}}
+} -returnCodes error -match glob -result {the charge does not fall*}
+
+test charge-slope-5 {one period fails} -body {
+    measure::charge_slope {{0 1e-15}}
+} -returnCodes error -match glob -result {a charge slope needs two periods*}
+
+test charge-slope-6 {equal leads fail} -body {
+    measure::charge_slope {{0 1e-15} {0 2e-15}}
+} -returnCodes error -match glob -result {*two different leads}
+
+test charge-slope-7 {a garbled period fails} -body {
+    measure::charge_slope {{0 1e-15} {100e-12 x}}
+} -returnCodes error -match glob -result {a period must be*}
+
+proc in_microamps {values} {
+    lmap value $values {format %.1f [expr {$value * ($value < 1 ? 1e6 : 1)}]}
+}
+
+test extremes-1 {smallest and largest with their codes} {
+    in_microamps [measure::extremes {0 100.9e-6 8 88.5e-6 19 89.1e-6 31 100.1e-6}]
+} {8.0 88.5 0.0 100.9}
+
+test extremes-2 {the same values in the other order} {
+    in_microamps [measure::extremes {31 100.1e-6 19 89.1e-6 8 88.5e-6 0 100.9e-6}]
+} {8.0 88.5 0.0 100.9}
+
+test extremes-3 {no values fail} -body {
+    measure::extremes {}
+} -returnCodes error -match glob -result {extremes of no values}
+
+test extremes-4 {a garbled value fails} -body {
+    measure::extremes {0 1e-4 8 none}
+} -returnCodes error -match glob -result {not a number for code 8*}
+
+# offsets of codes 0, 8, 16 and 24 with a skew s between the paths
+proc skewed {skew {start 0}} {
+    set span [expr {250e-12 + $skew / 4.0}]
+    list 0 $start 8 [expr {$start + $span}] 16 [expr {$start + 2 * $span}] 24 [expr {$start + 3 * $span}]
+}
+
+test skew-1 {pfd2's path 20 ps slower: spans of 255 ps and a wrap of 235 ps} {
+    near [measure::detector_skew [skewed 20e-12] 1e-9] 20e-12 1e-18
+} 1
+
+test skew-2 {pfd2's path 12 ps faster, and a common offset that changes nothing} {
+    near [measure::detector_skew [skewed -12e-12 37e-12] 1e-9] -12e-12 1e-18
+} 1
+
+test skew-3 {the typical spans 251.3, 255.0, 260.2 and 233.5 ps fit 22 ps} {
+    near [measure::detector_skew {0 0 8 251.3e-12 16 506.3e-12 24 766.5e-12} 1e-9] 22e-12 1e-16
+} 1
+
+test skew-4 {a missing code fails} -body {
+    measure::detector_skew {0 0 8 250e-12 24 750e-12} 1e-9
+} -returnCodes error -match glob -result {the skew needs the offset of code 16}
+
+test skew-5 {a garbled offset fails} -body {
+    measure::detector_skew {0 0 8 250e-12 16 x 24 750e-12} 1e-9
+} -returnCodes error -match glob -result {not an offset for code 16*}
+
+test skew-6 {offsets out of order fail} -body {
+    measure::detector_skew {0 0 8 500e-12 16 250e-12 24 750e-12} 1e-9
+} -returnCodes error -match glob -result {a coarse span of*}
+
+test window-current-1 {87 uA on a quiet current of 0.2 uA} {
+    near [measure::window_current {0 1e-9 2e-9 3e-9} {0.2e-6 87.2e-6 87.2e-6 0.2e-6} 1.2e-9 1.8e-9 0.2e-6] 87e-6 1e-12
+} 1
+
+test window-current-2 {a sinking pulse reads negative} {
+    near [measure::window_current {0 1e-9 2e-9 3e-9} {0.2e-6 -85.8e-6 -85.8e-6 0.2e-6} 1.2e-9 1.8e-9 0.2e-6] -86e-6 1e-12
+} 1
+
+test window-current-3 {a window outside the data fails} -body {
+    measure::window_current {0 1e-9} {0 0} 0.5e-9 2e-9 0
+} -returnCodes error -match glob -result {the current window lies outside*}
+
+test window-current-4 {a garbled quiet current fails} -body {
+    measure::window_current {0 1e-9} {0 0} 0.2e-9 0.8e-9 x
+} -returnCodes error -match glob -result {not a quiet current*}
+
 cleanupTests

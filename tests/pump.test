@@ -3,6 +3,11 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches measure.tcl]
+set root [file dirname $here]
+foreach part {ngspice common pump} {
+    source [file join $root benches $part.tcl]
+}
+set vdd 1.8
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -125,5 +130,88 @@ test sample-4 {a garbled time fails} -body {
 test sample-5 {times out of order fail} -body {
     measure::sample {0 2 1 3} {0 1 2 3} {1.5}
 } -returnCodes error -match glob -result {times must rise}
+
+# periods of a slope run: code, lead, charge, then window, edge and quiet
+# current, which pump_slopes does not read
+proc slope_period {code lead slope offset {error 0}} {
+    list $code $lead [expr {$slope * ($offset - $lead) + $error}] 0 0 0 0
+}
+
+test slope-slots-1 {each code is repeated once at -100 ps, then read at its ideal lead and +-100 ps} {
+    lmap slot [pump_slope_slots {8}] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+} {{8 150} {8 150} {8 250} {8 350}}
+
+test slope-slots-2 {code 0 of the bench's run adds the long up and down pulses} {
+    lmap slot [lrange [pump_slope_slots {0 1} 1] 4 6] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+} {{0 -1500} {0 1500} {1 -69}}
+
+test pump-slopes-1 {the first period of a code and the long pulses are left out} {
+    set periods [list \
+        [slope_period 0 -100e-12 89e-6 3e-12 1.7e-15] \
+        [slope_period 0 -100e-12 89e-6 3e-12] [slope_period 0 0 89e-6 3e-12] [slope_period 0 100e-12 89e-6 3e-12] \
+        [slope_period 0 -1.5e-9 89e-6 3e-12] [slope_period 0 1.5e-9 89e-6 3e-12 -40e-15] \
+        [slope_period 8 150e-12 88.5e-6 252e-12 -1.7e-15] \
+        [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 250e-12 88.5e-6 252e-12] \
+        [slope_period 8 350e-12 88.5e-6 252e-12]]
+    lmap {code slope} [pump_slopes $periods] {format "%d %.2f" $code [expr {$slope * 1e6}]}
+} {{0 89.00} {8 88.50}}
+
+test pump-slopes-2 {a code read once only has no slope and fails} -body {
+    pump_slopes [list [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 150e-12 88.5e-6 252e-12]]
+} -returnCodes error -match glob -result {a charge slope needs two periods*}
+
+set static_periods {{0 -1.5e-9 0 17.5e-9 36.9e-9 25.05e-9 0.2e-6} {0 1.5e-9 0 37.5e-9 56.9e-9 48.05e-9 0.2e-6}}
+
+test pump-static-1 {87 uA up and 86 uA down over the middle of the long pulses} {
+    lmap current [pump_static [file join $here cases pump_static.dat] $static_periods] {
+        format %.3f [expr {$current * 1e6}]
+    }
+} {87.000 86.000}
+
+test pump-static-2 {one long pulse fails} -body {
+    pump_static [file join $here cases pump_static.dat] [lrange $static_periods 0 0]
+} -returnCodes error -match glob -result {*holds 1 long pulses*}
+
+test pump-static-3 {two pulses of one sign fail} -body {
+    pump_static [file join $here cases pump_static.dat] \
+        [list [lindex $static_periods 0] {0 -1.5e-9 0 17.5e-9 36.9e-9 25.05e-9 0.2e-6}]
+} -returnCodes error -match glob -result {*currents of one sign}
+
+test pump-static-4 {a garbled waveform fails} -body {
+    pump_static [file join $here cases garbled.dat] $static_periods
+} -returnCodes error -match glob -result {*}
+
+# a first pass whose codes lock at their ideal offsets, fine steps scaled
+proc first_pass {fine_scale} {
+    global code_lsb
+    set gain 89e-6
+    set periods [list [list 0 -50e-12 [expr {$gain * 50e-12}]] [list 0 50e-12 [expr {-$gain * 50e-12}]]]
+    foreach code {7 7 15 8 8 16 17 17 17 23 23 31 24 24} {
+        set offset [expr {(($code / 8) * 8 + ($code % 8) * $fine_scale) * $code_lsb}]
+        set lead [expr {$code * $code_lsb}]
+        lappend periods [list $code $lead [expr {$gain * ($offset - $lead)}]]
+    }
+    return $periods
+}
+
+test pump-pick-1 {ideal steps at trim 7 keep trim 7} {
+    pump_pick [first_pass 1.0] 7
+} 7
+
+test pump-pick-2 {fine steps 6.4% short at trim 7 want two codes more} {
+    pump_pick [first_pass 0.936] 7
+} 9
+
+test pump-pick-3 {a first pass that opens without code 0 fails} -body {
+    pump_pick [lrange [first_pass 1.0] 2 end] 7
+} -returnCodes error -match glob -result {a pump pass must open*}
+
+test pump-prepare-1 {a pump run given no lock voltage fails} -body {
+    pump_prepare pump_none pump_short {{{0 0}}} {} {}
+} -returnCodes error -match glob -result {not a control voltage*}
+
+test pump-prepare-2 {a lock voltage outside the supply fails} -body {
+    pump_prepare pump_none pump_short {{{0 0}}} {} 2.1
+} -returnCodes error -match glob -result {not a control voltage*}
 
 cleanupTests

@@ -118,3 +118,42 @@ def test_prediction_of_the_typical_step(capsys):
     assert step.main(values + ["--predict", "0.5e-9"]) == 0
     cycles = int(capsys.readouterr().out.split("step_settle_cycles = ")[1])
     assert 80 < cycles < 110
+
+
+@pytest.mark.parametrize("start", [101.5e-6, 60e-6])
+def test_fit_finds_the_gain_that_made_the_step(start):
+    parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
+    measured = step.step_response(icp=83e-6, **parameters, initial_error=0.5e-9, cycles=120)
+    gain, error = step.fitted_gain(measured, around=start, **parameters)
+    assert gain == pytest.approx(83e-6, rel=1e-3)
+    assert error < 0.1
+
+
+def test_fit_refuses_a_best_gain_at_the_edge_of_its_search():
+    parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
+    measured = step.step_response(icp=400e-6, **parameters, initial_error=0.5e-9, cycles=120)
+    with pytest.raises(ValueError):
+        step.fitted_gain(measured, around=80e-6, **parameters)
+
+
+def test_fit_refuses_a_garbled_run():
+    parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
+    measured = step.step_response(icp=83e-6, **parameters, initial_error=0.5e-9, cycles=40)
+    measured[7] = np.nan
+    with pytest.raises(ValueError):
+        step.fitted_gain(measured, around=90e-6, **parameters)
+
+
+def test_main_prints_the_fitted_gain(tmp_path, capsys):
+    parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
+    leads = step.step_response(icp=83e-6, **parameters, initial_error=0.5e-9, cycles=80) + 20e-12
+    table = tmp_path / "phase.txt"
+    times = np.arange(leads.size) * loop.REFERENCE_PERIOD
+    np.savetxt(table, np.column_stack([times, leads]), header="time_s lead_s", comments="")
+    arguments = ["--icp", "100e-6", "--kvco", str(TYPICAL["kvco"]), "--r2", str(TYPICAL["r2"]),
+                 "--c1", str(TYPICAL["c1"]), "--c2", str(TYPICAL["c2"]),
+                 "--phase", str(table), "--offset", "20e-12", "--fit"]
+    assert step.main(arguments) == 0
+    printed = capsys.readouterr().out
+    gain = float(printed.split("settling_gain_ua = ")[1].split()[0])
+    assert gain == pytest.approx(83.0, rel=1e-3)
