@@ -12,7 +12,7 @@ set pump_spur_codes {0 7 8 15 16 23 24 31}
 # codes whose slope is measured, the segment ends, code 1 and the lock code
 set pump_slope_codes {0 1 7 8 15 16 19 23 24 30 31}
 set pump_slope_span 100e-12
-set pump_static_lead 1.5e-9
+set pump_static_lead 2e-9
 
 # One reference period a slot, each a code and the applied lead of fdiv1 over
 # the reference. A pass opens with code 0 half a bracket early and half a
@@ -293,8 +293,11 @@ proc pump_slopes {periods} {
     return $slopes
 }
 
-# static up and down current of the four units (A) from the two long pulses
-# of code 0, each over its middle, less the quiet current of its period
+# Static up and down current of the four units (A) from the two long pulses
+# of code 0, less the quiet current of each period. The current follows the
+# detector edges by about 0.7 ns at typical and rings for 0.3 ns after it
+# turns on, so the window runs from 1.4 ns after the earlier edge to 0.3 ns
+# after the later one.
 proc pump_static {path periods} {
     global pump_static_lead
     lassign [measure::read_columns $path] time current reference divider
@@ -314,7 +317,7 @@ proc pump_static {path periods} {
         set first [expr {min($edge, $other)}]
         set last [expr {max($edge, $other)}]
         lappend currents [measure::window_current $time $current \
-            [expr {$first + 0.5e-9}] [expr {$last - 0.2e-9}] $quiet]
+            [expr {$first + 1.4e-9}] [expr {$last + 0.3e-9}] $quiet]
     }
     if {[llength $currents] != 2} {
         error "the slope run holds [llength $currents] long pulses of code 0, not 2"

@@ -143,13 +143,13 @@ test slope-slots-1 {each code is repeated once at -100 ps, then read at its idea
 
 test slope-slots-2 {code 0 of the bench's run adds the long up and down pulses} {
     lmap slot [lrange [pump_slope_slots {0 1} 1] 4 6] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
-} {{0 -1500} {0 1500} {1 -69}}
+} {{0 -2000} {0 2000} {1 -69}}
 
 test pump-slopes-1 {the first period of a code and the long pulses are left out} {
     set periods [list \
         [slope_period 0 -100e-12 89e-6 3e-12 1.7e-15] \
         [slope_period 0 -100e-12 89e-6 3e-12] [slope_period 0 0 89e-6 3e-12] [slope_period 0 100e-12 89e-6 3e-12] \
-        [slope_period 0 -1.5e-9 89e-6 3e-12] [slope_period 0 1.5e-9 89e-6 3e-12 -40e-15] \
+        [slope_period 0 -2e-9 89e-6 3e-12] [slope_period 0 2e-9 89e-6 3e-12 -40e-15] \
         [slope_period 8 150e-12 88.5e-6 252e-12 -1.7e-15] \
         [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 250e-12 88.5e-6 252e-12] \
         [slope_period 8 350e-12 88.5e-6 252e-12]]
@@ -160,9 +160,9 @@ test pump-slopes-2 {a code read once only has no slope and fails} -body {
     pump_slopes [list [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 150e-12 88.5e-6 252e-12]]
 } -returnCodes error -match glob -result {a charge slope needs two periods*}
 
-set static_periods {{0 -1.5e-9 0 17.5e-9 36.9e-9 25.05e-9 0.2e-6} {0 1.5e-9 0 37.5e-9 56.9e-9 48.05e-9 0.2e-6}}
+set static_periods {{0 -2e-9 0 17.5e-9 36.9e-9 24.55e-9 0.2e-6} {0 2e-9 0 37.5e-9 56.9e-9 48.55e-9 0.2e-6}}
 
-test pump-static-1 {87 uA up and 86 uA down over the middle of the long pulses} {
+test pump-static-1 {87 uA up and 86 uA down over the flat part of the long pulses, their ringing left out} {
     lmap current [pump_static [file join $here cases pump_static.dat] $static_periods] {
         format %.3f [expr {$current * 1e6}]
     }
@@ -174,7 +174,7 @@ test pump-static-2 {one long pulse fails} -body {
 
 test pump-static-3 {two pulses of one sign fail} -body {
     pump_static [file join $here cases pump_static.dat] \
-        [list [lindex $static_periods 0] {0 -1.5e-9 0 17.5e-9 36.9e-9 25.05e-9 0.2e-6}]
+        [list [lindex $static_periods 0] {0 -2e-9 0 17.5e-9 36.9e-9 24.55e-9 0.2e-6}]
 } -returnCodes error -match glob -result {*currents of one sign}
 
 test pump-static-4 {a garbled waveform fails} -body {
