@@ -254,8 +254,10 @@ proc pump_bias_point {folder header} {
 # Slots that read the charge slope about each code's own offset: the code
 # at three leads from -span to +span about its ideal lead, after one period
 # that only repeats the code, since the first period after a code change
-# reads off by up to 1.7 fC. Code 0 also gets a long up and a long down
-# pulse, whose flat middle gives the static current of the four units.
+# reads off by up to 1.7 fC. The bench's run ends with a long up and a long
+# down pulse of code 0, whose flat part gives the static current of the four
+# units. They come last because the slopes of the next codes moved by up to
+# 0.3% after them.
 proc pump_slope_slots {codes {static 0}} {
     global code_lsb pump_slope_span pump_static_lead
     set slots {}
@@ -264,9 +266,9 @@ proc pump_slope_slots {codes {static 0}} {
         foreach step {-1 -1 0 1} {
             lappend slots [list $code [expr {$ideal + $step * $pump_slope_span}]]
         }
-        if {$static && $code == 0} {
-            lappend slots [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
-        }
+    }
+    if {$static} {
+        lappend slots [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
     }
     return $slots
 }
