@@ -256,8 +256,9 @@ proc pump_bias_point {folder header} {
 # that only repeats the code, since the first period after a code change
 # reads off by up to 1.7 fC. The bench's run ends with a long up and a long
 # down pulse of code 0, whose flat part gives the static current of the four
-# units. They come last because the slopes of the next codes moved by up to
-# 0.3% after them.
+# units, after one period of code 0. They come last because the slopes of the
+# next codes moved by up to 0.3% after them, and the period before them
+# because a long pulse right after the change from code 31 read 2.4 uA low.
 proc pump_slope_slots {codes {static 0}} {
     global code_lsb pump_slope_span pump_static_lead
     set slots {}
@@ -268,7 +269,7 @@ proc pump_slope_slots {codes {static 0}} {
         }
     }
     if {$static} {
-        lappend slots [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
+        lappend slots {0 0} [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
     }
     return $slots
 }

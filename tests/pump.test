@@ -141,9 +141,9 @@ test slope-slots-1 {each code is repeated once at -100 ps, then read at its idea
     lmap slot [pump_slope_slots {8}] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
 } {{8 150} {8 150} {8 250} {8 350}}
 
-test slope-slots-2 {the bench's run ends with the long up and down pulses of code 0} {
+test slope-slots-2 {the bench's run ends with one period of code 0 and its long up and down pulses} {
     lmap slot [lrange [pump_slope_slots {0 1} 1] 7 end] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
-} {{1 131} {0 -2000} {0 2000}}
+} {{1 131} {0 0} {0 -2000} {0 2000}}
 
 test pump-slopes-1 {the first period of a code and the long pulses are left out} {
     set periods [list \
