@@ -81,6 +81,14 @@ crossings: setup extract
 	for crossing in $(CROSSINGS); do tclsh benches/crossings.tcl $$crossing || status=1; done; \
 	exit $$status
 
+# the two detectors under 100 fixed-seed mismatch draws at typical, outside
+# the sign-off; one ngspice run a job
+DETECTOR_JOBS ?= 3
+
+.PHONY: detectors
+detectors:
+	tclsh benches/detectors.tcl -corner typical -draws 100 -first 1 -jobs $(DETECTOR_JOBS)
+
 # the logic through the stock OpenROAD flow into build/flow, its slack and
 # route figures, and the plot of the routed block
 .PHONY: flow
