@@ -1,0 +1,218 @@
+Phase detectors
+===============
+
+Two tri-state phase-frequency detectors share the reference. pfd1 compares
+it with fdiv1 and pfd2 with fdiv2, one VCO period later, and each steers the
+pump units that the coarse code gives it. A timing skew s between the two
+detector paths adds s/4 to each coarse step and takes 3s/4 off the wrap, so
+the two instances must match. The detector (circuits/pfd.spice) is built from
+static gates with no pass transistor or keeper on the edge path.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+   * - ref
+     - input
+     - reference from refbuf, sets up on its rising edge
+   * - fdiv
+     - input
+     - divider edge from the retimer, sets dn on its rising edge
+   * - en
+     - input
+     - holds both halves in reset while low
+   * - up, upb
+     - output
+     - up pulse and its complement, to the pump's drawn lines
+   * - dn, dnb
+     - output
+     - dn pulse and its complement, to the pump's drawn lines
+
+Circuit
+-------
+
+Each detector has two equal halves, up on ref and dn on fdiv, and one reset
+for both. In a half the rising input edge pulls the set node low through a
+two-input NAND whose other input (arm) is high only after the input has been
+low since the last set. The state node q is a complex gate, q = not(hold and
+set, or rst), so the set pulls it high through a series pair of pfets and the
+reset clears it through a single nfet whatever the set node does. A small
+inverter gives hold, the complement of q, which keeps q, disarms the half
+until its input falls, and feeds the reset gate. The true line is driven from
+q through two inverters and the complement line through one, sized so that
+the two lines cross together.
+
+From the input edge a line is reached in three stages (complement) or four
+(true line). The kit flip-flop took five stages from its clock to its output,
+and the former detector three or four more to its lines.
+
+The reset is a NOR of the two hold nodes, a long-channel inverter that sets
+the delay, and a NAND with en that drives rst into both halves. Its mismatch
+moves the ends of up and dn together and leaves the net up time unchanged,
+so its devices are small. The set node must be high again well before the
+reset arrives. A set still low at the reset slowed the later half's clear,
+and because pfd1 sees fdiv first and pfd2 sees the reference first, the two
+detectors came out skewed (see the design failure notes).
+
+Nominal figures
+---------------
+
+The detector bench (benches/detectors.sp) drives the two detectors as the
+pump bench does, the reference through one kit ``inv_8`` with 20 fF of wire
+and each divider edge through its own ``inv_8`` with 10 fF. fdiv1 leads the
+reference by 0.5 ns and fdiv2 trails fdiv1 by 1 ns. Each detector line
+carries 30 fF of wire, the select gate of each of the four pump units (a nand
+on the true line, a nor on the complement) and a minimum inverter, as the
+drawn pump does. The detector's offset is its net up time (up width less dn
+width) less the lag of the reference behind its divider edge, each line
+pair's edge taken where the line and its complement cross half supply on
+average. The skew s is pfd2's offset less pfd1's.
+
+The figures below come from the schematic, one run at each corner of
+``tclsh benches/detectors.tcl -corner CORNER -draws 0``. The reset pulse is
+the later half's up width, the delay runs from the reference to up, and the
+crossing gap is the largest distance between a line and its complement at
+half supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow (ss, 1.71 V, 125 C)
+     - fast (ff, 1.89 V, -40 C)
+   * - Skew s (ps)
+     - -2.54
+     - -2.85
+     - -2.16
+   * - Reset pulse (ps)
+     - 356
+     - 493
+     - 268
+   * - Reference to up (ps)
+     - 189
+     - 242
+     - 148
+   * - Crossing gap (ps)
+     - 5.9
+     - 5.6
+     - 11.3
+   * - Both detectors' power at 50 MHz (uW)
+     - 153
+     - 141
+     - 166
+
+Each detector presents 5.7 um of gate width on its input (the set nand's
+3 um nfet and 0.84 um pfet, and the arm gate), against 1.06 um on the kit
+flip-flop's clock pin. The reference carries both detectors.
+
+Mismatch
+--------
+
+The bench runs 100 fixed-seed draws of the kit's device mismatch at typical,
+from the switches and models of the kit's ``tt_mm`` section and
+``.option seed=N`` for draw N, with::
+
+    make detectors
+
+Each draw has its own run folder under build/detectors/typical. The run of
+seeds 1 to 100 on the schematic of this detector gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Mean skew (ps)
+     - -2.36
+   * - Skew sigma (ps)
+     - 3.07
+   * - Largest skew (ps)
+     - -9.98 (seed 53)
+
+The target is 6 ps sigma. Area alone would have needed about 30 times the
+kit flip-flop's device area. The kit's nfet mismatch grows steeply at minimum
+width and length (a 0.42/0.15 um nfet has 55 mV sigma against 13 mV from its
+area), so every timed nfet is at least 1.5 um wide.
+
+Devices that carried the kit detector's skew
+--------------------------------------------
+
+Before the detector was redrawn, the former detector (two ``dfrtp_1``
+flip-flops, an ``o21a`` reset gate and output buffers) was run in the same
+bench with one device's mismatch at a time. A private copy of the kit
+flip-flop, made in the run folder, put a source in series with each
+transistor's gate, set to one sigma of that device's threshold mismatch in
+the kit's model, on pfd2 alone at typical. The skew moved by the amounts
+below, the largest first (schematic, nominal otherwise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Function
+     - One sigma (mV)
+     - Skew moved (ps)
+   * - X11, nfet
+     - 0.42/0.15
+     - output latch stack on the slave node
+     - 55.4
+     - 5.4 (up and dn flip-flops alike)
+   * - X26, hvt pfet
+     - 0.42/0.15
+     - reset pull-up of the output latch
+     - 21.9
+     - 3.5 to 3.6
+   * - X5, nfet
+     - 0.65/0.15
+     - output pull-down
+     - 32.2
+     - 3.3 to 3.4
+   * - X17, nfet
+     - 0.42/0.15
+     - clock input inverter
+     - 55.4
+     - 2.6 to 3.4
+   * - xm1, xm17, nfet
+     - 0.84/0.15
+     - first output buffer
+     - 24.3
+     - 2.3 to 2.4
+   * - X19, hvt pfet
+     - 1.0/0.15
+     - output pull-up
+     - 14.2
+     - 2.1
+   * - X25, hvt pfet
+     - 0.42/0.15
+     - slave transmission gate
+     - 21.9
+     - 1.7
+
+The 56 flip-flop devices of one detector added up in quadrature to 11.8 ps
+and its 32 buffer devices to 4.5 ps. The skew was carried by a few minimum
+nfets at the output latch, the reset and the clock input, and by the first
+buffer stage, each timed on a slow internal node. The hand-written detector
+has no minimum device on a timed node.
+
+Product benches
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - View
+     - Result
+   * - pfd block bench, ``tclsh benches/sim.tcl pfd typical``
+     - schematic
+     - pfd_reset_ps 370.4, pfd_skew_ps -0.02, pfd_delay_ps 202.4, pfd_cross_ps 5.22, pfd_en_low_mv 0.0005; residual -1.05 to 1.16 ps over leads of -2 to 2 ns
