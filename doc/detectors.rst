@@ -124,7 +124,9 @@ from the switches and models of the kit's ``tt_mm`` section and
     make detectors
 
 Each draw has its own run folder under build/detectors/typical. The run of
-seeds 1 to 100 on the schematic of this detector gave:
+seeds 1 to 100 on the schematic of the detector as committed in 42a31fb
+(``tclsh benches/detectors.tcl -draws 100 -jobs 2``, the target's command
+with two jobs) gave:
 
 .. list-table::
    :header-rows: 1
@@ -207,12 +209,29 @@ has no minimum device on a timed node.
 Product benches
 ---------------
 
+The pump bench runs the two detectors from their schematic around the
+extracted pump (``make layout`` first). The pump there is the one of the
+branch's base, before the lock voltage, tap inverters and symmetric drivers
+of the same issue.
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench and run
-     - View
+   * - Run
      - Result
-   * - pfd block bench, ``tclsh benches/sim.tcl pfd typical``
-     - schematic
-     - pfd_reset_ps 370.4, pfd_skew_ps -0.02, pfd_delay_ps 202.4, pfd_cross_ps 5.22, pfd_en_low_mv 0.0005; residual -1.05 to 1.16 ps over leads of -2 to 2 ns
+   * - ``signoff sim signoff/pump.toml pump --corner typical``
+     - dnl_extracted 0.279 LSB, coarse spans 251.0, 251.6, 258.1 and 239.3 ps
+   * - ``signoff sim signoff/pump.toml pump --corner slow``
+     - dnl_extracted 0.542 LSB (missed), coarse spans 248.5, 250.0, 251.7 and 249.9 ps, the worst step from code 15 to 16 at 14.3 ps
+   * - ``signoff sim signoff/pump.toml pump --corner fast``
+     - no value, the second pass started from an operating point with the reference at 0.84 V and 3.4 mA into vctrl
+   * - ``signoff sim signoff/goshift.toml pump --corner typical --samples 10 --seed 1``
+     - dnl_mismatch 0.268 to 0.513 LSB over samples 10001 to 10010, one over 0.5 (sample 10001); dnl_nominal 0.279, dnl_slow_cold 0.302
+   * - ``tclsh benches/sim.tcl pfd typical``
+     - pfd_reset_ps 370.4, pfd_skew_ps -0.02, pfd_delay_ps 202.4, pfd_cross_ps 5.22, pfd_en_low_mv 0.0005, residual -1.05 to 1.16 ps over leads of -2 to 2 ns
+
+The ten samples read 0.513, 0.363, 0.336, 0.268, 0.308, 0.289, 0.368, 0.306,
+0.310 and 0.306 LSB. The former detector gave 0.276 to 0.947 LSB on the same
+draw, five samples over 0.5. The worst step of sample 10001 is again the one
+from code 15 to 16, 16 ps short, while its coarse spans (248.7, 245.7, 257.4
+and 248.1 ps) show only 2.5 ps of skew between the detectors.
