@@ -235,3 +235,34 @@ The ten samples read 0.513, 0.363, 0.336, 0.268, 0.308, 0.289, 0.368, 0.306,
 draw, five samples over 0.5. The worst step of sample 10001 is again the one
 from code 15 to 16, 16 ps short, while its coarse spans (248.7, 245.7, 257.4
 and 248.1 ps) show only 2.5 ps of skew between the detectors.
+
+The coarse spans of the pump bench follow the detector's reset pulse as well
+as the skew between the detectors, since each detector's short pulse is up on
+pfd1 and dn on pfd2 (Design review, R24). Hand runs of the same bench with the delay inverter's channel
+changed (extracted pump, schematic detectors) gave the skew fitted from the
+spans (the mean of the first three less the wrap) below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay inverter length (um)
+     - Reset pulse at slow (ps)
+     - Slow, fitted skew (ps) and DNL (LSB)
+     - Samples 10001 and 10002 at typical, fitted skew (ps) and DNL (LSB)
+   * - 0.25
+     - 350
+     - 38.1, 0.371
+     - 28.6 and 34.1, 0.347 and 0.329
+   * - 0.5 (built)
+     - 493
+     - 0.2, 0.542
+     - 2.5 and 5.1, 0.513 and 0.363
+   * - 0.8
+     - not run
+     - -15.4, 0.780
+     - sample 10001 only: 0.534
+
+The shorter reset lowers the largest DNL only because the trim then spreads
+a 30 ps skew over the steps, so the built detector keeps the 0.5 um channel,
+where the pump's fitted skew is least. At 0.5 um the worst step of the slow
+corner and of sample 10001 is the one from code 15 to 16.
