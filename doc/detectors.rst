@@ -224,7 +224,7 @@ of the same issue.
    * - ``signoff sim signoff/pump.toml pump --corner slow``
      - dnl_extracted 0.542 LSB (missed), coarse spans 248.5, 250.0, 251.7 and 249.9 ps, the worst step from code 15 to 16 at 14.3 ps
    * - ``signoff sim signoff/pump.toml pump --corner fast``
-     - no value, the second pass started from an operating point with the reference at 0.84 V and 3.4 mA into vctrl
+     - no value, the second pass started from an operating point with the reference at 0.84 V and 3.4 mA into vctrl, twice; the former detector in the same run gave 0.360
    * - ``signoff sim signoff/goshift.toml pump --corner typical --samples 10 --seed 1``
      - dnl_mismatch 0.268 to 0.513 LSB over samples 10001 to 10010, one over 0.5 (sample 10001); dnl_nominal 0.279, dnl_slow_cold 0.302
    * - ``tclsh benches/sim.tcl pfd typical``
