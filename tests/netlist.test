@@ -13,12 +13,19 @@ proc count {pattern text} {
 
 # blocks from their schematics
 
-test schematics-1 {the pfd and its kit cells follow the netlist once each} -body {
+test schematics-1 {a block's kit cells follow the netlist once each} -body {
+    set path [ngspice::with_schematics [file join $here cases pump_stub.spice] {latch} $folder \
+        [file join $here cases kit_cells]]
+    set text [ngspice::read_file $path]
+    list [count {^\.subckt pump\s} $text] [count {^\.subckt latch\s} $text] \
+        [count {^\.subckt sky130_fd_sc_hd__dfrtp_1\s} $text] [count {^\.subckt sky130_fd_sc_hd__o21a_1\s} $text]
+} -result {1 1 1 1}
+
+test schematics-1b {the pfd and refbuf follow the netlist once each} -body {
     set path [ngspice::with_schematics [file join $here cases pump_stub.spice] {pfd refbuf} $folder $root]
     set text [ngspice::read_file $path]
-    list [count {^\.subckt pump\s} $text] [count {^\.subckt pfd\s} $text] [count {^\.subckt refbuf\s} $text] \
-        [count {^\.subckt sky130_fd_sc_hd__dfrtp_1\s} $text] [count {^\.subckt sky130_fd_sc_hd__o21a_1\s} $text]
-} -result {1 1 1 1 1}
+    list [count {^\.subckt pump\s} $text] [count {^\.subckt pfd\s} $text] [count {^\.subckt refbuf\s} $text]
+} -result {1 1 1}
 
 test schematics-2 {the netlist comes first} -body {
     set text [ngspice::read_file [ngspice::with_schematics [file join $here cases pump_stub.spice] {bias} $folder $root]]
