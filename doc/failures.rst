@@ -634,3 +634,91 @@ seven IDAC units had switched. It also lost code 0, since pump_short returns
 offsets only for the codes that it is given. The script now passes code 0
 and runs the codes in the order of the pump bench's first pass, which
 predicts 0.263 LSB.
+
+Detector half cleared late
+--------------------------
+
+The first draft of the hand-written detector built its state gate as a
+NAND of the set node and the hold node, so the half whose edge came second
+could clear only once its own set pulse had ended, about 120 ps after the
+reset. Because pfd1 sees fdiv first and pfd2 sees the reference first, the
+two detectors came out 231 ps apart on the detector bench at typical. The
+state gate now lets the reset win whatever the set node does, the set node
+is restored by a 3 um pull-up, and the reset delay inverter is 0.5 um long.
+The skew on the same bench went from -12.2 ps with the first two changes to
+-1.85 ps, and the detector as built reads -2.54 ps (``tclsh
+benches/detectors.tcl -draws 0``, schematic).
+
+Complement line a stage apart
+-----------------------------
+
+Every static stage inverts, so a detector's true line and its complement
+cannot have the same number of stages. One inverter against two at full
+size gave 37 to 46 ps between the crossings of up and upb. A three-stage
+complement path brought that to 4 ps but cost two stages, and 22 mismatch
+draws gave 3.93 ps sigma. The true line now takes two stages against one
+slowed complement stage (1.6/3.5 um), which cross within 5.9 ps at typical
+(detector bench, schematic).
+
+Reset width moved the pump's coarse spans
+-----------------------------------------
+
+The detector's reset width changes the short pulse that each detector
+gives in lock, which is up on pfd1 and dn on pfd2, so it moves the pump's
+coarse spans as a skew would, by about -0.27 ps of fitted skew a picosecond
+at slow. Delay inverters of 0.25, 0.5 and 0.8 um long gave fitted skews of
++38, +0.2 and -15.4 ps in the pump bench at slow on the extracted pump
+(``signoff sim`` of signoff/pump.toml on a scratch copy), with DNL of 0.371,
+0.542 and 0.780 LSB. The 0.25 um inverter lowered the DNL only by letting
+the trim spread the skew, so 0.5 um was kept.
+
+Detector-line coupling was not the gain excess
+----------------------------------------------
+
+The extracted pump's slope at codes 0 and 31 read 10 to 15 % above codes 8
+and 19. Grounding every signal-to-signal capacitor of the extraction left
+code 0 at 110.3 uA, against 86.0 uA at code 19 (a scratch slope deck with
+leads of -100, 0 and +100 ps about each code, vctrl at 0.9 V, typical).
+Removing the wiring capacitance of the line-gate outputs gave 95.6 uA at
+code 0, and of the lines 101.9 uA. Pulses near the reset width do not reach
+full swing where a node rises slowly through a series pfet pair, such as
+the nor line gates' outputs, so their width passes with a gain above one: at
+up1bg a 425 ps pulse gained 13 ps against 1.4 ps for a 332 ps pulse.
+
+Split switch drivers raised the gain near coincidence
+-----------------------------------------------------
+
+Each switch driver became two half-width gates with their inputs in
+swapped order, so that both detectors see the output-side and the rail-side
+device alike. That puts the active detector's line on a rail-side series
+device in every unit and loads each line-gate output with two gates in two
+rows. On the extracted pump the slope at codes 0 and 31 rose from 102.5 and
+99.2 to 109.7 and 105.0 uA, and the pump bench's old code 0 reading from
+106.3 to 117.5 uA. Tristate drivers (124.5 uA at code 0) and drivers at
+twice the width (126.5 uA) were worse. Placing the up drivers beside their
+line gates cut code 0 to 102.4 uA but sent the driver outputs across two
+rows, and the DNL became 0.662 LSB. Wider rail-side pfets in the nor line
+gates cut code 0 to 102.9 uA with a DNL of 0.567 LSB.
+
+Static pump current read before the pulse
+-----------------------------------------
+
+The first reading of the four units' static current gave 67.7 uA, because
+its window opened 0.5 ns after the earlier detector edge while the pump
+current follows that edge by about 0.7 ns and rings for 0.3 ns. The window
+now runs from 1.4 ns after the earlier edge to 0.3 ns after the later one
+of a 2 ns pulse, which reads 87.0 and 87.5 uA for up and down at typical
+(blocks bench, ``signoff sim`` at typical). Placed straight after the slope
+periods, the long pulses also moved the next codes' slopes by up to 0.3 %,
+so they now close the run.
+
+Slip check armed only in lock
+-----------------------------
+
+With the detector check armed only under lock, the new acquisition cases
+of the logic bench failed 12 checks: an extra reference edge before lock
+left the detectors a cycle apart with no drop and no release. The check is
+now armed from pfd_en's release on. A check that fired on any active output
+reset the detectors 6 to 8 times when the control voltage was thrown to a
+rail during acquisition, because both detectors then show long pulses, so
+the check fires when an output differs from its twin in the other detector.
