@@ -55,17 +55,10 @@ xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=1 wp=5
 * The nor drivers switch about 20 ps after the nand drivers at typical. Drivers
 * skewed so that each pair overlaps at the crossing shortened every coarse step
 * by about 10 ps.
-* Each driver is two half-width gates with their inputs in swapped order, so
-* both detectors see the output-side and the rail-side device alike. One gate
-* with pfd1 on the output side skewed the pfd2 units against the pfd1 units.
-xupon1 vdd vss up1bg up2bg upon pump_nor2 wn=1 wp=5
-xupon2 vdd vss up2bg up1bg upon pump_nor2 wn=1 wp=5
-xupoff1 vdd vss up1g up2g upoff pump_nand2 wn=2 wp=2.5
-xupoff2 vdd vss up2g up1g upoff pump_nand2 wn=2 wp=2.5
-xdnon1 vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5
-xdnon2 vdd vss dn2g dn1g dnon pump_nand2 wn=2 wp=2.5
-xdnoff1 vdd vss dn1bg dn2bg dnoff pump_nor2 wn=1 wp=5
-xdnoff2 vdd vss dn2bg dn1bg dnoff pump_nor2 wn=1 wp=5
+xupon vdd vss up1bg up2bg upon pump_nor2 wn=2 wp=10
+xupoff vdd vss up1g up2g upoff pump_nand2 wn=4 wp=5
+xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=4 wp=5
+xdnoff vdd vss dn1bg dn2bg dnoff pump_nor2 wn=2 wp=10
 
 * up source and its steering pair
 xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 uA, area for 0.6% sigma

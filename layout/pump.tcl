@@ -159,12 +159,10 @@ proc inv {a y {halves {n p}}} {
     }
 }
 
-# the stack's middle net is named by the output and the output-side input,
-# since two halves of one driver share their output
 proc nand2 {a b y wn wp {halves {n p}}} {
     if {"n" in $halves} {
-        fet $::nrow nfet $wn 0.15 [list $y $y.$a.m] $a
-        fet $::nrow nfet $wn 0.15 [list $y.$a.m vss] $b
+        fet $::nrow nfet $wn 0.15 [list $y $y.m] $a
+        fet $::nrow nfet $wn 0.15 [list $y.m vss] $b
     }
     if {"p" in $halves} {
         fet $::prow pfet $wp 0.15 [list $y vdd] $a
@@ -178,8 +176,8 @@ proc nor2 {a b y wn wp {halves {n p}}} {
         fet $::nrow nfet $wn 0.15 [list vss $y] $b
     }
     if {"p" in $halves} {
-        fet $::prow pfet $wp 0.15 [list $y $y.$a.m] $a
-        fet $::prow pfet $wp 0.15 [list $y.$a.m vdd] $b
+        fet $::prow pfet $wp 0.15 [list $y $y.m] $a
+        fet $::prow pfet $wp 0.15 [list $y.m vdd] $b
     }
 }
 
@@ -198,14 +196,11 @@ proc mixed {target gates} {
     }
 }
 
-# one steering unit in six rows, each stage feeding the one above it through
+# one steering unit in five rows, each stage feeding the one above it through
 # the channels between them: select gates, line gates for up, line gates for
-# dn, two rows of switch drivers and the current devices
-# Each driver is two half-width gates, one in each driver row, with their
-# inputs in swapped order, so that both detectors reach the output-side and
-# the rail-side device alike.
+# dn, switch drivers and the current devices
 proc unit {u sel rows} {
-    lassign $rows select upgates dngates drivers swapped analog
+    lassign $rows select upgates dngates drivers analog
     mixed $select [list \
         [list inv $sel $u.selb] \
         [list nand2 pump_en $u.selb $u.s1b 0.84 0.84] \
@@ -222,13 +217,11 @@ proc unit {u sel rows} {
         [list nand2 dn2 $u.s2 $u.dn2g 2 2.5] \
         [list nor2 dn1b $u.s1b $u.dn1bg 1 5] \
         [list nor2 dn2b $u.s2b $u.dn2bg 1 5]]
-    foreach target [list $drivers $swapped] {first second} {1 2 2 1} {
-        mixed $target [list \
-            [list nor2 $u.up${first}bg $u.up${second}bg $u.upon 1 5] \
-            [list nand2 $u.up${first}g $u.up${second}g $u.upoff 2 2.5] \
-            [list nand2 $u.dn${first}g $u.dn${second}g $u.dnon 2 2.5] \
-            [list nor2 $u.dn${first}bg $u.dn${second}bg $u.dnoff 1 5]]
-    }
+    mixed $drivers [list \
+        [list nor2 $u.up1bg $u.up2bg $u.upon 2 10] \
+        [list nand2 $u.up1g $u.up2g $u.upoff 4 5] \
+        [list nand2 $u.dn1g $u.dn2g $u.dnon 4 5] \
+        [list nor2 $u.dn1bg $u.dn2bg $u.dnoff 2 10]]
 
     fet $analog pfet 8 2 [list $u.su vdd $u.su vdd $u.su vdd] pb
     fet $analog pfet 4 0.15 [list vctrl $u.su] $u.upon
@@ -388,7 +381,7 @@ fet $smallp plvt 8 1 {dump vdd dump vdd} mirror
 # devices see the same neighbours, so the row ends get dummies of the devices
 # that flank a unit inside the row, and the mirror references sit beyond them
 set unitrows {}
-foreach role {select upgates dngates drivers swapped analog} {
+foreach role {select upgates dngates drivers analog} {
     set unitrow($role) [newrow]
     lappend unitrows $unitrow($role)
 }
