@@ -54,7 +54,9 @@ xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=1 wp=5
 * switch drivers
 * The nor drivers switch about 20 ps after the nand drivers at typical. Drivers
 * skewed so that each pair overlaps at the crossing shortened every coarse step
-* by about 10 ps.
+* by about 10 ps. Each driver takes pfd1 on its output-side input. Split
+* half-width gates with swapped inputs matched the detectors better but raised
+* the drawn pump's DNL at typical from 0.28 to 0.48 LSB.
 xupon vdd vss up1bg up2bg upon pump_nor2 wn=2 wp=10
 xupoff vdd vss up1g up2g upoff pump_nand2 wn=4 wp=5
 xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=4 wp=5
