@@ -6,7 +6,10 @@ pump short gain testbench, a few codes with the pump fed by the bias cell
 .include bias_point.spice
 * at reltol=3e-4 the charge of a period drifts by 0.5 fC over ten periods of
 * one code (5 ps of offset), at 1e-4 it holds within 0.1 fC
-.options method=trap klu bypass=1 reltol=1e-4
+* Device bypass stays off. With it on, the operating point at the fast corner
+* converged for some trim codes onto a false solution with the bench inverters
+* at mid-rail, 3.6 mA into vctrl and 0.24 A from the supply.
+.options method=trap klu bypass=0 reltol=1e-4
 
 .param base=6.55n
 .param pass=1
