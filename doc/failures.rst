@@ -722,3 +722,17 @@ now armed from pfd_en's release on. A check that fired on any active output
 reset the detectors 6 to 8 times when the control voltage was thrown to a
 rail during acquisition, because both detectors then show long pulses, so
 the check fires when an output differs from its twin in the other detector.
+
+Device bypass accepted a false operating point
+----------------------------------------------
+
+With the hand-written detectors, the pump bench at fast started its second
+pass with the bench inverters at mid-rail, the reference at 0.84 V and
+3.6 mA into vctrl. Gmin stepping then finished on a point that satisfies no
+inverter, 0.24 A from the supply. Which trim codes failed changed with small
+edits to the deck, so extra nodesets and stronger enable devices only moved
+the failure. ngspice's device bypass let stale device currents pass the
+convergence test. The pump decks now run with bypass off, and every trim
+probed reaches the right point. The pump bench at fast then gave 0.393 LSB
+(``signoff sim`` of signoff/pump.toml at fast). Bypass off also moved single
+offsets at typical by up to 1.3 ps, and the passes take about 30 % longer.
