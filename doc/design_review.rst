@@ -6,7 +6,10 @@ only the requirements and the plan. A second reading of the plan added three
 cases (S1 to S3). Those findings were worked by hand on the kit's model
 values. The first transistor loop was reviewed at its landing (R9 to R21),
 from whole sign-off runs, bench runs at two crossings of the ranges and the
-README's commands on a clean clone, and by reading the updated plan. The last
+README's commands on a clean clone, and by reading the updated plan. The
+built specification was reviewed at its landing (R22 to R39), and the plan
+for the work beyond it once more (R40 to R46). Findings that later work on
+the drawn ring, the seamless wrap and power-down covers say so. The last
 column names the test or run that covers each finding now, or says that it is
 on the pending list.
 
@@ -245,3 +248,182 @@ on the pending list.
      - The bias bench prints its current at -40 and 125 C, and ``blocks``
        prints bandwidth, margin and spur at both temperature ends of each
        corner (R10).
+   * - R22
+     - The pump gain is read between two code 0 periods at +-50 ps, inside
+       the reset overlap. About each code's own offset the extracted pump's
+       slope is 88.5 uA at code 8 and 100.9 uA at code 0, so R2 picked from
+       the bench's 103.7 uA puts code 19 at 1.33 MHz.
+     - serious
+     - The pump bench reads the slope about each code's own offset at the
+       lock voltage and prints its extremes; the model judges bandwidth and
+       margin at both; R2 is picked for 1.50 MHz at typical from them.
+     - ``slope_CC_ua`` at eleven codes and their extremes in ``pump`` and
+       ``blocks``, with ``bandwidth_mhz`` and ``phase_margin_deg`` judged at
+       both extremes, and the cold and hot rows likewise. The slope is not
+       yet flat (84.1 to 98.1 uA at typical), so bandwidth_typical is on the
+       pending list.
+   * - R23
+     - Every pump figure holds vctrl at VDD/2. At fast with the loop's
+       0.769 V the extracted pump's DNL is 0.531 LSB against 0.360.
+     - serious
+     - Every pump run holds vctrl at the lock voltage of the band held at
+       that corner and temperature, from the same run's ring bench, and a
+       run given none fails.
+     - The dnl rows, dnl_extracted, phase_drift and the spur rows, all
+       now at the lock voltage; the pump bench alone runs a short ring
+       sequence for it. A pump run given no lock voltage fails (tcltest in
+       pump.test).
+   * - R24
+     - A fixed skew of 14 to 27 ps between the two detector paths spends
+       0.28 to 0.36 LSB of DNL before any mismatch.
+     - serious
+     - The c8 stub on fdiv2 goes, the switch drivers take both detectors'
+       lines alike, and the pump bench fits the skew from the four coarse
+       spans.
+     - ``skew_ps`` and its row at the three corners, and the dnl rows.
+       The split drivers gave 2.7 ps but 0.481 LSB at typical, so the
+       drivers stay single gates and the skew row is on the pending list.
+   * - R25
+     - The kit flip-flops give a detector skew of 34 ps sigma, and five of
+       ten mismatch samples miss DNL.
+     - serious
+     - A hand-written detector of static gates sized for matching, after
+       the devices that carry the skew were found one at a time.
+     - dnl_mismatch over its ten samples, and ``make detectors``:
+       100 draws at typical gave 3.07 ps sigma and a mean of -2.36 ps
+       (schematic). "Phase detectors" lists the devices that carried the
+       kit flip-flops' skew.
+   * - R26
+     - fdiv1 clocks about 35 of ctrl's flops through 100 um of route, and
+       ctrl's detector inputs load the pump's switch lines. No bench has
+       these loads.
+     - serious
+     - ctrl's fdiv domain runs on the retimer's third flop (fdiv3), and the
+       detector state reaches ctrl through minimum inverters at the pump
+       with dummies on the twin lines.
+     - The skew row and the dnl rows, with fdiv3 and the four state
+       outputs loaded in the loop decks as the routed logic loads them.
+   * - R27
+     - At slow the search picks band 0, and with 15 fF more a ring node the
+       ring tops out at 0.970 GHz.
+     - serious
+     - The band set is re-centred on the drawn ring's extraction.
+     - Later work on the drawn ring. Not built here, and range_high still
+       rests on the schematic with estimated wire loads.
+   * - R28
+     - Open band plates swing from 1.0 to 2.4 V at fast, past the supply.
+     - serious
+     - Open plates held near VDD/2 through long devices.
+     - Later work on the drawn ring. Not built here.
+   * - R29
+     - The slip check samples only at the reference's falling edge, which
+       misses coarse 2 with the detectors a cycle apart, and runs only in
+       lock.
+     - serious
+     - The detector state is sampled at two instants from the release on.
+     - The logic bench's cases acquisition_edge_slip (an extra and a
+       missing reference edge during acquisition at codes 16 and 20) and
+       timed_detectors.
+   * - R30
+     - Icarus updates every Gray bit in one step, so a binary count passes
+       the case named for R3.
+     - serious
+     - The logic bench models the capture window with a random mix of old
+       and new bits from a fixed seed.
+     - The logic bench's case fdiv_in_reference_window, and the planted
+       fault gray_binary, which it catches.
+   * - R31
+     - Two quiet fdiv edges stall the watchdog, a gap of three periods.
+     - minor
+     - State the rule as built or count three quiet edges.
+     - Later work on the logic. Not built here.
+   * - R32
+     - ``stalled`` reaches reg_rdata without a synchroniser.
+     - minor
+     - Status built from reference-domain signals.
+     - Later work on the logic. Not built here.
+   * - R33
+     - Sequencer encodings 6 and 7 have no exit but enable or reset.
+     - minor
+     - Unused states return to idle.
+     - Later work on the logic. Not built here.
+   * - R34
+     - Disabled, preset keeps the 15 kohm divider drawing 120 uA and the
+       bias and ring keep running.
+     - minor
+     - Disabled means leakage and the register port's clock alone.
+     - Later work on power-down. Not built here.
+   * - R35
+     - The flow times slow at 100 C only, while the kit's cold slow view is
+       23 to 25 % slower.
+     - minor
+     - Time both slow views.
+     - Later work on the flow. Not built here.
+   * - R36
+     - The ring moves about 0.5 GHz/V with its supply, and no bench puts
+       ripple on it.
+     - minor
+     - A supply-ripple run, and a filtered ring supply if it misses.
+     - Later work on the drawn ring. Not built here.
+   * - R37
+     - The jitter estimate takes the pump's noise at code 31 with the lines
+       tied, a fixed reset width, and misses the IDAC in the extracted names.
+     - minor
+     - Each taken from the same run.
+     - Later work on the drawn ring. Not built here.
+   * - R38
+     - The control window of 0.5 V to VDD - 0.45 V is assumed.
+     - minor
+     - The pump bench sweeps vctrl for the window with up/down mismatch
+       under 2 %.
+     - Later work on the drawn ring. Not built here.
+   * - R39
+     - ``make flow`` needs this machine's PYTHON_EXE.
+     - minor
+     - The Makefile finds KLayout's Python itself.
+     - Later work. Not built here.
+   * - R40
+     - R2 picked from the lock code's slope alone leaves codes 0 and 31
+       13 to 16 % faster.
+     - serious
+     - Merged into R22.
+     - As R22.
+   * - R41
+     - A divide-by-2/3 prescaler under a divide-by-10 cannot divide by 19.
+     - serious
+     - The counter counts 9 once with one divide-by-3 cycle.
+     - Later work on the seamless wrap. Not built here.
+   * - R42
+     - A schematic target for band 0 cannot place the drawn ring.
+     - serious
+     - Re-centre on the extraction and widen the span.
+     - Later work on the drawn ring. Not built here.
+   * - R43
+     - With ctrl on fdiv3, the reference's falling edge and fdiv3's falling
+       edge both miss dn2 at code 23.
+     - serious
+     - Instants chosen from the detector outputs' own timing at every code.
+     - The logic bench's case timed_detectors: the transistor
+       detectors in lock and a cycle apart at codes 16 and 23. fdiv3's
+       falling edge comes twelve VCO periods after fdiv1 and sees both slips
+       8.9 ns from the nearest change, so the finding's timing of that edge
+       did not hold. The reference's fall sees them 127 to 345 ps before up1
+       ends.
+   * - R44
+     - 34 to 8 ps sigma by area alone needs about 18 times the area, and
+       the trim's step leaves up to 3.5 ps more.
+     - serious
+     - A target of 6 ps sigma, reached by fewer and faster stages as well
+       as area.
+     - ``make detectors`` (3.07 ps sigma over 100 draws) and
+       dnl_mismatch.
+   * - R45
+     - Disabled still needs the register port's clock.
+     - minor
+     - Leakage and the port's clock.
+     - Later work on power-down. Not built here.
+   * - R46
+     - Re-centred bands put the fast ring near 2.6 GHz.
+     - minor
+     - The divider row says so.
+     - Later work on the drawn ring. Not built here.

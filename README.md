@@ -34,13 +34,14 @@ ref ──► refbuf ──┬──────────► pfd1 ──► u
                          fdiv1 ▲   ▲ fdiv2         ▼
                                │   │             pump ◄── bias
                             retimer ◄─┐            │  ◄── coarse_t, fine_t, trim
-                               ▲      │            ▼ vctrl
+                      fdiv3 ◄──┤      │            ▼ vctrl
                             divider ◄─┴── clk_div ── vco ◄── filter
                                                      │
                                           clk_out ───┴──► buffer ──► out (200 fF)
 
 ctrl (reference domain): sequencer, band search, lock detector, registers,
-code controller; fdiv1 and up1, dn1, up2, dn2 in; band, codes, trim, preset,
+code controller; fdiv3 and the detector state from taps at the pump in;
+band, codes, trim, preset,
 pump_en, pfd_en, osc_en, bias_en out
 ```
 
@@ -167,10 +168,10 @@ simulated sensitivities, with the extracted pump).
 | Cell | Contents |
 |---|---|
 | bias | beta multiplier with its pair in weak inversion and a start-up latch; part of its output is a gate voltage over a high-poly resistor, which falls with temperature, so I_CP·R2 rises about 15% from -40 to 125 C; 10 uA into the pump |
-| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim; drawn in Magic (layout/pump.tcl) |
-| pfd | tri-state detector from kit flip-flops with an enable that holds both in reset; complementary outputs for the steering switches |
+| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim, and minimum inverters that tap the detector state for ctrl with dummies on the twin lines; drawn in Magic (layout/pump.tcl) |
+| pfd | hand-written tri-state detector of static gates, three or four stages from edge to line, devices sized for matching, a common reset of about 370 ps at typical, an enable that holds both halves in reset, complementary outputs for the steering switches ("Phase detectors", doc/detectors.rst) |
 | refbuf | reference input buffer built like the output buffer |
-| retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period |
+| retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period and fdiv3 by two; fdiv1 and fdiv2 carry only their detector and wire, and fdiv3 clocks ctrl |
 | divider | TSPC divide-by-2 and a self-correcting static divide-by-10 |
 | filter | R2 in high-poly resistor, C2 and C1 in MIM, preset switch to a vdd/2 divider that draws current only while preset |
 | vco | three current-starved stages on a low-threshold 1:1 mirror, 4-bit MIM bands, a threshold-referenced floor current, level-restored outputs |
@@ -180,14 +181,15 @@ Each block is one hand-written subcircuit in circuits/. The top level,
 circuits/goshift.spice, connects them and is included by the loop decks. In
 the loop decks the detectors are released by the logic's one synthesised
 gate, a kit falling-edge flip-flop (sky130_fd_sc_hd__dfrtn_1) clocked by
-fdiv1 with pump_en as data. The other controls are static levels there.
+fdiv3 with pump_en as data, and fdiv3 and the four state taps carry the
+routed logic's pin and wire loads. The other controls are static levels there.
 
 ## Pump layout
 
 The pump is the one drawn block. layout/pump.tcl places the kit's device
 generators in Magic and draws its own short wires, and `make layout` runs it
 in batch into build/layout/pump.gds in a few seconds. The block is
-207.4 um by 323.0 um (67,007 um2).
+207.4 um by 323.7 um (67,152 um2).
 
 The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
@@ -198,12 +200,15 @@ other detector's lines to 5 fF (each line extracts at 25 to 33 fF). The nets
 of each unit's pfd1 and pfd2 sides are routed alike. The trim bank is an
 interleaved array of 97 finger pairs and 3 dummy pairs, and the IDAC sources
 are spread among the 100 fingers of their gate diode, with 3 dummies.
+The four state taps for ctrl and their four dummies stand at the end of the
+line-gate rows, where the lines end.
 
 signoff/pump.toml checks the drawing on its own: DRC in the kit's KLayout
 deck and in Magic's full rules, LVS against circuits/pump.spice,
 capacitance extraction, and dnl_extracted from the pump bench with the
-extracted pump and the bias, detector, reference buffer and retimer
-schematics. In signoff/goshift.toml every bench that lists the pump
+extracted pump and the bias, detector, reference buffer, retimer, ring,
+divider and output buffer schematics (the ring sets the lock voltage at
+which vctrl is held). In signoff/goshift.toml every bench that lists the pump
 simulates the same extraction. The benches write parallel fingers of one
 device back as one device with m before they simulate, which halves the
 run time and moved the DNL by 0.001 LSB on one extraction (hand runs of
