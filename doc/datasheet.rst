@@ -53,13 +53,14 @@ Block diagram
                             fdiv1 ▲   ▲ fdiv2         ▼
                                   │   │             pump ◄── bias
                                retimer ◄─┐            │  ◄── coarse_t, fine_t, trim
-                                  ▲      │            ▼ vctrl
+                         fdiv3 ◄──┤      │            ▼ vctrl
                                divider ◄─┴── clk_div ── vco ◄── filter
                                                         │
                                              clk_out ───┴──► buffer ──► out (200 fF)
 
    ctrl (reference domain): sequencer, band search, lock detector, registers,
-   code controller; fdiv1 and up1, dn1, up2, dn2 in; band, codes, trim, preset,
+   code controller; fdiv3 and the detector state from taps at the pump in;
+   band, codes, trim, preset,
    pump_en, pfd_en, osc_en, bias_en out
 
 .. list-table::
@@ -74,15 +75,18 @@ Block diagram
    * - pump
      - Four steering units driven by pfd1 or pfd2 per coarse bit, a follower
        that holds the dump node at vctrl, an IDAC of seven units and its 4-bit
-       trim. This block is drawn in Magic.
+       trim, and minimum inverters that tap the detector state for ctrl, with
+       dummies on the twin lines. This block is drawn in Magic.
    * - pfd
-     - Tri-state detector from kit flip-flops, with an enable that holds both
-       flip-flops in reset. Two instances.
+     - Hand-written tri-state detector of static gates sized for matching,
+       with a common reset delay and an enable that holds both halves in
+       reset. Two instances.
    * - refbuf
      - Reference input buffer, built like the output buffer.
    * - retimer
      - Three static flip-flops on the oscillator clock. fdiv2 trails fdiv1 by
-       one oscillator period.
+       one oscillator period and fdiv3 by two. fdiv3 clocks ctrl, so the
+       logic loads no detector edge.
    * - divider
      - TSPC divide-by-2 and a self-correcting static divide-by-10.
    * - filter
@@ -139,15 +143,15 @@ block, connected at the top level). Its ports are listed below.
      - input
      - connects the filter to its vdd/2 divider; a kit inverter inside the
        macro drives the complementary gates
-   * - fdiv1
+   * - fdiv3
      - output
-     - divider edge after the retimer, to ctrl
-   * - up1, dn1, up2, dn2
+     - the retimer's third flop, to ctrl's fdiv domain
+   * - up1_state, dn1_state, up2_state, dn2_state
      - output
-     - detector outputs, to ctrl's mid-period check
+     - detector state from the taps at the pump, to ctrl's slip check
 
 In the loop testbenches pfd_en is released by a kit falling-edge flip-flop
-(sky130_fd_sc_hd__dfrtn_1) clocked by fdiv1, and the other controls are
+(sky130_fd_sc_hd__dfrtn_1) clocked by fdiv3, and the other controls are
 static levels.
 
 The ports of the logic are listed below. Codes and the trim change at the
@@ -167,12 +171,13 @@ falling edge of the reference, when the pumps are idle.
    * - ref_clk
      - input
      - 50 MHz reference
-   * - fdiv1
+   * - fdiv3
      - input
-     - divider edge after the retimer
+     - the retimer's third flop, two oscillator periods after fdiv1
    * - up1, dn1, up2, dn2
      - input
-     - detector outputs, sampled mid-period under lock
+     - detector state, active high, sampled at the falls of ref_clk and
+       fdiv3 from the detectors' release on
    * - reg_addr[2:0], reg_wdata[7:0], reg_write
      - input
      - register port, written at a rising reference edge
@@ -321,7 +326,7 @@ failed tries in the status register. With the band override bit set, the
 band of address 3 is used and the search is skipped.
 
 With a band chosen, ctrl releases preset and raises pump_en. pfd_en rises on
-the next falling edge of fdiv1, so both detectors start in the same reference
+the next falling edge of fdiv3, so both detectors start in the same reference
 cycle. locked is asserted when the running difference of divider edges and
 reference cycles stays within 1 over four windows of 128 cycles. The time
 from power-up to locked in the time model is given with the further figures
@@ -340,10 +345,11 @@ trim is 7. The pump bench picks the trim from its measured coarse and fine
 steps, and the trim it picked at each corner is given with the further
 figures. In the product the skew estimator writes the trim.
 
-Under lock ctrl samples the four detector outputs at the falling edge of the
-reference. Two periods in a row with an output still active (a runt or a
-missing reference edge) reset both detectors, which are released again on
-fdiv1's falling edge. When the reference stops, a watchdog in the fdiv
+From the detectors' release on, in acquisition as in lock, ctrl compares
+each detector output with its twin in the other detector at the falling
+edges of the reference and of fdiv3. Two periods in a row with a difference
+(the detectors a cycle apart after a runt or an extra reference edge) reset
+both detectors, which are released again on fdiv3's falling edge. When the reference stops, a watchdog in the fdiv
 domain clears locked and pump_en four to five fdiv periods after its last
 edge.
 
