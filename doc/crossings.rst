@@ -11,6 +11,13 @@ simulated from its extraction (capacitance only) and every other block from
 its schematic with junction areas and estimated wire loads, with the same
 cells and finger merge as the blocks bench.
 
+The figures below are from the runs of commit 5083f5d, made with the former
+detectors of kit flip-flops, fdiv1 clocking the logic and the pump runs held
+at VDD/2. The crossing script now holds every pump run at the lock voltage
+of its own ring run, and the crossings have not been run again with the
+matched detectors, fdiv3 and the state taps. Only the row dnl_slow_cold is
+judged in CI on the present design.
+
 .. list-table::
    :header-rows: 1
 
