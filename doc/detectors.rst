@@ -210,9 +210,9 @@ Product benches
 ---------------
 
 The pump bench runs the two detectors from their schematic around the
-extracted pump (``make layout`` first). The pump there is the one of the
-branch's base, before the lock voltage, tap inverters and symmetric drivers
-of the same issue.
+extracted pump (``make layout`` first). The runs below used the pump and
+benches of commit e418063, before the lock voltage and the state taps, with
+vctrl held at VDD/2.
 
 .. list-table::
    :header-rows: 1
