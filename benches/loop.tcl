@@ -266,7 +266,10 @@ proc step_agreement {folder gain kvco r2 c1 c2 static} {
         --phase [file join $folder settling_phase.txt] --offset $static \
         --output [file join $folder settling_model.txt] --fit 2>@ stderr]
     puts $output
-    foreach name {step_error_pct settling_gain_ua} {
+    if {![regexp "settling_gain_ua = " $output] && ![regexp "settling_fit_failed: " $output]} {
+        error "the step model printed neither settling_gain_ua nor why its fit failed"
+    }
+    foreach name {step_error_pct} {
         if {![regexp "$name = " $output]} {
             error "the step model printed no $name"
         }

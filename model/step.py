@@ -145,12 +145,19 @@ def main(arguments=None):
         modelled = step_response(options.icp, options.kvco, options.r2, options.c1, options.c2,
                                  measured[0], len(measured))
         error = largest_difference_pct(measured, modelled)
-        if options.fit:
-            gain, fit_error = fitted_gain(measured, options.kvco, options.r2, options.c1,
-                                          options.c2, options.icp)
     except (OSError, ValueError) as problem:
         print(f"step: {problem}", file=sys.stderr)
         return 1
+
+    # The fitted gain is a figure beside the agreement, so a run whose step no
+    # gain within the span matches still prints the agreement, and says so.
+    gain = None
+    if options.fit:
+        try:
+            gain, fit_error = fitted_gain(measured, options.kvco, options.r2, options.c1,
+                                          options.c2, options.icp)
+        except ValueError as problem:
+            print(f"settling_fit_failed: {problem}")
 
     if options.output:
         table = np.column_stack([times, leads, modelled + options.offset])
@@ -158,7 +165,7 @@ def main(arguments=None):
     print(f"step_cycles = {len(measured)}")
     print(f"step_initial_ps = {measured[0] * 1e12:.3f}")
     print(f"step_error_pct = {error:.3f}")
-    if options.fit:
+    if gain is not None:
         print(f"settling_gain_ua = {gain * 1e6:.3f}")
         print(f"settling_fit_error_pct = {fit_error:.3f}")
     return 0
