@@ -322,10 +322,10 @@ benches and the model (`CORNER=slow` or `fast` for the other corners),
 `make curves` remakes the tuning-curve tables that the logic bench reads
 (tests/cases/curves_CORNER.csv, from the ring bench) and their plot.
 `make layout` draws the pump into build/layout, `make flow` takes the logic
-through the OpenROAD flow, `make detectors` runs the two detectors through 100 fixed-seed
-mismatch draws (outside the sign-off, recorded in doc/detectors.rst),
-`make crossings` runs the block benches at the
-four crossings of the ranges (outside the sign-off, recorded in
+through the OpenROAD flow, `make detectors` runs the two detectors
+through 100 fixed-seed mismatch draws (outside the sign-off, recorded in
+doc/detectors.rst), `make crossings` runs the block benches at the four
+crossings of the ranges (outside the sign-off, recorded in
 doc/crossings.rst), and `make datasheet VALUES=... RUN_LABEL=...` redraws
 the datasheet's table and plots from a sign-off run's values.csv and bench
 folders. `make swap BLOCKS="vco pump"`
