@@ -153,6 +153,19 @@ proc compare_points {first second} {
     return 0
 }
 
+# ring points 40 mV either side of a lock estimate, those inside the window
+proc lock_plan {temperature band estimate} {
+    lassign [window_levels] low preset top
+    set plan {}
+    foreach offset {-0.04 0.04} {
+        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
+        if {$vctrl > $low && $vctrl < $top} {
+            lappend plan [list $temperature $band $vctrl]
+        }
+    }
+    return $plan
+}
+
 proc oscillator {} {
     global vdd target_frequency ring_corner band_zero_guess
     lassign [window_levels] low preset top
@@ -199,13 +212,7 @@ proc oscillator {} {
     # two more points close around the lock, since the loop starts there
     lassign [curve_axes [dict get $curves $band]] vctrls frequencies
     set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
-    set plan {}
-    foreach offset {-0.04 0.04} {
-        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
-        if {$vctrl > $low && $vctrl < $top} {
-            lappend plan [list $temperature $band $vctrl]
-        }
-    }
+    set plan [lock_plan $temperature $band $estimate]
     if {[llength $plan] > 0} {
         set guess [expr {0.9 * $target_frequency}]
         lassign [bench_finish [ring_start vco_lock $plan $guess]] lock_folder -
@@ -338,13 +345,7 @@ proc ring_lock {} {
     lassign [curve_axes [lsort -real -index 0 $curve]] vctrls frequencies
     set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
 
-    set plan {}
-    foreach offset {-0.04 0.04} {
-        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
-        if {$vctrl > $low && $vctrl < $top} {
-            lappend plan [list $temperature $band $vctrl]
-        }
-    }
+    set plan [lock_plan $temperature $band $estimate]
     if {[llength $plan] > 0} {
         set guess [expr {0.9 * $target_frequency}]
         lassign [bench_finish [ring_start vco_lock $plan $guess]] folder -
