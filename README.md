@@ -47,33 +47,36 @@ pump_en, pfd_en, osc_en, bias_en out
 
 ## Results
 
-Every figure below is from CI's own `signoff run` of commit 5083f5d, the run
-recorded with this README. The pump is simulated from its drawn layout,
-extracted by Magic (capacitance only); the other analog blocks are schematics
-simulated in ngspice with the kit's models, junction areas and estimated wire
-loads. Each column is one corner of signoff/goshift.limits.toml (typical: tt,
-1.8 V, 27 C; slow: ss, 1.71 V, 125 C, high resistors and capacitors; fast:
-ff, 1.89 V, -40 C, low resistors and capacitors). Rows that name the ends
-come from the same bench's runs at -40 and 125 C at the corner's process and
-supply. "Goshift datasheet" (doc/datasheet.rst) gives every row with its
-margin and a table of further figures, and "Crossings of the ranges"
-(doc/crossings.rst) the block benches at four other pairings of process,
-supply, temperature and passives.
+Every figure below is from CI's own `signoff run` of commit 00dd2f9 on a
+clean clone, the run recorded with this README. The pump is simulated from
+its drawn layout, extracted by Magic (capacitance only); the other analog
+blocks are schematics simulated in ngspice with the kit's models, junction
+areas and estimated wire loads. Each column is one corner of
+signoff/goshift.limits.toml (typical: tt, 1.8 V, 27 C; slow: ss, 1.71 V,
+125 C, high resistors and capacitors; fast: ff, 1.89 V, -40 C, low resistors
+and capacitors). Rows that name the ends come from the same bench's runs at
+-40 and 125 C at the corner's process and supply. Every pump run holds vctrl
+at the lock voltage of the band that the search holds at that corner and
+temperature, from the same run's ring bench. Where a figure depends on the
+code (the bandwidth and phase margin, through the pump's slope), both
+extremes are printed and judged. "Goshift datasheet" (doc/datasheet.rst)
+gives every row with its margin and a table of further figures, and "Phase
+detectors" (doc/detectors.rst) the detector bench.
 
 The run column names the bench and the part of it that made the figure:
 
 | Run | What it is |
 |---|---|
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
-| blocks: pump | pump bench, the 32 codes in one transient after a first pass that picks the trim, pump fed by the bias cell (extracted pump) |
-| blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches |
+| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then the charge slope about the offset of codes 0, 1, 7, 8, 15, 16, 19, 23, 24, 30 and 31 (leads of -100, 0 and +100 ps) and the static current of the four units, pump fed by the bias cell (extracted pump) |
+| blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope |
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
 | loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
 | loop: second run | the same deck started one LSB past the first transistor run's own lock point (its mean lead over the last 16 cycles) |
-| pump | the pump bench alone, 10 fixed-seed mismatch samples at typical, each picking its own trim (extracted pump), and one run at the slow corner at -40 C |
-| pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer and retimer schematics |
-| logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model |
+| pump | the pump bench alone after a short ring run for the lock voltage: nominal at each corner, 10 fixed-seed mismatch samples at typical, each picking its own trim, and one run at the slow corner at -40 C (extracted pump) |
+| pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer, retimer, ring, divider and buffer schematics |
+| logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model, and the transistor detectors' timing at codes 16 and 23 |
 | flow | the logic through the stock OpenROAD flow on sky130hd, timed at the kit's slow and fast corners with a 5% derate (routed layout) |
 
 | Row | Typical | Slow | Fast | Limit | Run |
@@ -82,79 +85,111 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Unity-gain frequency (MHz) | 1.522 | 1.611 | 1.534 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency at -40 C (MHz) | 1.362 | 1.287 | 1.534 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency at 125 C (MHz) | 1.796 | 1.611 | 1.894 | 1 to 2.5 | blocks: model |
-| Phase margin (deg) | 65.9 | 64.9 | 64.9 | at least 55 | blocks: model |
-| Phase margin, worse end (deg) | 64.7 | 64.9 | 64.6 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.65 | 8.93 | 7.38 | at most 12 (stretch 9) | blocks: model |
-| Reference spur, worst of 32 codes (dBc) | -43.0 | -44.3 | -41.0 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -43.3 | -44.3 | -40.7 | at most -35 | blocks: pump and model |
-| Largest DNL after trim (LSB) | 0.280 | 0.294 | 0.360 | under 0.5 | blocks: pump, and pump.toml alike |
-| Largest DNL after trim at -40 C (LSB) | | 0.305 | | under 0.5 | pump |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.947 (sample 2) | | | under 0.5 | pump |
-| Phase drift, -40 to 125 C, worst code (ps) | 17.0 | 27.8 | 19.2 | at most 62.5 | blocks: clock path, pump and model |
-| Control headroom through the ramp (mV) | 285 | 324 | 207 | at least 0 | blocks: model |
+| Pump slope over the codes, least and greatest (uA) | 84.1 (16), 98.1 (30) | 81.4 (16), 89.4 (30) | 95.1 (16), 106.4 (0) | | blocks: pump |
+| Unity-gain frequency (MHz) | 1.392, 1.611 | 1.590, 1.736 | 1.394, 1.551 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.266, 1.458 | 1.267, 1.400 | 1.394, 1.551 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.604, 1.825 | 1.590, 1.736 | 1.654, 1.762 | 1 to 2.5 | blocks: model |
+| Phase margin, worse slope (deg) | 65.5 | 63.1 | 65.5 | at least 55 | blocks: model |
+| Phase margin, worse end and slope (deg) | 64.0 | 63.1 | 65.1 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.98 | 8.98 | 7.96 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -43.1 | -44.0 | -41.2 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -42.8 | -44.0 | -40.4 | at most -35 | blocks: pump and model |
+| Largest DNL after trim (LSB) | 0.276 | 0.427 | 0.342 | under 0.5 | blocks: pump |
+| Largest DNL after trim at -40 C (LSB) | | 0.515 | | under 0.5 | pump |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.579 (sample 3) | | | under 0.5 | pump |
+| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 7.8 | -1.4 | 25.3 | -3 to 3 | pump |
+| Phase drift, -40 to 125 C, worst code (ps) | 23.9 | 37.6 | 24.3 | at most 62.5 | blocks: clock path, pump and model |
+| Control headroom through the ramp (mV) | 286 | 325 | 208 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 7.0 | 8.5 | 8.1 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 5.6 | 6.3 | 8.7 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
-| Supply power in lock (mW) | 4.94 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, taken back (ps) | 33.8 | 29.0 | 37.5 | at least 7.81 | loop: second run |
-| Settling, move of the last 16 cycles' mean (ps) | 1.31 | 0.79 | 0.93 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 12.1 | 9.0 | 15.3 | at most 20 | loop: settling and model |
-| Logic bench, failed checks | 0 |  |  | 0 | logic |
+| Supply power in lock (mW) | 4.99 |  |  | at most 14 at typical | loop: transistors |
+| Correction of a one-LSB error, taken back (ps) | 38.1 | 39.7 | 38.4 | at least 7.81 | loop: second run |
+| Settling, move of the last 16 cycles' mean (ps) | 0.91 | 0.50 | 3.07 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 5.4 | 6.6 | 206 | at most 20 | loop: settling and model |
+| Logic bench, failed checks | 1 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
-| Worst setup slack, slow and fast (ns) | 0.846 |  |  | at least 0 | flow |
-| Worst hold slack, slow and fast (ns) | 0.143 |  |  | at least 0 | flow |
+| Worst setup slack, slow and fast (ns) | 0.746 |  |  | at least 0 | flow |
+| Worst hold slack, slow and fast (ns) | 0.101 |  |  | at least 0 | flow |
 | Detailed-route violations | 0 |  |  | 0 | flow |
 
-The linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same
-run and the detector's half-period delay. R2 was set from the typical K_VCO
-and I_CP for 1.50 MHz. Jitter is an estimate from device noise and simulated
-sensitivities: the ring's impulse sensitivity from charge kicks in one
-transient, the devices' noise from .noise at 16 bias points of the cycle,
-and the pump, IDAC, R2, bias, refbuf and retimer from .noise, each shaped by
-the closed loop. ngspice has no periodic noise analysis and its devices are
-silent in transient, so no random jitter here comes from a transient.
+The linear model takes the measured pump slope, K_VCO, R2, C1 and C2 of the
+same run and the detector's half-period delay. R2 was set for 1.50 MHz at
+typical at the geometric mean of the least and the greatest slope. Jitter is
+an estimate from device noise and simulated sensitivities: the ring's impulse
+sensitivity from charge kicks in one transient, the devices' noise from
+.noise at 16 bias points of the cycle, and the pump, IDAC, R2, bias, refbuf
+and retimer from .noise, each shaped by the closed loop. ngspice has no
+periodic noise analysis and its devices are silent in transient, so no random
+jitter here comes from a transient.
 
-The drawn pump's own configuration, signoff/pump.toml, ended SIGNOFF PASS
-in the same CI run: no DRC error in either deck, an LVS match of 341
-devices and 27 ports, extraction, and dnl_extracted at 0.280, 0.294 and
-0.360 LSB at typical, slow and fast. The transistor loop locks 10 to 27 ps
-past the short pump run's offset at code 19, so the correction is judged on a
-second run started from the first run's own lock point (Design failures,
-"Correction run started from the wrong offset at fast").
+The detectors are hand-written static tri-state detectors sized for
+matching. The detector bench (`make detectors`, outside CI) ran 100
+fixed-seed mismatch draws of the two detectors with their real loads at
+typical and gave a skew of -2.36 ps mean and 3.07 ps sigma (schematic),
+against about 34 ps sigma for the former kit flip-flops. Under the pump
+bench's mismatch samples nine of ten now meet the DNL row (five did before).
 
-One row is missed. DNL under mismatch is over 0.5 LSB in five of the ten
-samples, because the coarse steps spread with the timing skew between the
-two detectors' kit flip-flops, which no trim corrects (Design failures,
-"Coarse steps spread by detector mismatch"). signoff/pending lists it with
-its reason, and CI prints that list.
+The drawn pump's own configuration, signoff/pump.toml, runs the same pump
+bench around the extraction, with its DRC in both decks, LVS and its layout
+fault. The whole run of 00dd2f9 had not reached it when this README was
+written, so no figure of it is given here. Its pump bench holds the same
+circuits as the loop's pump bench, whose nominal runs gave 0.276, 0.422 and
+0.343 LSB at typical, slow and fast in that run.
+
+Nine figures are missed, and signoff/pending lists each with its reason
+and CI prints that list:
+
+- The pump's charge slope is not the same at every code. Near coincidence
+  of either detector (codes 0, 1, 30 and 31) it reads 12 to 17% above code
+  16 at typical, because pulses near the reset width do not reach full swing
+  on the drawn pump's slow nodes. No R2 fits both extremes into the typical
+  row, so bandwidth_typical is missed at both (1.392 and 1.611 MHz) while
+  every corner and end stays within 1 to 2.5 MHz with at least 63 degrees.
+- The fitted skew between the detector paths is 7.8 ps at typical and
+  25.3 ps at fast on the drawn pump, against 3 ps. Split switch drivers
+  brought typical to 2.7 ps but raised the DNL to 0.481 LSB.
+- DNL is missed in one mismatch sample (0.579 LSB) and at slow and -40 C
+  (0.515 LSB, was 0.305), both with the drawn pump's skew.
+- The model misses the settling run at fast by 206%: the run's lead swings
+  from +594 to -961 ps in its first four cycles after the release, which
+  the linear model cannot follow, while typical and slow agree within 5.4
+  and 6.6%. The settling run still ends within 3.07 ps of its last
+  window's mean and 1.9 ps of the pump's offset.
+- The logic bench's timed detector case sees the slip at code 23 only at
+  fdiv3's fall and drops the detectors 7 periods in, one more than the case
+  allows, so logic_bench reads one failed check. With that row and
+  bandwidth_typical failing without the faults, this run cannot show the
+  catch of the two logic faults and the pump half-width fault, which stand
+  on the pending list.
+
+The design failure notes (doc/failures.rst) record each attempt.
 
 The run times below are from the same CI run, in which up to eight benches
-shared eight cores. The whole `.ci/run` took 36 minutes. In the loop's
-configuration the benches took 21.6 minutes and the three planted faults
-8.5, and in the pump's the benches took 4.7 and its layout fault 0.3; all
-four faults were caught. Each `minutes` is at least twice its bench's run
-here, because machines of CI's kind differ by about two times:
+shared eight cores. The loop bench ran over half its 60 minutes at typical
+and fast there, so it now has 75. The whole `.ci/run` takes well over the
+45 minutes that CI aims at, because the pump bench now runs a ring sequence
+and a slope run, and the loop bench's runs are longer with the matched
+detectors:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 11.0 | 10.5 | 11.6 | 50 |
-| loop | 19.3 | 18.6 | 21.4 | 60 |
-| pump, nominal | 3.8 | 3.9 at -40 C | | 25 |
-| pump, 10 mismatch samples, each | 3.7 to 5.2 | | | 25 |
-| pump.toml pump | 4.1 | 3.8 | 4.5 | 25 |
-| logic | 1.1 | | | 10 |
-| flow | 4.6 | | | 30 |
+| blocks | 23.3 | 18.8 | 22.1 | 50 |
+| loop | 30.4 | 29.2 | 34.3 | 75 |
+| pump, nominal and 10 mismatch samples, each | 9 to 11 | 8.2 | 8.6 | 40 |
+| logic | 4.9 | | | 20 |
+| flow | 6.1 | | | 30 |
 
-The lock transient below is from `make loop` at typical on a clean clone of
-commit 5083f5d, the loop bench's settling run with the extracted pump,
-with the linear model on the same step. The tuning curves are from the ring
+The pump figures of this table are from the whole run of b73b966, which ran
+the same pump bench and stopped at the loop bench at fast.
+
+The lock transient below is drawn from the loop bench's settling run at
+typical in the CI run of 00dd2f9, with the extracted pump and the linear
+model on the same step. The tuning curves are from the ring
 bench (`make curves`, schematic). The phase noise by source is drawn by
 `make datasheet` from the blocks bench's noise run at typical in the CI run
-above, with the jitter of each source (model, from device noise and
+of commit 5083f5d, with the former detectors, and was not redrawn, with the jitter of each source (model, from device noise and
 simulated sensitivities, with the extracted pump).
 
 ![lock transient at typical](doc/lock_transient.png)
