@@ -420,6 +420,13 @@ The run column names the bench and its part, then what was simulated:
      - the kit's stock OpenROAD flow on sky130hd at its slow and fast corners
        with a 5% derate
 
+The table below and the further figures are still those of the CI run of
+commit 5083f5d, with the former detectors of kit flip-flops and the pump
+runs at VDD/2. They were not generated again from the runs of the matched
+detectors, because the whole run recorded in the README had not finished
+its pump configuration when this datasheet was written. The README's
+results table gives the present design's figures with their runs.
+
 .. include:: datasheet_rows.rst
 
 Jitter and phase noise are estimates from device noise and simulated

@@ -136,7 +136,7 @@ bench around the extraction, with its DRC in both decks, LVS and its layout
 fault. The whole run of 00dd2f9 had not reached it when this README was
 written, so no figure of it is given here. Its pump bench holds the same
 circuits as the loop's pump bench, whose nominal runs gave 0.276, 0.422 and
-0.343 LSB at typical, slow and fast in that run.
+0.343 LSB at typical, slow and fast in the whole run of b73b966.
 
 Nine figures are missed, and signoff/pending lists each with its reason
 and CI prints that list:
