@@ -136,7 +136,9 @@ bench around the extraction, with its DRC in both decks, LVS and its layout
 fault. The whole run of 00dd2f9 had not reached it when this README was
 written, so no figure of it is given here. Its pump bench holds the same
 circuits as the loop's pump bench, whose nominal runs gave 0.276, 0.422 and
-0.343 LSB at typical, slow and fast in the whole run of b73b966.
+0.343 LSB at typical, slow and fast. The loop's configuration ended its
+rows with SIGNOFF OPEN in that run: 31 of 37 passed and each of the six
+that failed is on the pending list.
 
 Nine figures are missed, and signoff/pending lists each with its reason
 and CI prints that list:
@@ -177,12 +179,9 @@ detectors:
 |---|---|---|---|---|
 | blocks | 23.3 | 18.8 | 22.1 | 50 |
 | loop | 30.4 | 29.2 | 34.3 | 75 |
-| pump, nominal and 10 mismatch samples, each | 9 to 11 | 8.2 | 8.6 | 40 |
+| pump, nominal and 10 mismatch samples, each | 10.4 to 14.0 | 9.6, and 10.0 at -40 C | 10.9 | 40 |
 | logic | 4.9 | | | 20 |
 | flow | 6.1 | | | 30 |
-
-The pump figures of this table are from the whole run of b73b966, which ran
-the same pump bench and stopped at the loop bench at fast.
 
 The lock transient below is drawn from the loop bench's settling run at
 typical in the CI run of 00dd2f9, with the extracted pump and the linear
