@@ -141,7 +141,8 @@ the loop's configuration ended OPEN: 31 of 37 rows passed and each of the
 six that failed is on the pending list. Its faults and the pump's
 configuration were still running when this README was written.
 
-Nine figures are missed, and signoff/pending lists each with its reason
+Six rows are missed and three fault catches cannot be shown, and
+signoff/pending lists each with its reason
 and CI prints that list:
 
 - The pump's charge slope is not the same at every code. Near coincidence
