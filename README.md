@@ -136,10 +136,12 @@ bench around the extraction, with its DRC in both decks, LVS and its layout
 fault. The whole run of 00dd2f9 had not reached it when this README was
 written, so no figure of it is given here. Its pump bench holds the same
 circuits as the loop's pump bench, whose nominal runs gave 0.276, 0.422 and
-0.343 LSB at typical, slow and fast. In that run the spec check of
-the loop's configuration ended OPEN: 31 of 37 rows passed and each of the
-six that failed is on the pending list. Its faults and the pump's
-configuration were still running when this README was written.
+0.343 LSB at typical, slow and fast. In that run the loop's
+configuration ended SIGNOFF OPEN: 31 of 37 rows passed, each of the six
+that failed is on the pending list, the IDAC fault was caught, and the
+other three faults stand on the pending list. The pump's configuration
+had passed DRC, LVS and extraction, and its pump bench was still running
+when this README was written.
 
 Six rows are missed and three fault catches cannot be shown, and
 signoff/pending lists each with its reason
