@@ -144,31 +144,26 @@ def test_fit_refuses_a_garbled_run():
         step.fitted_gain(measured, around=90e-6, **parameters)
 
 
-def test_main_prints_the_fitted_gain(tmp_path, capsys):
+def fit_arguments(tmp_path, made_by, bench_gain):
     parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
-    leads = step.step_response(icp=83e-6, **parameters, initial_error=0.5e-9, cycles=80) + 20e-12
+    leads = step.step_response(icp=made_by, **parameters, initial_error=0.5e-9, cycles=80) + 20e-12
     table = tmp_path / "phase.txt"
     times = np.arange(leads.size) * loop.REFERENCE_PERIOD
     np.savetxt(table, np.column_stack([times, leads]), header="time_s lead_s", comments="")
-    arguments = ["--icp", "100e-6", "--kvco", str(TYPICAL["kvco"]), "--r2", str(TYPICAL["r2"]),
-                 "--c1", str(TYPICAL["c1"]), "--c2", str(TYPICAL["c2"]),
-                 "--phase", str(table), "--offset", "20e-12", "--fit"]
-    assert step.main(arguments) == 0
+    return ["--icp", str(bench_gain), "--kvco", str(TYPICAL["kvco"]), "--r2", str(TYPICAL["r2"]),
+            "--c1", str(TYPICAL["c1"]), "--c2", str(TYPICAL["c2"]),
+            "--phase", str(table), "--offset", "20e-12", "--fit"]
+
+
+def test_main_prints_the_fitted_gain(tmp_path, capsys):
+    assert step.main(fit_arguments(tmp_path, 83e-6, 100e-6)) == 0
     printed = capsys.readouterr().out
     gain = float(printed.split("settling_gain_ua = ")[1].split()[0])
     assert gain == pytest.approx(83.0, rel=1e-3)
 
 
 def test_main_prints_the_agreement_when_the_fit_finds_no_valley(tmp_path, capsys):
-    parameters = {key: value for key, value in TYPICAL.items() if key != "icp"}
-    leads = step.step_response(icp=400e-6, **parameters, initial_error=0.5e-9, cycles=80) + 20e-12
-    table = tmp_path / "phase.txt"
-    times = np.arange(leads.size) * loop.REFERENCE_PERIOD
-    np.savetxt(table, np.column_stack([times, leads]), header="time_s lead_s", comments="")
-    arguments = ["--icp", "80e-6", "--kvco", str(TYPICAL["kvco"]), "--r2", str(TYPICAL["r2"]),
-                 "--c1", str(TYPICAL["c1"]), "--c2", str(TYPICAL["c2"]),
-                 "--phase", str(table), "--offset", "20e-12", "--fit"]
-    assert step.main(arguments) == 0
+    assert step.main(fit_arguments(tmp_path, 400e-6, 80e-6)) == 0
     printed = capsys.readouterr().out
     assert "settling_fit_failed: the best gain lies at the edge of the search" in printed
     assert "settling_gain_ua" not in printed
