@@ -3,7 +3,10 @@ goshift closed loop, every block from cells.spice
 .include cells.spice
 .include goshift.spice
 .include loop_params.spice
-.options method=trap klu bypass=1
+* Device bypass stays off. With it on, the settling run at fast lost charge
+* from the filter in periods of mostly up current, and the lead swung by
+* up to 660 ps a cycle after the release.
+.options method=trap klu bypass=0
 
 vsupply vdd 0 {vdd}
 

@@ -736,3 +736,26 @@ convergence test. The pump decks now run with bypass off, and every trim
 probed reaches the right point. The pump bench at fast then gave 0.393 LSB
 (``signoff sim`` of signoff/pump.toml at fast). Bypass off also moved single
 offsets at typical by up to 1.3 ps, and the passes take about 30 % longer.
+
+Slip at fdiv3 acted on a period late
+------------------------------------
+
+With the matched detectors, the slip at code 23 shows at fdiv3's falling
+edge alone, 105 ps clear of the reference's fall. That sample crossed into
+the reference domain through two flops on the reference's rise, so the
+timed case dropped the detectors 7 periods into the replay, against its
+bound of 6. The second flop now takes the reference's fall, which still
+leaves the first half a period to settle, and the case drops them 6 periods
+in at code 23 and 4 at code 16 (logic bench, typical).
+
+Device bypass in the loop decks
+-------------------------------
+
+The settling run at fast moved the lead by 400 to 660 ps a cycle in its
+second to fourth cycles after the release, where the linear loop moves it
+by about 60, and the step model missed it by 206%. The filter's zero node
+lost charge through periods in which the detectors asked mostly for up
+current. The loop decks still ran with device bypass on. A scratch copy of that run cut to 180 ns
+gave leads of 1245, 1203, 797, 134 and -324 ps at successive references
+with bypass, and 1163, 1104, 1035, 969 and 910 ps without it. The loop and
+settling decks now run with bypass off, as the pump decks do.

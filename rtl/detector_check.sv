@@ -20,14 +20,21 @@ module detector_check (
 
     assign differ = (up1 ^ up2) | (dn1 ^ dn2);
 
-    // first instant, the reference's falling edge
+    // First instant, the reference's falling edge. The late sample's second
+    // stage takes the same edge, half a period after its first, so a slip
+    // seen only at fdiv3 drops the detectors a period sooner.
     logic differ_mid;
+    logic late_meta;
+    logic late_seen;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             differ_mid <= 1'b0;
-        else
+            late_seen  <= 1'b0;
+        end else begin
             differ_mid <= differ;
+            late_seen  <= late_meta;
+        end
     end
 
     // Second instant, fdiv3's falling edge, twelve VCO periods after fdiv1.
@@ -44,20 +51,16 @@ module detector_check (
     end
 
     // crossings into the reference domain
-    logic late_meta;
-    logic late_seen;
     logic enable_meta;
     logic enable_seen;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             late_meta   <= 1'b0;
-            late_seen   <= 1'b0;
             enable_meta <= 1'b0;
             enable_seen <= 1'b0;
         end else begin
             late_meta   <= differ_late;
-            late_seen   <= late_meta;
             enable_meta <= pfd_en;
             enable_seen <= enable_meta;
         end

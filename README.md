@@ -163,12 +163,13 @@ and CI prints that list:
   the linear model cannot follow, while typical and slow agree within 5.4
   and 6.6%. The settling run still ends within 3.07 ps of its last
   window's mean and 1.9 ps of the pump's offset.
-- The logic bench's timed detector case sees the slip at code 23 only at
-  fdiv3's fall and drops the detectors 7 periods in, one more than the case
-  allows, so logic_bench reads one failed check. With that row and
-  bandwidth_typical failing without the faults, this run cannot show the
-  catch of the two logic faults and the pump half-width fault, which stand
-  on the pending list.
+- In that run the logic bench's timed detector case saw the slip at code 23
+  only at fdiv3's fall and dropped the detectors 7 periods in, one more than
+  the case allows. The fdiv3 sample's second synchroniser stage now takes the
+  reference's fall, and a logic bench run on the change drops them 6 periods
+  in at code 23 and 4 at code 16 with no failed check (`signoff sim
+  signoff/goshift.toml logic`). With bandwidth_typical failing without the
+  fault, the pump half-width fault stands on the pending list.
 
 The design failure notes (doc/failures.rst) record each attempt.
 
@@ -277,7 +278,10 @@ they differ at every other instant. fdiv3's falling edge comes twelve VCO
 periods after fdiv1 in every state, so it alone sees every slip, including
 those at coarse 2 that fall between up1's end and dn2's start. Two reference
 periods in a row with a difference at either instant reset both detectors,
-which are released again on fdiv3's falling edge. fdiv is counted by a
+which are released again on fdiv3's falling edge. The fdiv3 sample crosses
+into the reference domain through a flop on the reference's rise and a second
+on its fall, half a period apart, so a slip seen only there is acted on a
+period sooner. fdiv is counted by a
 Gray-coded counter and crosses by a two-flop synchroniser.
 
 The logic bench checks both instants on the transistor detectors as well. It
