@@ -404,11 +404,12 @@ on the pending list.
      - serious
      - Instants chosen from the detector outputs' own timing at every code.
      - The logic bench's case timed_detectors: the transistor
-       detectors in lock and a cycle apart at codes 16 and 23. fdiv3's
-       falling edge comes twelve VCO periods after fdiv1 and sees both slips
-       8.9 ns from the nearest change, so the finding's timing of that edge
-       did not hold. The reference's fall sees them 127 to 345 ps before up1
-       ends.
+       detectors in lock and a cycle apart at codes 16 and 23. In the logic
+       bench run of commit 49a1751, fdiv3's falling edge saw both slips 818
+       and 599 ps from the nearest change, and the reference's fall saw the
+       slip at code 16 alone (115 ps), so the finding holds for the
+       reference's fall at code 23. The detectors dropped 4 and 6 periods
+       into the replay.
    * - R44
      - 34 to 8 ps sigma by area alone needs about 18 times the area, and
        the trim's step leaves up to 3.5 ps more.
