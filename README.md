@@ -158,11 +158,11 @@ and CI prints that list:
   brought typical to 2.7 ps but raised the DNL to 0.481 LSB.
 - DNL is missed in one mismatch sample (0.579 LSB) and at slow and -40 C
   (0.515 LSB, was 0.305), both with the drawn pump's skew.
-- The model misses the settling run at fast by 206%: the run's lead swings
-  from +594 to -961 ps in its first four cycles after the release, which
-  the linear model cannot follow, while typical and slow agree within 5.4
-  and 6.6%. The settling run still ends within 3.07 ps of its last
-  window's mean and 1.9 ps of the pump's offset.
+- The model missed the settling run at fast by 206%, because the loop decks
+  still ran with device bypass on. With it off, a loop bench run at fast
+  (`signoff sim signoff/goshift.toml loop --corner fast`) reads 7.0%, a
+  gain of 83.6 uA fitted to the settling run, and 1.23 ps of lock wander
+  (was 8.7).
 - In that run the logic bench's timed detector case saw the slip at code 23
   only at fdiv3's fall and dropped the detectors 7 periods in, one more than
   the case allows. The fdiv3 sample's second synchroniser stage now takes the
