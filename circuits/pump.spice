@@ -12,9 +12,9 @@ xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends pump_nor2
 
-.subckt pump_inv vdd vss a y
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt pump_inv vdd vss a y wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pump_inv
 
 .subckt pump_nand vdd vss a b y
@@ -24,7 +24,7 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends pump_nand
 
-.subckt pump_unit vdd vss up1 up1b dn1 dn1b up2 up2b dn2 dn2b sel en pb nb ncas dump vctrl
+.subckt pump_unit vdd vss up1 dn1 up2 dn2 sel en pb nb ncas dump vctrl
 
 * detector select, held off while en is low
 xselb vdd vss sel selb pump_inv
@@ -39,28 +39,23 @@ xs2 vdd vss s2b s2 pump_inv
 * stage coupled pfd1's reset edge into the drivers of the units on pfd2 and
 * stretched the step from code 22 to 23 to 41 ps at typical.
 * The gates and drivers are sized for the drawn wiring of 10 to 30 fF a net.
-* At half these widths they lost the reset-width pulses, and with those loads
-* the two narrower pfd2 pull-ups of the first sizing made every coarse step
-* 16 to 29 ps short, so both detectors' gates are equal.
 xup1g vdd vss up1 s1 up1g pump_nand2 wn=2 wp=2.5
 xup2g vdd vss up2 s2 up2g pump_nand2 wn=2 wp=2.5
-xup1bg vdd vss up1b s1b up1bg pump_nor2 wn=1 wp=5
-xup2bg vdd vss up2b s2b up2bg pump_nor2 wn=1 wp=5
 xdn1g vdd vss dn1 s1 dn1g pump_nand2 wn=2 wp=2.5
 xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
-xdn1bg vdd vss dn1b s1b dn1bg pump_nor2 wn=1 wp=5
-xdn2bg vdd vss dn2b s2b dn2bg pump_nor2 wn=1 wp=5
 
 * switch drivers
-* The nor drivers switch about 20 ps after the nand drivers at typical. Drivers
-* skewed so that each pair overlaps at the crossing shortened every coarse step
-* by about 10 ps. Each driver takes pfd1 on its output-side input. Split
-* half-width gates with swapped inputs matched the detectors better but raised
-* the drawn pump's DNL at typical from 0.28 to 0.48 LSB.
-xupon vdd vss up1bg up2bg upon pump_nor2 wn=2 wp=10
-xupoff vdd vss up1g up2g upoff pump_nand2 wn=4 wp=5
+* Each steering pair hangs off one nand through inverters, so the nand's
+* series device, on pfd1's side or pfd2's, delays both switches of a pair
+* alike. The switch to vctrl turns on before the dump switch turns off, so no
+* gap lifts su or sd at the start of a pulse, whose slow settling cost a
+* short pulse more charge than a long one. Separate nor and nand drivers on
+* pfd2's rail-side inputs gave 23 ps of skew at fast (schematic).
+xupx vdd vss up1g up2g upx pump_nand2 wn=4 wp=5
+xupon vdd vss upx upon pump_inv wn=2 wp=4
+xupoff vdd vss upon upoff pump_inv wn=2 wp=4
 xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=4 wp=5
-xdnoff vdd vss dn1bg dn2bg dnoff pump_nor2 wn=2 wp=10
+xdnoff vdd vss dnon dnoff pump_inv wn=2 wp=4
 
 * up source and its steering pair
 xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 uA, area for 0.6% sigma
@@ -98,10 +93,10 @@ xpdiode pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.92 l=2 m=2 mult=2 ad=2.3 as=2.
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against switching kicks
 
 * steering units
-xunit0 vdd vss up1 up1b dn1 dn1b up2 up2b dn2 dn2b vss pump_en pb nb ibias dump vctrl pump_unit
-xunit1 vdd vss up1 up1b dn1 dn1b up2 up2b dn2 dn2b c0 pump_en pb nb ibias dump vctrl pump_unit
-xunit2 vdd vss up1 up1b dn1 dn1b up2 up2b dn2 dn2b c1 pump_en pb nb ibias dump vctrl pump_unit
-xunit3 vdd vss up1 up1b dn1 dn1b up2 up2b dn2 dn2b c2 pump_en pb nb ibias dump vctrl pump_unit
+xunit0 vdd vss up1 dn1 up2 dn2 vss pump_en pb nb ibias dump vctrl pump_unit
+xunit1 vdd vss up1 dn1 up2 dn2 c0 pump_en pb nb ibias dump vctrl pump_unit
+xunit2 vdd vss up1 dn1 up2 dn2 c1 pump_en pb nb ibias dump vctrl pump_unit
+xunit3 vdd vss up1 dn1 up2 dn2 c2 pump_en pb nb ibias dump vctrl pump_unit
 
 * dump follower
 * the tail has its own gate so that its drain swing stays off nb

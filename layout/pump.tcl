@@ -159,6 +159,15 @@ proc inv {a y {halves {n p}}} {
     }
 }
 
+proc driver {a y wn wp {halves {n p}}} {
+    if {"n" in $halves} {
+        fet $::nrow nfet $wn 0.15 [list $y vss] $a
+    }
+    if {"p" in $halves} {
+        fet $::prow pfet $wp 0.15 [list $y vdd] $a
+    }
+}
+
 proc nand2 {a b y wn wp {halves {n p}}} {
     if {"n" in $halves} {
         fet $::nrow nfet $wn 0.15 [list $y $y.m] $a
@@ -209,19 +218,16 @@ proc unit {u sel rows} {
         [list inv $u.s2b $u.s2]]
     mixed $upgates [list \
         [list nand2 up1 $u.s1 $u.up1g 2 2.5] \
-        [list nand2 up2 $u.s2 $u.up2g 2 2.5] \
-        [list nor2 up1b $u.s1b $u.up1bg 1 5] \
-        [list nor2 up2b $u.s2b $u.up2bg 1 5]]
+        [list nand2 up2 $u.s2 $u.up2g 2 2.5]]
     mixed $dngates [list \
         [list nand2 dn1 $u.s1 $u.dn1g 2 2.5] \
-        [list nand2 dn2 $u.s2 $u.dn2g 2 2.5] \
-        [list nor2 dn1b $u.s1b $u.dn1bg 1 5] \
-        [list nor2 dn2b $u.s2b $u.dn2bg 1 5]]
+        [list nand2 dn2 $u.s2 $u.dn2g 2 2.5]]
     mixed $drivers [list \
-        [list nor2 $u.up1bg $u.up2bg $u.upon 2 10] \
-        [list nand2 $u.up1g $u.up2g $u.upoff 4 5] \
+        [list nand2 $u.up1g $u.up2g $u.upx 4 5] \
+        [list driver $u.upx $u.upon 2 4] \
+        [list driver $u.upon $u.upoff 2 4] \
         [list nand2 $u.dn1g $u.dn2g $u.dnon 4 5] \
-        [list nor2 $u.dn1bg $u.dn2bg $u.dnoff 2 10]]
+        [list driver $u.dnon $u.dnoff 2 4]]
 
     fet $analog pfet 8 2 [list $u.su vdd $u.su vdd $u.su vdd] pb
     fet $analog pfet 4 0.15 [list vctrl $u.su] $u.upon
@@ -514,7 +520,7 @@ foreach key [array names span] {
 # A unit reaches its switch drivers from either detector through twin nets,
 # so twins get tracks of one span in every channel that holds both.
 foreach u {unit0 unit1 unit2 unit3} {
-    foreach {first second} {up1g up2g up1bg up2bg dn1g dn2g dn1bg dn2bg} {
+    foreach {first second} {up1g up2g dn1g dn2g} {
         foreach key [array names span *,$u.$first] {
             set twin [string map [list $u.$first $u.$second] $key]
             if {[info exists span($twin)]} {
