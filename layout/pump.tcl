@@ -458,10 +458,13 @@ set spines [lsort -decreasing -command {apply {{a b} {
     expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $spines]
 # The eight detector lines load the two detectors alike only if their wires
 # are alike, so they get spines side by side left of the units and tracks of
-# one common length in every channel, each line beside its twin of the other
-# detector. Three empty tracks follow every line: with one, each line coupled
-# 9 fF to the other detector's lines, which skewed the two in the cold.
-set lines {up1 up2 up1b up2b dn1 dn2 dn1b dn2b}
+# one common length in every channel. Three empty tracks follow every line:
+# with one, each line coupled 9 fF to the other detector's lines, which skewed
+# the two in the cold. The twin true lines sit in the middle of their group,
+# each between its twin and its own complement. In the order up1 up2 up1b
+# up2b, up2 alone lay beside a complement that falls as it rises, and dn2
+# alone ran clear of the channel below, 3.5 fF lighter than dn1.
+set lines {up1b up1 up2 up2b dn1b dn1 dn2 dn2b}
 set line_gap 3
 set linex 1e9
 foreach net $lines {
