@@ -45,16 +45,20 @@ xdn1g vdd vss dn1 s1 dn1g pump_nand2 wn=2 wp=2.5
 xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
 
 * switch drivers
-* Each steering pair hangs off one nand through inverters, so the nand's
-* series device, on pfd1's side or pfd2's, delays both switches of a pair
-* alike. The switch to vctrl turns on before the dump switch turns off, so no
-* gap lifts su or sd at the start of a pulse, whose slow settling cost a
-* short pulse more charge than a long one. Separate nor and nand drivers on
-* pfd2's rail-side inputs gave 23 ps of skew at fast (schematic).
-xupx vdd vss up1g up2g upx pump_nand2 wn=4 wp=5
+* Each steering pair follows one nand of the two line gates through
+* inverters. The nand is two half-width gates with their inputs in swapped
+* order, so pfd1 and pfd2 each drive one output-side and one rail-side
+* device. A single nand slowed the units on pfd2 by its rail-side input,
+* 12 ps more at slow than at fast on the extraction. The switch to vctrl
+* turns on before the dump switch turns off, so no gap lifts su or sd at the
+* start of a pulse, whose slow settling cost a short pulse more charge than
+* a long one.
+xupx1 vdd vss up1g up2g upx pump_nand2 wn=2 wp=2.5
+xupx2 vdd vss up2g up1g upx pump_nand2 wn=2 wp=2.5
 xupon vdd vss upx upon pump_inv wn=2 wp=4
 xupoff vdd vss upon upoff pump_inv wn=2 wp=4
-xdnon vdd vss dn1g dn2g dnon pump_nand2 wn=4 wp=5
+xdnon1 vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5
+xdnon2 vdd vss dn2g dn1g dnon pump_nand2 wn=2 wp=2.5
 xdnoff vdd vss dnon dnoff pump_inv wn=2 wp=4
 
 * up source and its steering pair

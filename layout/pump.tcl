@@ -179,6 +179,18 @@ proc nand2 {a b y wn wp {halves {n p}}} {
     }
 }
 
+# a nand with a named inner node, for two gates that share an output
+proc nand2m {a b y m wn wp {halves {n p}}} {
+    if {"n" in $halves} {
+        fet $::nrow nfet $wn 0.15 [list $y $m] $a
+        fet $::nrow nfet $wn 0.15 [list $m vss] $b
+    }
+    if {"p" in $halves} {
+        fet $::prow pfet $wp 0.15 [list $y vdd] $a
+        fet $::prow pfet $wp 0.15 [list vdd $y] $b
+    }
+}
+
 proc nor2 {a b y wn wp {halves {n p}}} {
     if {"n" in $halves} {
         fet $::nrow nfet $wn 0.15 [list $y vss] $a
@@ -223,10 +235,12 @@ proc unit {u sel rows} {
         [list nand2 dn1 $u.s1 $u.dn1g 2 2.5] \
         [list nand2 dn2 $u.s2 $u.dn2g 2 2.5]]
     mixed $drivers [list \
-        [list nand2 $u.up1g $u.up2g $u.upx 4 5] \
+        [list nand2m $u.up1g $u.up2g $u.upx $u.upx.m1 2 2.5] \
+        [list nand2m $u.up2g $u.up1g $u.upx $u.upx.m2 2 2.5] \
         [list driver $u.upx $u.upon 2 4] \
         [list driver $u.upon $u.upoff 2 4] \
-        [list nand2 $u.dn1g $u.dn2g $u.dnon 4 5] \
+        [list nand2m $u.dn1g $u.dn2g $u.dnon $u.dnon.m1 2 2.5] \
+        [list nand2m $u.dn2g $u.dn1g $u.dnon $u.dnon.m2 2 2.5] \
         [list driver $u.dnon $u.dnoff 2 4]]
 
     fet $analog pfet 8 2 [list $u.su vdd $u.su vdd $u.su vdd] pb
