@@ -492,6 +492,13 @@ foreach net $lines {
     lappend placed [list $net [lindex $cs 0] [lindex $cs end] $spinex($net)]
 }
 
+# The current source gates and the cascode gate keep three pitches from every
+# other spine and an empty track on each side. Next to switching wires each
+# took 1 to 2 fF from a unit's line gates and drivers, which moved the
+# current of every unit at each edge and skewed the units on pfd2 against
+# those on pfd1 by 8 ps.
+set quiet {pb nb ibias}
+set quiet_pitches 3
 foreach spine $spines {
     lassign $spine net low high
     if {$net in $lines} {
@@ -507,7 +514,11 @@ foreach spine $spines {
         set free 1
         foreach other $placed {
             lassign $other onet olow ohigh ox
-            if {$olow <= $high && $low <= $ohigh && abs($ox - $candidate) < $spine_pitch} {
+            set clearance $spine_pitch
+            if {$net in $quiet || $onet in $quiet} {
+                set clearance [expr {$quiet_pitches * $spine_pitch}]
+            }
+            if {$olow <= $high && $low <= $ohigh && abs($ox - $candidate) < $clearance} {
                 set free 0
                 break
             }
@@ -565,7 +576,13 @@ foreach key $keys {
         set xs [lsort -real $linespan($c)]
     }
     set interval [list $net [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
+    if {$net in $quiet} {
+        lappend intervals($c) [lreplace $interval 0 0 ""]
+    }
     lappend intervals($c) $interval
+    if {$net in $quiet} {
+        lappend intervals($c) [lreplace $interval 0 0 ""]
+    }
     if {$net in $lines} {
         lappend intervals($c) {*}[lrepeat $line_gap [lreplace $interval 0 0 ""]]
     }
