@@ -53,13 +53,13 @@ xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
 * turns on before the dump switch turns off, so no gap lifts su or sd at the
 * start of a pulse, whose slow settling cost a short pulse more charge than
 * a long one.
-xupx1 vdd vss up1g up2g upx pump_nand2 wn=2 wp=2.5
+xupx1 vdd vss up1g up2g upx pump_nand2 wn=2 wp=2.5 $ half of the former 4/5 nand
 xupx2 vdd vss up2g up1g upx pump_nand2 wn=2 wp=2.5
-xupon vdd vss upx upon pump_inv wn=2 wp=4
-xupoff vdd vss upon upoff pump_inv wn=2 wp=4
-xdnon1 vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5
+xupon vdd vss upx upon pump_inv wn=2 wp=4 $ output switch and the dump inverter
+xupoff vdd vss upon upoff pump_inv wn=2 wp=4 $ like xupon, so the dump edge trails by one stage
+xdnon1 vdd vss dn1g dn2g dnon pump_nand2 wn=2 wp=2.5 $ half of the former 4/5 nand
 xdnon2 vdd vss dn2g dn1g dnon pump_nand2 wn=2 wp=2.5
-xdnoff vdd vss dnon dnoff pump_inv wn=2 wp=4
+xdnoff vdd vss dnon dnoff pump_inv wn=2 wp=4 $ same as the up inverters
 
 * up source and its steering pair
 xpsrc su pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 uA, area for 0.6% sigma
