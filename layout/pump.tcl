@@ -159,10 +159,31 @@ proc inv {a y {halves {n p}}} {
     }
 }
 
+proc driver {a y wn wp {halves {n p}}} {
+    if {"n" in $halves} {
+        fet $::nrow nfet $wn 0.15 [list $y vss] $a
+    }
+    if {"p" in $halves} {
+        fet $::prow pfet $wp 0.15 [list $y vdd] $a
+    }
+}
+
 proc nand2 {a b y wn wp {halves {n p}}} {
     if {"n" in $halves} {
         fet $::nrow nfet $wn 0.15 [list $y $y.m] $a
         fet $::nrow nfet $wn 0.15 [list $y.m vss] $b
+    }
+    if {"p" in $halves} {
+        fet $::prow pfet $wp 0.15 [list $y vdd] $a
+        fet $::prow pfet $wp 0.15 [list vdd $y] $b
+    }
+}
+
+# a nand with a named inner node, for two gates that share an output
+proc nand2m {a b y m wn wp {halves {n p}}} {
+    if {"n" in $halves} {
+        fet $::nrow nfet $wn 0.15 [list $y $m] $a
+        fet $::nrow nfet $wn 0.15 [list $m vss] $b
     }
     if {"p" in $halves} {
         fet $::prow pfet $wp 0.15 [list $y vdd] $a
@@ -209,19 +230,18 @@ proc unit {u sel rows} {
         [list inv $u.s2b $u.s2]]
     mixed $upgates [list \
         [list nand2 up1 $u.s1 $u.up1g 2 2.5] \
-        [list nand2 up2 $u.s2 $u.up2g 2 2.5] \
-        [list nor2 up1b $u.s1b $u.up1bg 1 5] \
-        [list nor2 up2b $u.s2b $u.up2bg 1 5]]
+        [list nand2 up2 $u.s2 $u.up2g 2 2.5]]
     mixed $dngates [list \
         [list nand2 dn1 $u.s1 $u.dn1g 2 2.5] \
-        [list nand2 dn2 $u.s2 $u.dn2g 2 2.5] \
-        [list nor2 dn1b $u.s1b $u.dn1bg 1 5] \
-        [list nor2 dn2b $u.s2b $u.dn2bg 1 5]]
+        [list nand2 dn2 $u.s2 $u.dn2g 2 2.5]]
     mixed $drivers [list \
-        [list nor2 $u.up1bg $u.up2bg $u.upon 2 10] \
-        [list nand2 $u.up1g $u.up2g $u.upoff 4 5] \
-        [list nand2 $u.dn1g $u.dn2g $u.dnon 4 5] \
-        [list nor2 $u.dn1bg $u.dn2bg $u.dnoff 2 10]]
+        [list nand2m $u.up1g $u.up2g $u.upx $u.upx.m1 2 2.5] \
+        [list nand2m $u.up2g $u.up1g $u.upx $u.upx.m2 2 2.5] \
+        [list driver $u.upx $u.upon 2 4] \
+        [list driver $u.upon $u.upoff 2 4] \
+        [list nand2m $u.dn1g $u.dn2g $u.dnon $u.dnon.m1 2 2.5] \
+        [list nand2m $u.dn2g $u.dn1g $u.dnon $u.dnon.m2 2 2.5] \
+        [list driver $u.dnon $u.dnoff 2 4]]
 
     fet $analog pfet 8 2 [list $u.su vdd $u.su vdd $u.su vdd] pb
     fet $analog pfet 4 0.15 [list vctrl $u.su] $u.upon
@@ -452,10 +472,13 @@ set spines [lsort -decreasing -command {apply {{a b} {
     expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $spines]
 # The eight detector lines load the two detectors alike only if their wires
 # are alike, so they get spines side by side left of the units and tracks of
-# one common length in every channel, each line beside its twin of the other
-# detector. Three empty tracks follow every line: with one, each line coupled
-# 9 fF to the other detector's lines, which skewed the two in the cold.
-set lines {up1 up2 up1b up2b dn1 dn2 dn1b dn2b}
+# one common length in every channel. Three empty tracks follow every line:
+# with one, each line coupled 9 fF to the other detector's lines, which skewed
+# the two in the cold. The twin true lines sit in the middle of their group,
+# each between its twin and its own complement. In the order up1 up2 up1b
+# up2b, up2 alone lay beside a complement that falls as it rises, and dn2
+# alone ran clear of the channel below, 3.5 fF lighter than dn1.
+set lines {up1b up1 up2 up2b dn1b dn1 dn2 dn2b}
 set line_gap 3
 set linex 1e9
 foreach net $lines {
@@ -469,6 +492,13 @@ foreach net $lines {
     lappend placed [list $net [lindex $cs 0] [lindex $cs end] $spinex($net)]
 }
 
+# The current source gates and the cascode gate keep three pitches from every
+# other spine and an empty track on each side. Next to switching wires each
+# took 1 to 2 fF from a unit's line gates and drivers, which moved the
+# current of every unit at each edge and skewed the units on pfd2 against
+# those on pfd1 by 8 ps.
+set quiet {pb nb ibias}
+set quiet_pitches 3
 foreach spine $spines {
     lassign $spine net low high
     if {$net in $lines} {
@@ -484,7 +514,11 @@ foreach spine $spines {
         set free 1
         foreach other $placed {
             lassign $other onet olow ohigh ox
-            if {$olow <= $high && $low <= $ohigh && abs($ox - $candidate) < $spine_pitch} {
+            set clearance $spine_pitch
+            if {$net in $quiet || $onet in $quiet} {
+                set clearance [expr {$quiet_pitches * $spine_pitch}]
+            }
+            if {$olow <= $high && $low <= $ohigh && abs($ox - $candidate) < $clearance} {
                 set free 0
                 break
             }
@@ -514,7 +548,7 @@ foreach key [array names span] {
 # A unit reaches its switch drivers from either detector through twin nets,
 # so twins get tracks of one span in every channel that holds both.
 foreach u {unit0 unit1 unit2 unit3} {
-    foreach {first second} {up1g up2g up1bg up2bg dn1g dn2g dn1bg dn2bg} {
+    foreach {first second} {up1g up2g dn1g dn2g} {
         foreach key [array names span *,$u.$first] {
             set twin [string map [list $u.$first $u.$second] $key]
             if {[info exists span($twin)]} {
@@ -542,7 +576,13 @@ foreach key $keys {
         set xs [lsort -real $linespan($c)]
     }
     set interval [list $net [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
+    if {$net in $quiet} {
+        lappend intervals($c) [lreplace $interval 0 0 ""]
+    }
     lappend intervals($c) $interval
+    if {$net in $quiet} {
+        lappend intervals($c) [lreplace $interval 0 0 ""]
+    }
     if {$net in $lines} {
         lappend intervals($c) {*}[lrepeat $line_gap [lreplace $interval 0 0 ""]]
     }
