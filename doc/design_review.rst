@@ -281,8 +281,12 @@ on the pending list.
        lines alike, and the pump bench fits the skew from the four coarse
        spans.
      - ``skew_ps`` and its row at the three corners, and the dnl rows.
-       The split drivers gave 2.7 ps but 0.481 LSB at typical, so the
-       drivers stay single gates and the skew row is on the pending list.
+       Each switch pair now follows one nand of both detectors' gated
+       lines, built as two half-width nands with swapped inputs, through
+       inverters that close the output switch before the dump switch
+       opens. The pump bench on the extraction gives 1.16, -0.98 and
+       2.68 ps at typical, slow and fast (``signoff sim`` of pump,
+       samples 0, commit f327972).
    * - R25
      - The kit flip-flops give a detector skew of 34 ps sigma, and five of
        ten mismatch samples miss DNL.

@@ -759,3 +759,71 @@ current. The loop decks still ran with device bypass on. A scratch copy of that 
 gave leads of 1245, 1203, 797, 134 and -324 ps at successive references
 with bypass, and 1163, 1104, 1035, 969 and 910 ps without it. The loop and
 settling decks now run with bypass off, as the pump decks do.
+
+Rail-side driver inputs skewed the detector paths
+-------------------------------------------------
+
+Each steering unit had a nor driver (upon, dnoff) and a nand driver (upoff,
+dnon), each taking pfd1 on its output-side input and pfd2 on its rail-side
+input. For a unit on pfd2 the series node hung on the output and slowed the
+nor more than the nand, so the dump switch opened before the output switch
+closed. A scratch copy of the pump bench's arrangement on the schematic,
+with integrators on each unit's output switches, fitted 25.1 ps of skew at
+fast, and swapping the inputs gave -39.0 ps. Each pair is now driven from
+one nand of the two gated lines through inverters.
+
+Short pulses lost the charge lifted onto su
+-------------------------------------------
+
+With upon as the inverse of upoff, the dump switch turned off one stage
+before the output switch turned on, and su rose about 55 mV and settled
+over about 200 ps. A pulse of the reset width (270 ps at fast) ended before
+that, so part of the charge went to the dump, and 17.3 ps of skew remained
+(schematic, fast, scratch deck). One more inverter makes the output switch
+close before the dump switch opens, which gave -2.2, -2.3, -1.6 and -3.9 ps
+at fast, typical, slow and slow at -40 C in the same scratch deck.
+
+One driver nand slowed the units on pfd2
+----------------------------------------
+
+A single nand per pair still took pfd2 on its rail-side input. With the
+drawn wiring the pump bench gave -10.0 ps of skew at fast and -17.0 ps at
+slow on the extraction (``signoff sim`` of pump, samples 0, commit
+7590c75). Reordering the detector lines alone gave -1.5, -7.5, -12.7 and
+-14.1 ps at fast, typical, slow and slow-cold (scratch deck). Each nand is
+now two half-width gates with their inputs swapped, which gave +8.6 ps at
+fast and +8.4 ps at typical in the pump bench (commit e6ae141).
+
+Bias gates beside switching wires
+---------------------------------
+
+The spines and tracks of pb, nb and ibias ran beside the units' line-gate
+and driver wires (up1g to pb 2.2 fF, nb and ibias 17.6 and 8.7 fF to
+switching nets). The split drivers fitted +8.4 ps on the extraction against
++0.6 ps on the schematic at fast (scratch deck). Tying the dump node to
+vctrl left 8.6 ps, and a reset delay inverter 0.6 um long in place of
+0.5 um gave 6.7 ps. Keeping those nets three pitches from other spines with
+an empty track on each side leaves 6.6 and 2.4 fF, and the pump bench gives
+1.16, -0.98 and 2.68 ps at typical, slow and fast with DNL of 0.166, 0.163
+and 0.260 LSB (extraction, commit f327972).
+
+Line order left up2 beside a complement
+---------------------------------------
+
+With the detector lines in the order up1, up2, up1b, up2b, up2 alone lay
+beside a complement switching the other way, and dn1 carried 3.5 fF more
+than dn2. The difference at the lines came to -3.5 ps (extraction, fast,
+scratch deck). Each true line now lies between its twin and its own
+complement, which leaves -0.7 ps.
+
+Slope spread left by the nand-pair drivers
+------------------------------------------
+
+The nand-pair drivers, with the output switch closing before the dump
+switch opens, narrowed the extracted pump's slope at typical from 84.1 to
+98.1 uA (17%) to 82.7 uA at code 16 to 89.8 uA at code 31 (9%), in the pump
+bench at commit f327972. R2 was picked again for 1.50 MHz at the geometric
+mean of the two (l = 17.77 um), and the blocks bench at typical gives 1.437
+and 1.554 MHz at the least and greatest slope, so bandwidth_typical is
+still missed at both ends. Codes 0 and 31 remain the highest and code 16,
+where pfd1's reset ends about 70 ps before dn2 rises, the lowest.

@@ -207,8 +207,8 @@ simulated sensitivities, with the extracted pump).
 | Cell | Contents |
 |---|---|
 | bias | beta multiplier with its pair in weak inversion and a start-up latch; part of its output is a gate voltage over a high-poly resistor, which falls with temperature, so I_CP·R2 rises about 15% from -40 to 125 C; 10 uA into the pump |
-| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each detector line, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim, and minimum inverters that tap the detector state for ctrl with dummies on the twin lines; drawn in Magic (layout/pump.tcl) |
-| pfd | hand-written tri-state detector of static gates, three or four stages from edge to line, devices sized for matching, a common reset of about 370 ps at typical, an enable that holds both halves in reset, complementary outputs for the steering switches ("Phase detectors", doc/detectors.rst) |
+| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each true detector line, each switch pair driven from one nand of both detectors' gated lines (two half-width nands with swapped inputs) through inverters, so that the switch to vctrl makes before the dump switch breaks, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim, and minimum inverters that tap the detector state for ctrl with dummies on the twin lines; drawn in Magic (layout/pump.tcl) |
+| pfd | hand-written tri-state detector of static gates, three or four stages from edge to line, devices sized for matching, a common reset of about 370 ps at typical, an enable that holds both halves in reset, true outputs for the steering switches and complementary outputs for the state taps ("Phase detectors", doc/detectors.rst) |
 | refbuf | reference input buffer built like the output buffer |
 | retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period and fdiv3 by two; fdiv1 and fdiv2 carry only their detector and wire, and fdiv3 clocks ctrl |
 | divider | TSPC divide-by-2 and a self-correcting static divide-by-10 |
@@ -228,15 +228,18 @@ routed logic's pin and wire loads. The other controls are static levels there.
 The pump is the one drawn block. layout/pump.tcl places the kit's device
 generators in Magic and draws its own short wires, and `make layout` runs it
 in batch into build/layout/pump.gds in a few seconds. The block is
-207.4 um by 323.7 um (67,152 um2).
+240.4 um by 319.7 um (76,850 um2).
 
 The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
 unit's gates sit in mixed n and p rows so that every detector line has one
 channel, and the eight lines run on tracks of one common length with three
-empty tracks between them, which holds the coupling between a line and the
-other detector's lines to 5 fF (each line extracts at 25 to 33 fF). The nets
-of each unit's pfd1 and pfd2 sides are routed alike. The trim bank is an
+empty tracks between them, in the order up1b, up1, up2, up2b (and alike for
+dn), so that each true line lies between its twin and its own complement.
+The nets of each unit's pfd1 and pfd2 sides are routed alike. The spines and
+tracks of pb, nb and ibias keep three pitches from other spines and an empty
+track on each side, which brings nb's and ibias's coupling to switching nets
+from 17.6 and 8.7 fF to 6.6 and 2.4 fF (extraction). The trim bank is an
 interleaved array of 97 finger pairs and 3 dummy pairs, and the IDAC sources
 are spread among the 100 fingers of their gate diode, with 3 dummies.
 The four state taps for ctrl and their four dummies stand at the end of the
