@@ -825,5 +825,5 @@ switch opens, narrowed the extracted pump's slope at typical from 84.1 to
 bench at commit f327972. R2 was picked again for 1.50 MHz at the geometric
 mean of the two (l = 17.77 um), and the blocks bench at typical gives 1.437
 and 1.554 MHz at the least and greatest slope, so bandwidth_typical is
-still missed at both ends. Codes 0 and 31 remain the highest and code 16,
-where pfd1's reset ends about 70 ps before dn2 rises, the lowest.
+still missed at both ends. Codes 30 and 31 remain the highest and code 16
+the lowest.
