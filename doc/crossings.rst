@@ -146,7 +146,7 @@ NAME``, in build/crossings/NAME for a crossing. The typical, slow and fast
 columns are the same bench at the sign-off corners and serve as the
 reference. The pump's rows (pump gain, trim, DNL, and the bandwidth, phase
 margin and spur that follow from the gain) come from a second run of every
-column with the final drawing of the pump, 207.4 by 323.0 um; the other
+column with the drawing of the pump at the time, 207.4 by 323.0 um, since redrawn; the other
 rows did not change between the two runs. Ring, bias, detector, filter,
 divider and clock-path figures are from the schematics. Pump figures are from the extracted pump with the bias
 cell, detectors, reference buffer and retimer as schematics. Bandwidth,

@@ -496,14 +496,15 @@ Layout
 .. figure:: pump_layout.png
 
    The pump, drawn in Magic from the kit's device generators by
-   layout/pump.tcl, 207.4 um by 323.0 um, plotted from its GDS by
+   layout/pump.tcl, 240.4 um by 319.7 um, plotted from its GDS by
    layout/plot.py.
 
 The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
 detector line runs on a track of one common length, with three empty tracks
-to the next, and the nets of each unit's pfd1 and pfd2 sides are routed
-alike. The trim bank and the IDAC sources are interleaved arrays with
+to the next, and each true line lies between its twin and its own
+complement. The nets of each unit's pfd1 and pfd2 sides are routed alike,
+and the bias spines keep clear of switching wires. The trim bank and the IDAC sources are interleaved arrays with
 dummies at their ends.
 In the CI run of commit 5083f5d the drawn pump had no DRC error in the kit's
 KLayout deck or in Magic's full rules (density and antenna rules were not
