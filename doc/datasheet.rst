@@ -420,12 +420,9 @@ The run column names the bench and its part, then what was simulated:
      - the kit's stock OpenROAD flow on sky130hd at its slow and fast corners
        with a 5% derate
 
-The table below and the further figures are still those of the CI run of
-commit 5083f5d, with the former detectors of kit flip-flops and the pump
-runs at VDD/2. They were not generated again from the runs of the matched
-detectors, because the whole run recorded in the README had not finished
-its pump configuration when this datasheet was written. The README's
-results table gives the present design's figures with their runs.
+The table below and the further figures are from the whole ``.ci/run`` of
+commit 077d221 on a clean clone, with the matched detectors and every pump
+run at the lock voltage.
 
 .. include:: datasheet_rows.rst
 
@@ -456,7 +453,8 @@ Plots
    Lock transient at typical from a 0.5 ns phase error at code 19, the loop
    bench's settling run (ring and dividers behavioural, the other blocks'
    schematics and the extracted pump on transistors) with the linear model
-   on the same step, from ``make loop`` on a clean clone of commit 5083f5d.
+   on the same step, from the loop bench in the whole ``.ci/run`` of commit
+   077d221 (``python3 -m model.plots lock`` on its folder).
 
 .. figure:: phase_noise.png
 
@@ -504,18 +502,17 @@ ends of the current-source row and the mirror references beyond them. Each
 detector line runs on a track of one common length, with three empty tracks
 to the next, and each true line lies between its twin and its own
 complement. The nets of each unit's pfd1 and pfd2 sides are routed alike,
-and the bias spines keep clear of switching wires. The trim bank and the IDAC sources are interleaved arrays with
-dummies at their ends.
-In the CI run of commit 5083f5d the drawn pump had no DRC error in the kit's
-KLayout deck or in Magic's full rules (density and antenna rules were not
-run), and matched its schematic in LVS (341 devices and 27 ports).
+and the bias spines keep clear of switching wires. The trim bank and the
+IDAC sources are interleaved arrays with dummies at their ends.
+In the whole ``.ci/run`` of commit 077d221 the drawn pump had no DRC error
+in the kit's KLayout deck or in Magic's full rules (density and antenna rules
+were not run), and matched its schematic in LVS (317 devices and 31 ports).
 
 .. figure:: logic_layout.png
 
    The logic (ctrl) routed by the kit's stock OpenROAD flow on sky130hd
-   (``make flow`` with the RTL and flow settings of commit 5083f5d, routed
-   layout), 1,601 cells on a
-   186.5 um square die, drawn by layout/plot.py. Its slack and route
+   (the flow bench in the whole ``.ci/run`` of commit 077d221, routed
+   layout), 1,652 cells on a 187.6 um square die, drawn by layout/plot.py. Its slack and route
    violations are the rows setup_slack, hold_slack and route_violations
    above, from the same flow in the CI run. The routed layout's DRC and LVS
    were not run.

@@ -260,7 +260,8 @@ on the pending list.
      - ``slope_CC_ua`` at eleven codes and their extremes in ``pump`` and
        ``blocks``, with ``bandwidth_mhz`` and ``phase_margin_deg`` judged at
        both extremes, and the cold and hot rows likewise. The slope is not
-       yet flat (84.1 to 98.1 uA at typical), so bandwidth_typical is on the
+       yet flat (82.7 to 89.8 uA at typical in the whole ``.ci/run`` of
+       commit 077d221, 1.437 and 1.554 MHz), so bandwidth_typical is on the
        pending list.
    * - R23
      - Every pump figure holds vctrl at VDD/2. At fast with the loop's
@@ -286,7 +287,8 @@ on the pending list.
        inverters that close the output switch before the dump switch
        opens. The pump bench on the extraction gives 1.16, -0.98 and
        2.68 ps at typical, slow and fast (``signoff sim`` of pump,
-       samples 0, commit f327972).
+       samples 0, commit f327972, and the same in the whole ``.ci/run`` of
+       commit 077d221).
    * - R25
      - The kit flip-flops give a detector skew of 34 ps sigma, and five of
        ten mismatch samples miss DNL.
@@ -296,7 +298,8 @@ on the pending list.
      - dnl_mismatch over its ten samples, and ``make detectors``:
        100 draws at typical gave 3.07 ps sigma and a mean of -2.36 ps
        (schematic). "Phase detectors" lists the devices that carried the
-       kit flip-flops' skew.
+       kit flip-flops' skew. In the whole ``.ci/run`` of commit 077d221 the
+       ten samples read 0.158 to 0.456 LSB.
    * - R26
      - fdiv1 clocks about 35 of ctrl's flops through 100 um of route, and
        ctrl's detector inputs load the pump's switch lines. No bench has

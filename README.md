@@ -47,8 +47,8 @@ pump_en, pfd_en, osc_en, bias_en out
 
 ## Results
 
-Every figure below is from CI's own `signoff run` of commit 00dd2f9 on a
-clean clone, the run recorded with this README. The pump is simulated from
+Every figure below is from the `signoff run` of a whole `.ci/run` of commit
+077d221 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -85,33 +85,33 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Pump slope over the codes, least and greatest (uA) | 84.1 (16), 98.1 (30) | 81.4 (16), 89.4 (30) | 95.1 (16), 106.4 (0) | | blocks: pump |
-| Unity-gain frequency (MHz) | 1.392, 1.611 | 1.590, 1.736 | 1.394, 1.551 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency at -40 C (MHz) | 1.266, 1.458 | 1.267, 1.400 | 1.394, 1.551 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency at 125 C (MHz) | 1.604, 1.825 | 1.590, 1.736 | 1.654, 1.762 | 1 to 2.5 | blocks: model |
-| Phase margin, worse slope (deg) | 65.5 | 63.1 | 65.5 | at least 55 | blocks: model |
-| Phase margin, worse end and slope (deg) | 64.0 | 63.1 | 65.1 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.98 | 8.98 | 7.96 | at most 12 (stretch 9) | blocks: model |
-| Reference spur, worst of 32 codes (dBc) | -43.1 | -44.0 | -41.2 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -42.8 | -44.0 | -40.4 | at most -35 | blocks: pump and model |
-| Largest DNL after trim (LSB) | 0.276 | 0.427 | 0.342 | under 0.5 | blocks: pump |
-| Largest DNL after trim at -40 C (LSB) | | 0.515 | | under 0.5 | pump |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.579 (sample 3) | | | under 0.5 | pump |
-| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 7.8 | -1.4 | 25.3 | -3 to 3 | pump |
-| Phase drift, -40 to 125 C, worst code (ps) | 23.9 | 37.6 | 24.3 | at most 62.5 | blocks: clock path, pump and model |
+| Pump slope over the codes, least and greatest (uA) | 82.7 (16), 89.8 (31) | 79.9 (8), 83.9 (30) | 91.9 (24), 97.4 (30) | | blocks: pump |
+| Unity-gain frequency (MHz) | 1.437, 1.554 | 1.637, 1.713 | 1.415, 1.495 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.303, 1.384 | 1.290, 1.377 | 1.415, 1.495 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.663, 1.766 | 1.637, 1.713 | 1.739, 1.763 | 1 to 2.5 | blocks: model |
+| Phase margin, worse slope (deg) | 65.7 | 62.9 | 65.7 | at least 55 | blocks: model |
+| Phase margin, worse end and slope (deg) | 64.2 | 62.9 | 65.0 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.95 | 9.01 | 7.89 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -43.5 | -44.8 | -41.4 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -43.4 | -44.8 | -40.8 | at most -35 | blocks: pump and model |
+| Largest DNL after trim (LSB) | 0.166 | 0.163 | 0.260 | under 0.5 | blocks: pump |
+| Largest DNL after trim at -40 C (LSB) | | 0.284 | | under 0.5 | pump |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.456 (sample 6) | | | under 0.5 | pump |
+| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.16 | -0.98 | 2.68 | -3 to 3 | pump |
+| Phase drift, -40 to 125 C, worst code (ps) | 31.4 | 55.0 | 7.6 | at most 62.5 | blocks: clock path, pump and model |
 | Control headroom through the ramp (mV) | 286 | 325 | 208 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 5.6 | 6.3 | 8.7 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 4.62 | 2.63 | 7.45 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
-| Supply power in lock (mW) | 4.99 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, taken back (ps) | 38.1 | 39.7 | 38.4 | at least 7.81 | loop: second run |
-| Settling, move of the last 16 cycles' mean (ps) | 0.91 | 0.50 | 3.07 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 5.4 | 6.6 | 206 | at most 20 | loop: settling and model |
-| Logic bench, failed checks | 1 |  |  | 0 | logic |
+| Supply power in lock (mW) | 4.94 |  |  | at most 14 at typical | loop: transistors |
+| Correction of a one-LSB error, taken back (ps) | 32.7 | 30.0 | 32.2 | at least 7.81 | loop: second run |
+| Settling, move of the last 16 cycles' mean (ps) | 0.73 | 1.56 | 1.45 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 6.6 | 6.1 | 7.6 | at most 20 | loop: settling and model |
+| Logic bench, failed checks | 0 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
-| Worst setup slack, slow and fast (ns) | 0.746 |  |  | at least 0 | flow |
-| Worst hold slack, slow and fast (ns) | 0.101 |  |  | at least 0 | flow |
+| Worst setup slack, slow and fast (ns) | 0.750 |  |  | at least 0 | flow |
+| Worst hold slack, slow and fast (ns) | 0.093 |  |  | at least 0 | flow |
 | Detailed-route violations | 0 |  |  | 0 | flow |
 
 The linear model takes the measured pump slope, K_VCO, R2, C1 and C2 of the
@@ -128,73 +128,60 @@ The detectors are hand-written static tri-state detectors sized for
 matching. The detector bench (`make detectors`, outside CI) ran 100
 fixed-seed mismatch draws of the two detectors with their real loads at
 typical and gave a skew of -2.36 ps mean and 3.07 ps sigma (schematic),
-against about 34 ps sigma for the former kit flip-flops. Under the pump
-bench's mismatch samples nine of ten now meet the DNL row (five did before).
+against about 34 ps sigma for the former kit flip-flops. Each of the pump's
+switch pairs follows one nand of both detectors' gated lines, built as two
+half-width nands with swapped inputs, so both detectors see the same
+circuit, and the switch to vctrl closes before the dump switch opens. With
+that, all ten of the pump bench's mismatch samples meet the DNL row (five
+did with the kit flip-flops).
 
 The drawn pump's own configuration, signoff/pump.toml, runs the same pump
 bench around the extraction, with its DRC in both decks, LVS and its layout
-fault. The whole run of 00dd2f9 had not reached it when this README was
-written, so no figure of it is given here. Its pump bench holds the same
-circuits as the loop's pump bench, whose nominal runs gave 0.276, 0.422 and
-0.343 LSB at typical, slow and fast. In that run the loop's
-configuration ended SIGNOFF OPEN: 31 of 37 rows passed, each of the six
-that failed is on the pending list, the IDAC fault was caught, and the
-other three faults stand on the pending list. The pump's configuration
-had passed DRC, LVS and extraction, and its pump bench was still running
-when this README was written.
+fault. In the same run it ended SIGNOFF PASS: no DRC error in either deck
+(density and antenna rules not run), 317 devices and 31 ports matched in
+LVS, the layout fault failed LVS, and dnl_extracted read 0.166, 0.163 and
+0.260 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF OPEN:
+36 of 37 rows passed, the one that failed is on the pending list, and three
+of the four faults were caught.
 
-Six rows are missed and three fault catches cannot be shown, and
-signoff/pending lists each with its reason
-and CI prints that list:
+One row is missed and one fault catch cannot be shown, and
+signoff/pending lists each with its reason and CI prints that list:
 
-- The pump's charge slope is not the same at every code. Near coincidence
-  of either detector (codes 0, 1, 30 and 31) it reads 12 to 17% above code
-  16 at typical, because pulses near the reset width do not reach full swing
-  on the drawn pump's slow nodes. No R2 fits both extremes into the typical
-  row, so bandwidth_typical is missed at both (1.392 and 1.611 MHz) while
-  every corner and end stays within 1 to 2.5 MHz with at least 63 degrees.
-- The fitted skew between the detector paths is 7.8 ps at typical and
-  25.3 ps at fast on the drawn pump, against 3 ps. Split switch drivers
-  brought typical to 2.7 ps but raised the DNL to 0.481 LSB.
-- DNL is missed in one mismatch sample (0.579 LSB) and at slow and -40 C
-  (0.515 LSB, was 0.305), both with the drawn pump's skew.
-- The model missed the settling run at fast by 206%, because the loop decks
-  still ran with device bypass on. With it off, a loop bench run at fast
-  (`signoff sim signoff/goshift.toml loop --corner fast`) reads 7.0%, a
-  gain of 83.6 uA fitted to the settling run, and 1.23 ps of lock wander
-  (was 8.7).
-- In that run the logic bench's timed detector case saw the slip at code 23
-  only at fdiv3's fall and dropped the detectors 7 periods in, one more than
-  the case allows. The fdiv3 sample's second synchroniser stage now takes the
-  reference's fall, and a logic bench run on the change drops them 6 periods
-  in at code 23 and 4 at code 16 with no failed check (`signoff sim
-  signoff/goshift.toml logic`). With bandwidth_typical failing without the
-  fault, the pump half-width fault stands on the pending list.
+- The pump's charge slope is not the same at every code. At typical it
+  runs from 82.7 uA at code 16 to 89.8 uA at code 31 (9%, down from 17%).
+  With R2 picked for 1.50 MHz at the geometric mean of the two,
+  bandwidth_typical reads 1.437 and 1.554 MHz at the two ends, each outside
+  1.45 to 1.55 MHz, while every corner and end stays within 1 to 2.5 MHz
+  with at least 62.8 degrees.
+- With bandwidth_typical failing without the fault, the pump half-width
+  fault cannot show its catch and stands on the pending list.
+
+The stretch goal of 9 ps of jitter is missed at slow by 0.01 ps (9.01 ps,
+against 8.98 ps in the run of 00dd2f9, before R2 and the pump's drivers
+changed). signoff prints it as a note, and the row of 12 ps is met.
 
 The design failure notes (doc/failures.rst) record each attempt.
 
-The run times below are from the same CI run, in which up to eight benches
-shared eight cores. The loop bench ran over half its 60 minutes at typical
-and fast there, so it now has 75. The whole `.ci/run` takes well over the
-45 minutes that CI aims at, because the pump bench now runs a ring sequence
-and a slope run, and the loop bench's runs are longer with the matched
-detectors:
+The run times below are from the same run, in which up to eight benches
+shared eight cores. The whole `.ci/run` took 62 minutes, over the 45 that CI
+aims at, because the pump bench runs a ring sequence and a slope run and the
+loop bench's runs are long:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 23.3 | 18.8 | 22.1 | 50 |
-| loop | 30.4 | 29.2 | 34.3 | 75 |
-| pump, nominal and 10 mismatch samples, each | 10.4 to 14.0 | 9.6, and 10.0 at -40 C | 10.9 | 40 |
-| logic | 4.9 | | | 20 |
-| flow | 6.1 | | | 30 |
+| blocks | 18.2 | 15.3 | 18.1 | 50 |
+| loop | 31.2 | 29.2 | 34.6 | 75 |
+| pump, nominal and 10 mismatch samples, each | 7.1, and 8.2 to 10.8 | 6.6, and 6.7 at -40 C | 7.7 | 40 |
+| logic | 3.2 | | | 20 |
+| flow | 4.8 | | | 30 |
 
 The lock transient below is drawn from the loop bench's settling run at
-typical in the CI run of 00dd2f9, with the extracted pump and the linear
-model on the same step. The tuning curves are from the ring
-bench (`make curves`, schematic). The phase noise by source is drawn by
-`make datasheet` from the blocks bench's noise run at typical in the CI run
-of commit 5083f5d, with the former detectors, and was not redrawn, with the jitter of each source (model, from device noise and
-simulated sensitivities, with the extracted pump).
+typical in the same run, with the extracted pump and the linear model on the
+same step. The tuning curves are from the ring bench (`make curves`,
+schematic). The phase noise by source is drawn by `make datasheet` from the
+blocks bench's noise run at typical in the same run, with the jitter of each
+source (model, from device noise and simulated sensitivities, with the
+extracted pump).
 
 ![lock transient at typical](doc/lock_transient.png)
 
@@ -340,9 +327,10 @@ by one fdiv3 period with
 `set_max_delay -ignore_clock_latency`, and has no hold check. The flow
 times the routed block with the kit's ss 1.60 V 100 C Liberty as its slow
 corner, the nearest view to 1.71 V and 125 C, and ff 1.95 V -40 C as its
-fast one. In the CI run above it placed 1,601 cells on a 186.5 um square
-die, with the worst setup slack (0.846 ns) on pfd_en at slow and the worst
-hold slack (0.143 ns) in the fdiv counter's synchroniser at fast. The
+fast one. In the run above it placed 1,652 cells on a 187.6 um square
+die, with the worst setup slack (0.750 ns) on pfd_en at slow and the worst
+hold slack (0.093 ns) from the reference domain's reset synchroniser to the
+sequencer's timer at fast. The
 routed layout's DRC and LVS were not run.
 
 ![ctrl routed by the stock OpenROAD flow, drawn by layout/plot.py from build/flow](doc/logic_layout.png)
