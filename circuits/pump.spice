@@ -5,13 +5,6 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pump_nand2
 
-.subckt pump_nor2 vdd vss a b y wn=0.5 wp=2.5
-xp1 y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends pump_nor2
-
 .subckt pump_inv vdd vss a y wn=0.42 wp=0.84
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -48,11 +41,11 @@ xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
 * Each steering pair follows one nand of the two line gates through
 * inverters. The nand is two half-width gates with their inputs in swapped
 * order, so pfd1 and pfd2 each drive one output-side and one rail-side
-* device. A single nand slowed the units on pfd2 by its rail-side input,
-* 12 ps more at slow than at fast on the extraction. The switch to vctrl
-* turns on before the dump switch turns off, so no gap lifts su or sd at the
-* start of a pulse, whose slow settling cost a short pulse more charge than
-* a long one.
+* device. A single nand slowed the units on pfd2 by its rail-side input, a
+* skew of -10 ps at fast and -17 ps at slow on the extraction. The switch to
+* vctrl turns on before the dump switch turns off, so no gap lifts su or sd
+* at the start of a pulse, whose slow settling cost a short pulse more charge
+* than a long one.
 xupx1 vdd vss up1g up2g upx pump_nand2 wn=2 wp=2.5 $ half of the former 4/5 nand
 xupx2 vdd vss up2g up1g upx pump_nand2 wn=2 wp=2.5
 xupon vdd vss upx upon pump_inv wn=2 wp=4 $ output switch and the dump inverter

@@ -150,15 +150,6 @@ proc mim {target w l top bottom} {
 # small gates, into the n row and p row named by ::nrow and ::prow; a gate
 # can be asked for one half only
 
-proc inv {a y {halves {n p}}} {
-    if {"n" in $halves} {
-        fet $::nrow nfet 0.42 0.15 [list $y vss] $a
-    }
-    if {"p" in $halves} {
-        fet $::prow pfet 0.84 0.15 [list $y vdd] $a
-    }
-}
-
 proc driver {a y wn wp {halves {n p}}} {
     if {"n" in $halves} {
         fet $::nrow nfet $wn 0.15 [list $y vss] $a
@@ -168,15 +159,8 @@ proc driver {a y wn wp {halves {n p}}} {
     }
 }
 
-proc nand2 {a b y wn wp {halves {n p}}} {
-    if {"n" in $halves} {
-        fet $::nrow nfet $wn 0.15 [list $y $y.m] $a
-        fet $::nrow nfet $wn 0.15 [list $y.m vss] $b
-    }
-    if {"p" in $halves} {
-        fet $::prow pfet $wp 0.15 [list $y vdd] $a
-        fet $::prow pfet $wp 0.15 [list vdd $y] $b
-    }
+proc inv {a y {halves {n p}}} {
+    driver $a $y 0.42 0.84 $halves
 }
 
 # a nand with a named inner node, for two gates that share an output
@@ -191,15 +175,8 @@ proc nand2m {a b y m wn wp {halves {n p}}} {
     }
 }
 
-proc nor2 {a b y wn wp {halves {n p}}} {
-    if {"n" in $halves} {
-        fet $::nrow nfet $wn 0.15 [list $y vss] $a
-        fet $::nrow nfet $wn 0.15 [list vss $y] $b
-    }
-    if {"p" in $halves} {
-        fet $::prow pfet $wp 0.15 [list $y $y.m] $a
-        fet $::prow pfet $wp 0.15 [list $y.m vdd] $b
-    }
+proc nand2 {a b y wn wp {halves {n p}}} {
+    nand2m $a $b $y $y.m $wn $wp $halves
 }
 
 # gates in one row, halves ordered p n n p p n n p ... so that every well
