@@ -53,7 +53,7 @@ proc main {mode args} {
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
             # the jitter takes the slope at the code the loop is locked to
-            jitter_estimate $band $vlock $kvco [pump_slope_at $::lock_code] $r2 $c1 $c2
+            jitter_estimate $band $vlock $kvco [pump_slope_at $::lock_code] $r2 $c1 $c2 [lindex $offsets $::lock_code]
 
             # the short pump runs at the temperature ends serve the spur, the
             # time model and the drift, each at its end's lock voltage

@@ -7,6 +7,7 @@ ring impulse sensitivity from charge kicks at the lock point
 .csparam kick_charge={kick_charge}
 .csparam kick_count={kick_count}
 .csparam kick_spacing={kick_spacing}
+.csparam lock_voltage={vlock}
 
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
@@ -75,5 +76,19 @@ echo "isf_interval = $&interval"
 echo "isf_amplitude = $&amplitude"
 echo "isf_kicks = $&kick_count"
 echo "isf_width = $&kick_width"
+
+* tuning gain of the same ring from its period 20 mV either side of the lock
+alter @ikick[pulse] = [ 0 0 10n 1p 1p $&kick_width 4n ]
+let level = lock_voltage + 0.02
+alter vctrl dc = $&level
+tran 5p 12n 2n 5p
+meas tran span trig v(xvco.ring1) val=$&half rise=1 targ v(xvco.ring1) val=$&half rise=9
+let level = lock_voltage - 0.02
+alter vctrl dc = $&level
+tran 5p 12n 2n 5p
+meas tran span trig v(xvco.ring1) val=$&half rise=1 targ v(xvco.ring1) val=$&half rise=9
+setplot const
+let tuning = (8 / tran4.span - 8 / tran5.span) / 0.04
+echo "isf_kvco = $&tuning"
 .endc
 .end

@@ -1,7 +1,7 @@
 # jitter estimate at the lock point, from device noise and simulated sensitivities
 
-proc jitter_estimate {band vlock kvco gain r2 c1 c2} {
-    global root header netlist work vdd
+proc jitter_estimate {band vlock kvco gain r2 c1 c2 lead} {
+    global root header netlist work vdd lock_code
     set started [clock milliseconds]
     set folder [file join $work noise]
     ngspice::prepare $folder $header $netlist
@@ -19,6 +19,8 @@ proc jitter_estimate {band vlock kvco gain r2 c1 c2} {
     # 2 fC is about 1.3% of a ring node's charge swing, so the kicks stay
     # linear while the largest shift (about 5 ps) is 250 times the edge error
     append point ".param kick_charge=2f kick_count=32 kick_spacing=3\n"
+    # the pump at the lock code and the picked trim, fdiv1 at its locked lead
+    append point ".param lock_code=$lock_code lock_trim=[pump_trim] lock_lead=[format %.6e $lead]\n"
     ngspice::write_file [file join $folder operating_point.spice] $point
 
     # kicks on one thread, the short noise decks on the other

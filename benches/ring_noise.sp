@@ -44,6 +44,24 @@ hsense3 sense3 0 vhold3 1
 .control
 set sqrnoise
 set filetype=ascii
+
+* signed current gain from vctrl into each held node, at the finer points
+echo "# point gain1_a_per_v gain2_a_per_v gain3_a_per_v" > ring_gains.txt
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let level = gain1_{$index}
+  alter vhold1 dc = $&level
+  let level = gain2_{$index}
+  alter vhold2 dc = $&level
+  let level = gain3_{$index}
+  alter vhold3 dc = $&level
+  ac lin 1 1k 1k
+  let gain1 = real(v(sense1))
+  let gain2 = real(v(sense2))
+  let gain3 = real(v(sense3))
+  echo "$index $&gain1 $&gain2 $&gain3" >> ring_gains.txt
+  destroy all
+end
+
 echo "# point ring1_a ring2_a ring3_a" > ring_currents.txt
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = hold1_{$index}

@@ -20,10 +20,9 @@ REFERENCE_PERIOD = 20e-9
 OUTPUT_FREQUENCY = 1.0e9
 BAND = (10e3, 25e6)
 RING_POINTS = 16
-
-# pfd reset pulse, during which every pump unit is on both ways. The slow
-# corner's 426 ps is rounded up so that the pump share is not understated.
-RESET_WIDTH = 0.45e-9
+GAIN_POINTS = 64
+DETECTOR_LINES = ("up1", "dn1", "up2", "dn2")
+IDAC_NETS = {"pi", "nt", "bbase", "b0", "b1", "b2", "b3"}
 
 SOURCES = ("ring", "pump", "idac", "bias", "r2", "refbuf", "retimer")
 
@@ -293,50 +292,208 @@ def rms_jitter(offset, phase_density, carrier=OUTPUT_FREQUENCY):
 
 # pump, bias and edges
 
-def pump_current_noise(offset, states, sim_frequency, reference_period=REFERENCE_PERIOD,
-                       reset_width=RESET_WIDTH):
-    """Noise current density into the filter over a reference period, A^2/Hz, by device.
+def read_columns(path, names):
+    """Named columns of a wrdata file written with one time scale and its vector names."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no waveform {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as problem:
+        raise ValueError(f"not a number in {path}") from problem
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(header):
+        raise ValueError(f"{path} holds no table of {len(header)} columns")
+    columns = []
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path} has no column {name}")
+        columns.append(table[:, header.index(name.lower())])
+    return table[:, 0], columns
 
-    states holds (current, spectra) for the pumps idle, up and down both on,
-    and down alone. The down pulse is as long as the zero net charge of a
-    locked period asks. Gated white noise keeps its duty share of the power,
-    gated flicker the square of its duty share (its baseband part), and a
-    device shared by every current (bias, mirrors) is summed with the sign of
-    each state's current, so that the locked balance of IDAC and pump charge
-    cancels its flicker as it does on the chip.
+
+def lock_states(time, lines, current, period, supply, step=0.1e-12):
+    """States of the detector lines over the last reference period of a run.
+
+    A state is the levels of up1, dn1, up2 and dn2 as bits 0 to 3 of its
+    index. Returns each state's Fourier coefficients over the period (k = 0
+    up, so the first is its share of the period) and the net charge of the
+    period into the filter node.
     """
-    (idle, idle_spectra), (both, both_spectra), (down, down_spectra) = states
-    if not (idle > 0 and down < 0):
-        raise ValueError(f"pump currents {idle:g} A idle and {down:g} A down are not a source and a sink")
-    down_time = -(idle * (reference_period - reset_width) + both * reset_width) / (down - idle)
-    if not 0 < down_time < reference_period - reset_width:
-        raise ValueError(f"no locked balance: down pulse of {down_time:g} s")
-    duty = np.array([(reference_period - reset_width - down_time) / reference_period,
-                     reset_width / reference_period, down_time / reference_period])
-    direction = np.sign([idle, both, down])
-    spectra = [idle_spectra, both_spectra, down_spectra]
+    time = np.asarray(time, dtype=float)
+    if period <= 0 or time[-1] - time[0] < period:
+        raise ValueError("the lock run is shorter than one reference period")
+    count = int(round(period / step))
+    grid = time[-1] - period + step * np.arange(count)
+    state = np.zeros(count, dtype=int)
+    for bit, line in enumerate(lines):
+        line = np.asarray(line, dtype=float)
+        if line.max() < 0.9 * supply or line.min() > 0.1 * supply:
+            raise ValueError(f"detector line {DETECTOR_LINES[bit]} never switches in the lock run")
+        state += (np.interp(grid, time, line) > supply / 2).astype(int) << bit
+    coefficients = {}
+    for index in np.unique(state):
+        coefficients[int(index)] = np.fft.rfft((state == index).astype(float)) / count
+    inside = time >= time[-1] - period
+    charge = np.trapezoid(np.asarray(current)[inside], time[inside])
+    return coefficients, charge
 
+
+def state_name(index):
+    name = "_".join(line for bit, line in enumerate(DETECTOR_LINES) if (index >> bit) & 1)
+    return name or "idle"
+
+
+def folded_noise(offset, spectra, coefficients, signs, sim_frequency, rate):
+    """Noise density at offset of a source whose transfer changes with the state, A^2/Hz.
+
+    spectra[s] is the source's one-sided density in state s, held, and
+    coefficients[s] the Fourier coefficients of that state's share of each
+    period (k = 0 up). The source is one noise process weighted by
+    sign[s] sqrt(spectra[s]) in state s, so its images at offset + k rate add
+    with the coefficients:
+
+        S(f) = sum_k | sum_s c_s,k sign_s sqrt(S_s(|f - k rate|)) |^2
+
+    A source far below the rate keeps its baseband part alone, the square of
+    its duty share; white noise keeps its duty share. The images run to the
+    top of the sweep, and beyond it the density is taken flat at its top
+    value, whose remaining images are summed in closed form.
+    """
+    states = list(spectra)
+    top = sim_frequency[-1]
+    images = int((top - offset[-1]) // rate)
+    if images < 1:
+        raise ValueError(f"the noise sweep ends at {top:g} Hz, under one image of {rate:g} Hz")
+    order = np.arange(-images, images + 1)
+    frequency = np.abs(offset[None, :] - order[:, None] * rate)
+    log_grid = np.log(sim_frequency)
+    position = np.clip(np.searchsorted(log_grid, np.log(frequency)) - 1, 0, len(log_grid) - 2)
+    weight = np.clip((np.log(frequency) - log_grid[position]) / (log_grid[position + 1] - log_grid[position]), 0, 1)
+
+    def amplitude(density):
+        logarithm = np.log(np.maximum(density, 1e-60))
+        return np.exp(0.5 * (logarithm[position] * (1 - weight) + logarithm[position + 1] * weight))
+
+    total = np.zeros((len(order), len(offset)), dtype=complex)
+    floor = np.zeros(len(order), dtype=complex)
+    share = 0.0
+    for state in states:
+        c = np.asarray(coefficients[state])
+        if len(c) <= images:
+            raise ValueError("too few Fourier coefficients for the images of the sweep")
+        c = np.concatenate((np.conj(c[images:0:-1]), c[:images + 1]))
+        density = np.asarray(spectra[state], dtype=float)
+        total += signs[state] * c[:, None] * amplitude(density)
+        floor += signs[state] * c * np.sqrt(density[-1])
+        share += c[images].real * density[-1]
+    beyond = max(share - np.sum(np.abs(floor) ** 2), 0.0)
+    return np.sum(np.abs(total) ** 2, axis=0) + beyond
+
+
+def pump_current_noise(offset, states, coefficients, roles, sim_frequency, reference_period=REFERENCE_PERIOD):
+    """Noise current density into the filter over a locked period, A^2/Hz, by device.
+
+    states maps each state that occurs in lock to its current and device
+    spectra, coefficients to its Fourier coefficients over the period. Every
+    device's flicker and thermal noise are each folded by folded_noise. A
+    device on the shared chain (the bias cell and the pump's own mirrors)
+    scales every unit and the IDAC alike, so its noise takes the sign of
+    each state's net current, and the locked balance cancels its baseband
+    part as it does on the chip. The noise of a pump unit or of the IDAC
+    chain always flows one way.
+    """
+    if set(states) != set(coefficients):
+        raise ValueError("the noise states and the lock run's states differ")
+    currents = {state: current for state, (current, _) in states.items()}
+    if not any(current > 0 for current in currents.values()) or not any(current < 0 for current in currents.values()):
+        raise ValueError(f"pump currents {sorted(currents.values())} A hold no source and no sink")
+    rate = 1 / reference_period
     by_device = {}
-    for device in set().union(*spectra):
-        shared = not re.search(r"\.x(unit|idac)\d", device)
-        flicker_amplitude = np.zeros_like(offset)
-        thermal = np.zeros_like(offset)
-        for index, state in enumerate(spectra):
-            if device not in state:
-                continue
-            sign = direction[index] if shared else 1.0
-            flicker_amplitude += duty[index] * sign * np.sqrt(on_grid(sim_frequency, state[device][0], offset))
-            thermal += duty[index] * on_grid(sim_frequency, state[device][1], offset)
-        by_device[device] = flicker_amplitude ** 2 + thermal
-    return by_device, down_time
+    for device in sorted(set().union(*[spectra for _, spectra in states.values()])):
+        shared = roles[device] in ("bias", "shared")
+        signs = {state: (np.sign(current) if shared else 1.0) for state, current in currents.items()}
+        density = np.zeros_like(offset)
+        for mechanism in (0, 1):
+            spectra = {state: (parts[device][mechanism] if device in parts else np.zeros_like(sim_frequency))
+                       for state, (_, parts) in states.items()}
+            density += folded_noise(offset, spectra, coefficients, signs, sim_frequency, rate)
+        by_device[device] = density
+    return by_device
 
 
-def pump_source(device):
+# device classes from the netlist, which an extraction flattens to numbered
+# devices, so a device's nets say where it sits
+
+def subckt_nets(path, name):
+    """Each instance of one subcircuit with its nets, lower case."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no netlist {path}")
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    instances = {}
+    inside = False
+    for line in joined:
+        words = line.split("$")[0].lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if words[0].startswith(".ends"):
+            inside = False
+            continue
+        if not inside or words[0][0] not in "xmrcd":
+            continue
+        if words[0][0] == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            nets = plain[:-1]
+        else:
+            nets = words[1:5 if words[0][0] == "m" else 3]
+        instances[words[0]] = nets
+    if not instances:
+        raise ValueError(f"no subcircuit {name} in {path}")
+    return instances
+
+
+def instance_of(device, block, instances):
+    """The instance of block's subcircuit that a noise device sits in, and its nets."""
+    parts = device.split(".")
+    if len(parts) < 2 or parts[0] != block:
+        raise ValueError(f"{device} is not in {block}")
+    if parts[1] not in instances:
+        raise ValueError(f"{device} names no instance of the netlist's {block}")
+    return parts[1], instances[parts[1]]
+
+
+def pump_role(device, instances):
+    """bias, idac, unit or shared for a device of the bias cell or the pump.
+
+    The rest of the deck (the detectors and edge drivers of the lock run,
+    the filter) is the bench.
+    """
     if device.startswith("xbias."):
         return "bias"
-    if re.match(r"xpump\.(xidac\d|xtfeed|xtdiode|xbase|xbasesw|xbit\d|xidiode|xioff)", device):
+    if not device.startswith("xpump."):
+        return "bench"
+    name, nets = instance_of(device, "xpump", instances)
+    if re.match(r"xidac\d", name) or any(net in IDAC_NETS or re.match(r"xidac\d+[_/]", net) for net in nets):
         return "idac"
-    return "pump"
+    if re.match(r"xunit\d", name) or any(re.match(r"xunit\d+[_/]", net) for net in nets):
+        return "unit"
+    return "shared"
+
+
+def pump_source(role):
+    return {"bias": "bias", "idac": "idac"}.get(role, "pump")
 
 
 def edge_time_noise(offset, current, capacitance, spectra, sim_frequency,
@@ -358,20 +515,40 @@ def edge_time_noise(offset, current, capacitance, spectra, sim_frequency,
 
 # bench run
 
-def ring_points(run, supply, points=RING_POINTS):
-    """Stage voltages at evenly spaced phases of the last whole free-running cycle."""
+def ring_points(run, supply, points=RING_POINTS, gain_points=GAIN_POINTS):
+    """Stage voltages at evenly spaced phases of the last whole free-running cycle.
+
+    hold lines are the noise points, gain lines the finer set for the tuning
+    gain.
+    """
     time, (ring1, ring2, ring3) = read_waveform(pathlib.Path(run) / "isf_free.dat", 3)
     rising = crossings(time, ring1, supply / 2, "rise")
     if len(rising) < 3:
         raise ValueError("the free run has no whole cycle")
     start, period = rising[-3], rising[-2] - rising[-3]
-    moments = start + period * np.arange(points) / points
     lines = []
-    for index, moment in enumerate(moments):
-        levels = [np.interp(moment, time, node) for node in (ring1, ring2, ring3)]
-        lines.append(".csparam " + " ".join(f"hold{node + 1}_{index}={level:.6g}"
-                                            for node, level in enumerate(levels)))
+    for prefix, count in (("hold", points), ("gain", gain_points)):
+        for index in range(count):
+            moment = start + period * index / count
+            levels = [np.interp(moment, time, node) for node in (ring1, ring2, ring3)]
+            lines.append(".csparam " + " ".join(f"{prefix}{node + 1}_{index}={level:.6g}"
+                                                for node, level in enumerate(levels)))
     return "\n".join(lines) + "\n"
+
+
+def isf_tuning_gain(phases, isf, lags, gains):
+    """Tuning gain from the ISF and each node's current gain to vctrl, Hz/V.
+
+    gains[k][j] is d(current into node k)/d(vctrl) at point j of the cycle,
+    with its sign. To first order the frequency moves by the mean over the
+    cycle of sum_k ISF_k(t) di_k/dV / 2 pi.
+    """
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 2 or gains.shape[0] != len(lags) or gains.shape[1] < 8 or not np.all(np.isfinite(gains)):
+        raise ValueError("the tuning gain needs a finite gain per node at eight points or more")
+    point_phase = np.arange(gains.shape[1]) / gains.shape[1]
+    sensitivity = np.array([periodic_interpolation(phases, isf, point_phase - lag) for lag in lags])
+    return float(np.mean(np.sum(sensitivity * gains, axis=0)) / (2 * np.pi))
 
 
 def log_figures(path):
@@ -389,7 +566,7 @@ def log_figures(path):
 def ring_estimate(run, supply, offset):
     run = pathlib.Path(run)
     figures = log_figures(run / "isf.log")
-    for name in ("isf_start", "isf_interval", "isf_amplitude", "isf_kicks", "isf_width"):
+    for name in ("isf_start", "isf_interval", "isf_amplitude", "isf_kicks", "isf_width", "isf_kvco"):
         if name not in figures:
             raise ValueError(f"the kick run printed no {name}")
     time_free, free = read_waveform(run / "isf_free.dat", 3)
@@ -417,18 +594,23 @@ def ring_estimate(run, supply, offset):
     sensitivity = np.array([periodic_interpolation(phases, isf, point_phase - lag) for lag in lags])
 
     spectra = [[None] * points for _ in free]
-    control_gain = np.zeros((len(free), points))
     sim_frequency = None
     for node in range(len(free)):
         for point in range(points):
             path = run / f"ring_noise_{node + 1}_{point}.raw"
             sim_frequency, vectors = read_raw(path)
             spectra[node][point] = device_spectra(vectors, path)
-            control_gain[node, point] = np.sqrt(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
     density, by_device = ring_phase_noise(offset, sensitivity, np.sign(currents), spectra, sim_frequency)
 
-    # the same ISF and bias points give the tuning gain, a check against the ring bench
-    kvco = np.mean(np.sum(sensitivity * np.sign(currents) * control_gain, axis=0)) / (2 * np.pi)
+    # The same ISF gives the tuning gain, a check against the ring bench. The
+    # gains are signed small-signal currents at 64 points, because a node's
+    # gain changes sign inside its edges, where the ISF peaks.
+    rows = read_rows(run / "ring_gains.txt", 4)
+    gains = np.array([[float(value) for value in row[1:]] for row in rows]).T
+    kvco = isf_tuning_gain(phases, isf, lags, gains)
+    direct = figures.get("isf_kvco")
+    if direct is None or direct <= 0:
+        raise ValueError("the kick run printed no positive isf_kvco")
 
     # q_max from the node current and slope at ring1's rising crossing
     step = 1e-13
@@ -437,8 +619,45 @@ def ring_estimate(run, supply, offset):
     charge_max = capacitance * supply
     dc, rms = isf_coefficients(periodic_interpolation(phases, isf, np.arange(64) / 64) * charge_max)
     details = {"period": period, "capacitance": capacitance, "isf_dc": dc, "isf_rms": rms,
-               "kicks": len(phases), "kvco": kvco}
+               "kicks": len(phases), "kvco": kvco, "kvco_direct": direct}
     return density, by_device, details
+
+
+def pump_estimate(run, supply, offset):
+    """Pump noise by device over the locked period, with the lock run's states."""
+    run = pathlib.Path(run)
+    figures = log_figures(run / "pump_noise.log")
+    if "lock_period" not in figures:
+        raise ValueError("the pump noise run printed no lock_period")
+    period = figures["lock_period"]
+    time, columns = read_columns(run / "pump_lock.dat", [f"v({line})" for line in DETECTOR_LINES] + ["i(vhold)"])
+    coefficients, charge = lock_states(time, columns[:4], columns[4], period, supply)
+
+    rows = read_rows(run / "pump_currents.txt", 3)
+    if [int(row[0]) for row in rows] != list(range(16)):
+        raise ValueError("the pump noise run needs the 16 states of the detector lines")
+    states = {}
+    sim_frequency = None
+    for state in coefficients:
+        sim_frequency, spectra = read_spectra(run / f"pump_noise_{state}.raw")
+        states[state] = (float(rows[state][1]), spectra)
+    instances = subckt_nets(run / "cells.spice", "pump")
+    roles = {device: pump_role(device, instances)
+             for device in set().union(*[spectra for _, spectra in states.values()])}
+    by_device = pump_current_noise(offset, states, coefficients, roles, sim_frequency, period)
+
+    # the forced detector lines keep the detectors' own noise out of the pump
+    bench = sum((by_device.pop(device) for device, role in roles.items() if role == "bench"),
+                np.zeros_like(offset))
+    if np.any(bench > 1e-3 * sum(by_device.values())):
+        raise ValueError("detector noise reaches the filter node through the forced lines")
+    roles = {device: role for device, role in roles.items() if role != "bench"}
+    durations = {state: float(c[0].real) * period for state, c in coefficients.items()}
+    reset = sum(duration for state, duration in durations.items() if state & 3 == 3)
+    lock = {"durations": durations, "charge": charge, "reset": reset,
+            "currents": {state: states[state][0] for state in states},
+            "sources": {device: pump_source(role) for device, role in roles.items()}}
+    return by_device, lock
 
 
 def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
@@ -454,16 +673,9 @@ def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
     ring_free, ring_devices, details = ring_estimate(run, supply, offset)
     sources = {"ring": ring_free * oscillator_transfer(offset, *loop)}
 
-    rows = read_rows(run / "pump_currents.txt", 3)
-    states = []
-    for state, row in enumerate(rows):
-        sim_frequency, spectra = read_spectra(run / f"pump_noise_{state}.raw")
-        states.append((float(row[1]), spectra))
-    if len(states) != 3:
-        raise ValueError("the pump noise run needs three states")
-    pump_devices, down_time = pump_current_noise(offset, states, sim_frequency)
+    pump_devices, lock = pump_estimate(run, supply, offset)
     for name in ("pump", "idac", "bias"):
-        current = sum((density for device, density in pump_devices.items() if pump_source(device) == name),
+        current = sum((density for device, density in pump_devices.items() if lock["sources"][device] == name),
                       np.zeros_like(offset))
         sources[name] = current * pump_transfer(offset, *loop)
 
@@ -483,23 +695,34 @@ def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
             raise ValueError(f"no {path} stages in edge_points.txt")
         sources[path] = (2 * np.pi * OUTPUT_FREQUENCY) ** 2 * edges[path] * reference_transfer(offset, *loop)
 
-    details["down_time"] = down_time
+    details["lock"] = lock
     return offset, sources, ring_free, ring_devices, details
 
 
-def ring_groups(ring_devices):
+def ring_group(device, instances):
+    """starve, stage, control or loads for a device of the ring deck.
+
+    A stage device joins a ring node to a tail, a starve device feeds a tail,
+    and the rest of the ring is its control and band switches. The nets keep
+    their schematic names through extraction.
+    """
+    if not device.startswith("xvco."):
+        return "loads"
+    _, nets = instance_of(device, "xvco", instances)
+    tail = any(re.fullmatch(r"(.*[_/])?[pn]tail\d", net) for net in nets)
+    ring = any(re.fullmatch(r"(.*[_/])?ring\d", net) for net in nets)
+    if tail and ring:
+        return "stage"
+    if tail:
+        return "starve"
+    return "control"
+
+
+def ring_groups(ring_devices, instances):
     """Ring device noise lumped by the part of the stage it sits in."""
     groups = {}
     for device, density in ring_devices.items():
-        name = device.split(".")[1] if device.startswith("xvco.") else ""
-        if re.fullmatch(r"x[pn]s\d", name):
-            group = "starve"
-        elif re.fullmatch(r"x[pn]i\d", name):
-            group = "stage"
-        elif device.startswith("xvco."):
-            group = "control"
-        else:
-            group = "loads"
+        group = ring_group(device, instances)
         groups[group] = groups.get(group, 0) + density
     return groups
 
@@ -532,6 +755,7 @@ def main(arguments=None):
             return 0
         offset, sources, ring_free, ring_devices, details = estimate(
             options.run, options.icp, options.kvco, options.r2, options.c1, options.c2, options.supply)
+        groups = ring_groups(ring_devices, subckt_nets(pathlib.Path(options.run) / "cells.spice", "vco"))
     except (OSError, ValueError) as problem:
         print(f"noise: {problem}", file=sys.stderr)
         return 1
@@ -540,8 +764,7 @@ def main(arguments=None):
     jitter_s = rms_jitter(offset, total)
     variance = {name: np.trapezoid(density, offset) for name, density in sources.items()}
     at_1mhz = float(np.exp(np.interp(np.log(1e6), np.log(offset), np.log(ring_free))))
-    print(f"noise: estimate from device noise and simulated sensitivities, "
-          f"model with the schematic's noise, run {options.run}")
+    print(f"noise: estimate from device noise and simulated sensitivities, run {options.run}")
     print(f"jitter_ps = {jitter_s * 1e12:.4f}")
     for name in SOURCES:
         print(f"jitter_share_{name}_pct = {100 * variance[name] / sum(variance.values()):.3f}")
@@ -550,11 +773,17 @@ def main(arguments=None):
     print(f"ring_isf_dc = {details['isf_dc']:.4f}")
     print(f"ring_node_ff = {details['capacitance'] * 1e15:.2f}")
     print(f"ring_kvco_isf_mhz_per_v = {details['kvco'] / 1e6:.1f}")
+    print(f"ring_kvco_kick_deck_mhz_per_v = {details['kvco_direct'] / 1e6:.1f}")
+    print(f"ring_kvco_bench_mhz_per_v = {options.kvco / 1e6:.1f}")
+    print(f"ring_kvco_isf_ratio = {details['kvco'] / options.kvco:.4f}")
     print(f"ring_kicks = {details['kicks']}")
-    print(f"pump_down_ps = {details['down_time'] * 1e12:.1f}")
+    lock = details["lock"]
+    print(f"pump_reset_ps = {lock['reset'] * 1e12:.1f}")
+    print(f"pump_lock_charge_fc = {lock['charge'] * 1e15:.2f}")
+    for state, duration in sorted(lock["durations"].items()):
+        print(f"pump_state_{state_name(state)}_ps = {duration * 1e12:.1f}")
 
     # ring power spent three ways, each against the same loop
-    groups = ring_groups(ring_devices)
     others = total - sources["ring"]
     shaping = oscillator_transfer(offset, options.icp, options.kvco, options.r2, options.c1, options.c2)
     cases = {

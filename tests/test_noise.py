@@ -18,11 +18,11 @@ def test_raw_file_gives_each_device_flicker_and_thermal():
     assert list(frequency) == [1e3, 1e6]
     assert sorted(spectra) == ["xa.msky130_fd_pr__nfet_01v8", "xb.x0.rbody"]
     flicker, thermal = spectra["xa.msky130_fd_pr__nfet_01v8"]
-    assert flicker == pytest.approx([4e-20, 0.04e-20])
-    assert thermal == pytest.approx([1e-20, 1e-20])
+    assert flicker == pytest.approx([4e-20, 0.04e-20], rel=1e-6, abs=0)
+    assert thermal == pytest.approx([1e-20, 1e-20], rel=1e-6, abs=0)
     flicker, thermal = spectra["xb.x0.rbody"]
-    assert flicker == pytest.approx([0, 0])
-    assert thermal == pytest.approx([2e-21, 2e-21])
+    assert flicker == pytest.approx([0, 0], abs=1e-30)
+    assert thermal == pytest.approx([2e-21, 2e-21], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -100,7 +100,7 @@ def test_kicks_recover_a_known_sensitivity():
 
     time, free, kicked, kicks, charge, expected_phases = synthetic_kicks(sensitivity)
     phases, measured, period = noise.kick_sensitivity(time, free, time, kicked, kicks, charge, 0.0)
-    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert period == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert phases == pytest.approx(expected_phases, abs=1e-6)
     assert measured == pytest.approx(sensitivity(expected_phases), rel=0.02, abs=2e11)
 
@@ -153,7 +153,7 @@ def test_shared_bias_noise_adds_coherently_with_the_node_current():
     spectra = [[{"bias": (flicker, np.zeros(1))} for _ in phase] for _ in range(2)]
     density, _ = noise.ring_phase_noise(offset, isf, signs, spectra, offset)
     amplitude = 2 * np.mean(np.abs(np.cos(2 * np.pi * phase))) * np.sqrt(flicker)
-    assert density == pytest.approx(amplitude ** 2 / (2 * np.pi * offset) ** 2)
+    assert density == pytest.approx(amplitude ** 2 / (2 * np.pi * offset) ** 2, rel=1e-6, abs=0)
 
     local = [[{"stage": (flicker, np.zeros(1))} for _ in phase], [{} for _ in phase]]
     alone, _ = noise.ring_phase_noise(offset, isf, signs, local, offset)
@@ -173,27 +173,240 @@ def test_transfers_at_their_limits():
     assert in_band == pytest.approx((2 * np.pi * 20 / LOOP["icp"]) ** 2, rel=0.02)
 
 
-def test_pump_noise_by_duty():
-    offset = np.array([1e6])
-    white = {"xpump.xidac0.xsrc": (np.zeros(1), np.array([4e-24]))}
-    states = [(1e-6, white), (0.9e-6, white), (-99e-6, white)]
-    by_device, down_time = noise.pump_current_noise(offset, states, offset)
-    assert down_time == pytest.approx((1e-6 * (20e-9 - 0.45e-9) + 0.9e-6 * 0.45e-9) / 100e-6)
-    assert by_device["xpump.xidac0.xsrc"] == pytest.approx([4e-24])
+# pump at the lock point
 
-    # a shared device scales every current, so its flicker cancels in lock
-    shared = {"xbias.xm1": (np.array([1e-22]), np.zeros(1))}
-    scaled = [(current, {"xbias.xm1": (np.array([1e-22 * (current / 1e-6) ** 2]), np.zeros(1))})
-              for current, _ in states]
-    by_device, _ = noise.pump_current_noise(offset, scaled, offset)
-    assert by_device["xbias.xm1"][0] < 1e-3 * shared["xbias.xm1"][0][0]
+def lock_run(edges, period=20e-9, supply=1.8, step=1e-12):
+    """Detector lines with their rising and falling edges in ns, 20 ps ramps, over two periods."""
+    time = np.arange(0, 2 * period, step)
+    lines = []
+    for rise, fall in edges:
+        line = np.zeros_like(time)
+        for start in (0.0, period):
+            line += np.clip((time - start - rise * 1e-9) / 20e-12, 0, 1)
+            line -= np.clip((time - start - fall * 1e-9) / 20e-12, 0, 1)
+        lines.append(supply * line)
+    return time, lines
+
+
+# up1, dn1, up2, dn2 at code 19: fdiv1 0.6 ns early, pfd1 reset 0.37 ns
+# after the reference, fdiv2 0.4 ns late and its reset 0.37 ns after that
+LOCK_EDGES = [(10.0, 10.37), (9.4, 10.37), (10.0, 10.77), (10.4, 10.77)]
+
+
+def test_lock_states_and_their_durations():
+    time, lines = lock_run(LOCK_EDGES)
+    current = np.where((time % 20e-9 > 9.4e-9) & (time % 20e-9 < 10.0e-9), -10e-6, 0.3e-6)
+    coefficients, charge = noise.lock_states(time, lines, current, 20e-9, 1.8)
+    durations = {state: c[0].real * 20e-9 for state, c in coefficients.items()}
+    expected = {0b0010: 0.6e-9, 0b0111: 0.37e-9, 0b0100: 0.03e-9, 0b1100: 0.37e-9}
+    expected[0] = 20e-9 - sum(expected.values())
+    assert sorted(durations) == sorted(expected)
+    for state, duration in expected.items():
+        assert durations[state] == pytest.approx(duration, abs=1e-12)
+    assert charge == pytest.approx(-10e-6 * 0.6e-9 + 0.3e-6 * 19.4e-9, rel=0.01, abs=0)
+    assert noise.state_name(0b0111) == "up1_dn1_up2"
+    assert noise.state_name(0) == "idle"
+
+
+def test_lock_states_see_a_swapped_detector():
+    time, lines = lock_run(LOCK_EDGES)
+    coefficients, _ = noise.lock_states(time, [lines[1], lines[0], lines[2], lines[3]], np.zeros_like(time),
+                                        20e-9, 1.8)
+    assert 0b0001 in coefficients and 0b0010 not in coefficients
+
+
+def test_lock_run_with_a_dead_line_fails():
+    time, lines = lock_run(LOCK_EDGES)
+    lines[3] = np.zeros_like(time)
+    with pytest.raises(ValueError, match="dn2 never switches"):
+        noise.lock_states(time, lines, np.zeros_like(time), 20e-9, 1.8)
+    with pytest.raises(ValueError, match="shorter"):
+        noise.lock_states(time[:1000], [line[:1000] for line in lines], np.zeros(1000), 20e-9, 1.8)
+
+
+def test_lock_waveform_columns(tmp_path):
+    path = tmp_path / "pump_lock.dat"
+    rows = "\n".join(f"{index * 1e-12:.6e} {index % 2} 0 1 0 {index * 1e-6:.6e}" for index in range(20))
+    path.write_text("time v(up1) v(dn1) v(up2) v(dn2) i(vhold)\n" + rows + "\n")
+    time, (up1, current) = noise.read_columns(path, ["v(up1)", "i(vhold)"])
+    assert time[3] == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert list(up1[:3]) == [0, 1, 0]
+    assert current[2] == pytest.approx(2e-6, rel=1e-6, abs=0)
+    with pytest.raises(ValueError, match="no column"):
+        noise.read_columns(path, ["v(up3)"])
+    path.write_text(path.read_text().replace("1.000000e-12", "one", 1))
+    with pytest.raises(ValueError, match="not a number"):
+        noise.read_columns(path, ["v(up1)"])
+    with pytest.raises(OSError):
+        noise.read_columns(tmp_path / "none.dat", ["v(up1)"])
+
+
+def gating(duty, period=20e-9, count=200000):
+    """Fourier coefficients of one pulse of the given duty at the start of each period."""
+    pulse = (np.arange(count) < duty * count).astype(float)
+    return np.fft.rfft(pulse) / count
+
+
+SWEEP = np.geomspace(1e3, 10e9, 300)
+
+
+def test_white_noise_keeps_its_duty_share():
+    offset = np.array([1e5, 1e6, 1e7])
+    density = noise.folded_noise(offset, {0: np.full_like(SWEEP, 4e-24)}, {0: gating(0.05)}, {0: 1.0},
+                                 SWEEP, 50e6)
+    assert density == pytest.approx(0.05 * 4e-24, rel=0.01, abs=0)
+
+
+def test_band_limited_noise_keeps_the_square_of_its_duty():
+    offset = np.array([1e4, 1e5])
+    # a 100 kHz bias pole, far under the 50 MHz rate
+    spectrum = 4e-24 / (1 + (SWEEP / 1e5) ** 2)
+    density = noise.folded_noise(offset, {0: spectrum}, {0: gating(0.05)}, {0: 1.0}, SWEEP, 50e6)
+    expected = 0.05 ** 2 * 4e-24 / (1 + (offset / 1e5) ** 2)
+    assert density == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_band_limited_noise_of_opposite_currents_cancels():
+    offset = np.array([1e5])
+    spectrum = 4e-24 / (1 + (SWEEP / 1e5) ** 2)
+    # a quarter of the period at one current and the rest at a third of it the other way
+    quarter = gating(0.25)
+    rest = gating(1.0) - quarter
+    spectra = {0: spectrum, 1: spectrum / 9}
+    coefficients = {0: quarter, 1: rest}
+    opposite = noise.folded_noise(offset, spectra, coefficients, {0: 1.0, 1: -1.0}, SWEEP, 50e6)
+    alike = noise.folded_noise(offset, spectra, coefficients, {0: 1.0, 1: 1.0}, SWEEP, 50e6)
+    assert opposite[0] < 1e-3 * alike[0]
+    assert alike[0] == pytest.approx(0.5 ** 2 * 4e-24 / 2, rel=0.01, abs=0)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(ValueError, match="image"):
+        noise.folded_noise(np.array([1e6]), {0: np.ones(3)}, {0: gating(0.5)}, {0: 1.0},
+                           np.array([1e3, 1e6, 30e6]), 50e6)
+
+
+def test_pump_noise_signs_by_role():
+    offset = np.array([1e5])
+    coefficients = {0: gating(1.0) - gating(0.25), 1: gating(0.25)}
+    currents = {0: 1e-6, 1: -3e-6}
+
+    def scaled(current):
+        return (4e-22 * (current / 1e-6) ** 2 / (1 + (SWEEP / 1e5) ** 2), np.zeros_like(SWEEP))
+
+    states = {state: (current, {"xpump.xref.m0": scaled(current), "xpump.xunit0.xpsrc.m0": scaled(current)})
+              for state, current in currents.items()}
+    roles = {"xpump.xref.m0": "shared", "xpump.xunit0.xpsrc.m0": "unit"}
+    by_device = noise.pump_current_noise(offset, states, coefficients, roles, SWEEP)
+    # the shared mirror scales both currents, whose charges cancel in lock
+    assert by_device["xpump.xref.m0"][0] < 1e-3 * by_device["xpump.xunit0.xpsrc.m0"][0]
+    assert by_device["xpump.xunit0.xpsrc.m0"][0] == pytest.approx(1.5 ** 2 * 4e-22 / 2, rel=0.01, abs=0)
 
 
 def test_pump_without_a_sink_fails():
-    spectra = {"xpump.xunit0.xnsrc": (np.zeros(1), np.ones(1))}
-    with pytest.raises(ValueError, match="not a source and a sink"):
-        noise.pump_current_noise(np.array([1e6]), [(1e-6, spectra), (1e-6, spectra), (1e-6, spectra)],
-                                 np.array([1e6]))
+    spectra = {"xpump.xunit0.xnsrc": (np.zeros_like(SWEEP), np.ones_like(SWEEP))}
+    states = {0: (1e-6, spectra), 1: (2e-6, spectra)}
+    coefficients = {0: gating(0.5), 1: gating(1.0) - gating(0.5)}
+    with pytest.raises(ValueError, match="no source and no sink"):
+        noise.pump_current_noise(np.array([1e6]), states, coefficients,
+                                 {"xpump.xunit0.xnsrc": "unit"}, SWEEP)
+    with pytest.raises(ValueError, match="states differ"):
+        noise.pump_current_noise(np.array([1e6]), states, {0: gating(1.0)}, {"xpump.xunit0.xnsrc": "unit"}, SWEEP)
+
+
+# device classes
+
+ROOT = pathlib.Path(__file__).parent.parent
+
+
+@pytest.mark.parametrize("device, role", [
+    ("xpump.x1.msky130_fd_pr__nfet_01v8", "idac"),
+    ("xpump.x19.msky130_fd_pr__nfet_01v8", "idac"),
+    ("xpump.x80.msky130_fd_pr__pfet_01v8", "idac"),
+    ("xpump.x20.msky130_fd_pr__pfet_01v8", "unit"),
+    ("xpump.x17.msky130_fd_pr__pfet_01v8", "unit"),
+    ("xpump.x29.x0.rbody", "shared"),
+    ("xpump.x96.msky130_fd_pr__nfet_01v8", "shared"),
+    ("xpump.x336.msky130_fd_pr__nfet_01v8_lvt", "shared"),
+    ("xbias.xm1.msky130_fd_pr__nfet_01v8", "bias"),
+    ("xpfd1.xdn.xap1.msky130_fd_pr__pfet_01v8", "bench"),
+    ("xfilter.xr2.rhead", "bench"),
+])
+def test_extracted_pump_devices_by_their_nets(device, role):
+    instances = noise.subckt_nets(CASES / "noise_pump_extracted.spice", "pump")
+    assert noise.pump_role(device, instances) == role
+
+
+@pytest.mark.parametrize("device, role", [
+    ("xpump.xidac3.xsrc.msky130_fd_pr__pfet_01v8", "idac"),
+    ("xpump.xtdiode.msky130_fd_pr__nfet_01v8", "idac"),
+    ("xpump.xbit2sw.msky130_fd_pr__nfet_01v8", "idac"),
+    ("xpump.xunit2.xpsrc.msky130_fd_pr__pfet_01v8", "unit"),
+    ("xpump.xref.msky130_fd_pr__nfet_01v8", "shared"),
+    ("xpump.xtail.msky130_fd_pr__nfet_01v8", "shared"),
+])
+def test_schematic_pump_devices(device, role):
+    instances = noise.subckt_nets(ROOT / "circuits" / "pump.spice", "pump")
+    assert noise.pump_role(device, instances) == role
+
+
+def test_unknown_pump_device_fails():
+    instances = noise.subckt_nets(CASES / "noise_pump_extracted.spice", "pump")
+    with pytest.raises(ValueError, match="no instance"):
+        noise.pump_role("xpump.x9999.msky130_fd_pr__nfet_01v8", instances)
+    with pytest.raises(ValueError, match="no subcircuit"):
+        noise.subckt_nets(CASES / "noise_pump_extracted.spice", "vco")
+    with pytest.raises(OSError):
+        noise.subckt_nets(CASES / "no_such_netlist.spice", "pump")
+
+
+@pytest.mark.parametrize("path, devices", [
+    (CASES / "noise_vco_extracted.spice", {
+        "xvco.x0.msky130_fd_pr__pfet_01v8_lvt": "starve",
+        "xvco.x1.msky130_fd_pr__pfet_01v8": "stage",
+        "xvco.x2.msky130_fd_pr__nfet_01v8": "stage",
+        "xvco.x3.msky130_fd_pr__nfet_01v8_lvt": "starve",
+        "xvco.x4.msky130_fd_pr__nfet_01v8_lvt": "control",
+        "xvco.x5.msky130_fd_pr__nfet_01v8": "control",
+        "xvco.x6.x0.rbody": "control",
+        "xbufn.msky130_fd_pr__nfet_01v8": "loads"}),
+    (ROOT / "circuits" / "vco.spice", {
+        "xvco.xps2.msky130_fd_pr__pfet_01v8_lvt": "starve",
+        "xvco.xni3.msky130_fd_pr__nfet_01v8": "stage",
+        "xvco.xtune.msky130_fd_pr__nfet_01v8_lvt": "control"}),
+])
+def test_ring_devices_by_their_nets(path, devices):
+    instances = noise.subckt_nets(path, "vco")
+    for device, group in devices.items():
+        assert noise.ring_group(device, instances) == group
+    groups = noise.ring_groups({device: np.ones(1) for device in devices}, instances)
+    assert sum(group[0] for group in groups.values()) == len(devices)
+
+
+# tuning gain from the ISF
+
+def test_tuning_gain_of_a_known_isf():
+    phases = np.arange(32) / 32
+    isf = 1e13 * (1 + np.cos(2 * np.pi * phases))
+    lags = [0.0, 1 / 3, 2 / 3]
+    gains = np.full((3, 64), 2e-4)
+    expected = 3 * 1e13 * 2e-4 / (2 * np.pi)
+    assert noise.isf_tuning_gain(phases, isf, lags, gains) == pytest.approx(expected, rel=1e-6)
+
+    # a gain that follows the ISF's sign: mean of |cos| over the cycle
+    isf = 1e13 * np.cos(2 * np.pi * phases)
+    point = np.arange(64) / 64
+    gains = np.array([2e-4 * np.sign(np.cos(2 * np.pi * (point - lag))) for lag in lags])
+    expected = 3 * 1e13 * 2e-4 * (2 / np.pi) / (2 * np.pi)
+    assert noise.isf_tuning_gain(phases, isf, lags, gains) == pytest.approx(expected, rel=0.01)
+    assert noise.isf_tuning_gain(phases, isf, lags, -gains) == pytest.approx(-expected, rel=0.01)
+
+
+def test_tuning_gain_without_enough_points_fails():
+    with pytest.raises(ValueError):
+        noise.isf_tuning_gain(np.arange(4) / 4, np.ones(4), [0, 0.5], np.ones((2, 4)))
+    with pytest.raises(ValueError):
+        noise.isf_tuning_gain(np.arange(4) / 4, np.ones(4), [0, 0.5], np.full((2, 16), np.nan))
 
 
 def test_edge_noise_of_a_white_stage():
@@ -202,7 +415,7 @@ def test_edge_noise_of_a_white_stage():
     current, capacitance = 500e-6, 20e-15
     delay = capacitance * 0.9 / current
     expected = 1e-23 * delay / (current ** 2 * 50e6)
-    assert noise.edge_time_noise(offset, -current, capacitance, spectra, offset, 1.8) == pytest.approx([expected])
+    assert noise.edge_time_noise(offset, -current, capacitance, spectra, offset, 1.8) == pytest.approx([expected], rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         noise.edge_time_noise(offset, 0.0, capacitance, spectra, offset, 1.8)
 
