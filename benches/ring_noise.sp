@@ -77,7 +77,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "$index $&current1 $&current2 $&current3" >> ring_currents.txt
   destroy all
   foreach node 1 2 3
-    noise v(sense{$node}) vctrl dec 4 1k 100meg 1
+    noise v(sense{$node}) vctrl dec 4 1k 10g 1
     setplot noise1
     write ring_noise_{$node}_{$index}.raw
     destroy all

@@ -23,6 +23,7 @@ RING_POINTS = 16
 GAIN_POINTS = 64
 DETECTOR_LINES = ("up1", "dn1", "up2", "dn2")
 IDAC_NETS = {"pi", "nt", "bbase", "b0", "b1", "b2", "b3"}
+FOLLOWER_NETS = {"dump", "tail", "ntail", "mirror"}
 
 SOURCES = ("ring", "pump", "idac", "bias", "r2", "refbuf", "retimer")
 
@@ -193,56 +194,58 @@ def isf_coefficients(isf):
 
 # ring phase noise
 
-def ring_phase_noise(offset, sensitivity, signs, spectra, sim_frequency):
+def ring_phase_noise(offset, isf, signs, spectra, sim_frequency, carrier):
     """Free-running phase noise density S_phi(f), rad^2/Hz, one-sided.
 
-    sensitivity[k][j] is node k's ISF over q_max at phase point j (rad/C),
-    signs[k][j] the direction of node k's current there, and spectra[k][j]
-    maps each device to its flicker and thermal current density into node k.
+    isf[k] is node k's ISF over q_max (rad/C), sampled evenly over one
+    cycle with a whole number of samples for each bias point. signs[k][j] is
+    the direction of node k's current at bias point j, and spectra[k][j]
+    maps each device to its flicker and thermal current density into node k
+    there. Bias point j stands for the slot of the cycle around it.
 
-    For each device the effective ISF is Gamma_eff = sum_k Gamma_k alpha_k
-    (Hajimiri's noise modulating function alpha from the bias points), and
-
-        S_phi(f) = [ mean(Gamma_eff,1/f)^2 + mean(Gamma_eff,th^2) ] / (q_max^2 (2 pi f)^2)
-
-    where flicker reaches the phase through the ISF's mean (c0) alone and
-    white noise through its rms. A device whose noise reaches several nodes
-    (the bias of the starved stages) moves every node the same way, so its
-    current takes the sign of the node current and all its noise counts as
-    baseband, since the bias lines carry none at the carrier.
+    A device's noise is one process whose current into node k in slot j is
+    its density there, so the phase moves at sum_k Gamma_k(t) i_k(t) and
+    folded_noise sums the images at multiples of the carrier. Flicker then
+    reaches the phase through the ISF's mean (c0) and white noise through
+    its rms, after Hajimiri, while noise band-limited under the carrier (the
+    shared bias of the starved stages) keeps its baseband part. A device
+    whose noise reaches several nodes moves every node the same way, so its
+    current takes the sign of the node current.
     """
-    sensitivity = np.asarray(sensitivity, dtype=float)
-    nodes, points = sensitivity.shape
+    isf = np.asarray(isf, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    nodes, samples = isf.shape
+    points = signs.shape[1]
+    if samples % points:
+        raise ValueError("the ISF needs a whole number of samples for each bias point")
+    width = samples // points
+    slot = (np.arange(samples) + width // 2) // width % points
+    weights = {}
+    for node in range(nodes):
+        for point in range(points):
+            weights[(node, point)] = np.where(slot == point, isf[node], 0.0)
+    plan = fold_plan(weights)
+
     devices = sorted(set().union(*[set(spectra[node][point]) for node in range(nodes)
                                    for point in range(points)]))
-    flicker_total = np.zeros_like(offset)
-    thermal_total = np.zeros_like(offset)
+    empty = np.zeros_like(sim_frequency)
+    total = np.zeros_like(offset)
     by_device = {}
     for device in devices:
-        flicker = np.zeros((nodes, points, len(offset)))
-        thermal = np.zeros((nodes, points, len(offset)))
-        for node in range(nodes):
-            for point in range(points):
-                if device in spectra[node][point]:
-                    parts = spectra[node][point][device]
-                    flicker[node, point] = on_grid(sim_frequency, parts[0], offset)
-                    thermal[node, point] = on_grid(sim_frequency, parts[1], offset)
-        reach = np.max(flicker + thermal, axis=(1, 2))
-        shared = np.count_nonzero(reach > 1e-2 * reach.max()) > 1 if reach.max() > 0 else False
-        direction = np.asarray(signs, dtype=float) if shared else np.ones((nodes, points))
-        weight = (sensitivity * direction)[:, :, None]
-
-        flicker_amplitude = np.mean(np.sum(weight * np.sqrt(flicker), axis=0), axis=0)
-        if shared:
-            thermal_power = np.mean(np.sum(weight * np.sqrt(thermal), axis=0), axis=0) ** 2
-        else:
-            thermal_power = np.mean(np.sum(weight ** 2 * thermal, axis=0), axis=0)
-        device_flicker = flicker_amplitude ** 2 / (2 * np.pi * offset) ** 2
-        device_thermal = thermal_power / (2 * np.pi * offset) ** 2
-        flicker_total += device_flicker
-        thermal_total += device_thermal
-        by_device[device] = device_flicker + device_thermal
-    return flicker_total + thermal_total, by_device
+        parts = {(node, point): spectra[node][point].get(device, (empty, empty))
+                 for node in range(nodes) for point in range(points)}
+        reach = np.array([max(np.max(parts[(node, point)][0] + parts[(node, point)][1]) for point in range(points))
+                          for node in range(nodes)])
+        shared = reach.max() > 0 and np.count_nonzero(reach > 1e-2 * reach.max()) > 1
+        direction = {(node, point): (signs[node, point] if shared else 1.0)
+                     for node in range(nodes) for point in range(points)}
+        rate = np.zeros_like(offset)
+        for mechanism in (0, 1):
+            densities = {key: value[mechanism] for key, value in parts.items()}
+            rate += folded_noise(offset, densities, plan, direction, sim_frequency, carrier)
+        by_device[device] = rate / (2 * np.pi * offset) ** 2
+        total += by_device[device]
+    return total, by_device
 
 
 def single_sideband_dbc(phase_density):
@@ -319,9 +322,8 @@ def lock_states(time, lines, current, period, supply, step=0.1e-12):
     """States of the detector lines over the last reference period of a run.
 
     A state is the levels of up1, dn1, up2 and dn2 as bits 0 to 3 of its
-    index. Returns each state's Fourier coefficients over the period (k = 0
-    up, so the first is its share of the period) and the net charge of the
-    period into the filter node.
+    index. Returns the fold plan of the states' indicators over the period
+    and the net charge of the period into the filter node.
     """
     time = np.asarray(time, dtype=float)
     if period <= 0 or time[-1] - time[0] < period:
@@ -334,12 +336,10 @@ def lock_states(time, lines, current, period, supply, step=0.1e-12):
         if line.max() < 0.9 * supply or line.min() > 0.1 * supply:
             raise ValueError(f"detector line {DETECTOR_LINES[bit]} never switches in the lock run")
         state += (np.interp(grid, time, line) > supply / 2).astype(int) << bit
-    coefficients = {}
-    for index in np.unique(state):
-        coefficients[int(index)] = np.fft.rfft((state == index).astype(float)) / count
+    plan = fold_plan({int(index): (state == index).astype(float) for index in np.unique(state)})
     inside = time >= time[-1] - period
     charge = np.trapezoid(np.asarray(current)[inside], time[inside])
-    return coefficients, charge
+    return plan, charge
 
 
 def state_name(index):
@@ -347,29 +347,41 @@ def state_name(index):
     return name or "idle"
 
 
-def folded_noise(offset, spectra, coefficients, signs, sim_frequency, rate):
-    """Noise density at offset of a source whose transfer changes with the state, A^2/Hz.
+def fold_plan(weights):
+    """Fourier coefficients (k = 0 up) and mean products of weights sampled evenly over one period."""
+    states = list(weights)
+    matrix = np.array([np.asarray(weights[state], dtype=float) for state in states])
+    if matrix.ndim != 2 or matrix.shape[1] < 4 or not np.all(np.isfinite(matrix)):
+        raise ValueError("fold weights must be finite samples of equal length")
+    count = matrix.shape[1]
+    coefficients = np.fft.rfft(matrix, axis=1) / count
+    return {"states": states, "coefficients": dict(zip(states, coefficients)),
+            "gram": matrix @ matrix.T / count}
 
-    spectra[s] is the source's one-sided density in state s, held, and
-    coefficients[s] the Fourier coefficients of that state's share of each
-    period (k = 0 up). The source is one noise process weighted by
-    sign[s] sqrt(spectra[s]) in state s, so its images at offset + k rate add
-    with the coefficients:
+
+def folded_noise(offset, spectra, plan, signs, sim_frequency, rate):
+    """Density at offset of one noise source seen through periodic weights.
+
+    spectra[s] is the source's one-sided density held in state s, and the
+    plan holds the weight w_s(t) of each state over a period of the rate
+    (a state's indicator, or an ISF on its slot of the cycle). The source is
+    one process, weighted by sign[s] sqrt(spectra[s]) in state s, so its
+    images at offset + k rate add with the weights' coefficients:
 
         S(f) = sum_k | sum_s c_s,k sign_s sqrt(S_s(|f - k rate|)) |^2
 
     A source far below the rate keeps its baseband part alone, the square of
-    its duty share; white noise keeps its duty share. The images run to the
-    top of the sweep, and beyond it the density is taken flat at its top
-    value, whose remaining images are summed in closed form.
+    the mean weight, and white noise the mean square weight. The images run
+    to the top of the sweep, and beyond it the density is taken flat at its
+    top value, whose remaining images are summed in closed form.
     """
-    states = list(spectra)
+    states = plan["states"]
     top = sim_frequency[-1]
     images = int((top - offset[-1]) // rate)
     if images < 1:
         raise ValueError(f"the noise sweep ends at {top:g} Hz, under one image of {rate:g} Hz")
     order = np.arange(-images, images + 1)
-    frequency = np.abs(offset[None, :] - order[:, None] * rate)
+    frequency = np.maximum(np.abs(offset[None, :] - order[:, None] * rate), sim_frequency[0])
     log_grid = np.log(sim_frequency)
     position = np.clip(np.searchsorted(log_grid, np.log(frequency)) - 1, 0, len(log_grid) - 2)
     weight = np.clip((np.log(frequency) - log_grid[position]) / (log_grid[position + 1] - log_grid[position]), 0, 1)
@@ -380,33 +392,35 @@ def folded_noise(offset, spectra, coefficients, signs, sim_frequency, rate):
 
     total = np.zeros((len(order), len(offset)), dtype=complex)
     floor = np.zeros(len(order), dtype=complex)
-    share = 0.0
-    for state in states:
-        c = np.asarray(coefficients[state])
+    levels = np.zeros(len(states))
+    for index, state in enumerate(states):
+        c = plan["coefficients"][state]
         if len(c) <= images:
             raise ValueError("too few Fourier coefficients for the images of the sweep")
         c = np.concatenate((np.conj(c[images:0:-1]), c[:images + 1]))
         density = np.asarray(spectra[state], dtype=float)
         total += signs[state] * c[:, None] * amplitude(density)
-        floor += signs[state] * c * np.sqrt(density[-1])
-        share += c[images].real * density[-1]
-    beyond = max(share - np.sum(np.abs(floor) ** 2), 0.0)
+        levels[index] = signs[state] * np.sqrt(density[-1])
+        floor += c * levels[index]
+    beyond = max(levels @ plan["gram"] @ levels - np.sum(np.abs(floor) ** 2), 0.0)
     return np.sum(np.abs(total) ** 2, axis=0) + beyond
 
 
-def pump_current_noise(offset, states, coefficients, roles, sim_frequency, reference_period=REFERENCE_PERIOD):
+def pump_current_noise(offset, states, plan, roles, sim_frequency, reference_period=REFERENCE_PERIOD):
     """Noise current density into the filter over a locked period, A^2/Hz, by device.
 
     states maps each state that occurs in lock to its current and device
-    spectra, coefficients to its Fourier coefficients over the period. Every
+    spectra, and the plan holds the states' indicators over the period. Every
     device's flicker and thermal noise are each folded by folded_noise. A
     device on the shared chain (the bias cell and the pump's own mirrors)
     scales every unit and the IDAC alike, so its noise takes the sign of
     each state's net current, and the locked balance cancels its baseband
-    part as it does on the chip. The noise of a pump unit or of the IDAC
-    chain always flows one way.
+    part as it does on the chip. The noise of a pump unit, of the IDAC chain
+    and of the dump follower always flows one way. The follower reaches the
+    node through its input's gate in every state, so a sign taken from the
+    current would fold its gigahertz noise down where none is.
     """
-    if set(states) != set(coefficients):
+    if set(states) != set(plan["states"]):
         raise ValueError("the noise states and the lock run's states differ")
     currents = {state: current for state, (current, _) in states.items()}
     if not any(current > 0 for current in currents.values()) or not any(current < 0 for current in currents.values()):
@@ -420,7 +434,7 @@ def pump_current_noise(offset, states, coefficients, roles, sim_frequency, refer
         for mechanism in (0, 1):
             spectra = {state: (parts[device][mechanism] if device in parts else np.zeros_like(sim_frequency))
                        for state, (_, parts) in states.items()}
-            density += folded_noise(offset, spectra, coefficients, signs, sim_frequency, rate)
+            density += folded_noise(offset, spectra, plan, signs, sim_frequency, rate)
         by_device[device] = density
     return by_device
 
@@ -475,7 +489,7 @@ def instance_of(device, block, instances):
 
 
 def pump_role(device, instances):
-    """bias, idac, unit or shared for a device of the bias cell or the pump.
+    """bias, idac, unit, follower or shared for a device of the bias cell or the pump.
 
     The rest of the deck (the detectors and edge drivers of the lock run,
     the filter) is the bench.
@@ -489,6 +503,8 @@ def pump_role(device, instances):
         return "idac"
     if re.match(r"xunit\d", name) or any(re.match(r"xunit\d+[_/]", net) for net in nets):
         return "unit"
+    if any(net in FOLLOWER_NETS for net in nets):
+        return "follower"
     return "shared"
 
 
@@ -582,7 +598,6 @@ def ring_estimate(run, supply, offset):
     rows = read_rows(run / "ring_currents.txt", 4)
     currents = np.array([[float(value) for value in row[1:]] for row in rows]).T
     points = currents.shape[1]
-    point_phase = np.arange(points) / points
 
     # the bias points start at this edge of ring1, and each node's ISF is
     # ring1's moved by the lag of that node's own edges
@@ -591,7 +606,6 @@ def ring_estimate(run, supply, offset):
     for node in free:
         edges = crossings(time_free, node, supply / 2, "rise")
         lags.append(((edges[edges >= reference_edge][0] - reference_edge) / period) % 1.0)
-    sensitivity = np.array([periodic_interpolation(phases, isf, point_phase - lag) for lag in lags])
 
     spectra = [[None] * points for _ in free]
     sim_frequency = None
@@ -600,7 +614,9 @@ def ring_estimate(run, supply, offset):
             path = run / f"ring_noise_{node + 1}_{point}.raw"
             sim_frequency, vectors = read_raw(path)
             spectra[node][point] = device_spectra(vectors, path)
-    density, by_device = ring_phase_noise(offset, sensitivity, np.sign(currents), spectra, sim_frequency)
+    fine = np.arange(points * 16) / (points * 16)
+    isf_fine = np.array([periodic_interpolation(phases, isf, fine - lag) for lag in lags])
+    density, by_device = ring_phase_noise(offset, isf_fine, np.sign(currents), spectra, sim_frequency, 1 / period)
 
     # The same ISF gives the tuning gain, a check against the ring bench. The
     # gains are signed small-signal currents at 64 points, because a node's
@@ -631,20 +647,20 @@ def pump_estimate(run, supply, offset):
         raise ValueError("the pump noise run printed no lock_period")
     period = figures["lock_period"]
     time, columns = read_columns(run / "pump_lock.dat", [f"v({line})" for line in DETECTOR_LINES] + ["i(vhold)"])
-    coefficients, charge = lock_states(time, columns[:4], columns[4], period, supply)
+    plan, charge = lock_states(time, columns[:4], columns[4], period, supply)
 
     rows = read_rows(run / "pump_currents.txt", 3)
     if [int(row[0]) for row in rows] != list(range(16)):
         raise ValueError("the pump noise run needs the 16 states of the detector lines")
     states = {}
     sim_frequency = None
-    for state in coefficients:
+    for state in plan["states"]:
         sim_frequency, spectra = read_spectra(run / f"pump_noise_{state}.raw")
         states[state] = (float(rows[state][1]), spectra)
     instances = subckt_nets(run / "cells.spice", "pump")
     roles = {device: pump_role(device, instances)
              for device in set().union(*[spectra for _, spectra in states.values()])}
-    by_device = pump_current_noise(offset, states, coefficients, roles, sim_frequency, period)
+    by_device = pump_current_noise(offset, states, plan, roles, sim_frequency, period)
 
     # the forced detector lines keep the detectors' own noise out of the pump
     bench = sum((by_device.pop(device) for device, role in roles.items() if role == "bench"),
@@ -652,7 +668,7 @@ def pump_estimate(run, supply, offset):
     if np.any(bench > 1e-3 * sum(by_device.values())):
         raise ValueError("detector noise reaches the filter node through the forced lines")
     roles = {device: role for device, role in roles.items() if role != "bench"}
-    durations = {state: float(c[0].real) * period for state, c in coefficients.items()}
+    durations = {state: float(c[0].real) * period for state, c in plan["coefficients"].items()}
     reset = sum(duration for state, duration in durations.items() if state & 3 == 3)
     lock = {"durations": durations, "charge": charge, "reset": reset,
             "currents": {state: states[state][0] for state in states},

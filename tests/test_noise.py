@@ -113,51 +113,75 @@ def test_kicks_without_enough_run_fail():
 
 # ring phase noise
 
-def one_node(sensitivity, flicker, thermal, offset):
-    points = len(sensitivity)
-    spectra = [[{"m1": (flicker, thermal)} for _ in range(points)]]
-    return noise.ring_phase_noise(offset, [sensitivity], np.ones((1, points)), spectra, offset)[0]
+RING_SWEEP = np.geomspace(1e3, 10e9, 300)
+FINE = np.arange(256) / 256
+SLOT = np.round(FINE * 16).astype(int) % 16
+
+
+def one_node(isf, flicker, thermal, offset):
+    spectra = [[{"m1": (flicker, thermal)} for _ in range(16)]]
+    return noise.ring_phase_noise(offset, [isf], np.ones((1, 16)), spectra, RING_SWEEP, 1e9)[0]
 
 
 def test_white_noise_follows_hajimiri():
     offset = np.array([1e5, 1e6, 1e7])
-    phase = np.arange(16) / 16
     charge_max = 100e-15
-    isf = np.cos(2 * np.pi * phase) + 0.3
+    isf = np.cos(2 * np.pi * FINE) + 0.3
     current = 1e-23
-    density = one_node(isf / charge_max, np.zeros(3), np.full(3, current), offset)
+    density = one_node(isf / charge_max, np.zeros_like(RING_SWEEP), np.full_like(RING_SWEEP, current), offset)
     rms = np.sqrt(np.mean(isf ** 2))
     expected = 10 * np.log10(rms ** 2 / charge_max ** 2 * current / (2 * (2 * np.pi * offset) ** 2))
-    assert noise.single_sideband_dbc(density) == pytest.approx(expected, abs=1e-9)
+    assert noise.single_sideband_dbc(density) == pytest.approx(expected, abs=1e-6)
 
 
 def test_flicker_reaches_the_phase_through_c0():
     offset = np.array([1e5, 1e6, 1e7])
-    phase = np.arange(16) / 16
     charge_max = 100e-15
     c0 = 0.4
-    isf = c0 / 2 + np.cos(2 * np.pi * phase)
-    flicker = 1e-17 / offset
-    density = one_node(isf / charge_max, flicker, np.zeros(3), offset)
-    expected = 10 * np.log10(c0 ** 2 / charge_max ** 2 * flicker / (8 * (2 * np.pi * offset) ** 2))
-    assert noise.single_sideband_dbc(density) == pytest.approx(expected, abs=1e-9)
-    assert np.all(one_node(np.cos(2 * np.pi * phase), flicker, np.zeros(3), offset) < 1e-30)
+    isf = c0 / 2 + np.cos(2 * np.pi * FINE)
+    flicker = 1e-17 / RING_SWEEP
+    density = one_node(isf / charge_max, flicker, np.zeros_like(RING_SWEEP), offset)
+    # the first harmonic brings down the flicker's tail from either side of the carrier
+    images = 0.25 * (1e-17 / (1e9 - offset) + 1e-17 / (1e9 + offset))
+    expected = 10 * np.log10((c0 ** 2 / 4 * 1e-17 / offset + images) / charge_max ** 2 / (2 * (2 * np.pi * offset) ** 2))
+    assert noise.single_sideband_dbc(density) == pytest.approx(expected, abs=0.01)
+    assert expected[0] == pytest.approx(10 * np.log10(c0 ** 2 / charge_max ** 2 * 1e-17 / 1e5
+                                                      / (8 * (2 * np.pi * 1e5) ** 2)), abs=0.01)
+    assert np.all(one_node(np.cos(2 * np.pi * FINE), flicker, np.zeros_like(RING_SWEEP), offset) < 1e-30)
+
+
+def test_band_limited_noise_keeps_the_isf_mean():
+    offset = np.array([1e6])
+    isf = 0.2 + np.cos(2 * np.pi * FINE)
+    # a 20 MHz pole, far under the carrier
+    limited = 1e-22 / (1 + (RING_SWEEP / 20e6) ** 2)
+    density = one_node(isf, np.zeros_like(RING_SWEEP), limited, offset)
+    expected = 0.2 ** 2 * 1e-22 / (1 + (1e6 / 20e6) ** 2) / (2 * np.pi * offset) ** 2
+    assert density == pytest.approx(expected, rel=0.02, abs=0)
+    white = one_node(isf, np.zeros_like(RING_SWEEP), np.full_like(RING_SWEEP, 1e-22), offset)
+    assert white[0] > 10 * density[0]
 
 
 def test_shared_bias_noise_adds_coherently_with_the_node_current():
     offset = np.array([1e6])
-    phase = np.arange(16) / 16
-    isf = np.array([np.cos(2 * np.pi * phase), np.cos(2 * np.pi * (phase - 0.5))])
-    signs = np.sign(isf)
-    flicker = np.array([1e-20])
-    spectra = [[{"bias": (flicker, np.zeros(1))} for _ in phase] for _ in range(2)]
-    density, _ = noise.ring_phase_noise(offset, isf, signs, spectra, offset)
-    amplitude = 2 * np.mean(np.abs(np.cos(2 * np.pi * phase))) * np.sqrt(flicker)
-    assert density == pytest.approx(amplitude ** 2 / (2 * np.pi * offset) ** 2, rel=1e-6, abs=0)
+    isf = np.array([np.cos(2 * np.pi * FINE), np.cos(2 * np.pi * (FINE - 0.5))])
+    points = np.arange(16) / 16
+    signs = np.sign(np.array([np.cos(2 * np.pi * points), np.cos(2 * np.pi * (points - 0.5))]))
+    bias = 1e-20 / (1 + (RING_SWEEP / 100e6) ** 2)
+    spectra = [[{"bias": (bias, np.zeros_like(RING_SWEEP))} for _ in points] for _ in range(2)]
+    density, _ = noise.ring_phase_noise(offset, isf, signs, spectra, RING_SWEEP, 1e9)
+    amplitude = np.mean(np.sum(isf * signs[:, SLOT], axis=0)) * np.sqrt(1e-20)
+    assert density == pytest.approx(amplitude ** 2 / (2 * np.pi * offset) ** 2, rel=0.01, abs=0)
 
-    local = [[{"stage": (flicker, np.zeros(1))} for _ in phase], [{} for _ in phase]]
-    alone, _ = noise.ring_phase_noise(offset, isf, signs, local, offset)
-    assert alone[0] < 1e-3 * density[0]
+    local = [[{"stage": (bias, np.zeros_like(RING_SWEEP))} for _ in points], [{} for _ in points]]
+    alone, _ = noise.ring_phase_noise(offset, isf, signs, local, RING_SWEEP, 1e9)
+    assert alone[0] < 1e-2 * density[0]
+
+
+def test_ring_noise_needs_whole_slots():
+    spectra = [[{"m1": (np.zeros_like(RING_SWEEP), np.ones_like(RING_SWEEP))} for _ in range(16)]]
+    with pytest.raises(ValueError, match="whole number"):
+        noise.ring_phase_noise(np.array([1e6]), [np.ones(250)], np.ones((1, 16)), spectra, RING_SWEEP, 1e9)
 
 
 # loop, pump and edges
@@ -196,8 +220,8 @@ LOCK_EDGES = [(10.0, 10.37), (9.4, 10.37), (10.0, 10.77), (10.4, 10.77)]
 def test_lock_states_and_their_durations():
     time, lines = lock_run(LOCK_EDGES)
     current = np.where((time % 20e-9 > 9.4e-9) & (time % 20e-9 < 10.0e-9), -10e-6, 0.3e-6)
-    coefficients, charge = noise.lock_states(time, lines, current, 20e-9, 1.8)
-    durations = {state: c[0].real * 20e-9 for state, c in coefficients.items()}
+    plan, charge = noise.lock_states(time, lines, current, 20e-9, 1.8)
+    durations = {state: c[0].real * 20e-9 for state, c in plan["coefficients"].items()}
     expected = {0b0010: 0.6e-9, 0b0111: 0.37e-9, 0b0100: 0.03e-9, 0b1100: 0.37e-9}
     expected[0] = 20e-9 - sum(expected.values())
     assert sorted(durations) == sorted(expected)
@@ -210,9 +234,8 @@ def test_lock_states_and_their_durations():
 
 def test_lock_states_see_a_swapped_detector():
     time, lines = lock_run(LOCK_EDGES)
-    coefficients, _ = noise.lock_states(time, [lines[1], lines[0], lines[2], lines[3]], np.zeros_like(time),
-                                        20e-9, 1.8)
-    assert 0b0001 in coefficients and 0b0010 not in coefficients
+    plan, _ = noise.lock_states(time, [lines[1], lines[0], lines[2], lines[3]], np.zeros_like(time), 20e-9, 1.8)
+    assert 0b0001 in plan["states"] and 0b0010 not in plan["states"]
 
 
 def test_lock_run_with_a_dead_line_fails():
@@ -241,10 +264,9 @@ def test_lock_waveform_columns(tmp_path):
         noise.read_columns(tmp_path / "none.dat", ["v(up1)"])
 
 
-def gating(duty, period=20e-9, count=200000):
-    """Fourier coefficients of one pulse of the given duty at the start of each period."""
-    pulse = (np.arange(count) < duty * count).astype(float)
-    return np.fft.rfft(pulse) / count
+def gating(duty, count=20000):
+    """One pulse of the given duty at the start of each period."""
+    return (np.arange(count) < duty * count).astype(float)
 
 
 SWEEP = np.geomspace(1e3, 10e9, 300)
@@ -252,7 +274,7 @@ SWEEP = np.geomspace(1e3, 10e9, 300)
 
 def test_white_noise_keeps_its_duty_share():
     offset = np.array([1e5, 1e6, 1e7])
-    density = noise.folded_noise(offset, {0: np.full_like(SWEEP, 4e-24)}, {0: gating(0.05)}, {0: 1.0},
+    density = noise.folded_noise(offset, {0: np.full_like(SWEEP, 4e-24)}, noise.fold_plan({0: gating(0.05)}), {0: 1.0},
                                  SWEEP, 50e6)
     assert density == pytest.approx(0.05 * 4e-24, rel=0.01, abs=0)
 
@@ -261,7 +283,7 @@ def test_band_limited_noise_keeps_the_square_of_its_duty():
     offset = np.array([1e4, 1e5])
     # a 100 kHz bias pole, far under the 50 MHz rate
     spectrum = 4e-24 / (1 + (SWEEP / 1e5) ** 2)
-    density = noise.folded_noise(offset, {0: spectrum}, {0: gating(0.05)}, {0: 1.0}, SWEEP, 50e6)
+    density = noise.folded_noise(offset, {0: spectrum}, noise.fold_plan({0: gating(0.05)}), {0: 1.0}, SWEEP, 50e6)
     expected = 0.05 ** 2 * 4e-24 / (1 + (offset / 1e5) ** 2)
     assert density == pytest.approx(expected, rel=0.01, abs=0)
 
@@ -273,22 +295,30 @@ def test_band_limited_noise_of_opposite_currents_cancels():
     quarter = gating(0.25)
     rest = gating(1.0) - quarter
     spectra = {0: spectrum, 1: spectrum / 9}
-    coefficients = {0: quarter, 1: rest}
+    coefficients = noise.fold_plan({0: quarter, 1: rest})
     opposite = noise.folded_noise(offset, spectra, coefficients, {0: 1.0, 1: -1.0}, SWEEP, 50e6)
     alike = noise.folded_noise(offset, spectra, coefficients, {0: 1.0, 1: 1.0}, SWEEP, 50e6)
     assert opposite[0] < 1e-3 * alike[0]
     assert alike[0] == pytest.approx(0.5 ** 2 * 4e-24 / 2, rel=0.01, abs=0)
 
 
+def test_unswitched_source_keeps_its_spectrum():
+    offset = np.array([1e4, 1e6, 2e7])
+    spectrum = 1e-24 * (1 + SWEEP / 1e9) ** 2 + 1e-22 * 1e4 / SWEEP
+    coefficients = noise.fold_plan({0: gating(1.0) - gating(0.3), 1: gating(0.3)})
+    density = noise.folded_noise(offset, {0: spectrum, 1: spectrum}, coefficients, {0: 1.0, 1: 1.0}, SWEEP, 50e6)
+    assert density == pytest.approx(noise.on_grid(SWEEP, spectrum, offset), rel=0.01, abs=0)
+
+
 def test_short_sweep_fails():
     with pytest.raises(ValueError, match="image"):
-        noise.folded_noise(np.array([1e6]), {0: np.ones(3)}, {0: gating(0.5)}, {0: 1.0},
+        noise.folded_noise(np.array([1e6]), {0: np.ones(3)}, noise.fold_plan({0: gating(0.5)}), {0: 1.0},
                            np.array([1e3, 1e6, 30e6]), 50e6)
 
 
 def test_pump_noise_signs_by_role():
     offset = np.array([1e5])
-    coefficients = {0: gating(1.0) - gating(0.25), 1: gating(0.25)}
+    coefficients = noise.fold_plan({0: gating(1.0) - gating(0.25), 1: gating(0.25)})
     currents = {0: 1e-6, 1: -3e-6}
 
     def scaled(current):
@@ -306,12 +336,12 @@ def test_pump_noise_signs_by_role():
 def test_pump_without_a_sink_fails():
     spectra = {"xpump.xunit0.xnsrc": (np.zeros_like(SWEEP), np.ones_like(SWEEP))}
     states = {0: (1e-6, spectra), 1: (2e-6, spectra)}
-    coefficients = {0: gating(0.5), 1: gating(1.0) - gating(0.5)}
+    coefficients = noise.fold_plan({0: gating(0.5), 1: gating(1.0) - gating(0.5)})
     with pytest.raises(ValueError, match="no source and no sink"):
         noise.pump_current_noise(np.array([1e6]), states, coefficients,
                                  {"xpump.xunit0.xnsrc": "unit"}, SWEEP)
     with pytest.raises(ValueError, match="states differ"):
-        noise.pump_current_noise(np.array([1e6]), states, {0: gating(1.0)}, {"xpump.xunit0.xnsrc": "unit"}, SWEEP)
+        noise.pump_current_noise(np.array([1e6]), states, noise.fold_plan({0: gating(1.0)}), {"xpump.xunit0.xnsrc": "unit"}, SWEEP)
 
 
 # device classes
@@ -327,7 +357,7 @@ ROOT = pathlib.Path(__file__).parent.parent
     ("xpump.x17.msky130_fd_pr__pfet_01v8", "unit"),
     ("xpump.x29.x0.rbody", "shared"),
     ("xpump.x96.msky130_fd_pr__nfet_01v8", "shared"),
-    ("xpump.x336.msky130_fd_pr__nfet_01v8_lvt", "shared"),
+    ("xpump.x336.msky130_fd_pr__nfet_01v8_lvt", "follower"),
     ("xbias.xm1.msky130_fd_pr__nfet_01v8", "bias"),
     ("xpfd1.xdn.xap1.msky130_fd_pr__pfet_01v8", "bench"),
     ("xfilter.xr2.rhead", "bench"),
@@ -343,7 +373,9 @@ def test_extracted_pump_devices_by_their_nets(device, role):
     ("xpump.xbit2sw.msky130_fd_pr__nfet_01v8", "idac"),
     ("xpump.xunit2.xpsrc.msky130_fd_pr__pfet_01v8", "unit"),
     ("xpump.xref.msky130_fd_pr__nfet_01v8", "shared"),
-    ("xpump.xtail.msky130_fd_pr__nfet_01v8", "shared"),
+    ("xpump.xtail.msky130_fd_pr__nfet_01v8", "follower"),
+    ("xpump.xtailfeed.msky130_fd_pr__pfet_01v8", "follower"),
+    ("xpump.xpfeedcas.msky130_fd_pr__nfet_01v8", "shared"),
 ])
 def test_schematic_pump_devices(device, role):
     instances = noise.subckt_nets(ROOT / "circuits" / "pump.spice", "pump")
