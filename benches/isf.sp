@@ -42,6 +42,8 @@ cw_clk_out clk_out 0 10f
 .param kick_width=10p
 .csparam kick_width={kick_width}
 ikick 0 xvco.ring1 pulse(0 0 10n 1p 1p {kick_width} 4n)
+ikickp 0 xvco.pbias pulse(0 0 10n 1p 1p {kick_width} 4n)
+ikickn 0 xvco.nbias pulse(0 0 10n 1p 1p {kick_width} 4n)
 
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 .options method=trap reltol=1e-4
@@ -66,11 +68,22 @@ let step = period / 200
 
 alter @ikick[pulse] = [ 0 0 $&start 1p 1p $&kick_width $&interval ]
 tran $&step $&stop 0 $&step
-wrdata isf_free.dat v(xvco.ring1) v(xvco.ring2) v(xvco.ring3)
+wrdata isf_free.dat v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.pbias) v(xvco.nbias)
 
 alter @ikick[pulse] = [ 0 $&amplitude $&start 1p 1p $&kick_width $&interval ]
 tran $&step $&stop 0 $&step
 wrdata isf_kicked.dat v(xvco.ring1)
+
+* the same kicks into the bias lines, where vctrl and the control devices act
+alter @ikick[pulse] = [ 0 0 $&start 1p 1p $&kick_width $&interval ]
+alter @ikickp[pulse] = [ 0 $&amplitude $&start 1p 1p $&kick_width $&interval ]
+tran $&step $&stop 0 $&step
+wrdata isf_kicked_pbias.dat v(xvco.ring1)
+alter @ikickp[pulse] = [ 0 0 $&start 1p 1p $&kick_width $&interval ]
+alter @ikickn[pulse] = [ 0 $&amplitude $&start 1p 1p $&kick_width $&interval ]
+tran $&step $&stop 0 $&step
+wrdata isf_kicked_nbias.dat v(xvco.ring1)
+alter @ikickn[pulse] = [ 0 0 $&start 1p 1p $&kick_width $&interval ]
 echo "isf_start = $&start"
 echo "isf_interval = $&interval"
 echo "isf_amplitude = $&amplitude"
@@ -78,7 +91,6 @@ echo "isf_kicks = $&kick_count"
 echo "isf_width = $&kick_width"
 
 * tuning gain of the same ring from its period 20 mV either side of the lock
-alter @ikick[pulse] = [ 0 0 10n 1p 1p $&kick_width 4n ]
 let level = lock_voltage + 0.02
 alter vctrl dc = $&level
 tran 5p 12n 2n 5p
@@ -88,7 +100,7 @@ alter vctrl dc = $&level
 tran 5p 12n 2n 5p
 meas tran span trig v(xvco.ring1) val=$&half rise=1 targ v(xvco.ring1) val=$&half rise=9
 setplot const
-let tuning = (8 / tran4.span - 8 / tran5.span) / 0.04
+let tuning = (8 / tran6.span - 8 / tran7.span) / 0.04
 echo "isf_kvco = $&tuning"
 .endc
 .end

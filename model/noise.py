@@ -4,7 +4,9 @@ Every figure is an estimate, because ngspice has no periodic noise analysis.
 The ring's noise comes from .noise at bias points of its cycle, weighted by
 its impulse sensitivity function (ISF) from charge kicks, after Hajimiri and
 Lee, "A general theory of phase noise in electrical oscillators", IEEE JSSC
-33(2), 1998. The other blocks' noise comes from .noise at their operating points.
+33(2), 1998. The pump's comes from .noise at each state of its detector
+lines in lock, weighted by the states' timing in a lock run, and the other
+blocks' from .noise at their operating points.
 """
 
 import argparse
@@ -24,6 +26,9 @@ GAIN_POINTS = 64
 DETECTOR_LINES = ("up1", "dn1", "up2", "dn2")
 IDAC_NETS = {"pi", "nt", "bbase", "b0", "b1", "b2", "b3"}
 FOLLOWER_NETS = {"dump", "tail", "ntail", "mirror"}
+# held in the ring's noise and gain runs, each kicked bias line with its own ISF
+HELD_NODES = ("ring1", "ring2", "ring3", "pbias", "nbias")
+BIAS_KICKS = {"pbias": "isf_kicked_pbias.dat", "nbias": "isf_kicked_nbias.dat"}
 
 SOURCES = ("ring", "pump", "idac", "bias", "r2", "refbuf", "retimer")
 
@@ -208,9 +213,9 @@ def ring_phase_noise(offset, isf, signs, spectra, sim_frequency, carrier):
     folded_noise sums the images at multiples of the carrier. Flicker then
     reaches the phase through the ISF's mean (c0) and white noise through
     its rms, after Hajimiri, while noise band-limited under the carrier (the
-    shared bias of the starved stages) keeps its baseband part. A device
-    whose noise reaches several nodes moves every node the same way, so its
-    current takes the sign of the node current.
+    bias lines) keeps its baseband part. A device whose noise reaches
+    several nodes at baseband moves every node the same way, so its current
+    takes the sign of the node current.
     """
     isf = np.asarray(isf, dtype=float)
     signs = np.asarray(signs, dtype=float)
@@ -234,7 +239,7 @@ def ring_phase_noise(offset, isf, signs, spectra, sim_frequency, carrier):
     for device in devices:
         parts = {(node, point): spectra[node][point].get(device, (empty, empty))
                  for node in range(nodes) for point in range(points)}
-        reach = np.array([max(np.max(parts[(node, point)][0] + parts[(node, point)][1]) for point in range(points))
+        reach = np.array([max(parts[(node, point)][0][0] + parts[(node, point)][1][0] for point in range(points))
                           for node in range(nodes)])
         shared = reach.max() > 0 and np.count_nonzero(reach > 1e-2 * reach.max()) > 1
         direction = {(node, point): (signs[node, point] if shared else 1.0)
@@ -537,8 +542,8 @@ def ring_points(run, supply, points=RING_POINTS, gain_points=GAIN_POINTS):
     hold lines are the noise points, gain lines the finer set for the tuning
     gain.
     """
-    time, (ring1, ring2, ring3) = read_waveform(pathlib.Path(run) / "isf_free.dat", 3)
-    rising = crossings(time, ring1, supply / 2, "rise")
+    time, nodes = read_waveform(pathlib.Path(run) / "isf_free.dat", len(HELD_NODES))
+    rising = crossings(time, nodes[0], supply / 2, "rise")
     if len(rising) < 3:
         raise ValueError("the free run has no whole cycle")
     start, period = rising[-3], rising[-2] - rising[-3]
@@ -546,24 +551,27 @@ def ring_points(run, supply, points=RING_POINTS, gain_points=GAIN_POINTS):
     for prefix, count in (("hold", points), ("gain", gain_points)):
         for index in range(count):
             moment = start + period * index / count
-            levels = [np.interp(moment, time, node) for node in (ring1, ring2, ring3)]
+            levels = [np.interp(moment, time, node) for node in nodes]
             lines.append(".csparam " + " ".join(f"{prefix}{node + 1}_{index}={level:.6g}"
                                                 for node, level in enumerate(levels)))
     return "\n".join(lines) + "\n"
 
 
-def isf_tuning_gain(phases, isf, lags, gains):
-    """Tuning gain from the ISF and each node's current gain to vctrl, Hz/V.
+def isf_tuning_gain(sensitivities, gains):
+    """Tuning gain from each held node's ISF and current gain to vctrl, Hz/V.
 
-    gains[k][j] is d(current into node k)/d(vctrl) at point j of the cycle,
-    with its sign. To first order the frequency moves by the mean over the
-    cycle of sum_k ISF_k(t) di_k/dV / 2 pi.
+    sensitivities[k] is node k's ISF as (phases, rad/C, lag) and gains[k][j]
+    the signed d(current into node k)/d(vctrl) at point j of the cycle. To
+    first order the frequency moves by the cycle's mean of
+    sum_k ISF_k(t) di_k/dV over 2 pi.
     """
     gains = np.asarray(gains, dtype=float)
-    if gains.ndim != 2 or gains.shape[0] != len(lags) or gains.shape[1] < 8 or not np.all(np.isfinite(gains)):
+    if gains.ndim != 2 or gains.shape[0] != len(sensitivities) or gains.shape[1] < 8 \
+            or not np.all(np.isfinite(gains)):
         raise ValueError("the tuning gain needs a finite gain per node at eight points or more")
     point_phase = np.arange(gains.shape[1]) / gains.shape[1]
-    sensitivity = np.array([periodic_interpolation(phases, isf, point_phase - lag) for lag in lags])
+    sensitivity = np.array([periodic_interpolation(phases, isf, point_phase - lag)
+                            for phases, isf, lag in sensitivities])
     return float(np.mean(np.sum(sensitivity * gains, axis=0)) / (2 * np.pi))
 
 
@@ -585,7 +593,7 @@ def ring_estimate(run, supply, offset):
     for name in ("isf_start", "isf_interval", "isf_amplitude", "isf_kicks", "isf_width", "isf_kvco"):
         if name not in figures:
             raise ValueError(f"the kick run printed no {name}")
-    time_free, free = read_waveform(run / "isf_free.dat", 3)
+    time_free, free = read_waveform(run / "isf_free.dat", len(HELD_NODES))
     time_kicked, (kicked,) = read_waveform(run / "isf_kicked.dat", 1)
     count = int(figures["isf_kicks"])
     width = figures["isf_width"]
@@ -595,35 +603,47 @@ def ring_estimate(run, supply, offset):
     phases, isf, period = kick_sensitivity(time_free, free[0], time_kicked, kicked,
                                            kick_times, charge, supply / 2)
 
-    rows = read_rows(run / "ring_currents.txt", 4)
+    rows = read_rows(run / "ring_currents.txt", len(HELD_NODES) + 1)
     currents = np.array([[float(value) for value in row[1:]] for row in rows]).T
     points = currents.shape[1]
 
-    # the bias points start at this edge of ring1, and each node's ISF is
-    # ring1's moved by the lag of that node's own edges
+    # The bias points start at this edge of ring1. Each stage node's ISF is
+    # ring1's moved by the lag of that node's own edges, and each bias line
+    # has its own from its kicks, read on ring1.
     reference_edge = crossings(time_free, free[0], supply / 2, "rise")[-3]
-    lags = []
-    for node in free:
+    sensitivities = []
+    for node in free[:3]:
         edges = crossings(time_free, node, supply / 2, "rise")
-        lags.append(((edges[edges >= reference_edge][0] - reference_edge) / period) % 1.0)
+        sensitivities.append((phases, isf, ((edges[edges >= reference_edge][0] - reference_edge) / period) % 1.0))
+    for name in HELD_NODES[3:]:
+        time_line, (kicked_line,) = read_waveform(run / BIAS_KICKS[name], 1)
+        line_phases, line_isf, _ = kick_sensitivity(time_free, free[0], time_line, kicked_line,
+                                                    kick_times, charge, supply / 2)
+        sensitivities.append((line_phases, line_isf, 0.0))
 
-    spectra = [[None] * points for _ in free]
+    spectra = [[None] * points for _ in HELD_NODES]
     sim_frequency = None
-    for node in range(len(free)):
+    for node in range(len(HELD_NODES)):
         for point in range(points):
             path = run / f"ring_noise_{node + 1}_{point}.raw"
             sim_frequency, vectors = read_raw(path)
             spectra[node][point] = device_spectra(vectors, path)
     fine = np.arange(points * 16) / (points * 16)
-    isf_fine = np.array([periodic_interpolation(phases, isf, fine - lag) for lag in lags])
+    isf_fine = np.array([periodic_interpolation(node_phases, node_isf, fine - lag)
+                         for node_phases, node_isf, lag in sensitivities])
     density, by_device = ring_phase_noise(offset, isf_fine, np.sign(currents), spectra, sim_frequency, 1 / period)
 
-    # The same ISF gives the tuning gain, a check against the ring bench. The
-    # gains are signed small-signal currents at 64 points, because a node's
-    # gain changes sign inside its edges, where the ISF peaks.
-    rows = read_rows(run / "ring_gains.txt", 4)
+    # The same ISFs give the tuning gain, a check against the ring bench.
+    # With only the stage nodes held, the tails and bias lines settle at
+    # each point, so a control step reaches the nodes at once, while the
+    # running ring stores part of it on the tails (0.43 V and 0.52 V of
+    # swing). That read 559 MHz/V against the ring bench's 519 and the kick
+    # deck's own 511 at typical, and gave the ISF-weighted noise of the
+    # control devices the same error. Held bias lines take the step where
+    # vctrl acts, through their own ISFs.
+    rows = read_rows(run / "ring_gains.txt", len(HELD_NODES) + 1)
     gains = np.array([[float(value) for value in row[1:]] for row in rows]).T
-    kvco = isf_tuning_gain(phases, isf, lags, gains)
+    kvco = isf_tuning_gain(sensitivities, gains)
     direct = figures.get("isf_kvco")
     if direct is None or direct <= 0:
         raise ValueError("the kick run printed no positive isf_kvco")

@@ -420,25 +420,39 @@ def test_ring_devices_by_their_nets(path, devices):
 def test_tuning_gain_of_a_known_isf():
     phases = np.arange(32) / 32
     isf = 1e13 * (1 + np.cos(2 * np.pi * phases))
-    lags = [0.0, 1 / 3, 2 / 3]
+    nodes = [(phases, isf, lag) for lag in (0.0, 1 / 3, 2 / 3)]
     gains = np.full((3, 64), 2e-4)
     expected = 3 * 1e13 * 2e-4 / (2 * np.pi)
-    assert noise.isf_tuning_gain(phases, isf, lags, gains) == pytest.approx(expected, rel=1e-6)
+    assert noise.isf_tuning_gain(nodes, gains) == pytest.approx(expected, rel=1e-6, abs=0)
 
     # a gain that follows the ISF's sign: mean of |cos| over the cycle
     isf = 1e13 * np.cos(2 * np.pi * phases)
+    nodes = [(phases, isf, lag) for lag in (0.0, 1 / 3, 2 / 3)]
     point = np.arange(64) / 64
-    gains = np.array([2e-4 * np.sign(np.cos(2 * np.pi * (point - lag))) for lag in lags])
+    gains = np.array([2e-4 * np.sign(np.cos(2 * np.pi * (point - lag))) for _, _, lag in nodes])
     expected = 3 * 1e13 * 2e-4 * (2 / np.pi) / (2 * np.pi)
-    assert noise.isf_tuning_gain(phases, isf, lags, gains) == pytest.approx(expected, rel=0.01)
-    assert noise.isf_tuning_gain(phases, isf, lags, -gains) == pytest.approx(-expected, rel=0.01)
+    assert noise.isf_tuning_gain(nodes, gains) == pytest.approx(expected, rel=0.01, abs=0)
+    assert noise.isf_tuning_gain(nodes, -gains) == pytest.approx(-expected, rel=0.01, abs=0)
+
+
+def test_tuning_gain_at_a_held_bias_line():
+    # a flat ISF on the bias line and vctrl's current into it alone
+    phases = np.arange(32) / 32
+    ring = (phases, 1e13 * np.cos(2 * np.pi * phases), 0.0)
+    line = (phases, np.full(32, -1.5e13), 0.0)
+    gains = np.zeros((2, 64))
+    gains[1] = -2e-4
+    assert noise.isf_tuning_gain([ring, line], gains) == pytest.approx(1.5e13 * 2e-4 / (2 * np.pi), rel=1e-6, abs=0)
 
 
 def test_tuning_gain_without_enough_points_fails():
+    nodes = [(np.arange(4) / 4, np.ones(4), lag) for lag in (0, 0.5)]
     with pytest.raises(ValueError):
-        noise.isf_tuning_gain(np.arange(4) / 4, np.ones(4), [0, 0.5], np.ones((2, 4)))
+        noise.isf_tuning_gain(nodes, np.ones((2, 4)))
     with pytest.raises(ValueError):
-        noise.isf_tuning_gain(np.arange(4) / 4, np.ones(4), [0, 0.5], np.full((2, 16), np.nan))
+        noise.isf_tuning_gain(nodes, np.full((2, 16), np.nan))
+    with pytest.raises(ValueError):
+        noise.isf_tuning_gain(nodes, np.ones((3, 16)))
 
 
 def test_edge_noise_of_a_white_stage():
