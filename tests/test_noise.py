@@ -394,13 +394,13 @@ def test_unknown_pump_device_fails():
 
 @pytest.mark.parametrize("path, devices", [
     (CASES / "noise_vco_extracted.spice", {
-        "xvco.x0.msky130_fd_pr__pfet_01v8_lvt": "starve",
-        "xvco.x1.msky130_fd_pr__pfet_01v8": "stage",
-        "xvco.x2.msky130_fd_pr__nfet_01v8": "stage",
+        "xvco.x0.msky130_fd_pr__pfet_01v8_lvt": "control",
         "xvco.x3.msky130_fd_pr__nfet_01v8_lvt": "starve",
-        "xvco.x4.msky130_fd_pr__nfet_01v8_lvt": "control",
-        "xvco.x5.msky130_fd_pr__nfet_01v8": "control",
+        "xvco.x7.msky130_fd_pr__pfet_01v8_lvt": "starve",
+        "xvco.x23.msky130_fd_pr__pfet_01v8": "stage",
+        "xvco.x54.msky130_fd_pr__nfet_01v8": "stage",
         "xvco.x6.x0.rbody": "control",
+        "xvco.x5.msky130_fd_pr__nfet_03v3_nvt": "control",
         "xbufn.msky130_fd_pr__nfet_01v8": "loads"}),
     (ROOT / "circuits" / "vco.spice", {
         "xvco.xps2.msky130_fd_pr__pfet_01v8_lvt": "starve",
