@@ -636,11 +636,12 @@ def ring_estimate(run, supply, offset):
     # The same ISFs give the tuning gain, a check against the ring bench.
     # With only the stage nodes held, the tails and bias lines settle at
     # each point, so a control step reaches the nodes at once, while the
-    # running ring stores part of it on the tails (0.43 V and 0.52 V of
-    # swing). That read 559 MHz/V against the ring bench's 519 and the kick
-    # deck's own 511 at typical, and gave the ISF-weighted noise of the
-    # control devices the same error. Held bias lines take the step where
-    # vctrl acts, through their own ISFs.
+    # running ring stores part of it on its tails, which swing by 0.4 to
+    # 0.5 V. On the schematic ring at typical that read 559 MHz/V against
+    # the ring bench's 519, and the control devices' noise took the same
+    # path. Held bias lines take the step where vctrl acts, through their own
+    # ISFs, and read 518 MHz/V there. The starve and stage devices still
+    # reach the phase through the held stage nodes with the tails settled.
     rows = read_rows(run / "ring_gains.txt", len(HELD_NODES) + 1)
     gains = np.array([[float(value) for value in row[1:]] for row in rows]).T
     kvco = isf_tuning_gain(sensitivities, gains)
