@@ -71,6 +71,43 @@ proc drift_json {ends} {
     return "{\"ends\": {[join $parts {, }]}}\n"
 }
 
+# The pump's measured control window at both temperature ends, beside the
+# plan's window that the time model judges the ramp against. The spare is the
+# least margin by which the measured windows reach past the plan's, so a
+# ramp that keeps inside the plan's window keeps inside the measured ones
+# where it is not negative.
+proc drift_window {} {
+    global cold_temperature hot_temperature
+    lassign [window_levels] plan_low - plan_high
+    report window_plan_low_v $plan_low
+    report window_plan_high_v $plan_high
+    set windows {}
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        lappend windows [pump_window $temperature _$end]
+    }
+    report window_spare_mv [expr {[window_spare $plan_low $plan_high $windows] * 1e3}]
+}
+
+# least margin (V) of measured windows, each a low and high edge, past the
+# plan's edges; negative where a measured window is narrower
+proc window_spare {plan_low plan_high windows} {
+    if {[llength $windows] == 0} {
+        error "no measured window"
+    }
+    set spare {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            error "a window is a low and a high edge, not '$window'"
+        }
+        lassign $window low high
+        if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+            error "not a window: '$window'"
+        }
+        lappend spare [expr {$plan_low - $low}] [expr {$high - $plan_high}]
+    }
+    tcl::mathfunc::min {*}$spare
+}
+
 # pumps maps an end to a pump_short result that holds the drift codes, where
 # one has been run already; ends maps an end to its band, lock voltage and gain
 proc drift_figures {band vlock kvco pumps ends} {
@@ -197,6 +234,7 @@ proc drift_figures {band vlock kvco pumps ends} {
         }
         dict set ends $end offsets $offsets
     }
+    drift_window
     set inputs [file join $work drift_inputs.json]
     ngspice::write_file $inputs [drift_json $ends]
     puts "phase drift: model (model/drift.py) with schematic delays, runs [join $model_runs {, }]"

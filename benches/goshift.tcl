@@ -65,14 +65,23 @@ proc main {mode args} {
         loop {
             lassign [oscillator] band vlock kvco
             # the start is taken from the pump's offset at the loop's own
-            # control voltage, and the gain from the slope about the lock code
-            set pump [pump_short [list $::lock_code] {} $vlock [list $::lock_code]]
+            # control voltage, and the gain from the slope about the lock code;
+            # the pump run shares the wall clock with the trial run
+            set running [pump_short_start [list $::lock_code] {} $vlock [list $::lock_code]]
+            set trial [loop_trial $band $vlock]
+            set pump [pump_short_finish $running]
             lassign [filter_values] r2 c1 c2
-            loop_bench $band $vlock $kvco $pump $r2 $c1 $c2
+            loop_bench $band $vlock $kvco $pump $trial $r2 $c1 $c2
         }
         pump {
             lassign [ring_lock] band vlock
             pump_offsets [pump_start $vlock]
+            if {![pump_sample]} {
+                pump_window {}
+                lassign [window_levels] low - high
+                report window_plan_low_v $low
+                report window_plan_high_v $high
+            }
         }
         default {
             error "mode must be blocks, loop or pump, not $mode"

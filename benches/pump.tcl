@@ -13,6 +13,7 @@ set pump_spur_codes {0 7 8 15 16 23 24 31}
 set pump_slope_codes {0 1 7 8 15 16 19 23 24 30 31}
 set pump_slope_span 100e-12
 set pump_static_lead 2e-9
+set pump_window_limit 0.02
 
 # One reference period a slot, each a code and the applied lead of fdiv1 over
 # the reference. A pass opens with code 0 half a bracket early and half a
@@ -223,6 +224,23 @@ proc pump_prepare {name deck passes temperature hold {trim {}}} {
     return [list $folder $deck]
 }
 
+# A mismatch sample's header loads the kit's mismatch section, which sets
+# MC_MM_SWITCH to 1. A sample is judged on its dnl alone, so it leaves out
+# the runs that serve only the nominal run's figures.
+proc pump_sample {} {
+    global header
+    set switches [regexp -all -inline -nocase -line {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$} \
+        [ngspice::read_file $header]]
+    if {[llength $switches] == 0} {
+        return 0
+    }
+    set values [lsort -unique [lmap {- value} $switches {set value}]]
+    if {[llength $values] != 1 || $values ni {0 1}} {
+        error "the header sets MC_MM_SWITCH to [join $values { and }]"
+    }
+    return $values
+}
+
 # the trim that the pump bench picked, where it has run
 proc pump_trim {} {
     global lock_trim pump_picked_trim
@@ -336,6 +354,11 @@ proc pump_static {path periods} {
 # cell, at the corner or at another temperature (C), vctrl held at hold; the
 # slope about each of slope_codes' own offset comes with them
 proc pump_short {codes temperature hold {slope_codes {}}} {
+    pump_short_finish [pump_short_start $codes $temperature $hold $slope_codes]
+}
+
+# pump_short in two halves, so that another run can share the wall clock
+proc pump_short_start {codes temperature hold {slope_codes {}}} {
     if {[llength $codes] == 0} {
         error "pump_short needs one code or more"
     }
@@ -346,12 +369,16 @@ proc pump_short {codes temperature hold {slope_codes {}}} {
     set base [pump_slots $codes]
     set slots [concat $base [pump_slope_slots $slope_codes]]
     lassign [pump_prepare $name pump_short [list $slots] $temperature $hold] folder deck
-    set started [clock milliseconds]
-    ngspice::run $folder $deck
-    report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    list $name $folder [clock milliseconds] [ngspice::start $folder $deck] $codes $hold $slots [llength $base]
+}
+
+proc pump_short_finish {running} {
+    lassign $running name folder started handle codes hold slots count
+    ngspice::finish $handle
+    set finished [file mtime [lindex $handle 2]]
+    report ${name}_run_s [expr {max($finished - $started / 1000, 0)}]
 
     set periods [pump_periods [file join $folder pump_short.dat] $slots]
-    set count [llength $base]
     set base_periods [lrange $periods 0 [expr {$count - 1}]]
     lassign [pump_locked $base_periods] gain locked
     set slopes [pump_slopes [lrange $periods $count end]]
@@ -442,8 +469,11 @@ proc pump_offsets {running} {
     }
 
     # the slope run starts at the trim that the first pass picks
-    set early [pump_pick [pump_first_pass $running $first] $lock_trim]
-    set slope_running [pump_slope_start $hold $early]
+    set sample [pump_sample]
+    if {!$sample} {
+        set early [pump_pick [pump_first_pass $running $first] $lock_trim]
+        set slope_running [pump_slope_start $hold $early]
+    }
 
     lassign [bench_finish [lrange $running 0 3]] folder log
     set figures [ngspice::figures $log]
@@ -508,6 +538,10 @@ proc pump_offsets {running} {
     }
     report skew_ps [expr {[measure::detector_skew $coarse $period] * 1e12}]
     pump_spur_windows [file join $folder spur_windows.txt] $periods
+    if {$sample} {
+        puts "mismatch sample: no slope run"
+        return [list $gain $offsets]
+    }
 
     # slope about each code's own offset, and the static current
     lassign [bench_finish [lrange $slope_running 0 3]] slope_folder -
@@ -597,4 +631,131 @@ proc pump_spur_at {temperature hold slope_codes kvco r2 c1 c2 name} {
     set result [pump_short $pump_spur_codes $temperature $hold $slope_codes]
     pump_spur $kvco $r2 $c1 $c2 [dict get $result folder] $name
     return $result
+}
+
+# up and down currents (A, both positive) and the dump node's voltage with
+# both units dumping, against vctrl, from the three sweeps of the window deck
+proc pump_window_sweeps {up_path down_path idle_path} {
+    lassign [measure::read_columns $up_path] voltages up
+    lassign [measure::read_columns $down_path] down_voltages down
+    lassign [measure::read_columns $idle_path] idle_voltages - dump
+    if {$up eq "" || $down eq "" || $dump eq ""} {
+        error "a window sweep lacks a column"
+    }
+    if {[llength $voltages] < 3 || $voltages ne $down_voltages || $voltages ne $idle_voltages} {
+        error "the sweeps of the window deck do not share their control voltages"
+    }
+    set previous {}
+    foreach voltage $voltages {
+        if {$previous ne "" && $voltage <= $previous} {
+            error "the window sweep's control voltage does not rise at [format %.4g $voltage] V"
+        }
+        set previous $voltage
+    }
+    set middle [expr {[llength $voltages] / 2}]
+    if {[lindex $up $middle] <= 0 || [lindex $down $middle] >= 0} {
+        error "the window sweeps do not source up and sink down at mid-sweep"
+    }
+    set sink {}
+    foreach current $down {
+        lappend sink [expr {-$current}]
+    }
+    list $voltages $up $sink $dump
+}
+
+# up/down mismatch at each control voltage, relative to the mean of the two
+proc pump_mismatch {up down} {
+    set result {}
+    foreach source $up sink $down {
+        set mean [expr {($source + $sink) / 2.0}]
+        lappend result [expr {$mean > 0 ? ($source - $sink) / $mean : 1e9}]
+    }
+    return $result
+}
+
+# Control window about preset in which |mismatch| stays under limit, its
+# edges interpolated between the sweep points either side of the limit.
+proc pump_window_edges {voltages mismatches preset limit} {
+    if {[llength $voltages] != [llength $mismatches] || [llength $voltages] < 3} {
+        error "the window needs equal voltage and mismatch lists of three points or more"
+    }
+    if {$preset <= [lindex $voltages 0] || $preset >= [lindex $voltages end]} {
+        error "the preset voltage lies outside the sweep"
+    }
+    set size [expr {abs([measure::interpolate $voltages $mismatches $preset])}]
+    if {$size >= $limit} {
+        error "the mismatch at the preset voltage is [format %.2f [expr {100 * $size}]]%, so the pump has no window"
+    }
+    set above 0
+    while {[lindex $voltages $above] <= $preset} {
+        incr above
+    }
+    set edges {}
+    foreach start [list [expr {$above - 1}] $above] step {-1 1} {
+        set edge {}
+        set inner_size $size
+        set inner_voltage $preset
+        for {set index $start} {$index >= 0 && $index < [llength $voltages]} {incr index $step} {
+            set voltage [lindex $voltages $index]
+            set point [expr {abs([lindex $mismatches $index])}]
+            if {$point >= $limit} {
+                set edge [expr {$inner_voltage + ($voltage - $inner_voltage) * ($limit - $inner_size) / ($point - $inner_size)}]
+                break
+            }
+            set inner_size $point
+            set inner_voltage $voltage
+        }
+        if {$edge eq ""} {
+            error "the mismatch stays under [format %g [expr {100 * $limit}]]% to the [expr {$step < 0 ? {low} : {high}}] end of the sweep"
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
+# measured control window (V) at the corner or at another temperature (C),
+# printed with suffix; the dump node's largest distance from vctrl inside
+# it, both units dumping, comes with it
+proc pump_window {temperature {suffix {}}} {
+    global root work netlist vdd pump_window_limit
+    set name pump_window
+    if {$temperature ne ""} {
+        append name _[string map {- m . p} $temperature]
+    }
+    set folder [file join $work $name]
+    file mkdir $folder
+    set header [pump_header $folder $temperature]
+    ngspice::prepare $folder $header $netlist
+    set deck [file join $root benches window.sp]
+    ngspice::add_kit_cells $folder [list $deck]
+    ngspice::write_file [file join $folder pump_trim.spice] ".param trim=[pump_trim] vctrl_hold=[expr {$vdd / 2.0}]\n"
+    ngspice::write_file [file join $folder bias_point.spice] ".nodeset v(xbias.vn)=[pump_bias_point $folder $header]\n"
+    set started [clock milliseconds]
+    ngspice::run $folder $deck
+    report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    lassign [pump_window_sweeps {*}[lmap part {up down idle} {file join $folder window_$part.dat}]] \
+        voltages up down dump
+    set preset [expr {$vdd / 2.0}]
+    lassign [pump_window_edges $voltages [pump_mismatch $up $down] $preset $pump_window_limit] low high
+    report window_low${suffix}_v $low
+    report window_high${suffix}_v $high
+    report icp_up${suffix}_ua [expr {[measure::interpolate $voltages $up $preset] * 1e6}]
+    report icp_down${suffix}_ua [expr {[measure::interpolate $voltages $down $preset] * 1e6}]
+    report dump_error${suffix}_mv [expr {[pump_dump_error $voltages $dump $low $high] * 1e3}]
+    list $low $high
+}
+
+# largest distance of the dump node from vctrl between low and high
+proc pump_dump_error {voltages dump low high} {
+    set distance {}
+    foreach voltage $voltages level $dump {
+        if {$voltage >= $low && $voltage <= $high} {
+            set distance [expr {max([expr {$distance eq "" ? 0 : $distance}], abs($level - $voltage))}]
+        }
+    }
+    if {$distance eq ""} {
+        error "no sweep point lies inside the window"
+    }
+    return $distance
 }

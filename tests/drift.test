@@ -4,6 +4,11 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches measure.tcl]
 
+set root [file dirname $here]
+foreach part {ngspice common drift} {
+    source [file join $root benches $part.tcl]
+}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -76,5 +81,31 @@ test settling-4 {a state with no successor fails} -body {
 test settling-5 {a start missing from the map fails} -body {
     measure::settling_steps [dict create a b b a] z 2
 } -returnCodes error -match glob -result {*no state z}
+
+# measured window against the plan's
+
+test window-spare-1 {the cold low edge 0.1 V inside the plan's sets the spare} {
+    near [window_spare 0.5 1.35 {{0.6 1.5} {0.2 1.6}}] -0.1 1e-12
+} 1
+
+test window-spare-2 {the ends in the other order give the same spare} {
+    near [window_spare 0.5 1.35 {{0.2 1.6} {0.6 1.5}}] -0.1 1e-12
+} 1
+
+test window-spare-3 {a high edge 30 mV past the plan's is the least margin} {
+    near [window_spare 0.5 1.35 {{0.3 1.38} {0.25 1.5}}] 0.03 1e-12
+} 1
+
+test window-spare-4 {a window with its edges swapped fails} -body {
+    window_spare 0.5 1.35 {{1.5 0.3}}
+} -returnCodes error -match glob -result {not a window*}
+
+test window-spare-5 {a garbled edge fails} -body {
+    window_spare 0.5 1.35 {{0.3 high}}
+} -returnCodes error -match glob -result {not a window*}
+
+test window-spare-6 {no window fails} -body {
+    window_spare 0.5 1.35 {}
+} -returnCodes error -result {no measured window}
 
 cleanupTests

@@ -214,4 +214,120 @@ test pump-prepare-2 {a lock voltage outside the supply fails} -body {
     pump_prepare pump_none pump_short {{{0 0}}} {} 2.1
 } -returnCodes error -match glob -result {not a control voltage*}
 
+# control window
+
+proc window_case {name} {
+    file join $::here cases window_$name.dat
+}
+
+proc window_read {{up up} {down down} {idle idle}} {
+    pump_window_sweeps [window_case $up] [window_case $down] [window_case $idle]
+}
+
+proc window_edges {up down {preset 0.9}} {
+    lassign [window_read $up $down] voltages source sink
+    pump_window_edges $voltages [pump_mismatch $source $sink] $preset 0.02
+}
+
+test window-sweeps-1 {the sink reads positive and the dump column is kept} {
+    lassign [window_read] voltages up down dump
+    list [llength $voltages] [near [lindex $up 9] 1e-4 1e-12] [near [lindex $down 9] 1e-4 1e-12] \
+        [near [lindex $dump 0] 0.05 1e-12]
+} {19 1 1 1}
+
+test window-mismatch-1 {4 uA short of 100 uA is 4.08% of the mean, with the sign of up less down} {
+    lassign [pump_mismatch {96e-6 100e-6} {100e-6 96e-6}] first second
+    list [near $first -0.0408163 1e-6] [near $second 0.0408163 1e-6]
+} {1 1}
+
+test window-edges-1 {the sink fails below 0.4 V and the source above 1.4 V} {
+    lassign [window_edges up down] low high
+    list [near $low 0.3343333 1e-6] [near $high 1.4490000 1e-6]
+} {1 1}
+
+test window-edges-2 {source and sink swapped give the same edges} {
+    lassign [window_read] voltages source sink
+    lassign [pump_window_edges $voltages [pump_mismatch $sink $source] 0.9 0.02] low high
+    list [near $low 0.3343333 1e-6] [near $high 1.4490000 1e-6]
+} {1 1}
+
+test window-edges-3 {the edge is the first crossing from the preset, not a later recovery} {
+    lassign [window_edges up_recovers down] low high
+    near $high 1.4490000 1e-6
+} 1
+
+test window-edges-4 {a preset outside the window fails} -body {
+    window_edges up down 1.55
+} -returnCodes error -match glob -result {*has no window}
+
+test window-edges-5 {a mismatch under the limit to the end of the sweep fails} -body {
+    pump_window_edges {0 0.5 1.0 1.5} {0 0 0 0} 0.9 0.02
+} -returnCodes error -match glob -result {*to the low end of the sweep}
+
+test window-edges-6 {a preset outside the sweep fails} -body {
+    pump_window_edges {0 0.5 1.0} {0 0 0} 1.2 0.02
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test window-sweeps-2 {up and down files swapped fail on the signs} -body {
+    window_read down up
+} -returnCodes error -match glob -result {*do not source up and sink down*}
+
+test window-sweeps-3 {a shorter down sweep fails} -body {
+    window_read up short
+} -returnCodes error -match glob -result {*do not share their control voltages}
+
+test window-sweeps-4 {a garbled sweep fails} -body {
+    pump_window_sweeps [window_case up] [file join $here cases garbled.dat] [window_case idle]
+} -returnCodes error -match glob -result {not a number*}
+
+test window-sweeps-5 {a missing sweep fails} -body {
+    window_read up down missing
+} -returnCodes error -match glob -result {no data file*}
+
+test window-sweeps-6 {an idle sweep without the dump column fails} -body {
+    window_read up down up
+} -returnCodes error -match glob -result {*lacks a column}
+
+test dump-error-1 {inside the window the dump sits 50 mV high at 0.334 to 0.3 V} {
+    lassign [window_read] voltages - - dump
+    near [pump_dump_error $voltages $dump 0.3343333 1.449] 0.01 1e-9
+} 1
+
+test dump-error-2 {a window reaching 0.3 V takes the 50 mV there} {
+    lassign [window_read] voltages - - dump
+    near [pump_dump_error $voltages $dump 0.25 1.449] 0.05 1e-9
+} 1
+
+test dump-error-3 {a window between two sweep points fails} -body {
+    pump_dump_error {0 1} {0 1} 0.2 0.8
+} -returnCodes error -result {no sweep point lies inside the window}
+
+# mismatch sample
+
+proc sample_header {text} {
+    set path [makeFile $text sample_header.spice]
+    set ::header $path
+    pump_sample
+}
+
+test pump-sample-1 {the kit's mismatch section marks a sample} {
+    sample_header ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.temp 27"
+} 1
+
+test pump-sample-2 {the nominal section does not} {
+    sample_header ".param MC_MM_SWITCH=0\n.temp 27"
+} 0
+
+test pump-sample-3 {a hand-run header with no switch is nominal} {
+    sample_header ".option seed=1\n.temp 27"
+} 0
+
+test pump-sample-4 {a garbled switch fails} -body {
+    sample_header ".param mc_mm_switch=on"
+} -returnCodes error -match glob -result {*MC_MM_SWITCH to on}
+
+test pump-sample-5 {two different switches fail} -body {
+    sample_header ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1"
+} -returnCodes error -match glob -result {*MC_MM_SWITCH to 0 and 1}
+
 cleanupTests
