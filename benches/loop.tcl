@@ -282,8 +282,9 @@ proc describe_run {folder text} {
     ngspice::write_file [file join $folder lock_run.txt] "$text, $corner\n"
 }
 
-# the loop bench: settling run, model on the same step, transistor run
-proc loop_bench {band vlock kvco pump r2 c1 c2} {
+# the loop bench after its trial run: settling run, model on the same step,
+# transistor runs
+proc loop_bench {band vlock kvco pump trial r2 c1 c2} {
     global lock_code ring_corner transistor_step
     # the slope about the lock code is the gain the loop sees there
     if {![dict exists $pump slopes $lock_code]} {
@@ -294,7 +295,6 @@ proc loop_bench {band vlock kvco pump r2 c1 c2} {
     set offset [dict get [dict get $pump offsets] $lock_code]
     set curve [dict get [curves_at [dict get $ring_corner points] [dict get $ring_corner temperature]] $band]
 
-    set trial [loop_trial $band $vlock]
     report fdiv_delay_ps [expr {[dict get $trial delay] * 1e12}]
     report fdiv_rise_ps [expr {0.8 * [dict get $trial rise] * 1e12}]
     set cycles [settling_length $gain $kvco $r2 $c1 $c2]
