@@ -74,8 +74,10 @@ proc main {mode args} {
             loop_bench $band $vlock $kvco $pump $trial $r2 $c1 $c2
         }
         pump {
+            # no row of this bench takes the slope run's figures, which the
+            # blocks bench measures for the model
             lassign [ring_lock] band vlock
-            pump_offsets [pump_start $vlock]
+            pump_offsets [pump_start $vlock] 0
             if {![pump_sample]} {
                 pump_window {}
                 lassign [window_levels] low - high

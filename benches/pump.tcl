@@ -226,7 +226,7 @@ proc pump_prepare {name deck passes temperature hold {trim {}}} {
 
 # A mismatch sample's header loads the kit's mismatch section, which sets
 # MC_MM_SWITCH to 1. A sample is judged on its dnl alone, so it leaves out
-# the runs that serve only the nominal run's figures.
+# the control window, which serves only the nominal run's figures.
 proc pump_sample {} {
     global header
     set switches [regexp -all -inline -nocase -line {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$} \
@@ -458,9 +458,9 @@ proc pump_pick {periods present} {
 }
 
 # every code at the trim picked from a first pass, with the repeatability,
-# the gain, the slope by code and the skew; returns the gain and the 32
-# offsets, and leaves the slopes in pump_slope
-proc pump_offsets {running} {
+# the gain, the skew and, with_slopes set, the slope by code; returns the gain
+# and the 32 offsets, and leaves the slopes in pump_slope
+proc pump_offsets {running {with_slopes 1}} {
     global code_lsb pump_repeat_code pump_trim_step lock_trim pump_picked_trim pump_slope
     lassign [pump_passes] first second
     lassign $running - folder started - hold
@@ -469,8 +469,7 @@ proc pump_offsets {running} {
     }
 
     # the slope run starts at the trim that the first pass picks
-    set sample [pump_sample]
-    if {!$sample} {
+    if {$with_slopes} {
         set early [pump_pick [pump_first_pass $running $first] $lock_trim]
         set slope_running [pump_slope_start $hold $early]
     }
@@ -538,8 +537,7 @@ proc pump_offsets {running} {
     }
     report skew_ps [expr {[measure::detector_skew $coarse $period] * 1e12}]
     pump_spur_windows [file join $folder spur_windows.txt] $periods
-    if {$sample} {
-        puts "mismatch sample: no slope run"
+    if {!$with_slopes} {
         return [list $gain $offsets]
     }
 
