@@ -72,10 +72,9 @@ proc drift_json {ends} {
 }
 
 # The pump's measured control window at both temperature ends, beside the
-# plan's window that the time model judges the ramp against. The spare is the
-# least margin by which the measured windows reach past the plan's, so a
-# ramp that keeps inside the plan's window keeps inside the measured ones
-# where it is not negative.
+# plan's window. The spare is the least margin by which the measured windows
+# reach past the plan's. Returns the window that both ends share, which the
+# time model judges the ramp against.
 proc drift_window {} {
     global cold_temperature hot_temperature
     lassign [window_levels] plan_low - plan_high
@@ -86,6 +85,38 @@ proc drift_window {} {
         lappend windows [pump_window $temperature _$end]
     }
     report window_spare_mv [expr {[window_spare $plan_low $plan_high $windows] * 1e3}]
+    window_shared $windows
+}
+
+proc window_edges {window} {
+    if {[llength $window] != 2} {
+        error "a window is a low and a high edge, not '$window'"
+    }
+    lassign $window low high
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "not a window: '$window'"
+    }
+    list $low $high
+}
+
+# the part of every measured window that they all share
+proc window_shared {windows} {
+    if {[llength $windows] == 0} {
+        error "no measured window"
+    }
+    set lows {}
+    set highs {}
+    foreach window $windows {
+        lassign [window_edges $window] low high
+        lappend lows $low
+        lappend highs $high
+    }
+    set low [tcl::mathfunc::max {*}$lows]
+    set high [tcl::mathfunc::min {*}$highs]
+    if {$low >= $high} {
+        error "the measured windows share no voltage: $windows"
+    }
+    list $low $high
 }
 
 # least margin (V) of measured windows, each a low and high edge, past the
@@ -96,13 +127,7 @@ proc window_spare {plan_low plan_high windows} {
     }
     set spare {}
     foreach window $windows {
-        if {[llength $window] != 2} {
-            error "a window is a low and a high edge, not '$window'"
-        }
-        lassign $window low high
-        if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
-            error "not a window: '$window'"
-        }
+        lassign [window_edges $window] low high
         lappend spare [expr {$plan_low - $low}] [expr {$high - $plan_high}]
     }
     tcl::mathfunc::min {*}$spare
@@ -234,7 +259,6 @@ proc drift_figures {band vlock kvco pumps ends} {
         }
         dict set ends $end offsets $offsets
     }
-    drift_window
     set inputs [file join $work drift_inputs.json]
     ngspice::write_file $inputs [drift_json $ends]
     puts "phase drift: model (model/drift.py) with schematic delays, runs [join $model_runs {, }]"

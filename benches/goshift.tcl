@@ -58,7 +58,8 @@ proc main {mode args} {
             # the short pump runs at the temperature ends serve the spur, the
             # time model and the drift, each at its end's lock voltage
             set pumps [model_ends $ends $offsets]
-            timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2
+            set window [drift_window]
+            timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2 $window
             divider_check
             drift_figures $band $vlock $kvco $pumps $ends
         }

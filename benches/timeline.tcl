@@ -1,8 +1,9 @@
 # time model from this run's tuning curves, pump gain and filter
 
 # Each end takes its smallest slope over the codes, the worse for the ramp,
-# because the loop then tracks the drifting ring with the largest error.
-proc timeline_figures {curves r2 c1 c2} {
+# because the loop then tracks the drifting ring with the largest error. The
+# window is the pump's measured control window, low and high edge.
+proc timeline_figures {curves r2 c1 c2 window} {
     global vdd work end_slopes
     if {![file exists $curves]} {
         error "no tuning curves $curves for the time model"
@@ -13,7 +14,7 @@ proc timeline_figures {curves r2 c1 c2} {
     set command [list python3 -m model.timeline --curves $curves \
         --icp-cold [dict get $end_slopes cold min] \
         --icp-hot [dict get $end_slopes hot min] \
-        --r2 $r2 --c1 $c1 --c2 $c2 --vdd $vdd --run "blocks run in $work"]
+        --r2 $r2 --c1 $c1 --c2 $c2 --vdd $vdd --window {*}$window --run "blocks run in $work"]
     if {[catch {exec {*}$command 2>@ stderr} output]} {
         error "the time model failed: $output"
     }

@@ -464,8 +464,12 @@ def ramp_traces(folder, vdd, ramp_time):
     curves = plant.load_curves(folder / "curves_ends.csv")
     gains = {timeline.COLD: figure(figures, "icp_cold_ua", log) * 1e-6,
              timeline.HOT: figure(figures, "icp_hot_ua", log) * 1e-6}
+    # the ramp is judged against the window that both ends' pump runs share
+    window = (max(figure(figures, f"window_low_{end}_v", log) for end in ("cold", "hot")),
+              min(figure(figures, f"window_high_{end}_v", log) for end in ("cold", "hot")))
     parameters = (curves, gains, figure(figures, "filter_r2_kohm", log) * 1e3,
-                  figure(figures, "filter_c1_pf", log) * 1e-12, figure(figures, "filter_c2_pf", log) * 1e-12, vdd)
+                  figure(figures, "filter_c1_pf", log) * 1e-12, figure(figures, "filter_c2_pf", log) * 1e-12, vdd,
+                  window)
 
     traces = {}
     results = []

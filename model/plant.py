@@ -57,6 +57,14 @@ def window(vdd):
     return WINDOW_LOW, vdd - WINDOW_HEADROOM
 
 
+def checked_window(edges, vdd):
+    """A measured control window (low, high) inside the supply."""
+    low, high = (float(edge) for edge in edges)
+    if not (math.isfinite(low) and math.isfinite(high) and 0 <= low < high <= vdd):
+        raise ValueError(f"control window must lie inside 0 to {vdd} V with low under high, got {edges}")
+    return low, high
+
+
 class TuningCurves:
     """Ring frequency by band, control voltage and temperature.
 
@@ -309,7 +317,7 @@ class Plant:
 
     def __init__(self, curves, pump_current=100e-6, r2=3.9e3, c1=4.7e-12, c2=165e-12, vdd=1.8,
                  preset_resistance=PRESET_RESISTANCE, reset_delay=RESET_DELAY, temperature=27.0,
-                 vctrl=0.0, divider_phase=0.0):
+                 vctrl=0.0, divider_phase=0.0, control_window=None):
         for name, value in (("r2", r2), ("c1", c1), ("c2", c2), ("vdd", vdd),
                             ("preset_resistance", preset_resistance)):
             if not math.isfinite(value) or value <= 0:
@@ -320,7 +328,7 @@ class Plant:
         self.preset_resistance = preset_resistance
         self.reset_delay = reset_delay
         self.temperature = temperature
-        self.window = window(vdd)
+        self.window = window(vdd) if control_window is None else checked_window(control_window, vdd)
         self.v1 = self.v2 = float(vctrl)
         self.phase = float(divider_phase) % DIVIDE_RATIO
         self.cycle = 0

@@ -218,9 +218,9 @@ class Controller:
             self._failed_try()
 
 
-def make_plant(curves, pump_current, r2, c1, c2, vdd, temperature):
+def make_plant(curves, pump_current, r2, c1, c2, vdd, control_window, temperature):
     return plant.Plant(curves, pump_current=pump_current, r2=r2, c1=c1, c2=c2, vdd=vdd,
-                       temperature=temperature, vctrl=0.0)
+                       temperature=temperature, vctrl=0.0, control_window=control_window)
 
 
 def cold_start(device, code=19, trim=7, limit=20000, rerun_search=True):
@@ -327,6 +327,8 @@ def main(arguments=None):
     parser.add_argument("--vdd", type=float, required=True, help="supply, V")
     parser.add_argument("--code", type=int, default=19)
     parser.add_argument("--trim", type=int, default=7)
+    parser.add_argument("--window", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="measured control window, V; the plan's window when left out")
     parser.add_argument("--ramp-time", type=float, default=RAMP_TIME, help="whole ramp there and back, s")
     parser.add_argument("--run", default="this run", help="run named beside each figure")
     options = parser.parse_args(arguments)
@@ -338,7 +340,7 @@ def main(arguments=None):
             if not any(end in curves.temperatures(band) for band in curves.bands):
                 raise ValueError(f"{options.curves} has no curves at {end:g} C")
         pump_current = {COLD: options.icp_cold, HOT: options.icp_hot}
-        parameters = (curves, pump_current, options.r2, options.c1, options.c2, options.vdd)
+        parameters = (curves, pump_current, options.r2, options.c1, options.c2, options.vdd, options.window)
         make_plant(*parameters, COLD)
     except (OSError, ValueError) as problem:
         print(f"timeline: {problem}", file=sys.stderr)
@@ -370,8 +372,11 @@ def main(arguments=None):
            f"(power-up to locked, slower of the starts at -40 and 125 C, {source})")
     report("search_band_cold", bands[COLD], f"(band searched at -40 C, {source})")
     report("search_band_hot", bands[HOT], f"(band searched at 125 C, {source})")
+    low, high = make_plant(*parameters, COLD).window
+    kind = "the plan's" if options.window is None else "the measured"
     report("ramp_headroom_mv", worst.headroom * 1e3,
-           f"(least distance of vctrl from the control window over both ramps, {source})")
+           f"(least distance of vctrl from {kind} control window, {low:.3f} to {high:.3f} V, "
+           f"over both ramps, {source})")
     report("ramp_unlocks", worst.slips + worst.losses,
            f"(cycle slips and lock losses over both ramps, {source})")
     report("ramp_phase_error_ps", worst.phase_error * 1e12,

@@ -108,4 +108,26 @@ test window-spare-6 {no window fails} -body {
     window_spare 0.5 1.35 {}
 } -returnCodes error -result {no measured window}
 
+# window both ends share, for the time model
+
+test window-shared-1 {the higher low edge and the lower high edge are kept} {
+    window_shared {{0.30 1.52} {0.18 1.49}}
+} {0.30 1.49}
+
+test window-shared-2 {the ends in the other order give the same window} {
+    window_shared {{0.18 1.49} {0.30 1.52}}
+} {0.30 1.49}
+
+test window-shared-3 {windows that share no voltage fail} -body {
+    window_shared {{0.2 0.6} {0.7 1.5}}
+} -returnCodes error -match glob -result {*share no voltage*}
+
+test window-shared-4 {a garbled edge fails} -body {
+    window_shared {{0.3 high}}
+} -returnCodes error -match glob -result {not a window*}
+
+test window-shared-5 {no window fails} -body {
+    window_shared {}
+} -returnCodes error -result {no measured window}
+
 cleanupTests

@@ -162,13 +162,16 @@ def write_ramp_run(folder, capsys, shift=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     plant.write_curves(folder / "curves_ends.csv", plant.formula_curves("typical"), "formula curves")
     arguments = ["--curves", str(folder / "curves_ends.csv"), "--icp-cold", "95e-6", "--icp-hot", "110e-6",
-                 "--r2", "3900", "--c1", "4.7e-12", "--c2", "165e-12", "--vdd", "1.8", "--ramp-time", str(RAMP)]
+                 "--r2", "3900", "--c1", "4.7e-12", "--c2", "165e-12", "--vdd", "1.8", "--ramp-time", str(RAMP),
+                 "--window", "0.45", "1.40"]
     assert timeline.main(arguments) == 0
     printed = capsys.readouterr().out.splitlines()
     printed = [line if not line.startswith("ramp_headroom_mv = ") else
                f"ramp_headroom_mv = {float(line.split('=')[1]) + shift}" for line in printed]
+    # the cold and hot windows share 0.45 to 1.40 V
     write_log(folder, ["icp_cold_ua = 95", "icp_hot_ua = 110", "filter_r2_kohm = 3.9", "filter_c1_pf = 4.7",
-                       "filter_c2_pf = 165"] + printed)
+                       "filter_c2_pf = 165", "window_low_cold_v = 0.40", "window_high_cold_v = 1.40",
+                       "window_low_hot_v = 0.45", "window_high_hot_v = 1.52"] + printed)
 
 
 def test_ramp_redone_from_the_run_agrees_with_the_time_model(tmp_path, capsys):
@@ -179,7 +182,7 @@ def test_ramp_redone_from_the_run_agrees_with_the_time_model(tmp_path, capsys):
         assert len(trace["time_s"]) == round(RAMP / 20e-9)
         assert trace["temperature_c"][0] in (-40.0, 125.0)
         assert np.all(trace["vctrl_low"] <= trace["vctrl_high"])
-        assert trace["window"] == plant.window(1.8)
+        assert trace["window"] == (0.45, 1.40)
 
 
 def test_ramp_against_another_headroom_fails(tmp_path, capsys):

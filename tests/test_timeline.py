@@ -106,6 +106,41 @@ def test_ramp_headroom_follows_the_lock_voltage():
     assert result.highest == pytest.approx(max(cold, hot), abs=0.03)
 
 
+def test_ramp_headroom_is_taken_against_a_measured_window():
+    # the same ramp against the plan's window and a window 0.1 V narrower at
+    # the low edge and 0.2 V at the high edge
+    results = []
+    for window in (None, (plant.WINDOW_LOW + 0.1, VDD - plant.WINDOW_HEADROOM - 0.2)):
+        curves = plant.formula_curves("typical", vdd=VDD, drift=-0.06)
+        device_at = plant.Plant(curves, pump_current=100e-6, vdd=VDD, temperature=-40.0,
+                                control_window=window, **FILTER)
+        controller, _ = timeline.cold_start(device_at)
+        results.append(timeline.ramp(controller, -40.0, 125.0, duration=2e-4))
+    plan, measured = results
+    low_side = plan.lowest - plant.WINDOW_LOW
+    high_side = VDD - plant.WINDOW_HEADROOM - plan.highest
+    expected = min(low_side - 0.1, high_side - 0.2)
+    assert measured.headroom == pytest.approx(expected, abs=0.03)
+    assert measured.headroom < plan.headroom - 0.05
+
+
+@pytest.mark.parametrize("edges", [(1.0, 0.5), (-0.1, 1.2), (0.5, 1.9), (0.5, math.nan)])
+def test_a_window_outside_the_supply_or_reversed_is_refused(edges):
+    with pytest.raises(ValueError):
+        plant.checked_window(edges, VDD)
+
+
+def test_main_prints_the_window_it_judges_against(tmp_path, capsys):
+    curves = tmp_path / "curves.csv"
+    plant.write_curves(curves, plant.formula_curves(drift=-0.06))
+    arguments = ["--curves", str(curves), "--icp-cold", "1e-4", "--icp-hot", "1e-4", "--r2", "3.9e3",
+                 "--c1", "4.7e-12", "--c2", "1.65e-10", "--vdd", "1.8", "--ramp-time", "2e-4"]
+    assert timeline.main(arguments + ["--window", "0.35", "1.40"]) == 0
+    output = capsys.readouterr().out
+    assert "the measured control window, 0.350 to 1.400 V" in output
+    assert timeline.main(arguments + ["--window", "1.40", "0.35"]) == 1
+
+
 def test_ramp_past_the_window_counts_slips_and_goes_negative():
     controller, _ = timeline.cold_start(device(drift=-0.3))
     result = timeline.ramp(controller, -40.0, 125.0, duration=2e-4)
