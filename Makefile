@@ -39,12 +39,16 @@ unit-tests: setup
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, so the pump's layout checks report even when the loop fails
+# both configurations run whole, so the pump's layout checks report even when
+# the loop fails; the pump's runs beside the loop's, whose faults leave most
+# cores idle, and its log follows
 test: unit-tests
 	$(MAKE) layout
 	status=0; \
+	signoff run signoff/pump.toml > build/signoff_pump.log 2>&1 & pump=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/pump.toml || status=1; \
+	wait $$pump || status=1; \
+	cat build/signoff_pump.log; \
 	exit $$status
 
 # the pump drawn in Magic into build/layout; Magic exits 0 after a script
@@ -70,6 +74,14 @@ RUN_LABEL ?=
 datasheet: setup
 	$(PYTHON) -m model.datasheet table $(VALUES) $(PUMP_VALUES) --run "$(RUN_LABEL)" --output doc/datasheet_rows.rst
 	$(PYTHON) -m model.datasheet figures $(dir $(VALUES)) --run "$(RUN_LABEL)" --output doc
+
+# spur from 10 mV of 50 MHz ripple on the ring's own supply at the three
+# corners, outside the sign-off; every corner runs even when one fails
+.PHONY: ripple
+ripple:
+	status=0; \
+	for corner in typical slow fast; do tclsh benches/ripple.tcl $$corner || status=1; done; \
+	exit $$status
 
 # block benches at the four crossings of the ranges, outside the sign-off;
 # every crossing runs even when one fails

@@ -371,19 +371,32 @@ on the pending list.
        ripple on it.
      - minor
      - A supply-ripple run, and a filtered ring supply if it misses.
-     - Later work on the drawn ring. Not built here.
+     - ``make ripple`` (outside the sign-off) puts 10 mV of 50 MHz on the
+       ring's own supply with vctrl held at the lock point. The schematic
+       ring gives -24.2, -23.6 and -25.5 dBc at typical, slow and fast,
+       over the -35 dBc limit, and is on the pending list. The filtered
+       ring supply is later work on the drawn ring and not built here.
    * - R37
      - The jitter estimate takes the pump's noise at code 31 with the lines
        tied, a fixed reset width, and misses the IDAC in the extracted names.
      - minor
      - Each taken from the same run.
-     - Later work on the drawn ring. Not built here.
+     - The jitter rows. The pump's noise comes from a run of the pump at
+       the lock code with both detectors at the locked lead, which also
+       gives the reset width. Devices are classed by the nets they touch,
+       tested on extracted names, band-limited sources are summed with their
+       images, and K_VCO from the impulse sensitivity is printed beside the
+       ring bench's (0.998 of it at typical, blocks bench on the schematic
+       ring).
    * - R38
      - The control window of 0.5 V to VDD - 0.45 V is assumed.
      - minor
      - The pump bench sweeps vctrl for the window with up/down mismatch
        under 2 %.
-     - Later work on the drawn ring. Not built here.
+     - The pump bench prints the window at its corner and the blocks bench
+       at -40 and 125 C, and ramp_headroom is judged against the window
+       that both ends share. At typical it reads 0.30 to 1.50 V against the
+       plan's 0.5 to 1.35 V (blocks bench, extracted pump).
    * - R39
      - ``make flow`` needs this machine's PYTHON_EXE.
      - minor

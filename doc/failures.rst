@@ -827,3 +827,54 @@ mean of the two (l = 17.77 um), and the blocks bench at typical gives 1.437
 and 1.554 MHz at the least and greatest slope, so bandwidth_typical is
 still missed at both ends. Codes 30 and 31 remain the highest and code 16
 the lowest.
+
+Detector edges 64 ps apart in the pump noise run
+------------------------------------------------
+
+The pump's noise is taken at the lock code from one short run of the pump
+with both detectors, driven at the locked lead from the pump bench. The
+reference drives both detectors through one inverter, while each divider
+edge drives one, so dn1 ran 668 ps against a 604 ps lead and the period
+carried -5.8 fC. The run now measures its first period and moves the
+divider edges so that the leads hold at the detector inputs, which leaves
+a lead of 603.6 ps and -0.49 fC (design run of the noise decks, typical,
+extracted pump).
+
+Dump follower noise folded by the state's sign
+----------------------------------------------
+
+Each pump device's noise is weighted by the sign of its state's current
+before it is summed with its images at multiples of 50 MHz. The dump
+follower reaches vctrl through its input's gate in every state, and its
+noise rises to 8e-24 A2/Hz at 10 GHz, so the signs created images near
+1 MHz (2.9e-25 A2/Hz on one device, against 2e-29 with no switching). The
+follower now forms its own class with one sign, and the pump's share of
+the jitter fell from 0.77 to 0.63% (design run, typical, model).
+
+Ring gain from the impulse sensitivity 8% high
+----------------------------------------------
+
+K_VCO from the impulse sensitivity read 560 MHz/V against 519 MHz/V from
+the ring bench at typical. Only the stage nodes were held in the noise and
+gain runs, so the tails and bias lines settled at each point, while in the
+running ring the tails swing by 0.43 to 0.52 V. The runs now hold pbias and
+nbias as well and kick them for their own sensitivities, and the two
+figures agree within 0.2% (blocks bench at typical, schematic ring).
+
+Noise tests that could not fail
+-------------------------------
+
+``pytest.approx`` has a default absolute tolerance of 1e-12, far above
+noise densities of 1e-20 to 1e-35 A2/Hz, so the checks on densities passed
+whatever the value. Every such check now sets abs=0.
+
+Dump follower off vctrl in the window sweep
+-------------------------------------------
+
+The first control-window deck read the dump node only with the up or the
+down switch on. The follower then carries the whole dumped current of
+about 87 uA, which it never carries in operation, because between pulses
+both units dump and cancel, and it sat 100 mV off vctrl and gave way below
+0.7 V. The deck now adds a sweep with both units dumping, which reads
+135 mV at the window's 0.227 V low edge and tracks within 20 mV above
+0.45 V (pump bench, typical, extracted pump).
