@@ -421,7 +421,7 @@ The run column names the bench and its part, then what was simulated:
        with a 5% derate
 
 The table below and the further figures are from the whole ``.ci/run`` of
-commit 077d221 on a clean clone, with the matched detectors and every pump
+commit 74c16e8 on a clean clone, with the matched detectors and every pump
 run at the lock voltage.
 
 .. include:: datasheet_rows.rst
@@ -429,8 +429,21 @@ run at the lock voltage.
 Jitter and phase noise are estimates from device noise and simulated
 sensitivities. ngspice has no periodic noise analysis and its devices are
 silent in transient, so no random jitter here comes from a transient. The
+pump and IDAC noise is taken at the lock code, from .noise at each state of
+a short run of the pump with both detectors at the locked lead, weighted by
+the states' durations in that run, and every source that the switching
+samples is summed with its images at multiples of its rate. The
+ramp_headroom row is judged against the control window that the pump's
+sweeps at -40 and 125 C share, where the up/down mismatch stays under 2%. The
 linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same run
 and the detector's half-period delay.
+
+The ring has no filtered supply yet. With 10 mV of 50 MHz ripple on its
+supply and vctrl held at the lock point, the ring bench gives a reference
+spur of -24.2, -23.6 and -25.5 dBc at typical, slow and fast (``make
+ripple``, schematic ring, outside the sign-off). The spur grows in
+proportion to the ripple, so the -35 dBc limit holds only while the supply
+carries less than about 2.7 mV at 50 MHz. This miss is on the pending list.
 
 Further figures that the same run's benches print, and that no row holds,
 are listed below.
@@ -454,7 +467,7 @@ Plots
    bench's settling run (ring and dividers behavioural, the other blocks'
    schematics and the extracted pump on transistors) with the linear model
    on the same step, from the loop bench in the whole ``.ci/run`` of commit
-   077d221 (``python3 -m model.plots lock`` on its folder).
+   74c16e8 (``python3 -m model.plots lock`` on its folder).
 
 .. figure:: phase_noise.png
 
@@ -485,8 +498,9 @@ Plots
    back, each in 1 ms with the band held, from the time model (model) with the
    ring's curves at both ends, the pump gains and the filter of each corner's
    blocks bench. The shaded band is the control voltage's range within each
-   reference period, the dotted lines are the edges of each corner's control
-   window, and the legend gives the least headroom of each ramp.
+   reference period, the dotted lines are the edges of each corner's measured
+   control window (the part that the pump's sweeps at -40 and 125 C share),
+   and the legend gives the least headroom of each ramp.
 
 Layout
 ------
@@ -504,7 +518,7 @@ to the next, and each true line lies between its twin and its own
 complement. The nets of each unit's pfd1 and pfd2 sides are routed alike,
 and the bias spines keep clear of switching wires. The trim bank and the
 IDAC sources are interleaved arrays with dummies at their ends.
-In the whole ``.ci/run`` of commit 077d221 the drawn pump had no DRC error
+In the whole ``.ci/run`` of commit 74c16e8 the drawn pump had no DRC error
 in the kit's KLayout deck or in Magic's full rules (density and antenna rules
 were not run), and matched its schematic in LVS (317 devices and 31 ports).
 

@@ -48,7 +48,7 @@ pump_en, pfd_en, osc_en, bias_en out
 ## Results
 
 Every figure below is from the `signoff run` of a whole `.ci/run` of commit
-077d221 on a clean clone, the run recorded with this README. The pump is simulated from
+74c16e8 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -70,6 +70,7 @@ The run column names the bench and the part of it that made the figure:
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
 | blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then the charge slope about the offset of codes 0, 1, 7, 8, 15, 16, 19, 23, 24, 30 and 31 (leads of -100, 0 and +100 ps) and the static current of the four units, pump fed by the bias cell (extracted pump) |
 | blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope |
+| blocks: pump window | the pump with its output switches held, vctrl swept from 0 to VDD with the up switch on, the down switch on and both units dumping, at -40 and 125 C (extracted pump) |
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
 | loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
@@ -91,7 +92,7 @@ The run column names the bench and the part of it that made the figure:
 | Unity-gain frequency at 125 C (MHz) | 1.663, 1.766 | 1.637, 1.713 | 1.739, 1.763 | 1 to 2.5 | blocks: model |
 | Phase margin, worse slope (deg) | 65.7 | 62.9 | 65.7 | at least 55 | blocks: model |
 | Phase margin, worse end and slope (deg) | 64.2 | 62.9 | 65.0 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.95 | 9.01 | 7.89 | at most 12 (stretch 9) | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.42 | 8.02 | 7.53 | at most 12 (stretch 9) | blocks: model |
 | Reference spur, worst of 32 codes (dBc) | -43.5 | -44.8 | -41.4 | at most -35 | blocks: pump and model |
 | Reference spur, worse end (dBc) | -43.4 | -44.8 | -40.8 | at most -35 | blocks: pump and model |
 | Largest DNL after trim (LSB) | 0.166 | 0.163 | 0.260 | under 0.5 | blocks: pump |
@@ -99,7 +100,8 @@ The run column names the bench and the part of it that made the figure:
 | Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.456 (sample 6) | | | under 0.5 | pump |
 | Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.16 | -0.98 | 2.68 | -3 to 3 | pump |
 | Phase drift, -40 to 125 C, worst code (ps) | 31.4 | 55.0 | 7.6 | at most 62.5 | blocks: clock path, pump and model |
-| Control headroom through the ramp (mV) | 286 | 325 | 208 | at least 0 | blocks: model |
+| Control window, shared by -40 and 125 C, up/down mismatch under 2% (V) | 0.302 to 1.499 | 0.285 to 1.410 | 0.326 to 1.583 | | blocks: pump window |
+| Control headroom through the ramp, against that window (mV) | 484 | 540 | 382 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
 | Lock wander, last 16 cycles (ps) | 4.62 | 2.63 | 7.45 | at most 31.25 | loop: transistors |
@@ -119,8 +121,15 @@ same run and the detector's half-period delay. R2 was set for 1.50 MHz at
 typical at the geometric mean of the least and the greatest slope. Jitter is
 an estimate from device noise and simulated sensitivities: the ring's impulse
 sensitivity from charge kicks in one transient, the devices' noise from
-.noise at 16 bias points of the cycle, and the pump, IDAC, R2, bias, refbuf
-and retimer from .noise, each shaped by the closed loop. ngspice has no
+.noise at 16 bias points of the cycle with the stage nodes and bias lines
+held, and R2, bias, refbuf and retimer from .noise, each shaped by the
+closed loop. The pump and IDAC are taken at the lock code: a short run of the
+pump with both detectors at the locked lead gives the states and their
+durations, reset included, and .noise at each state gives the spectra.
+Devices are classed by the nets they touch, so the extracted pump's devices
+are classed too, and a source whose noise the switching samples is summed
+with its images at multiples of the rate. K_VCO from the impulse sensitivity
+is printed beside the ring bench's (0.97 to 1.03 of it). ngspice has no
 periodic noise analysis and its devices are silent in transient, so no random
 jitter here comes from a transient.
 
@@ -144,8 +153,10 @@ LVS, the layout fault failed LVS, and dnl_extracted read 0.166, 0.163 and
 36 of 37 rows passed, the one that failed is on the pending list, and three
 of the four faults were caught.
 
-One row is missed and one fault catch cannot be shown, and
-signoff/pending lists each with its reason and CI prints that list:
+One row is missed, one fault catch cannot be shown, the ring's supply
+ripple spur is over its limit, and the drawn ring's own configuration is not
+built. signoff/pending lists each with its reason and CI prints that
+list:
 
 - The pump's charge slope is not the same at every code. At typical it
   runs from 82.7 uA at code 16 to 89.8 uA at code 31 (9%, down from 17%).
@@ -155,25 +166,35 @@ signoff/pending lists each with its reason and CI prints that list:
   with at least 62.8 degrees.
 - With bandwidth_typical failing without the fault, the pump half-width
   fault cannot show its catch and stands on the pending list.
+- 10 mV of 50 MHz ripple on the ring's supply gives -24.2, -23.6 and
+  -25.5 dBc at typical, slow and fast (`make ripple`, schematic ring),
+  because the ring moves about 0.6 GHz/V with its supply. The ring needs a
+  filtered supply of its own.
+- The ring is not drawn yet, so signoff/vco.toml with its row
+  range_high_extracted and its layout fault are not built, and every ring
+  figure above is from the schematic with estimated wire loads.
 
-The stretch goal of 9 ps of jitter is missed at slow by 0.01 ps (9.01 ps,
-against 8.98 ps in the run of 00dd2f9, before R2 and the pump's drivers
-changed). signoff prints it as a note, and the row of 12 ps is met.
+The jitter estimate now meets the stretch goal of 9 ps at every corner
+(8.02 ps at slow, against 9.01 ps before the pump's noise was taken at the
+lock code and its band-limited sources were summed as such).
 
 The design failure notes (doc/failures.rst) record each attempt.
 
 The run times below are from the same run, in which up to eight benches
-shared eight cores. The whole `.ci/run` took 62 minutes, over the 45 that CI
-aims at, because the pump bench runs a ring sequence and a slope run and the
-loop bench's runs are long:
+shared eight cores, with the pump's configuration running beside the loop's.
+The whole `.ci/run` took 42 minutes, under the 45 that CI must keep and over
+the 30 it aims at. A mismatch sample of the pump bench leaves out the slope
+run and the control window, which only the nominal run's figures use, and
+the loop bench runs its short pump run beside its trial run:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 18.2 | 15.3 | 18.1 | 50 |
-| loop | 31.2 | 29.2 | 34.6 | 75 |
-| pump, nominal and 10 mismatch samples, each | 7.1, and 8.2 to 10.8 | 6.6, and 6.7 at -40 C | 7.7 | 40 |
-| logic | 3.2 | | | 20 |
-| flow | 4.8 | | | 30 |
+| blocks | 20.8 | 18.9 | 20.4 | 50 |
+| loop | 27.1 | 25.4 | 28.9 | 75 |
+| pump, nominal and 10 mismatch samples, each | 4.4, and 4.9 to 11.9 | 4.0, and 4.0 at -40 C | 4.9 | 40 |
+| pump of signoff/pump.toml | 11.7 | 10.9 | 13.3 | 40 |
+| logic | 2.8 | | | 20 |
+| flow | 3.9 | | | 30 |
 
 The lock transient below is drawn from the loop bench's settling run at
 typical in the same run, with the extracted pump and the linear model on the
@@ -346,7 +367,8 @@ Run the tests and the whole sign-off:
     make test
 
 Each command installs the Python packages it needs (requirements.txt) first.
-`make test` runs both configurations whole, the loop's and the drawn pump's.
+`make test` runs both configurations whole, the loop's and the drawn pump's,
+side by side, and prints the pump's log after the loop's.
 `make loop` draws and extracts the pump (`make extract`), runs the bench
 outside the sign-off in build/run/loop-CORNER, and fails only when a
 simulation or a measurement fails. `make blocks` does the same for the block
@@ -359,7 +381,11 @@ through the OpenROAD flow, `make detectors` runs the two detectors
 through 100 fixed-seed mismatch draws (outside the sign-off, recorded in
 doc/detectors.rst), `make crossings` runs the block benches at the four
 crossings of the ranges (outside the sign-off, recorded in
-doc/crossings.rst), and `make datasheet VALUES=... RUN_LABEL=...` redraws
+doc/crossings.rst), `make ripple` puts 10 mV of 50 MHz on the ring's own
+supply at the three corners and prints the reference spur it gives (outside
+the sign-off; the schematic ring gives -24.2, -23.6 and -25.5 dBc at
+typical, slow and fast, over the -35 dBc limit and on the pending list), and
+`make datasheet VALUES=... RUN_LABEL=...` redraws
 the datasheet's table and plots from a sign-off run's values.csv and bench
 folders. `make swap BLOCKS="vco pump"`
 closes the loop with the named blocks' schematics on transistors and the
