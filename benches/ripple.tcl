@@ -59,7 +59,7 @@ proc ripple::fit {edges modulation} {
         error "the edges span less than one modulation period"
     }
 
-    # scaled unknowns: offset and period in units of the first guess
+    # unknowns: offset, period and the two parts of the sine
     set omega [expr {2 * acos(-1) * $modulation}]
     set normal [lrepeat 4 [lrepeat 4 0.0]]
     set right [lrepeat 4 0.0]
