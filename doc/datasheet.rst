@@ -441,7 +441,7 @@ and the detector's half-period delay.
 The ring has no filtered supply yet. With 10 mV of 50 MHz ripple on its
 supply and vctrl held at the lock point, the ring bench gives a reference
 spur of -24.2, -23.6 and -25.5 dBc at typical, slow and fast (``make
-ripple``, schematic ring, outside the sign-off). The spur grows in
+ripple`` on the tree of 74c16e8, schematic ring, outside the sign-off). The spur grows in
 proportion to the ripple, so the -35 dBc limit holds only while the supply
 carries less than about 2.7 mV at 50 MHz. This miss is on the pending list.
 

@@ -372,8 +372,8 @@ on the pending list.
      - minor
      - A supply-ripple run, and a filtered ring supply if it misses.
      - ``make ripple`` (outside the sign-off) puts 10 mV of 50 MHz on the
-       ring's own supply with vctrl held at the lock point. The schematic
-       ring gives -24.2, -23.6 and -25.5 dBc at typical, slow and fast,
+       ring's own supply with vctrl held at the lock point. On the tree of
+       74c16e8 the schematic ring gives -24.2, -23.6 and -25.5 dBc at typical, slow and fast,
        over the -35 dBc limit, and is on the pending list. The filtered
        ring supply is later work on the drawn ring and not built here.
    * - R37
@@ -387,7 +387,7 @@ on the pending list.
        tested on extracted names, band-limited sources are summed with their
        images, and K_VCO from the impulse sensitivity is printed beside the
        ring bench's (0.998 of it at typical, blocks bench on the schematic
-       ring).
+       ring in the CI run of 74c16e8).
    * - R38
      - The control window of 0.5 V to VDD - 0.45 V is assumed.
      - minor
@@ -396,7 +396,8 @@ on the pending list.
      - The pump bench prints the window at its corner and the blocks bench
        at -40 and 125 C, and ramp_headroom is judged against the window
        that both ends share. At typical it reads 0.30 to 1.50 V against the
-       plan's 0.5 to 1.35 V (blocks bench, extracted pump).
+       plan's 0.5 to 1.35 V (blocks bench in the CI run of 74c16e8,
+       extracted pump).
    * - R39
      - ``make flow`` needs this machine's PYTHON_EXE.
      - minor
