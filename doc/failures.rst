@@ -822,7 +822,7 @@ Slope spread left by the nand-pair drivers
 The nand-pair drivers, with the output switch closing before the dump
 switch opens, narrowed the extracted pump's slope at typical from 84.1 to
 98.1 uA (17%) to 82.7 uA at code 16 to 89.8 uA at code 31 (9%), in the pump
-bench at commit f327972. R2 was picked again for 1.50 MHz at the geometric
+bench at commit f327972. R2 was picked again for 1.50 MHz at the arithmetic
 mean of the two (l = 17.77 um), and the blocks bench at typical gives 1.437
 and 1.554 MHz at the least and greatest slope, so bandwidth_typical is
 still missed at both ends. Codes 30 and 31 remain the highest and code 16

@@ -118,7 +118,7 @@ The run column names the bench and the part of it that made the figure:
 
 The linear model takes the measured pump slope, K_VCO, R2, C1 and C2 of the
 same run and the detector's half-period delay. R2 was set for 1.50 MHz at
-typical at the geometric mean of the least and the greatest slope. Jitter is
+typical at the arithmetic mean of the least and the greatest slope. Jitter is
 an estimate from device noise and simulated sensitivities: the ring's impulse
 sensitivity from charge kicks in one transient, the devices' noise from
 .noise at 16 bias points of the cycle with the stage nodes and bias lines
@@ -160,7 +160,7 @@ list:
 
 - The pump's charge slope is not the same at every code. At typical it
   runs from 82.7 uA at code 16 to 89.8 uA at code 31 (9%, down from 17%).
-  With R2 picked for 1.50 MHz at the geometric mean of the two,
+  With R2 picked for 1.50 MHz at the arithmetic mean of the two,
   bandwidth_typical reads 1.437 and 1.554 MHz at the two ends, each outside
   1.45 to 1.55 MHz, while every corner and end stays within 1 to 2.5 MHz
   with at least 62.8 degrees.
