@@ -76,11 +76,13 @@ datasheet: setup
 	$(PYTHON) -m model.datasheet figures $(dir $(VALUES)) --run "$(RUN_LABEL)" --output doc
 
 # spur from 10 mV of 50 MHz ripple on the ring's own supply at the three
-# corners, outside the sign-off; every corner runs even when one fails
+# corners, outside the sign-off, and the ripple that the limit allows beside
+# the pump's spur in VALUES (as for the datasheet); every corner runs even
+# when one fails
 .PHONY: ripple
 ripple:
 	status=0; \
-	for corner in typical slow fast; do tclsh benches/ripple.tcl $$corner || status=1; done; \
+	for corner in typical slow fast; do tclsh benches/ripple.tcl $$corner --values $(VALUES) || status=1; done; \
 	exit $$status
 
 # block benches at the four crossings of the ranges, outside the sign-off;

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # reference spur from ripple on the ring's own supply, outside the sign-off:
-#   tclsh benches/ripple.tcl CORNER ?--extracted? ?--out FOLDER?
+#   tclsh benches/ripple.tcl CORNER --values VALUES ?--extracted? ?--out FOLDER?
 # The ring sits at its lock band and lock voltage with vctrl held, since the
-# loop's bandwidth is far below the ripple. The run folder is
-# build/ripple/CORNER unless FOLDER is given.
+# loop's bandwidth is far below the ripple. VALUES is the values.csv of a
+# sign-off run of the blocks bench, whose pump spur at the same corner sets
+# the ripple allowance. The run folder is build/ripple/CORNER unless FOLDER
+# is given.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {ngspice corners measure common oscillator} {
@@ -127,6 +129,44 @@ proc ripple::solve {matrix vector} {
     return $result
 }
 
+# lines that model.spur prints, run from the project's root
+proc ripple::model {arguments} {
+    global root
+    set here [pwd]
+    cd $root
+    set status [catch {exec python3 -m model.spur {*}$arguments 2>@1} output]
+    cd $here
+    if {$status} {
+        error [regsub {\s*child process exited abnormally$} $output ""]
+    }
+    return [split $output \n]
+}
+
+proc ripple::figure {lines name} {
+    foreach line $lines {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key eq $name} {
+            if {![string is double -strict $value]} {
+                error "model.spur printed $name = $value"
+            }
+            return $value
+        }
+    }
+    error "model.spur printed no $name"
+}
+
+# worse of the pump's spurs at -40 and 125 C at the corner, from a sign-off
+# run's values; its lines are printed with the run's
+proc ripple::pump_spur {values corner} {
+    set lines [model [list pump --values $values --corner $corner]]
+    list [figure $lines pump_spur_dbc] $lines
+}
+
+# ripple allowance and phase shift from the spur at the run's ripple
+proc ripple::allowance {spur amplitude ring pump} {
+    model [list allowance --ring-dbc $spur --ripple-mv [expr {1000 * $amplitude}] \
+        --ring-ghz [expr {1e-9 * $ring}] --pump-dbc $pump]
+}
+
 proc ripple::start {name band vlock amplitude} {
     global root header netlist work vdd target_frequency
     variable frequency
@@ -162,6 +202,7 @@ proc ripple::main {arguments} {
     set corner ""
     set drawn {}
     set work ""
+    set values ""
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -glob -- $word {
@@ -175,6 +216,13 @@ proc ripple::main {arguments} {
                 set arguments [lassign $arguments work]
                 set work [file normalize $work]
             }
+            --values {
+                if {[llength $arguments] == 0} {
+                    error "--values needs a file"
+                }
+                set arguments [lassign $arguments values]
+                set values [file normalize $values]
+            }
             -* {
                 error "unknown option $word"
             }
@@ -183,10 +231,13 @@ proc ripple::main {arguments} {
             }
         }
     }
-    if {$corner eq ""} {
-        error "usage: tclsh benches/ripple.tcl CORNER ?--extracted? ?--out FOLDER?"
+    if {$corner eq "" || $values eq ""} {
+        error "usage: tclsh benches/ripple.tcl CORNER --values VALUES ?--extracted? ?--out FOLDER?"
     }
     set settings [dict get $corners::table $corner]
+
+    # the pump's spur first, so that a run without it stops before simulating
+    lassign [ripple::pump_spur $values $corner] pump pump_lines
     set vdd [dict get $settings vdd]
     if {$work eq ""} {
         set work [file join $root build ripple $corner]
@@ -221,11 +272,24 @@ proc ripple::main {arguments} {
     set result [ripple::finish [ripple::start ripple $band $vlock $amplitude]]
     set floor [ripple::finish [ripple::start still $band $vlock 0]]
     report ripple_mv [expr {1000 * $amplitude}]
-    report ripple_deviation_ps [expr {1e12 * [dict get $result deviation]}]
     report ripple_beta_mrad [expr {1000 * [dict get $result beta]}]
     report ripple_spur_dbc [dict get $result spur_dbc]
     report ripple_floor_dbc [dict get $floor spur_dbc]
     report ripple_ring_ghz [expr {1e-9 / [dict get $result period]}]
+
+    # allowance beside the pump's spur at the worse end
+    puts [join $pump_lines \n]
+    set lines [ripple::allowance [dict get $result spur_dbc] $amplitude [expr {1 / [dict get $result period]}] $pump]
+    puts [join $lines \n]
+    ripple::agree [ripple::figure $lines ripple_shift_ps] [expr {1e12 * [dict get $result deviation]}]
+}
+
+# The phase shift of ripple locked to the reference is the fit's own peak
+# time deviation, so the model's figure from the spur must repeat it.
+proc ripple::agree {shift deviation} {
+    if {abs($shift - $deviation) > 1e-3 * abs($deviation)} {
+        error "the phase shift from the spur, $shift ps, differs from the fitted deviation, $deviation ps"
+    }
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {

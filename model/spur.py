@@ -1,13 +1,19 @@
-"""Reference spur of the locked loop from the pump current of each phase code."""
+"""Reference spur of the locked loop, from the pump current of each phase code and from ripple on the ring's supply."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
 
+from model.datasheet import read_values
 from model.loop import filter_impedance
 
 REFERENCE_PERIOD = 20e-9
+SPUR_LIMIT_DBC = -35.0
+
+# rows of blocks.spur_cold_dbc and blocks.spur_hot_dbc in a sign-off run's values
+PUMP_SPUR_ROWS = {"spur_cold": "cold", "spur_hot": "hot"}
 
 
 def fundamental(times, current, start, period=REFERENCE_PERIOD, stop=None):
@@ -129,7 +135,112 @@ def worst(spurs):
     return code, spurs[code]
 
 
+# supply ripple on the ring
+
+def sideband(dbc):
+    """Sideband amplitude relative to the carrier, 10^(S/20)."""
+    if not math.isfinite(dbc):
+        raise ValueError(f"not a spur in dBc: {dbc}")
+    return 10 ** (dbc / 20)
+
+
+def combined_dbc(ring_dbc, pump_dbc):
+    """Two sidebands at the reference frequency added as amplitudes, the worst phase."""
+    return 20 * math.log10(sideband(ring_dbc) + sideband(pump_dbc))
+
+
+def ripple_allowance(ring_dbc, ripple, pump_dbc, limit=SPUR_LIMIT_DBC):
+    """Largest ripple amplitude A whose sideband, added to the pump's, stays at the limit.
+
+    The ring's sideband grows in proportion to the ripple, so with S measured
+    at A0, A = A0 (10^(L/20) - 10^(P/20)) / 10^(S/20).
+    """
+    if not math.isfinite(ripple) or ripple <= 0:
+        raise ValueError(f"the ripple amplitude must be positive, got {ripple}")
+    room = sideband(limit) - sideband(pump_dbc)
+    if room <= 0:
+        raise ValueError(f"the pump's spur of {pump_dbc:.2f} dBc leaves no room under {limit:g} dBc, "
+                         f"so no ripple is allowed")
+    return ripple * room / sideband(ring_dbc)
+
+
+def supply_gain(ring_dbc, ripple, reference=1 / REFERENCE_PERIOD):
+    """K_vdd = beta f_ref / A, with the sideband of a small phase modulation beta / 2 = 10^(S/20)."""
+    if not math.isfinite(ripple) or ripple <= 0:
+        raise ValueError(f"the ripple amplitude must be positive, got {ripple}")
+    return 2 * sideband(ring_dbc) * reference / ripple
+
+
+def ripple_phase_shift(kvdd, ripple, output, reference=1 / REFERENCE_PERIOD):
+    """Largest static phase shift of ripple locked to the reference, K_vdd A / (2 pi f_ref f_out).
+
+    The divider's edge meets the ripple at the same point of its cycle every
+    reference period, so the detector sees a constant phase error there. The
+    loop nulls it by moving the output's mean phase by as much, up to the
+    peak time deviation.
+    """
+    if not math.isfinite(output) or output <= 0:
+        raise ValueError(f"the output frequency must be positive, got {output}")
+    return kvdd * ripple / (2 * math.pi * reference * output)
+
+
+def pump_spur(values, corner):
+    """Worse of the pump's spurs at -40 and 125 C at one corner of a values file, with its end."""
+    spurs = {}
+    for row, where, _, value, unit, _ in read_values(values):
+        if row in PUMP_SPUR_ROWS and where == corner:
+            if unit and unit != "dBc":
+                raise ValueError(f"{values}: {row} at {corner} is in {unit}, not dBc")
+            end = PUMP_SPUR_ROWS[row]
+            spurs[end] = max(value, spurs.get(end, value))
+    missing = [row for row, end in PUMP_SPUR_ROWS.items() if end not in spurs]
+    if missing:
+        raise ValueError(f"{values} holds no {' or '.join(missing)} at {corner}")
+    end = max(spurs, key=spurs.get)
+    return end, spurs[end]
+
+
+def pump_spur_main(arguments):
+    parser = argparse.ArgumentParser(prog="model.spur pump", description=pump_spur.__doc__)
+    parser.add_argument("--values", required=True, help="values.csv of a sign-off run of the blocks bench")
+    parser.add_argument("--corner", required=True)
+    options = parser.parse_args(arguments)
+    end, value = pump_spur(options.values, options.corner)
+    print(f"pump_spur_dbc = {value:.6g}")
+    print(f"pump spur from the {end} end, {options.values}")
+
+
+def allowance_main(arguments):
+    parser = argparse.ArgumentParser(prog="model.spur allowance", description=ripple_allowance.__doc__)
+    parser.add_argument("--ring-dbc", type=float, required=True, help="ring's sideband at the ripple")
+    parser.add_argument("--ripple-mv", type=float, required=True, help="ripple amplitude of that run")
+    parser.add_argument("--ring-ghz", type=float, required=True, help="ring's frequency in that run")
+    parser.add_argument("--pump-dbc", type=float, required=True, help="pump's spur at the worse end")
+    options = parser.parse_args(arguments)
+    ripple = options.ripple_mv * 1e-3
+    kvdd = supply_gain(options.ring_dbc, ripple)
+    output = options.ring_ghz * 1e9
+    print(f"ripple_combined_dbc = {combined_dbc(options.ring_dbc, options.pump_dbc):.6g}")
+    print(f"ripple_kvdd_mhz_per_v = {kvdd * 1e-6:.6g}")
+    print(f"ripple_shift_ps = {ripple_phase_shift(kvdd, ripple, output) * 1e12:.6g}")
+    allowance = ripple_allowance(options.ring_dbc, ripple, options.pump_dbc)
+    print(f"ripple_allowance_mv = {allowance * 1e3:.6g}")
+    print(f"ripple_allowance_shift_ps = {ripple_phase_shift(kvdd, allowance, output) * 1e12:.6g}")
+
+
+RIPPLE_COMMANDS = {"pump": pump_spur_main, "allowance": allowance_main}
+
+
 def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments and arguments[0] in RIPPLE_COMMANDS:
+        try:
+            RIPPLE_COMMANDS[arguments[0]](arguments[1:])
+        except (OSError, ValueError) as problem:
+            print(f"spur: {problem}", file=sys.stderr)
+            return 1
+        return 0
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kvco", type=float, required=True, help="oscillator gain, Hz/V")
     parser.add_argument("--r2", type=float, required=True, help="zero resistor, ohm")

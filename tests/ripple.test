@@ -56,7 +56,61 @@ test ripple-fit-6 {modulation at another frequency is not taken for the ripple} 
     expr {[dict get [ripple::fit $edges 50e6] spur_dbc] < -50}
 } 1
 
+# allowance beside the pump's spur
+
+set values [file join $here cases ripple_values.csv]
+
+test ripple-allowance-1 {the pump's spur at typical is the hot end's} {
+    lassign [ripple::pump_spur $values typical] pump lines
+    list $pump [lindex $lines 1]
+} [list -43.5 "pump spur from the hot end, $values"]
+
+test ripple-allowance-2 {the pump's spur at fast is the cold end's} {
+    lindex [ripple::pump_spur $values fast] 0
+} -40.8
+
+test ripple-allowance-3 {-24.2 dBc at 10 mV beside -43.5 dBc allows 1.80 mV and shifts 19.6 ps} {
+    set lines [ripple::allowance -24.2 0.01 1e9 -43.5]
+    list [near [ripple::figure $lines ripple_allowance_mv] 1.800 0.002] \
+        [near [ripple::figure $lines ripple_shift_ps] 19.63 0.01] \
+        [near [ripple::figure $lines ripple_allowance_shift_ps] [expr {19.63 * 0.18}] 0.01]
+} {1 1 1}
+
+test ripple-allowance-4 {the model's phase shift repeats the fit's deviation} -body {
+    set fit [ripple::fit [modulated 1e9 0.1] 50e6]
+    set lines [ripple::allowance [dict get $fit spur_dbc] 0.01 [expr {1 / [dict get $fit period]}] -43.5]
+    ripple::agree [ripple::figure $lines ripple_shift_ps] [expr {1e12 * [dict get $fit deviation]}]
+} -result {}
+
+test ripple-allowance-5 {a shift twice the deviation fails} -body {
+    ripple::agree 31.8 15.9
+} -returnCodes error -match glob -result {*differs from the fitted deviation*}
+
 # inputs that must fail
+
+test ripple-input-7 {a pump spur over the limit gives no allowance} -body {
+    ripple::allowance -24.2 0.01 1e9 -34.5
+} -returnCodes error -match glob -result {*no ripple is allowed*}
+
+test ripple-input-8 {a missing values file fails} -body {
+    ripple::pump_spur [file join $here cases ripple_missing.csv] typical
+} -returnCodes error -match glob -result {*no values file*}
+
+test ripple-input-9 {a corner without the pump's spurs fails} -body {
+    ripple::pump_spur $values slow_cold
+} -returnCodes error -match glob -result {*no spur_cold or spur_hot at slow_cold*}
+
+test ripple-input-10 {a garbled values file fails} -body {
+    ripple::pump_spur [file join $here cases datasheet_garbled.csv] typical
+} -returnCodes error -match glob -result {*not a number*}
+
+test ripple-input-11 {a run without a values file stops before simulating} -body {
+    ripple::main {typical --out /nonexistent/ripple}
+} -returnCodes error -match glob -result {usage:*--values VALUES*}
+
+test ripple-input-12 {a run whose values lack the corner stops before simulating} -body {
+    ripple::main [list slow_cold --values $values --out /nonexistent/ripple]
+} -returnCodes error -match glob -result {*no spur_cold or spur_hot at slow_cold*}
 
 test ripple-input-1 {a missing edge file fails} -body {
     ripple::read_edges [file join $here cases ripple_missing.txt]

@@ -1,9 +1,10 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from model import spur
+from model import datasheet, spur
 
 PERIOD = 20e-9
 KVCO, R2, C1, C2 = 500e6, 3.9e3, 4.7e-12, 165e-12
@@ -155,3 +156,131 @@ def test_command_prints_the_worst_code(tmp_path, capsys):
     assert status == 0
     assert "spur_cold_dbc = -4" in output
     assert "spur_cold_code = 7" in output
+
+
+# supply ripple
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VALUES = CASES / "ripple_values.csv"
+
+
+def test_allowance_with_the_pump_at_typical_is_1_8_mv():
+    # ring -24.2 dBc at 10 mV and pump -43.5 dBc leave 1.80 mV
+    assert spur.ripple_allowance(-24.2, 10.0, -43.5) == pytest.approx(1.800, abs=0.002)
+
+
+def test_allowance_alone_is_the_ripple_that_meets_the_limit():
+    assert spur.ripple_allowance(-24.2, 10.0, -200.0) == pytest.approx(10 * 10 ** (-10.8 / 20), rel=1e-6)
+
+
+def test_allowance_takes_the_sum_of_amplitudes():
+    allowance = spur.ripple_allowance(-25.5, 10.0, -40.8)
+    ring = -25.5 + 20 * math.log10(allowance / 10.0)
+    assert spur.combined_dbc(ring, -40.8) == pytest.approx(-35.0, abs=1e-9)
+    assert 10 ** (ring / 20) + 10 ** (-40.8 / 20) == pytest.approx(10 ** (-35 / 20), rel=1e-9)
+
+
+def test_equal_spurs_in_phase_are_six_db_up():
+    assert spur.combined_dbc(-41.0, -41.0) == pytest.approx(-41.0 + 20 * math.log10(2), abs=1e-9)
+
+
+def test_combined_spur_of_the_filtered_ring():
+    assert spur.combined_dbc(-46.5, -40.77) == pytest.approx(-37.15, abs=0.01)
+    assert spur.combined_dbc(-40.77, -46.5) == spur.combined_dbc(-46.5, -40.77)
+
+
+@pytest.mark.parametrize("pump", [-34.0, -35.0])
+def test_pump_spur_at_or_over_the_limit_allows_no_ripple(pump):
+    with pytest.raises(ValueError, match="no ripple"):
+        spur.ripple_allowance(-24.2, 10.0, pump)
+
+
+def test_supply_gain_from_the_sideband():
+    # beta = 2 * 10^(-24.2/20) = 0.1233 rad at 10 mV and 50 MHz
+    assert spur.supply_gain(-24.2, 0.01) == pytest.approx(616.6e6, rel=1e-3)
+
+
+def test_phase_shift_of_synchronous_ripple():
+    assert spur.ripple_phase_shift(0.6e9, 0.01, 1e9) == pytest.approx(19.10e-12, rel=1e-3)
+    shift = spur.ripple_phase_shift(spur.supply_gain(-24.2, 0.01), 0.01, 1e9)
+    assert shift == pytest.approx(19.63e-12, rel=1e-3)
+
+
+def test_phase_shift_is_the_ripple_fit_deviation():
+    # edges t + d sin(w t) carry beta = 2 pi f_out d, so d = beta / (2 pi f_out)
+    beta = 2 * 10 ** (-24.2 / 20)
+    assert spur.ripple_phase_shift(spur.supply_gain(-24.2, 0.01), 0.01, 0.98e9) == pytest.approx(
+        beta / (2 * math.pi * 0.98e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("corner, end, value", [("typical", "hot", -43.5), ("fast", "cold", -40.8)])
+def test_pump_spur_takes_the_worse_end(corner, end, value):
+    assert spur.pump_spur(VALUES, corner) == (end, value)
+
+
+def test_pump_spur_missing_at_a_corner_fails():
+    with pytest.raises(ValueError, match="no spur_cold or spur_hot at slow_cold"):
+        spur.pump_spur(VALUES, "slow_cold")
+
+
+def test_pump_spur_with_one_end_missing_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("".join(line for line in VALUES.read_text().splitlines(True)
+                              if not line.startswith("spur_hot,slow")))
+    with pytest.raises(ValueError, match="no spur_hot at slow"):
+        spur.pump_spur(values, "slow")
+
+
+def test_pump_spur_from_a_garbled_or_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="not a number"):
+        spur.pump_spur(CASES / "datasheet_garbled.csv", "typical")
+    with pytest.raises(ValueError, match="no values file"):
+        spur.pump_spur(tmp_path / "values.csv", "typical")
+    wrong = tmp_path / "wrong.csv"
+    wrong.write_text("row,where,value,unit,netlist\nspur_cold,typical,-45,dB,schematic\n"
+                     "spur_hot,typical,-44,dBc,schematic\n")
+    with pytest.raises(ValueError, match="not dBc"):
+        spur.pump_spur(wrong, "typical")
+
+
+def test_pump_spur_rows_are_the_blocks_bench_figures():
+    figures = {spec["name"]: spec["figure"] for spec in datasheet.read_configuration("signoff/goshift.toml")["rows"]}
+    assert {figures[row] for row in spur.PUMP_SPUR_ROWS} == {"blocks.spur_cold_dbc", "blocks.spur_hot_dbc"}
+
+
+def test_allowance_command_prints_its_figures(capsys):
+    status = spur.main(["allowance", "--ring-dbc", "-24.2", "--ripple-mv", "10", "--ring-ghz", "1.0",
+                        "--pump-dbc", "-43.5"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert float(printed["ripple_allowance_mv"]) == pytest.approx(1.800, abs=0.002)
+    assert float(printed["ripple_shift_ps"]) == pytest.approx(19.63, abs=0.01)
+    assert float(printed["ripple_allowance_shift_ps"]) == pytest.approx(19.63 * 0.18, abs=0.01)
+    assert float(printed["ripple_combined_dbc"]) == pytest.approx(-24.2 + 20 * math.log10(1 + 10 ** (-19.3 / 20)),
+                                                                  abs=1e-3)
+
+
+def test_allowance_command_fails_over_the_limit(capsys):
+    status = spur.main(["allowance", "--ring-dbc", "-24.2", "--ripple-mv", "10", "--ring-ghz", "1.0",
+                        "--pump-dbc", "-34.5"])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "ripple_allowance_mv" not in captured.out
+    assert "no ripple is allowed" in captured.err
+
+
+def test_allowance_command_refuses_garbled_figures(capsys):
+    with pytest.raises(SystemExit):
+        spur.main(["allowance", "--ring-dbc", "-24.2x", "--ripple-mv", "10", "--ring-ghz", "1.0",
+                   "--pump-dbc", "-43.5"])
+    assert spur.main(["allowance", "--ring-dbc", "nan", "--ripple-mv", "10", "--ring-ghz", "1.0",
+                      "--pump-dbc", "-43.5"]) == 1
+    assert spur.main(["allowance", "--ring-dbc", "-24.2", "--ripple-mv", "0", "--ring-ghz", "1.0",
+                      "--pump-dbc", "-43.5"]) == 1
+
+
+def test_pump_command_reads_the_corner(capsys):
+    assert spur.main(["pump", "--values", str(VALUES), "--corner", "fast"]) == 0
+    assert "pump_spur_dbc = -40.8" in capsys.readouterr().out
+    assert spur.main(["pump", "--values", str(VALUES), "--corner", "crossing"]) == 1
+    assert "no spur_cold or spur_hot at crossing" in capsys.readouterr().err
