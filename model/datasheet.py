@@ -530,6 +530,7 @@ def ramp_figure(runs, label, output, settings, ramp_time=1e-3):
 
 # further figures of the same run, beside the rows
 
+TRIM_HELD = "blocks: pump at -40 and 125 C, trim held (extracted pump)"
 CHARACTERISTICS = (
     ("blocks", "lock_band", "Band chosen for 1.0 GHz", "", "blocks: ring (schematic)"),
     ("blocks", "lock_vctrl_v", "Control voltage at 1.0 GHz", "V", "blocks: ring (schematic)"),
@@ -556,10 +557,65 @@ CHARACTERISTICS = (
      "blocks: time model (model)"),
     ("blocks", "code_walk_lead_error_ps", "Settled lead against the phase equation after the walk", "ps",
      "blocks: time model (model)"),
+    ("blocks", "dnl_cold_lsb", "Largest DNL at -40 C with the trim held", "LSB", TRIM_HELD),
+    ("blocks", "dnl_hot_lsb", "Largest DNL at 125 C with the trim held", "LSB", TRIM_HELD),
+    ("blocks", "fine_span_cold_ps", "Fine span at -40 C with the trim held", "ps", TRIM_HELD),
+    ("blocks", "fine_span_hot_ps", "Fine span at 125 C with the trim held", "ps", TRIM_HELD),
+    ("blocks", "skew_cold_ps", "Detector skew at -40 C with the trim held", "ps", TRIM_HELD),
+    ("blocks", "skew_hot_ps", "Detector skew at 125 C with the trim held", "ps", TRIM_HELD),
     ("loop", "power_mw", "Supply power in lock", "mW", "loop: transistors (schematics, extracted pump)"),
     ("loop", "static_offset_ps", "Lead of fdiv1 in lock at code 19", "ps",
      "loop: transistors (schematics, extracted pump)"),
 )
+SLOPE = re.compile(r"^slope_(\d{2})_ua$")
+
+
+def held_trim_check(figures, path):
+    """dnl_temperature_lsb must be the worse of the two ends' DNL."""
+    worse = max(figure(figures, "dnl_cold_lsb", path), figure(figures, "dnl_hot_lsb", path))
+    agree("dnl_temperature_lsb", worse, figure(figures, "dnl_temperature_lsb", path), 1e-3, path)
+
+
+def slopes(figures, path):
+    """The pump's slope (uA) at each code it measured, and the least and greatest with their codes."""
+    codes = sorted(int(match.group(1)) for match in map(SLOPE.match, figures) if match)
+    if not codes:
+        raise DatasheetError(f"{path} printed no slope_NN_ua")
+    by_code = {code: figures[f"slope_{code:02d}_ua"] for code in codes}
+    extremes = {}
+    for extreme, pick in (("min", min), ("max", max)):
+        value = figure(figures, f"slope_{extreme}_ua", path)
+        code = figure(figures, f"slope_{extreme}_code", path)
+        if code not in by_code:
+            raise DatasheetError(f"{path} gives slope_{extreme}_code {code:g}, a code with no slope printed")
+        agree(f"slope_{extreme}_ua", pick(by_code.values()), value, 1e-3, path)
+        agree(f"slope at slope_{extreme}_code", by_code[code], value, 1e-3, path)
+        extremes[extreme] = (value, int(code))
+    return by_code, extremes
+
+
+def slope_lines(logs, label):
+    measured = {corner: slopes(*logs["blocks", corner]) for corner in FIGURE_CORNERS}
+    codes = sorted(set().union(*(by_code for by_code, _ in measured.values())))
+    lines = [
+        f".. list-table:: Pump charge slope about each code's own offset (uA), blocks: pump (extracted pump), "
+        f"{label}",
+        "   :header-rows: 1",
+        "",
+        "   * - Code",
+    ]
+    lines += [f"     - {corner.capitalize()}" for corner in FIGURE_CORNERS]
+    for code in codes:
+        lines.append(f"   * - {code}")
+        for corner in FIGURE_CORNERS:
+            figures, path = logs["blocks", corner]
+            lines.append(f"     - {number(figure(figures, f'slope_{code:02d}_ua', path))}")
+    for extreme, text in (("min", "Least (code)"), ("max", "Greatest (code)")):
+        lines.append(f"   * - {text}")
+        for corner in FIGURE_CORNERS:
+            value, code = measured[corner][1][extreme]
+            lines.append(f"     - {number(value)} ({code})")
+    return lines, len(codes)
 
 
 def characteristics(runs, label, output):
@@ -586,9 +642,12 @@ def characteristics(runs, label, output):
             figures, path = logs[bench, corner]
             lines.append(f"     - {number(figure(figures, name, path))}")
         lines.append(f"     - {run}")
-    lines.append("")
+    for corner in FIGURE_CORNERS:
+        held_trim_check(*logs["blocks", corner])
+    slope_table, codes = slope_lines(logs, label)
+    lines += [""] + slope_table + [""]
     pathlib.Path(output).write_text("\n".join(lines))
-    return {"quantities": len(CHARACTERISTICS)}
+    return {"quantities": len(CHARACTERISTICS), "slope codes": codes}
 
 
 def figures_main(options):

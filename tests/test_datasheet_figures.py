@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -233,11 +234,25 @@ def test_plots_refuse_empty_data(tmp_path):
 
 # further figures
 
-def write_characteristics(runs, leave_out=None):
+CASE_LOG = pathlib.Path(__file__).parent / "cases" / "datasheet_slopes.log"
+
+
+def case_figures():
+    return dict(line.split(" = ") for line in CASE_LOG.read_text().splitlines() if " = " in line)
+
+
+def write_characteristics(runs, leave_out=None, changes=None):
+    """Every further figure at each corner, the slopes and trim-held figures from the case log."""
+    case = case_figures()
     for corner, scale in zip(datasheet.FIGURE_CORNERS, (1.0, 2.0, 3.0)):
         for bench in ("blocks", "loop"):
-            names = [name for each, name, *_ in datasheet.CHARACTERISTICS if each == bench and name != leave_out]
-            write_log(runs / bench / corner, [f"{name} = {scale * (index + 1.5)}" for index, name in enumerate(names)])
+            names = [name for each, name, *_ in datasheet.CHARACTERISTICS if each == bench and name not in case]
+            figures = {name: scale * (index + 1.5) for index, name in enumerate(names)}
+            if bench == "blocks":
+                figures.update(case)
+                figures.update((changes or {}).get(corner, {}))
+            write_log(runs / bench / corner, [f"{name} = {value}" for name, value in figures.items()
+                                              if name != leave_out])
 
 
 def test_further_figures_by_corner(tmp_path):
@@ -254,4 +269,95 @@ def test_further_figures_by_corner(tmp_path):
 def test_further_figure_missing_fails(tmp_path):
     write_characteristics(tmp_path, leave_out="kvco_mhz_per_v")
     with pytest.raises(datasheet.DatasheetError, match="kvco_mhz_per_v"):
+        datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
+
+
+def rows_of(text, first):
+    """Cells of the table row that begins with first."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {first}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line.removeprefix("     - "))
+    return cells
+
+
+def test_trim_held_figures_at_both_ends(tmp_path):
+    write_characteristics(tmp_path, changes={"slow": {"dnl_hot_lsb": "0.4", "dnl_temperature_lsb": "0.4"}})
+    output = tmp_path / "further.rst"
+    datasheet.characteristics(tmp_path, "test run", output)
+    text = output.read_text()
+    assert rows_of(text, "Largest DNL at -40 C with the trim held")[1:4] == ["0.3100", "0.3100", "0.3100"]
+    assert rows_of(text, "Largest DNL at 125 C with the trim held")[1:4] == ["0.2200", "0.4000", "0.2200"]
+    assert rows_of(text, "Fine span at 125 C with the trim held")[1:5] == [
+        "221.5", "221.5", "221.5", "blocks: pump at -40 and 125 C, trim held (extracted pump)"]
+    assert rows_of(text, "Detector skew at -40 C with the trim held")[1] == "-11.30"
+
+
+@pytest.mark.parametrize("changes", [{"fast": {"dnl_temperature_lsb": "0.22"}},
+                                     {"typical": {"dnl_hot_lsb": "0.5"}}])
+def test_dnl_temperature_other_than_the_worse_end_fails(tmp_path, changes):
+    write_characteristics(tmp_path, changes=changes)
+    with pytest.raises(datasheet.DatasheetError, match="dnl_temperature_lsb"):
+        datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
+
+
+@pytest.mark.parametrize("name", ["fine_span_hot_ps", "skew_cold_ps", "dnl_temperature_lsb"])
+def test_trim_held_figure_missing_fails(tmp_path, name):
+    write_characteristics(tmp_path, leave_out=name)
+    with pytest.raises(datasheet.DatasheetError, match=name):
+        datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
+
+
+def test_slopes_by_code_with_the_extremes(tmp_path):
+    write_characteristics(tmp_path)
+    output = tmp_path / "further.rst"
+    assert datasheet.characteristics(tmp_path, "test run", output)["slope codes"] == 11
+    text = output.read_text()
+    title = next(line for line in text.splitlines() if "charge slope" in line)
+    assert title.endswith("test run")
+    assert rows_of(text, "16") == ["84.97"] * 3
+    assert rows_of(text, "0") == ["87.31"] * 3
+    assert rows_of(text, "Least (code)") == ["84.97 (16)"] * 3
+    assert rows_of(text, "Greatest (code)") == ["87.35 (31)"] * 3
+
+
+def test_slope_extremes_in_the_other_order(tmp_path):
+    swapped = {"slope_00_ua": "88.5", "slope_31_ua": "84.1", "slope_min_ua": "84.1", "slope_max_ua": "88.5",
+               "slope_min_code": "31", "slope_max_code": "0"}
+    write_characteristics(tmp_path, changes={"slow": swapped})
+    output = tmp_path / "further.rst"
+    datasheet.characteristics(tmp_path, "test run", output)
+    text = output.read_text()
+    assert rows_of(text, "Least (code)") == ["84.97 (16)", "84.10 (31)", "84.97 (16)"]
+    assert rows_of(text, "Greatest (code)") == ["87.35 (31)", "88.50 (0)", "87.35 (31)"]
+
+
+def test_slope_missing_at_one_corner_fails(tmp_path):
+    write_characteristics(tmp_path)
+    log = tmp_path / "blocks" / "fast" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "slope_19_ua" not in line))
+    with pytest.raises(datasheet.DatasheetError, match="fast.*slope_19_ua"):
+        datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"slope_min_ua": "85.2"}, "slope_min_ua"),
+    ({"slope_max_code": "30"}, "slope at slope_max_code"),
+    ({"slope_min_code": "17"}, "no slope printed"),
+])
+def test_printed_extreme_that_disagrees_fails(tmp_path, changes, match):
+    write_characteristics(tmp_path, changes={"typical": changes})
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
+
+
+def test_run_without_slopes_fails(tmp_path):
+    write_characteristics(tmp_path)
+    log = tmp_path / "blocks" / "slow" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True)
+                           if not line.startswith("slope_") or "code" in line or "min" in line or "max" in line))
+    with pytest.raises(datasheet.DatasheetError, match="no slope_NN_ua"):
         datasheet.characteristics(tmp_path, "test run", tmp_path / "further.rst")
