@@ -30,57 +30,15 @@ cw_fdiv2 fdiv2 0 10f
 xpfd1 vdd_detectors vss ref fdiv1 en up1 up1b dn1 dn1b pfd
 xpfd2 vdd_detectors vss ref fdiv2 en up2 up2b dn2 dn2b pfd
 
-* each drawn line carries its wire, a gate of each of the four pump units
-* (nand on the true line, nor on the complement, two units selected) and a
-* state inverter or its dummy
-.subckt nand_load vdd vss line
-xn1 out1 line mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 mid1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1 out1 line vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xn2 out2 line mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 mid2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out2 line vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xn3 out3 line mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 mid3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 out3 line vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xq3 out3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xn4 out4 line mid4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 mid4 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 out4 line vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xq4 out4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-cw line vss 30f
-xsn state line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp state line vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends nand_load
-
-.subckt nor_load vdd vss line
-xp1 out1 line mid1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm1 mid1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn1 out1 line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out2 line mid2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2 mid2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn2 out2 line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 out3 line mid3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3 mid3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn3 out3 line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr3 out3 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp4 out4 line mid4 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 mid4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn4 out4 line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr4 out4 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw line vss 30f
-xsn state line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp state line vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends nor_load
-
-xload_up1 vdd vss up1 nand_load
-xload_up1b vdd vss up1b nor_load
-xload_dn1 vdd vss dn1 nand_load
-xload_dn1b vdd vss dn1b nor_load
-xload_up2 vdd vss up2 nand_load
-xload_up2b vdd vss up2b nor_load
-xload_dn2 vdd vss dn2 nand_load
-xload_dn2b vdd vss dn2b nor_load
+* each line loaded as at the pump
+xload_up1 vdd vss up1 detector_true_load
+xload_up1b vdd vss up1b detector_complement_load
+xload_dn1 vdd vss dn1 detector_true_load
+xload_dn1b vdd vss dn1b detector_complement_load
+xload_up2 vdd vss up2 detector_true_load
+xload_up2b vdd vss up2b detector_complement_load
+xload_dn2 vdd vss dn2 detector_true_load
+xload_dn2b vdd vss dn2b detector_complement_load
 
 .tran 1p {first_edge+2*period} 0 2p
 
@@ -89,7 +47,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 run
-wrdata detectors.dat v(ref) v(fdiv1) v(fdiv2) v(up1) v(up1b) v(dn1) v(dn1b) v(up2) v(up2b) v(dn2) v(dn2b)
+wrdata detectors.dat v(ref) v(fdiv1) v(fdiv2) v(up1) v(dn1) v(up2) v(dn2)
 
 * both detectors' supply over the last period, at the 50 MHz reference
 meas tran supply find v(vdd_detectors) at=1n

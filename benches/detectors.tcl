@@ -9,28 +9,18 @@ source [file join $root benches measure.tcl]
 source [file join $root benches corners.tcl]
 
 namespace eval detectors {
-    variable columns {time ref fdiv1 fdiv2 up1 up1b dn1 dn1b up2 up2b dn2 dn2b}
+    variable columns {time ref fdiv1 fdiv2 up1 dn1 up2 dn2}
 }
 
-# first crossing of a line pair after a time, taken where the true line and
-# its complement cross half supply on average, as the pump's switches see it
-proc detectors::pair_edge {times true complement level edge after} {
-    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-    set first {}
-    foreach name {true complement} direction [list $edge $other] {
-        set found {}
-        foreach time [measure::crossings $times [set $name] $level $direction] {
-            if {$time > $after} {
-                set found $time
-                break
-            }
+# first crossing of a line after a time; the pump switches on the true lines,
+# so each edge is taken there
+proc detectors::line_edge {times values level edge after name} {
+    foreach time [measure::crossings $times $values $level $edge] {
+        if {$time > $after} {
+            return $time
         }
-        if {$found eq ""} {
-            error "no $direction crossing of the $name line after $after s"
-        }
-        lappend first $found
     }
-    expr {([lindex $first 0] + [lindex $first 1]) / 2.0}
+    error "no $edge crossing of $name after $after s"
 }
 
 proc detectors::first_rise {times values level after} {
@@ -42,22 +32,29 @@ proc detectors::first_rise {times values level after} {
     error "no rising input edge after $after s"
 }
 
-# One detector's offset: its net up time (up width less dn width) less the
-# lead of its divider edge over the reference, in seconds. A detector with no
-# offset delivers a net up time equal to the reference's lag.
-proc detectors::offset {times ref fdiv up upb dn dnb level after} {
+# One detector's edges after a time: its offset, the net up time (up width
+# less dn width) less the lead of its divider edge over the reference, in
+# seconds, and the width of each pulse. A detector with no offset delivers a
+# net up time equal to the reference's lag.
+proc detectors::pulses {times ref fdiv up dn level after names} {
+    lassign $names up_name dn_name
     set ref_edge [first_rise $times $ref $level $after]
     set fdiv_edge [first_rise $times $fdiv $level $after]
     set start [expr {min($ref_edge, $fdiv_edge)}]
-    set up_rise [pair_edge $times $up $upb $level rise $start]
-    set up_fall [pair_edge $times $up $upb $level fall $up_rise]
-    set dn_rise [pair_edge $times $dn $dnb $level rise $start]
-    set dn_fall [pair_edge $times $dn $dnb $level fall $dn_rise]
-    expr {($up_fall - $up_rise) - ($dn_fall - $dn_rise) - ($fdiv_edge - $ref_edge)}
+    set up_rise [line_edge $times $up $level rise $start $up_name]
+    set up_fall [line_edge $times $up $level fall $up_rise $up_name]
+    set dn_rise [line_edge $times $dn $level rise $start $dn_name]
+    set dn_fall [line_edge $times $dn $level fall $dn_rise $dn_name]
+    set up_width [expr {$up_fall - $up_rise}]
+    set dn_width [expr {$dn_fall - $dn_rise}]
+    list [expr {$up_width - $dn_width - ($fdiv_edge - $ref_edge)}] $up_width $dn_width
 }
 
-# skew between the detector paths, pfd2's offset less pfd1's, from the
-# bench's waveform file and the first reference edge after a time
+# Skew between the detector paths, pfd2's offset less pfd1's, and the
+# difference of the two short pulses, pfd2's dn less pfd1's up, from the
+# bench's waveform file and the first reference edge after a time. fdiv1
+# leads the reference and fdiv2 trails it, so the short pulses carry the
+# reset width into the pump on pfd1's up lines and pfd2's dn lines.
 proc detectors::skew {path supply after} {
     variable columns
     set data [measure::read_columns $path]
@@ -71,12 +68,15 @@ proc detectors::skew {path supply after} {
         set $name $values
     }
     set level [expr {$supply / 2.0}]
-    set first [offset $time $ref $fdiv1 $up1 $up1b $dn1 $dn1b $level $after]
-    set second [offset $time $ref $fdiv2 $up2 $up2b $dn2 $dn2b $level $after]
-    list [expr {$second - $first}] $first $second
+    lassign [pulses $time $ref $fdiv1 $up1 $dn1 $level $after {up1 dn1}] first up1_width dn1_width
+    lassign [pulses $time $ref $fdiv2 $up2 $dn2 $level $after {up2 dn2}] second up2_width dn2_width
+    if {$up1_width >= $dn1_width || $dn2_width >= $up2_width} {
+        error "the short pulses are not pfd1's up and pfd2's dn"
+    }
+    list [expr {$second - $first}] $first $second [expr {$dn2_width - $up1_width}] $up1_width $dn2_width
 }
 
-# mean, sigma and the draw of largest magnitude, from a dict of draw to skew
+# mean, sigma and the draw of largest magnitude, from a dict of draw to value
 proc detectors::summary {skews} {
     set count [dict size $skews]
     if {$count < 2} {
@@ -85,7 +85,7 @@ proc detectors::summary {skews} {
     set values [dict values $skews]
     foreach value $values {
         if {![string is double -strict $value]} {
-            error "not a skew: $value"
+            error "not a number: $value"
         }
     }
     set mean [measure::mean $values]
@@ -140,7 +140,8 @@ proc detectors::start {folder} {
     ngspice::start $folder [file join $root benches detectors.sp]
 }
 
-# the figures of one finished run: skew and both offsets in ps, power in uW
+# the figures of one finished run in ps (skew, both offsets, the short-pulse
+# difference and both short pulses) and the power in uW
 proc detectors::result {folder handle} {
     set log [ngspice::finish $handle]
     set figures [ngspice::figures $log]
@@ -150,8 +151,12 @@ proc detectors::result {folder handle} {
         }
     }
     # the second reference edge, one period after the first
-    lassign [skew [file join $folder detectors.dat] [dict get $figures supply] 9e-9] skew first second
-    list [expr {$skew * 1e12}] [expr {$first * 1e12}] [expr {$second * 1e12}] [dict get $figures detectors_power_uw]
+    set edges [skew [file join $folder detectors.dat] [dict get $figures supply] 9e-9]
+    set result {}
+    foreach value $edges {
+        lappend result [expr {$value * 1e12}]
+    }
+    linsert $result 4 [dict get $figures detectors_power_uw]
 }
 
 proc detectors::main {arguments} {
@@ -182,16 +187,20 @@ proc detectors::main {arguments} {
     if {$draws == 0} {
         set folder [file join $base nominal]
         prepare $folder $corner {}
-        lassign [result $folder [start $folder]] skew offset1 offset2 power
+        lassign [result $folder [start $folder]] skew offset1 offset2 difference power up1 dn2
         puts [format "offset1_ps = %.3f" $offset1]
         puts [format "offset2_ps = %.3f" $offset2]
         puts [format "skew_ps = %.3f" $skew]
+        puts [format "short_up1_ps = %.2f" $up1]
+        puts [format "short_dn2_ps = %.2f" $dn2]
+        puts [format "short_difference_ps = %.3f" $difference]
         puts [format "power_uw = %.2f" $power]
         return
     }
 
     # draws run a few at a time, each in its own folder with its own seed
     set skews [dict create]
+    set differences [dict create]
     set pending {}
     for {set seed $first} {$seed < $first + $draws} {incr seed} {
         lappend pending $seed
@@ -206,17 +215,20 @@ proc detectors::main {arguments} {
         }
         set running [lassign $running oldest]
         lassign $oldest seed folder handle
-        lassign [result $folder $handle] skew
+        lassign [result $folder $handle] skew - - difference
         dict set skews $seed $skew
-        puts [format "draw %d skew_ps = %.3f" $seed $skew]
+        dict set differences $seed $difference
+        puts [format "draw %d skew_ps = %.3f short_difference_ps = %.3f" $seed $skew $difference]
         flush stdout
     }
-    lassign [summary $skews] mean sigma worst_draw worst
     puts [format "draws = %d" [dict size $skews]]
-    puts [format "skew_mean_ps = %.3f" $mean]
-    puts [format "skew_sigma_ps = %.3f" $sigma]
-    puts [format "skew_worst_ps = %.3f" $worst]
-    puts "skew_worst_seed = $worst_draw"
+    foreach name {skew short_difference} values [list $skews $differences] {
+        lassign [summary $values] mean sigma worst_draw worst
+        puts [format "%s_mean_ps = %.3f" $name $mean]
+        puts [format "%s_sigma_ps = %.3f" $name $sigma]
+        puts [format "%s_worst_ps = %.3f" $name $worst]
+        puts "${name}_worst_seed = $worst_draw"
+    }
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {

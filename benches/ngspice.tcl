@@ -1,6 +1,10 @@
 # run folders and ngspice calls shared by the bench scripts
 
-namespace eval ngspice {}
+namespace eval ngspice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the pump's gates that the detector line loads are built from
+    variable pump_gates {pump_nand2 pump_inv}
+}
 
 proc ngspice::read_file {path} {
     set channel [open $path r]
@@ -84,34 +88,89 @@ proc ngspice::figures {text} {
     return $result
 }
 
-# kit standard cells that a deck uses as a bench driver or load and the
-# netlist lacks are copied into cells.spice from the kit's library
+# Kit standard cells that a deck uses as a bench driver or load and the
+# netlist lacks are copied into cells.spice from the kit's library. So are the
+# detector line loads of benches/line_loads.spice and the pump's gates they
+# use, from circuits/pump.spice, since an extracted pump has none.
 proc ngspice::add_kit_cells {folder decks {cells_name cells.spice}} {
     global env
+    variable root
+    variable pump_gates
     set cells_path [file join $folder $cells_name]
     set cells [read_file $cells_path]
-    set wanted {}
+    set texts {}
     foreach deck $decks {
-        foreach name [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} [read_file $deck]] {
-            if {$name ni $wanted && ![regexp -nocase "\\n\\.subckt\\s+$name\\s" "\n$cells"]} {
+        lappend texts [read_file $deck]
+    }
+
+    set added {}
+    set loads_text [read_file [file join $root benches line_loads.spice]]
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^\.subckt\s+(\S+)} $loads_text] {
+        lappend names $name
+    }
+    set loads [used_cells $texts $names $cells]
+    if {[llength $loads] > 0} {
+        set text [subckt_text $loads_text $loads benches/line_loads.spice]
+        lappend texts $text
+        append added "\n* detector line loads for the bench\n" $text
+    }
+    set gates [used_cells $texts $pump_gates $cells]
+    if {[llength $gates] > 0} {
+        append added "\n* pump gates for the bench\n"
+        append added [subckt_text [read_file [file join $root circuits pump.spice]] $gates circuits/pump.spice]
+    }
+    set wanted {}
+    foreach text $texts {
+        foreach name [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text] {
+            if {$name ni $wanted && ![has_subckt $cells $name]} {
                 lappend wanted $name
             }
         }
     }
-    if {[llength $wanted] == 0} {
-        return
+    if {[llength $wanted] > 0} {
+        set library [read_file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+        append added "\n* kit cells for the bench\n" [subckt_text $library $wanted "the kit"]
     }
-    set library [read_file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
-    append cells "\n* kit cells for the bench\n"
-    foreach name $wanted {
-        set start [string first "\n.subckt $name " $library]
-        set stop [string first "\n.ends" $library [expr {$start + 1}]]
-        if {$start < 0 || $stop < 0} {
-            error "the kit has no cell $name"
+    if {$added ne ""} {
+        write_file $cells_path $cells$added
+    }
+}
+
+# the names among candidates that an instance line of the texts calls and
+# the cells do not define
+proc ngspice::used_cells {texts candidates cells} {
+    set used {}
+    foreach name $candidates {
+        if {$name in $used || [has_subckt $cells $name]} {
+            continue
         }
-        append cells [string range $library [expr {$start + 1}] [expr {$stop + 5}]] \n
+        foreach text $texts {
+            if {[regexp -line -nocase "^\\s*x\\S*\\s.*\\m$name\\M" $text]} {
+                lappend used $name
+                break
+            }
+        }
     }
-    write_file $cells_path $cells
+    return $used
+}
+
+proc ngspice::has_subckt {text name} {
+    regexp -nocase "\\n\\.subckt\\s+$name\\s" "\n$text"
+}
+
+# the definitions of the named subcircuits in a library's text
+proc ngspice::subckt_text {library names source} {
+    set text {}
+    foreach name $names {
+        set start [string first "\n.subckt $name " "\n$library"]
+        set stop [string first "\n.ends" "\n$library" [expr {$start + 1}]]
+        if {$start < 0 || $stop < 0} {
+            error "$source has no cell $name"
+        }
+        append text [string range $library $start [expr {$stop + 4}]] \n
+    }
+    return $text
 }
 
 # A configuration that lists one block alone gives only that block in its

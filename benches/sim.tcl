@@ -44,6 +44,7 @@ foreach cell $cells {
 set cells_file [file join $folder cells.in]
 ngspice::write_file $cells_file $netlist
 ngspice::prepare $folder $header $cells_file
+ngspice::add_kit_cells $folder [list [file join $root benches $deck.sp]]
 
 if {[catch {ngspice::run $folder [file join $root benches $deck.sp]} log]} {
     puts stderr $log

@@ -14,19 +14,33 @@ proc case_skew {name} {
     detectors::skew [file join $cases detectors_$name.dat] 1.8 9e-9
 }
 
-# skew from waveforms
+# skew and short-pulse difference from waveforms
 
-# pfd2's up pulse ends 10 ps late as the pump sees it: up2 at the nominal end
-# and up2b 20 ps later, so either line alone reads 0 or 20 ps
-test skew-1 {a late up end on pfd2 reads +10 ps} {
-    lassign [case_skew up_late] skew first second
-    list [near $skew 10e-12 0.05e-12] [near $first 0 0.05e-12] [near $second 10e-12 0.05e-12]
-} {1 1 1}
+# pfd2's up pulse ends 10 ps late on its true line
+test skew-1 {a late up end on pfd2 reads +10 ps of skew and no short-pulse difference} {
+    lassign [case_skew up_late] skew first second difference up1 dn2
+    list [near $skew 10e-12 0.05e-12] [near $first 0 0.05e-12] [near $second 10e-12 0.05e-12] \
+        [near $difference 0 0.05e-12] [near $up1 400e-12 0.05e-12] [near $dn2 400e-12 0.05e-12]
+} {1 1 1 1 1 1}
 
-test skew-2 {a late dn end on pfd2 reads -10 ps} {
-    lassign [case_skew dn_late] skew
-    near $skew -10e-12 0.05e-12
-} 1
+test skew-2 {a late dn end on pfd2 reads -10 ps of skew and +10 ps of short-pulse difference} {
+    lassign [case_skew dn_late] skew - - difference
+    list [near $skew -10e-12 0.05e-12] [near $difference 10e-12 0.05e-12]
+} {1 1}
+
+test skew-2b {a late reset on pfd2 moves the short-pulse difference alone} {
+    lassign [case_skew reset_late] skew - - difference
+    list [near $skew 0 0.05e-12] [near $difference 15e-12 0.05e-12]
+} {1 1}
+
+test skew-2c {a late short up on pfd1 reads -10 ps of both} {
+    lassign [case_skew up1_late] skew - - difference
+    list [near $skew -10e-12 0.05e-12] [near $difference -10e-12 0.05e-12]
+} {1 1}
+
+test skew-2d {pfd1 with its long pulse on up fails} -body {
+    case_skew swapped
+} -returnCodes error -match glob -result {the short pulses are not*}
 
 test skew-3 {a supply read at twice its value finds no crossing} -body {
     detectors::skew [file join $cases detectors_up_late.dat] 3.6 9e-9
@@ -34,7 +48,7 @@ test skew-3 {a supply read at twice its value finds no crossing} -body {
 
 test skew-4 {a detector that never resets fails} -body {
     case_skew no_reset
-} -returnCodes error -match glob -result {no fall crossing of the true line*}
+} -returnCodes error -match glob -result {no fall crossing of up1*}
 
 test skew-5 {a garbled number fails} -body {
     case_skew garbled
@@ -42,7 +56,7 @@ test skew-5 {a garbled number fails} -body {
 
 test skew-6 {a missing column fails} -body {
     case_skew short
-} -returnCodes error -match glob -result {*holds 11 columns, not 12}
+} -returnCodes error -match glob -result {*holds 7 columns, not 8}
 
 test skew-7 {a missing file fails} -body {
     case_skew absent
@@ -79,9 +93,9 @@ test summary-5 {one draw has no spread} -body {
     detectors::summary {1 2.0}
 } -returnCodes error -match glob -result {a spread needs*}
 
-test summary-6 {a garbled skew fails} -body {
+test summary-6 {a garbled value fails} -body {
     detectors::summary {1 2.0 2 nan3}
-} -returnCodes error -match glob -result {not a skew*}
+} -returnCodes error -match glob -result {not a number*}
 
 # model header
 

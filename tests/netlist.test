@@ -119,4 +119,35 @@ test number-2 {a garbled value fails} -body {
     ngspice::number 1.2q
 } -returnCodes error -result {not a number: 1.2q}
 
+# detector line loads and the pump's gates they use
+
+proc gate_cells {cells} {
+    global folder here
+    set run [file join $folder gates]
+    file mkdir $run
+    ngspice::write_file [file join $run cells.spice] $cells
+    set deck [file join $run deck.sp]
+    ngspice::write_file $deck "line loads\nxload vdd vss line detector_true_load\nxtap vdd vss line tap pump_inv\n.end\n"
+    ngspice::add_kit_cells $run [list $deck]
+    ngspice::read_file [file join $run cells.spice]
+}
+
+test gates-1 {an extracted pump's netlist gets the load and the gates from the pump's schematic, once each} -body {
+    set text [gate_cells [ngspice::read_file [file join $here cases pump_stub.spice]]]
+    list [count {^\.subckt detector_true_load\s} $text] [count {^\.subckt detector_complement_load\s} $text] \
+        [count {^\.subckt pump_nand2\s} $text] [count {^\.subckt pump_inv\s} $text] \
+        [count {^\.subckt pump_nand\s} $text] [count {^\.ends} $text]
+} -result {1 0 1 1 0 4}
+
+test gates-2 {a netlist that holds the gates gets the load alone} -body {
+    set text [gate_cells [ngspice::read_file [file join $root circuits pump.spice]]]
+    list [count {^\.subckt detector_true_load\s} $text] [count {^\.subckt pump_nand2\s} $text] \
+        [count {^\.subckt pump_inv\s} $text]
+} -result {1 1 1}
+
+test gates-3 {the copied gate keeps its devices} -body {
+    set text [gate_cells "* empty\n"]
+    count {^xn1 y a mid vss sky130_fd_pr__nfet_01v8 w=\{wn\}} $text
+} -result 1
+
 cleanupTests
