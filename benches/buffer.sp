@@ -39,17 +39,16 @@ cw_fdiv3 fdiv3 0 20f
 * adc sampler
 cload out 0 200f
 
-* detector inputs
-* The clock input stage of the detector's kit flop (sky130_fd_sc_hd__dfrtp_1)
-* stands in for the whole flop, with 3 fF for the gates behind it and 2 fF of
-* detector wiring, to keep the run short.
-xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1p load1 fdiv1 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload1 load1 0 3f
+* fdiv inputs of the detectors, each with its dn lines loaded as at the pump
+* The reference is held low, so up never rises and its lines go unloaded.
+* cpin1 and cpin2 are the wiring inside each detector.
+xdetector1 vlogic 0 0 fdiv1 vlogic up1 up1b dn1 dn1b pfd
+xdetector2 vlogic 0 0 fdiv2 vlogic up2 up2b dn2 dn2b pfd
+xload_dn1 vlogic 0 dn1 detector_true_load
+xload_dn1b vlogic 0 dn1b detector_complement_load
+xload_dn2 vlogic 0 dn2 detector_true_load
+xload_dn2b vlogic 0 dn2b detector_complement_load
 cpin1 fdiv1 0 2f
-xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2p load2 fdiv2 vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload2 load2 0 3f
 cpin2 fdiv2 0 2f
 
 * ring kick, and the divider three ck edges before div_out rises

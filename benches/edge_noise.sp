@@ -1,4 +1,4 @@
-refbuf and retimer device noise at the edges that reach the detectors
+refbuf, retimer and detector device noise at the edges that reach the pump
 .include header.spice
 .include cells.spice
 
@@ -7,27 +7,33 @@ refbuf and retimer device noise at the edges that reach the detectors
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
-* refbuf with both detector reference inputs
+* refbuf with both detectors' reference inputs, and the retimer with their
+* fdiv inputs and ctrl's clock load
+* The lines of these detectors go unloaded, since the held inputs are all
+* that the edges see of them.
 xrefbuf vdd 0 ref_in ref_out refbuf
-xdetector1 ref_out vlogic vlogic 0 0 vlogic vlogic q1 sky130_fd_sc_hd__dfrtp_1
-xdetector2 ref_out vlogic vlogic 0 0 vlogic vlogic q2 sky130_fd_sc_hd__dfrtp_1
+xdetector1 vlogic 0 ref_out 0 vlogic up1 up1b dn1 dn1b pfd
+xdetector2 vlogic 0 ref_out 0 vlogic up2 up2b dn2 dn2b pfd
 cw_ref ref_out 0 20f
+cpin_ref ref_out 0 4f
 
-* retimer with the detector fdiv inputs and ctrl's clock load
 xretimer vdd 0 clk d fdiv1 fdiv2 fdiv3 retimer
 vd d 0 {vdd}
-xload1n load1 fdiv1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1p load1 fdiv1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload1 load1 0 3f
+xdetector3 vlogic 0 0 fdiv1 vlogic up3 up3b dn3 dn3b pfd
+xdetector4 vlogic 0 0 fdiv2 vlogic up4 up4b dn4 dn4b pfd
 croute1 fdiv1 0 10f
-xload2n load2 fdiv2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2p load2 fdiv2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload2 load2 0 3f
+cpin1 fdiv1 0 2f
 croute2 fdiv2 0 10f
+cpin2 fdiv2 0 2f
 * ctrl's fdiv domain on fdiv3: 35 kit flop clock pins (1.79 fF each) and
 * about 100 um of route
 cpins_fdiv3 fdiv3 0 63f
 cw_fdiv3 fdiv3 0 20f
+
+* one detector half from its input to its true line, lines loaded as at the pump
+xdetector vlogic 0 detector_in 0 vlogic up upb dn dnb pfd
+xload_up vlogic 0 up detector_true_load
+xload_upb vlogic 0 upb detector_complement_load
 
 * Every node of each edge path is held. Node k is the output of stage k.
 * refbuf path to the rising reference edge
@@ -54,6 +60,19 @@ hq2 sq2 0 vq2 1
 hq3 sq3 0 vq3 1
 hq4 sq4 0 vq4 1
 
+* detector path from the reference edge to the rising up line
+* arm is held high, as it is until the set has passed through the half.
+vd0 detector_in 0 dc 0 ac 0
+vd1 xdetector.xup.set 0 dc 0 ac 0
+vd2 xdetector.xup.q 0 dc 0 ac 0
+vd3 xdetector.xup.qb 0 dc 0 ac 0
+vd4 up 0 dc 0 ac 0
+varm xdetector.xup.arm 0 {vdd}
+hd1 sd1 0 vd1 1
+hd2 sd2 0 vd2 1
+hd3 sd3 0 vd3 1
+hd4 sd4 0 vd4 1
+
 .options sparse
 
 .control
@@ -66,10 +85,11 @@ let high = supply
 foreach node 0 2 4
   alter vr{$node} dc = $&high
   alter vq{$node} dc = $&high
+  alter vd{$node} dc = $&high
 end
 
 echo "# stage current_a capacitance_f" > edge_points.txt
-foreach path r q
+foreach path r q d
   foreach stage 1 2 3 4
     alter v{$path}{$stage} dc = $&half
     op

@@ -16,16 +16,15 @@ cpad in 0 1p
 xrefbuf vdd 0 in out refbuf
 cwire out 0 20f
 
-* ref inputs of both detectors
-* The clock input stage of the detector's kit flop (sky130_fd_sc_hd__dfrtp_1)
-* stands in for each flop, with 3 fF for the gates behind it and 2 fF of
-* detector wiring.
-xload1n load1 out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1p load1 out vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload1 load1 0 3f
-xload2n load2 out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2p load2 out vlogic vlogic sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cload2 load2 0 3f
+* ref inputs of both detectors, each with its up lines loaded as at the pump
+* fdiv is held low, so dn never rises and its lines go unloaded. cpin is the
+* wiring inside both detectors.
+xdetector1 vlogic 0 out 0 vlogic up1 up1b dn1 dn1b pfd
+xdetector2 vlogic 0 out 0 vlogic up2 up2b dn2 dn2b pfd
+xload_up1 vlogic 0 up1 detector_true_load
+xload_up1b vlogic 0 up1b detector_complement_load
+xload_up2 vlogic 0 up2 detector_true_load
+xload_up2b vlogic 0 up2b detector_complement_load
 cpin out 0 4f
 
 .control

@@ -30,7 +30,13 @@ FOLLOWER_NETS = {"dump", "tail", "ntail", "mirror"}
 HELD_NODES = ("ring1", "ring2", "ring3", "pbias", "nbias")
 BIAS_KICKS = {"pbias": "isf_kicked_pbias.dat", "nbias": "isf_kicked_nbias.dat"}
 
-SOURCES = ("ring", "pump", "idac", "bias", "r2", "refbuf", "retimer")
+SOURCES = ("ring", "pump", "idac", "bias", "r2", "refbuf", "retimer", "detector")
+# edge paths by the first letter of their stages in edge_points.txt
+EDGE_PATHS = {"r": "refbuf", "q": "retimer", "d": "detector"}
+# The bench holds one detector half's edge path. Both halves of both
+# detectors switch the pump, each detector steering half the units at the
+# lock code, so the four paths add a quarter of their variance each.
+DETECTOR_WEIGHT = 4 * 0.5 ** 2
 
 
 # ngspice output
@@ -697,8 +703,29 @@ def pump_estimate(run, supply, offset):
     return by_device, lock
 
 
-def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
-    """Output phase noise density by source after the loop, rad^2/Hz."""
+def edge_sources(run, offset, supply):
+    """Edge time density of the refbuf, retimer and detector paths, s^2/Hz."""
+    edges = {}
+    for stage, current, capacitance in read_rows(pathlib.Path(run) / "edge_points.txt", 3):
+        if stage[0] not in EDGE_PATHS:
+            raise ValueError(f"edge stage {stage} names no path")
+        sim_frequency, spectra = read_spectra(pathlib.Path(run) / f"edge_noise_{stage}.raw")
+        density = edge_time_noise(offset, float(current), float(capacitance), spectra, sim_frequency, supply)
+        path = EDGE_PATHS[stage[0]]
+        edges[path] = edges.get(path, 0) + density
+    for path in EDGE_PATHS.values():
+        if path not in edges:
+            raise ValueError(f"no {path} stages in edge_points.txt")
+    edges["detector"] = DETECTOR_WEIGHT * edges["detector"]
+    return edges
+
+
+def estimate(run, icp, kvco, r2, c1, c2, supply, points=400, pump_run=None):
+    """Output phase noise density by source after the loop, rad^2/Hz.
+
+    The pump's lock run and noise come from pump_run when it is given, for
+    the pump at another code with everything else from run.
+    """
     run = pathlib.Path(run)
     for name, value in (("icp", icp), ("kvco", kvco), ("r2", r2), ("c1", c1), ("c2", c2),
                         ("supply", supply)):
@@ -710,7 +737,7 @@ def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
     ring_free, ring_devices, details = ring_estimate(run, supply, offset)
     sources = {"ring": ring_free * oscillator_transfer(offset, *loop)}
 
-    pump_devices, lock = pump_estimate(run, supply, offset)
+    pump_devices, lock = pump_estimate(run if pump_run is None else pump_run, supply, offset)
     for name in ("pump", "idac", "bias"):
         current = sum((density for device, density in pump_devices.items() if lock["sources"][device] == name),
                       np.zeros_like(offset))
@@ -721,16 +748,8 @@ def estimate(run, icp, kvco, r2, c1, c2, supply, points=400):
                   for flicker, thermal in filter_spectra.values())
     sources["r2"] = control * control_transfer(offset, *loop)
 
-    edges = {}
-    for stage, current, capacitance in read_rows(run / "edge_points.txt", 3):
-        sim_frequency, spectra = read_spectra(run / f"edge_noise_{stage}.raw")
-        density = edge_time_noise(offset, float(current), float(capacitance), spectra, sim_frequency, supply)
-        path = "refbuf" if stage.startswith("r") else "retimer"
-        edges[path] = edges.get(path, 0) + density
-    for path in ("refbuf", "retimer"):
-        if path not in edges:
-            raise ValueError(f"no {path} stages in edge_points.txt")
-        sources[path] = (2 * np.pi * OUTPUT_FREQUENCY) ** 2 * edges[path] * reference_transfer(offset, *loop)
+    for path, density in edge_sources(run, offset, supply).items():
+        sources[path] = (2 * np.pi * OUTPUT_FREQUENCY) ** 2 * density * reference_transfer(offset, *loop)
 
     details["lock"] = lock
     return offset, sources, ring_free, ring_devices, details
@@ -783,6 +802,8 @@ def main(arguments=None):
     for name, unit in (("icp", "A"), ("kvco", "Hz/V"), ("r2", "ohm"), ("c1", "F"), ("c2", "F")):
         jitter.add_argument(f"--{name}", type=float, required=True, help=unit)
     jitter.add_argument("--plot", help="PNG of the phase noise by source")
+    jitter.add_argument("--pump-run", help="folder of the pump's lock and noise runs, if not the run's own")
+    jitter.add_argument("--table", help="phase noise table, RUN/phase_noise.txt if not given")
     options = parser.parse_args(arguments)
 
     try:
@@ -791,7 +812,8 @@ def main(arguments=None):
             (pathlib.Path(options.run) / "ring_points.spice").write_text(text)
             return 0
         offset, sources, ring_free, ring_devices, details = estimate(
-            options.run, options.icp, options.kvco, options.r2, options.c1, options.c2, options.supply)
+            options.run, options.icp, options.kvco, options.r2, options.c1, options.c2, options.supply,
+            pump_run=options.pump_run)
         groups = ring_groups(ring_devices, subckt_nets(pathlib.Path(options.run) / "cells.spice", "vco"))
     except (OSError, ValueError) as problem:
         print(f"noise: {problem}", file=sys.stderr)
@@ -838,10 +860,11 @@ def main(arguments=None):
         share = 100 * np.trapezoid(density * shaping, offset) / variance["ring"]
         print(f"ring_share_{name}_pct = {share:.2f}")
 
-    write_table(pathlib.Path(options.run) / "phase_noise.txt", offset, sources, ring_free)
+    table = pathlib.Path(options.table) if options.table else pathlib.Path(options.run) / "phase_noise.txt"
+    write_table(table, offset, sources, ring_free)
     if options.plot:
         from model.plots import phase_noise
-        phase_noise(pathlib.Path(options.run) / "phase_noise.txt", options.plot)
+        phase_noise(table, options.plot)
     return 0
 
 

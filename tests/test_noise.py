@@ -466,6 +466,41 @@ def test_edge_noise_of_a_white_stage():
         noise.edge_time_noise(offset, 0.0, capacitance, spectra, offset, 1.8)
 
 
+def edge_run(folder, rows):
+    lines = ["# stage current_a capacitance_f"]
+    for stage, current, capacitance in rows:
+        lines.append(f"{stage} {current} {capacitance}")
+        (folder / f"edge_noise_{stage}.raw").write_text((CASES / "noise_two_devices.txt").read_text())
+    (folder / "edge_points.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_edge_paths_and_the_detector_weight(tmp_path):
+    offset = np.array([1e3, 1e6])
+    edge_run(tmp_path, [("r1", 50e-6, 10e-15), ("q1", 50e-6, 10e-15), ("d1", 50e-6, 10e-15),
+                        ("d2", -25e-6, 20e-15)])
+    edges = noise.edge_sources(tmp_path, offset, 1.8)
+    assert sorted(edges) == ["detector", "refbuf", "retimer"]
+    _, spectra = noise.read_spectra(CASES / "noise_two_devices.txt")
+    one = noise.edge_time_noise(offset, 50e-6, 10e-15, spectra, offset, 1.8)
+    other = noise.edge_time_noise(offset, 25e-6, 20e-15, spectra, offset, 1.8)
+    assert edges["refbuf"] == pytest.approx(one, rel=1e-9)
+    assert edges["retimer"] == pytest.approx(one, rel=1e-9)
+    # four half paths, each steering half the units, add one path's variance
+    assert edges["detector"] == pytest.approx(one + other, rel=1e-9)
+    assert not np.allclose(other, one, rtol=0.1, atol=0)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("r1", 50e-6, 10e-15), ("q1", 50e-6, 10e-15)], "no detector stages"),
+    ([("r1", 50e-6, 10e-15), ("q1", 50e-6, 10e-15), ("x1", 50e-6, 10e-15)], "names no path"),
+    ([("r1", 50e-6, 10e-15), ("q1", 50e-6, 10e-15), ("d1", 0.0, 10e-15)], "drive current"),
+])
+def test_edge_paths_that_fail(tmp_path, rows, message):
+    edge_run(tmp_path, rows)
+    with pytest.raises(ValueError, match=message):
+        noise.edge_sources(tmp_path, np.array([1e3, 1e6]), 1.8)
+
+
 def test_missing_run_fails(tmp_path):
     assert noise.main(["jitter", str(tmp_path), "--supply", "1.8", "--icp", "1e-4", "--kvco", "5e8",
                        "--r2", "3900", "--c1", "4.7e-12", "--c2", "1.65e-10"]) == 1
