@@ -52,8 +52,8 @@ proc main {mode args} {
             lassign [filter_values] r2 c1 c2
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
-            # the jitter takes the slope at the code the loop is locked to
-            jitter_estimate $band $vlock $kvco [pump_slope_at $::lock_code] $r2 $c1 $c2 [lindex $offsets $::lock_code]
+            # the jitter takes each of its codes' slope and offset
+            jitter_estimate $band $vlock $kvco $r2 $c1 $c2 $offsets
 
             # the short pump runs at the temperature ends serve the spur, the
             # time model and the drift, each at its end's lock voltage
