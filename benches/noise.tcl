@@ -55,32 +55,42 @@ proc jitter_estimate {band vlock kvco r2 c1 c2 offsets} {
         dict set folders $code $folder
     }
     set folder [file join $work noise]
+
+    # Two threads: the kicks, the ring's noise and the edges on one, the
+    # codes' pumps one after another on the other, and each code's model
+    # beside the next code's pump.
+    set first [lindex $jitter_codes 0]
     set others [lrange $jitter_codes 1 end]
-
-    # kicks on one thread, the short noise decks on the other, and the other
-    # codes' pump beside the ring's noise
     set kicks [ngspice::start $folder $isf]
-    ngspice::run $folder $pump_noise
-    ngspice::run $folder $edge_noise
+    set pump [ngspice::start $folder $pump_noise]
     ngspice::finish $kicks
-
     exec python3 -m model.noise points $folder --supply $vdd 2>@ stderr
-    set pumps {}
-    foreach code $others {
-        lappend pumps [ngspice::start [dict get $folders $code] $pump_noise]
-    }
     ngspice::run $folder $ring_noise
-    foreach running $pumps {
-        ngspice::finish $running
+    ngspice::finish $pump
+    set pump {}
+    if {[llength $others] > 0} {
+        set pump [ngspice::start [dict get $folders [lindex $others 0]] $pump_noise]
     }
+    ngspice::run $folder $edge_noise
 
     set outputs [dict create]
     set jitters [dict create]
-    foreach code $jitter_codes {
-        set output [exec python3 -m model.noise jitter $folder --supply $vdd --icp [pump_slope_at $code] \
-            --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 --pump-run [dict get $folders $code] \
-            --table [file join $folder phase_noise_code$code.txt] \
-            --plot [file join $folder phase_noise_code$code.png] 2>@ stderr]
+    foreach code $jitter_codes next [lrange $jitter_codes 1 end] {
+        if {$code ne $first} {
+            ngspice::finish $pump
+            set pump {}
+            if {$next ne ""} {
+                set pump [ngspice::start [dict get $folders $next] $pump_noise]
+            }
+        }
+        set model [open |[list python3 -m model.noise jitter $folder --supply $vdd \
+            --icp [pump_slope_at $code] --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
+            --pump-run [dict get $folders $code] --table [file join $folder phase_noise_code$code.txt] \
+            --plot [file join $folder phase_noise_code$code.png] 2>@ stderr] r]
+        set output [read $model]
+        if {[catch {close $model} message]} {
+            error "the noise model failed at code $code: $message"
+        }
         set figures [ngspice::figures $output]
         if {![dict exists $figures jitter_ps]} {
             error "the noise model printed no jitter_ps at code $code"
