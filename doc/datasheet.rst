@@ -429,10 +429,15 @@ run at the lock voltage.
 Jitter and phase noise are estimates from device noise and simulated
 sensitivities. ngspice has no periodic noise analysis and its devices are
 silent in transient, so no random jitter here comes from a transient. The
-pump and IDAC noise is taken at the lock code, from .noise at each state of
-a short run of the pump with both detectors at the locked lead, weighted by
-the states' durations in that run, and every source that the switching
-samples is summed with its images at multiples of its rate. The
+pump and IDAC noise is taken at codes 19 (the lock code) and 23 (all seven
+IDAC units on), each from .noise at each state of a short run of the pump
+with both detectors at the code's locked lead, weighted by the states'
+durations in that run, and every source that the switching samples is summed
+with its images at multiples of its rate. The worse of the two codes is
+judged. The refbuf, the retimer and one detector half each give an edge
+noise from .noise with their stage nodes held at mid-rail, converted to time
+by the stage's current and load. The detector's counts once for its four
+halves, since each detector steers half the units at these codes. The
 ramp_headroom row is judged against the control window that the pump's
 sweeps at -40 and 125 C share, where the up/down mismatch stays under 2%. The
 linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same run

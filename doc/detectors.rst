@@ -47,20 +47,30 @@ set, or rst), so the set pulls it high through a series pair of pfets and the
 reset clears it through a single nfet whatever the set node does. A small
 inverter gives hold, the complement of q, which keeps q, disarms the half
 until its input falls, and feeds the reset gate. The true line is driven from
-q through two inverters and the complement line through one, sized so that
-the two lines cross together.
+q through two inverters and the complement line through one. The pump
+switches on the true lines, and the complement lines feed only the state
+taps for the logic.
 
 From the input edge a line is reached in three stages (complement) or four
 (true line). The kit flip-flop took five stages from its clock to its output,
 and the former detector three or four more to its lines.
 
 The reset is a NOR of the two hold nodes, a long-channel inverter that sets
-the delay, and a NAND with en that drives rst into both halves. Its mismatch
-moves the ends of up and dn together and leaves the net up time unchanged,
-so its devices are small. The set node must be high again well before the
-reset arrives. A set still low at the reset slowed the later half's clear,
-and because pfd1 sees fdiv first and pfd2 sees the reference first, the two
-detectors came out skewed (see the design failure notes).
+the delay, and a NAND with en that drives rst into both halves. Within one
+detector its mismatch moves the ends of up and dn together and leaves the net
+up time unchanged. Between the two detectors it does not cancel. pfd1 sees
+fdiv first, so its short pulse is up, while pfd2's short pulse is dn, and the
+pump's fitted skew moves by about -0.27 ps for each picosecond of difference
+between the two short pulses (Design review, R52). Every timed device of the
+reset is therefore wide: the hold inverter (2/4 um), the NOR (2 um pfets,
+1.5 um nfets), the delay inverter (1/0.85 um and 2/0.85 um) and the rst
+driver's 6 um pfet. The NOR has two pfet stacks with their inputs in swapped
+order, so that either half's hold reaches rst through the same circuit.
+
+The set node must be high again well before the reset arrives. A set still
+low at the reset slowed the later half's clear, and because pfd1 sees fdiv
+first and pfd2 sees the reference first, the two detectors came out skewed
+(see the design failure notes).
 
 Nominal figures
 ---------------
@@ -68,19 +78,23 @@ Nominal figures
 The detector bench (benches/detectors.sp) drives the two detectors as the
 pump bench does, the reference through one kit ``inv_8`` with 20 fF of wire
 and each divider edge through its own ``inv_8`` with 10 fF. fdiv1 leads the
-reference by 0.5 ns and fdiv2 trails fdiv1 by 1 ns. Each detector line
-carries 30 fF of wire, the select gate of each of the four pump units (a nand
-on the true line, a nor on the complement) and a minimum inverter, as the
-drawn pump does. The detector's offset is its net up time (up width less dn
-width) less the lag of the reference behind its divider edge, each line
-pair's edge taken where the line and its complement cross half supply on
-average. The skew s is pfd2's offset less pfd1's.
+reference by 0.5 ns and fdiv2 trails fdiv1 by 1 ns. Each line is loaded as
+at the pump, from the pump's own gates (benches/line_loads.spice). A true
+line carries 30 fF of wire, the line gate of each of the four pump units
+(``pump_nand2``, two of them selected) and the dummy inverter of the state
+tap. A complement line carries 30 fF and the tap inverter (``pump_inv``).
+The detector's offset is its net up time (up width less dn width) less the
+lag of the reference behind its divider edge, each edge taken where the true
+line crosses half supply. The skew s is pfd2's offset less pfd1's. The
+short-pulse difference is pfd2's short dn pulse less pfd1's short up pulse.
 
-The figures below come from the schematic, one run at each corner of
-``tclsh benches/detectors.tcl -corner CORNER -draws 0``. The reset pulse is
-the later half's up width, the delay runs from the reference to up, and the
-crossing gap is the largest distance between a line and its complement at
-half supply.
+The figures below come from the schematic at commit 1a13872, one run at each
+corner of ``tclsh benches/detectors.tcl -corner CORNER -draws 0`` (skew,
+short pulses, power) and of ``tclsh benches/sim.tcl pfd CORNER`` (one
+detector with the same loads: reset pulse, delay from the reference to up,
+crossing gap). The reset pulse is the later half's width with both inputs
+together, and the crossing gap is the largest distance between a line and
+its complement at half supply.
 
 .. list-table::
    :header-rows: 1
@@ -90,29 +104,55 @@ half supply.
      - slow (ss, 1.71 V, 125 C)
      - fast (ff, 1.89 V, -40 C)
    * - Skew s (ps)
-     - -2.54
-     - -2.85
-     - -2.16
-   * - Reset pulse (ps)
-     - 356
-     - 493
-     - 268
+     - -2.12
+     - -2.59
+     - -1.87
+   * - pfd1's short up pulse (ps)
+     - 369.8
+     - 501.9
+     - 276.9
+   * - Short-pulse difference (ps)
+     - -0.02
+     - -0.06
+     - 0.00
+   * - Reset pulse, one detector (ps)
+     - 376.4
+     - 509.3
+     - 282.7
    * - Reference to up (ps)
-     - 189
-     - 242
-     - 148
+     - 214.8
+     - 275.6
+     - 165.8
    * - Crossing gap (ps)
-     - 5.9
-     - 5.6
-     - 11.3
+     - 33.8
+     - 44.3
+     - 28.6
    * - Both detectors' power at 50 MHz (uW)
-     - 153
-     - 141
-     - 166
+     - 154.5
+     - 143.4
+     - 167.5
+
+The complement line carries only its tap, so it runs ahead of the true line
+by the crossing gap. The pump no longer switches on it, so the gap costs
+nothing.
+
+The reset pulse of the one-detector bench moved little with the matched
+reset. With the former line loads in both runs, it read 280.8, 370.4 and
+510.6 ps at fast, typical and slow with the detector of commit 1f996bb and
+282.7, 376.4 and 509.3 ps with that of commit 9802de1 (``tclsh
+benches/sim.tcl pfd CORNER``, schematic).
 
 Each detector presents 5.7 um of gate width on its input (the set nand's
 3 um nfet and 0.84 um pfet, and the arm gate), against 1.06 um on the kit
-flip-flop's clock pin. The reference carries both detectors.
+flip-flop's clock pin. The reference carries both detectors. The refbuf,
+retimer, buffer and edge noise benches load each detector input with the
+detector itself, its lines loaded as at the pump where the input sets them.
+At typical the refbuf's delay reads 197.3 ps and its rise 65.7 ps, and the
+retimer's clock to fdiv1 195.5 ps (``signoff sim signoff/goshift.toml blocks
+--corner typical`` at commit c2a2f3e, schematic), against 191.9, 50.1 and
+191.6 ps with the kit flip-flop's clock stage as the load (``tclsh
+benches/sim.tcl refbuf typical`` and the buffer deck by hand at commit
+1f996bb). The retimer's setup and hold did not move.
 
 Mismatch
 --------
@@ -123,27 +163,58 @@ from the switches and models of the kit's ``tt_mm`` section and
 
     make detectors
 
-Each draw has its own run folder under build/detectors/typical. The run of
-seeds 1 to 100 on the schematic of the detector as committed in 42a31fb
-(``tclsh benches/detectors.tcl -draws 100 -jobs 2``, the target's command
-with two jobs) gave:
+Each draw has its own run folder under build/detectors/typical and prints
+its skew and its short-pulse difference. The run of seeds 1 to 100 at commit
+1a13872 (the detector of 9802de1 with the pump's line loads and true-line
+edges), ``make detectors DETECTOR_JOBS=2`` on the schematic, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Mean skew (ps)
-     - -2.36
-   * - Skew sigma (ps)
-     - 3.07
-   * - Largest skew (ps)
-     - -9.98 (seed 53)
+     - Mean (ps)
+     - Sigma (ps)
+     - Largest (ps)
+   * - Skew s
+     - -1.40
+     - 3.67
+     - -9.37 (seed 27)
+   * - Short-pulse difference
+     - -0.48
+     - 3.48
+     - -11.15 (seed 18)
 
-The target is 6 ps sigma. Area alone would have needed about 30 times the
-kit flip-flop's device area. The kit's nfet mismatch grows steeply at minimum
-width and length (a 0.42/0.15 um nfet has 55 mV sigma against 13 mV from its
-area), so every timed nfet is at least 1.5 um wide.
+The target is 6 ps sigma of skew. The short-pulse difference enters the
+pump's skew at about -0.27 ps a picosecond, so its 3.48 ps sigma adds about
+0.9 ps sigma there. The former detector of 42a31fb, with four nor gates on
+each complement line and each edge taken as the mean of a line and its
+complement, gave -2.36 ps mean, 3.07 ps sigma and -9.98 ps at worst (seed
+53) of skew. With the former single-stack reset and its 0.42 um nfets, the
+short-pulse difference read 13.6 ps mean and 5.54 ps sigma over seeds 1 to
+16 in the present bench.
+
+Area alone would have needed about 30 times the kit flip-flop's device area.
+The kit's nfet mismatch grows steeply at minimum width and length (a
+0.42/0.15 um nfet has 55 mV sigma against 13 mV from its area), so every
+timed nfet is at least 1 um wide.
+
+Edge noise
+----------
+
+The jitter estimate counts the detector's own edge path as a source beside
+the refbuf and the retimer (benches/edge_noise.sp). One half of a detector
+is held at each of its four stage nodes in turn (set, q, the inverted q and
+the true line with its pump loads) at half supply, with its input high and
+arm held high as it is while the set passes. .noise gives the noise current
+in the held node, and the stage's current and load convert it to edge time.
+Both halves of both detectors switch the pump, each detector steering half
+the units at codes 19 and 23, so the four paths add one path's variance. At
+typical the stages drive 0.84, 0.47, 0.65 and 1.51 mA into 12, 65, 20 and
+68 fF (``tclsh benches/sim.tcl edge_noise typical refbuf retimer pfd`` at
+commit 8c51a53, schematic). The detector's share of the jitter estimate is
+0.002% at typical, as are the refbuf's and the retimer's 0.001% each
+(``signoff sim signoff/goshift.toml blocks --corner typical`` at commit
+c2a2f3e, model, an estimate from device noise and simulated sensitivities).
 
 Devices that carried the kit detector's skew
 --------------------------------------------
@@ -253,7 +324,7 @@ spans (the mean of the first three less the wrap) below.
      - 350
      - 38.1, 0.371
      - 28.6 and 34.1, 0.347 and 0.329
-   * - 0.5 (built)
+   * - 0.5
      - 493
      - 0.2, 0.542
      - 2.5 and 5.1, 0.513 and 0.363
@@ -263,6 +334,9 @@ spans (the mean of the first three less the wrap) below.
      - sample 10001 only: 0.534
 
 The shorter reset lowers the largest DNL only because the trim then spreads
-a 30 ps skew over the steps, so the built detector keeps the 0.5 um channel,
-where the pump's fitted skew is least. At 0.5 um the worst step of the slow
-corner and of sample 10001 is the one from code 15 to 16.
+a 30 ps skew over the steps, so the detector kept the 0.5 um channel, where
+the pump's fitted skew is least. At 0.5 um the worst step of the slow corner
+and of sample 10001 is the one from code 15 to 16. These runs used the
+former reset path with its 0.42 um delay nfet. The matched reset has a
+1/0.85 um delay inverter, chosen for the same reset pulse within 2% at the
+three corners, and its length remains the knob for the pump's fitted skew.

@@ -878,3 +878,45 @@ both units dump and cancel, and it sat 100 mV off vctrl and gave way below
 0.7 V. The deck now adds a sweep with both units dumping, which reads
 135 mV at the window's 0.227 V low edge and tracks within 20 mV above
 0.45 V (pump bench, typical, extracted pump).
+
+Single reset stack lengthened pfd2's short pulse
+------------------------------------------------
+
+The detector's reset NOR had one pfet stack, with uphold at the output side
+and dnhold at the rail side. pfd1's short pulse is up and pfd2's is dn, so
+pfd2's later half had to charge the stack's inner node as well, and its
+short dn pulse ran 14.4 ps longer than pfd1's short up pulse (detector
+bench with the pump's line loads, nominal, and 13.6 ps mean over seeds 1 to
+16, schematic, typical, detector of commit 1f996bb). Two stacks with their
+inputs in swapped order brought the nominal difference to -0.02 ps.
+
+Wider reset gates alone spread the short pulses further
+-------------------------------------------------------
+
+The first matched reset (two stacks of 2 um pfets, 1.5 um nfets, a 6 um rst
+driver) kept the 0.42/0.5 um delay inverter and the 0.84 um hold inverter.
+The short-pulse difference then spread by 7.58 ps sigma over seeds 1 to 16,
+against 5.54 ps before (scratch copy of the detector bench at typical,
+schematic). A 20 mV threshold shift on one device of pfd2 at a time moved
+the difference by 4.23 ps for the delay inverter's nfet, 2.40 ps for the rst
+driver's pfet and 1.86 ps for the hold inverter's nfet, and by less than
+0.6 ps for each NOR device. The hold inverter now drove three times its
+former gate, and the narrow delay nfet sets most of the pulse. The hold
+inverter became 2/4 um and the delay inverter 1/0.85 and 2/0.85 um, four
+times its former area, which gave 3.35 ps sigma over the same seeds. Note
+that a seed draws other device values once devices are added, so these
+spreads compare as samples, not draw by draw.
+
+Second code's pump noise run left on its own
+--------------------------------------------
+
+The jitter estimate first ran the pump's noise deck for code 23 beside the
+ring's noise deck, which takes about 4 s against the pump deck's 85 to 100 s,
+and then ran the noise model for each code in turn, each about 50 s, almost
+all of it in folding the pump's states. The noise part took 318 s at typical
+(``signoff sim signoff/goshift.toml blocks --corner typical`` at commit
+5b09aef, extracted pump, on a shared machine), against 112 s for code 19
+alone (the noise part of commit 1f996bb run by hand on that run's inputs).
+The code-23 pump deck now starts as soon as code 19's ends, and code 19's
+model runs beside it. The noise part then took 212 s in the same bench at
+commit c2a2f3e, and 233 s by hand on the same inputs.

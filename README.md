@@ -122,10 +122,12 @@ typical at the geometric mean of the least and the greatest slope. Jitter is
 an estimate from device noise and simulated sensitivities: the ring's impulse
 sensitivity from charge kicks in one transient, the devices' noise from
 .noise at 16 bias points of the cycle with the stage nodes and bias lines
-held, and R2, bias, refbuf and retimer from .noise, each shaped by the
-closed loop. The pump and IDAC are taken at the lock code: a short run of the
-pump with both detectors at the locked lead gives the states and their
-durations, reset included, and .noise at each state gives the spectra.
+held, and R2, bias, refbuf, retimer and the detectors' own edge paths from
+.noise, each shaped by the closed loop. The pump and IDAC are taken at codes
+19 (the lock code) and 23 (all seven IDAC units on), and the worse estimate
+is judged: a short run of the pump with both detectors at the code's locked
+lead gives the states and their durations, reset included, and .noise at
+each state gives the spectra.
 Devices are classed by the nets they touch, so the extracted pump's devices
 are classed too, and a source whose noise the switching samples is summed
 with its images at multiples of the rate. K_VCO from the impulse sensitivity
@@ -134,10 +136,12 @@ periodic noise analysis and its devices are silent in transient, so no random
 jitter here comes from a transient.
 
 The detectors are hand-written static tri-state detectors sized for
-matching. The detector bench (`make detectors`, outside CI) ran 100
-fixed-seed mismatch draws of the two detectors with their real loads at
-typical and gave a skew of -2.36 ps mean and 3.07 ps sigma (schematic),
-against about 34 ps sigma for the former kit flip-flops. Each of the pump's
+matching, their reset path included. The detector bench (`make detectors`,
+outside CI) ran 100 fixed-seed mismatch draws of the two detectors with the
+pump's line loads at typical, at commit 1a13872, and gave a skew of -1.40 ps
+mean and 3.67 ps sigma and a difference of the two short pulses (pfd2's dn
+less pfd1's up) of -0.48 ps mean and 3.48 ps sigma (schematic), against
+about 34 ps sigma of skew for the former kit flip-flops. Each of the pump's
 switch pairs follows one nand of both detectors' gated lines, built as two
 half-width nands with swapped inputs, so both detectors see the same
 circuit, and the switch to vctrl closes before the dump switch opens. With
