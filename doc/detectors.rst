@@ -189,9 +189,14 @@ pump's skew at about -0.27 ps a picosecond, so its 3.48 ps sigma adds about
 0.9 ps sigma there. The former detector of 42a31fb, with four nor gates on
 each complement line and each edge taken as the mean of a line and its
 complement, gave -2.36 ps mean, 3.07 ps sigma and -9.98 ps at worst (seed
-53) of skew. With the former single-stack reset and its 0.42 um nfets, the
-short-pulse difference read 13.6 ps mean and 5.54 ps sigma over seeds 1 to
-16 in the present bench.
+53) of skew. The detector of 1f996bb, with its single-stack reset and
+0.42 um nfets, gave over seeds 1 to 40 in the present bench (``tclsh
+benches/detectors.tcl -draws 40 -jobs 2`` on a scratch tree of commit
+d0a91a6 with that detector) a skew of -1.50 ps mean, 4.62 ps sigma and
+-15.10 ps at worst, and a short-pulse difference of 14.31 ps mean, 6.89 ps
+sigma and 36.12 ps at worst. The same seeds of the run above give 3.82 and
+3.60 ps sigma, so the present bench, not the matched reset, raised the
+skew's sigma over the former figure.
 
 Area alone would have needed about 30 times the kit flip-flop's device area.
 The kit's nfet mismatch grows steeply at minimum width and length (a
