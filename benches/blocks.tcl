@@ -131,44 +131,115 @@ proc model_slopes {kvco r2 c1 c2} {
     model_figures $mean $kvco $r2 $c1 $c2 slope_mean 1.5e6
 }
 
+# Settled pump runs, vctrl at the lock voltage there and the trim held at
+# trim: at the corner's temperature the slope codes with the static current,
+# and at each end at another temperature the 32 codes with the slope codes,
+# in two parts side by side, because one part reads every code of a coarse
+# pair. Returns a label to a list of part handles.
+proc settled_start {vlock ends trim} {
+    global cold_temperature hot_temperature pump_slope_codes
+    set corner [corner_temperature]
+    set walk [pump_walk]
+    set handles [dict create corner [list [pump_settled_start pump_settled $pump_slope_codes {} \
+        $vlock $trim $pump_slope_codes 1]]]
+    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+        if {$temperature == $corner} {
+            continue
+        }
+        set hold [lindex [dict get $ends $end] 1]
+        set prefix pump_settled_[string map {- m . p} $temperature]
+        foreach part {1 2} codes [list [lrange $walk 0 15] [lrange $walk 16 31]] {
+            set slope_codes [lmap code $pump_slope_codes {
+                if {$code ni $codes} continue
+                set code
+            }]
+            dict lappend handles $end [pump_settled_start ${prefix}_$part $codes $temperature $hold $trim \
+                $slope_codes]
+        }
+    }
+    return $handles
+}
+
+# Results of the settled runs, each joined from its parts. A part started at
+# a trim other than the one that the pump deck picked is run again at the
+# deck's trim.
+proc settled_finish {handles} {
+    set parts [dict create]
+    set again [dict create]
+    dict for {label list} $handles {
+        foreach handle $list {
+            set part [pump_settled_finish $handle]
+            if {[dict get $part trim] == [pump_trim]} {
+                dict lappend parts $label $part
+                continue
+            }
+            puts "settled run [dict get $part name] at trim [dict get $part trim], run again at [pump_trim]"
+            dict lappend again $label [pump_settled_start [dict get $part name] [dict get $part codes] \
+                [dict get $part temperature] [dict get $part hold] [pump_trim] \
+                [dict get $part slope_codes] [dict get $part static]]
+        }
+    }
+    dict for {label list} $again {
+        foreach handle $list {
+            dict lappend parts $label [pump_settled_finish $handle]
+        }
+    }
+    set results [dict create]
+    dict for {label list} $parts {
+        dict set results $label [pump_settled_join $list]
+    }
+    return $results
+}
+
 # the linear model and the spur at both temperature ends, each with its own
-# band's gain, the slopes at the corner's extreme codes from the short bench
-# fed by the bias cell at that end's lock voltage, and the filter there;
-# offsets are the pump bench's, reused at an end that is the corner's own
-# temperature
-proc model_ends {ends offsets} {
-    global filter_ends cold_temperature hot_temperature pump_slope end_slopes work
+# band's gain and the filter there, and the 32 steps at each end with the
+# corner's trim held; an end at another temperature than the corner's takes
+# its settled run, the other the pump bench and the corner's settled run
+proc model_ends {ends offsets settled} {
+    global filter_ends cold_temperature hot_temperature pump_slope end_slopes work pump_slope_codes
     if {![info exists filter_ends]} {
         error "the filter has not been measured at the temperature ends"
     }
-    set codes [lsort -unique [list [dict get $pump_slope min_code] [dict get $pump_slope max_code]]]
-    set shorts [dict create]
+    set pumps [dict create]
+    set end_offsets [dict create]
     set end_slopes [dict create]
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         lassign [dict get $ends $end] band vlock kvco
         lassign [dict get $filter_ends $end] r2 c1 c2
-
-        # an end at the corner's own temperature reuses the pump bench
-        if {[corner_temperature] == $temperature} {
-            set slopes $pump_slope
-            pump_spur $kvco $r2 $c1 $c2 {} spur_${end}_dbc
-            set pump_offsets [dict create]
-            foreach offset $offsets code [lsearch -all $offsets *] {
-                dict set pump_offsets $code $offset
-            }
-            dict set shorts $end [dict create offsets $pump_offsets folder [file join $work pump]]
-        } else {
-            set short [pump_spur_at $temperature $vlock $codes $kvco $r2 $c1 $c2 spur_${end}_dbc]
-            lassign [measure::extremes [dict get $short slopes]] low_code low high_code high
-            set slopes [dict create slopes [dict get $short slopes] min $low max $high \
+        if {[dict exists $settled $end]} {
+            set run [dict get $settled $end]
+            lassign [measure::extremes [dict get $run slopes]] low_code low high_code high
+            set slopes [dict create slopes [dict get $run slopes] min $low max $high \
                 min_code $low_code max_code $high_code]
-            dict set shorts $end $short
+            puts "$end end: settled runs [lmap folder [dict get $run folders] {file tail $folder}] at trim [dict get $run trim], slopes of codes [lsort -integer [dict keys [dict get $run slopes]]]"
+            pump_spur $kvco $r2 $c1 $c2 [dict get $run folders] spur_${end}_dbc
+        } else {
+            set slopes $pump_slope
+            set codes [dict create]
+            foreach offset $offsets code [lsearch -all $offsets *] {
+                dict set codes $code $offset
+            }
+            set run [dict create offsets $codes folders [list [file join $work pump]]]
+            puts "$end end: the pump bench at the corner's temperature, slopes of codes [lsort -integer [dict keys [dict get $slopes slopes]]] from its settled run"
+            pump_spur $kvco $r2 $c1 $c2 {} spur_${end}_dbc
         }
+        dict set pumps $end $run
+        dict set end_offsets $end [dict get $run offsets]
+
         # icp_END_ua is the slope that the time model takes
         report icp_${end}_ua [expr {[dict get $slopes min] * 1e6}]
         report icp_${end}_max_ua [expr {[dict get $slopes max] * 1e6}]
         dict set end_slopes $end $slopes
         model_at_extremes $slopes $kvco $r2 $c1 $c2 $end
     }
-    return $shorts
+
+    lassign [pump_end_steps $end_offsets] worst steps
+    dict for {end values} $steps {
+        lassign $values dnl span skew
+        report dnl_${end}_lsb $dnl
+        report fine_span_${end}_ps [expr {$span * 1e12}]
+        report skew_${end}_ps [expr {$skew * 1e12}]
+    }
+    report dnl_temperature_lsb $worst
+    return $pumps
 }

@@ -133,9 +133,9 @@ proc window_spare {plan_low plan_high windows} {
     tcl::mathfunc::min {*}$spare
 }
 
-# pumps maps an end to a pump_short result that holds the drift codes, where
-# one has been run already; ends maps an end to its band, lock voltage and gain
-proc drift_figures {band vlock kvco pumps ends} {
+# pumps maps an end to a settled run or the pump bench's offsets, with the
+# drift codes
+proc drift_figures {band vlock kvco pumps} {
     global work drift_codes cold_temperature hot_temperature
     set started [clock milliseconds]
 
@@ -219,10 +219,9 @@ proc drift_figures {band vlock kvco pumps ends} {
     puts "capture margin: schematic, runs [join $clock_runs {, }]"
 
     # path delays and pump offsets at both ends, into the model
-    set locks $ends
     set ends [dict create]
     set model_runs {}
-    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
+    foreach end {cold hot} {
         foreach {key deck name} {
             refbuf refbuf refbuf_delay
             buffer buffer buffer_delay
@@ -238,21 +237,12 @@ proc drift_figures {band vlock kvco pumps ends} {
         }
         dict set ends $end capture_margin [dict get $margins $end]
 
-        set pump {}
-        if {[dict exists $pumps $end]} {
-            set pump [dict get $pumps $end]
-            foreach code $drift_codes {
-                if {![dict exists $pump offsets $code]} {
-                    set pump {}
-                    break
-                }
-            }
+        if {![dict exists $pumps $end]} {
+            error "no pump run at the $end end"
         }
-        if {$pump eq ""} {
-            set pump [pump_short $drift_codes $temperature [lindex [dict get $locks $end] 1]]
-        }
+        set pump [dict get $pumps $end]
         set run [expr {[dict exists $runs $end] ? $end : "corner"}]
-        lappend model_runs refbuf_$run buffer_$run [file tail [dict get $pump folder]]
+        lappend model_runs refbuf_$run buffer_$run {*}[lmap folder [dict get $pump folders] {file tail $folder}]
         set offsets [dict create]
         foreach code $drift_codes {
             dict set offsets $code [dict get $pump offsets $code]

@@ -48,20 +48,28 @@ proc main {mode args} {
             }
             set running [pump_start $vlock]
             set ends [oscillator_ends $band]
+
+            # the settled runs at the corner's temperature and at the ends
+            # start at the trim of the pump bench's first pass, beside its
+            # second pass
+            set settled [settled_start $vlock $ends [pump_early_trim $running]]
             lassign [pump_offsets $running] gain offsets
+            set settled [settled_finish $settled]
+            pump_slope_figures [dict get $settled corner]
+            pump_agreement [dict get $settled corner] $offsets $::drift_codes $::pump_repeat_spread
             lassign [filter_values] r2 c1 c2
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
             # the jitter takes the slope at the code the loop is locked to
             jitter_estimate $band $vlock $kvco [pump_slope_at $::lock_code] $r2 $c1 $c2 [lindex $offsets $::lock_code]
 
-            # the short pump runs at the temperature ends serve the spur, the
-            # time model and the drift, each at its end's lock voltage
-            set pumps [model_ends $ends $offsets]
+            # the settled runs serve the spur, the steps, the time model and
+            # the drift at the ends, each at its end's lock voltage
+            set pumps [model_ends $ends $offsets $settled]
             set window [drift_window]
             timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2 $window
             divider_check
-            drift_figures $band $vlock $kvco $pumps $ends
+            drift_figures $band $vlock $kvco $pumps
         }
         loop {
             lassign [oscillator] band vlock kvco
@@ -75,10 +83,10 @@ proc main {mode args} {
             loop_bench $band $vlock $kvco $pump $trial $r2 $c1 $c2
         }
         pump {
-            # no row of this bench takes the slope run's figures, which the
-            # blocks bench measures for the model
+            # no row of this bench takes the slopes, which the blocks bench
+            # measures for the model
             lassign [ring_lock] band vlock
-            pump_offsets [pump_start $vlock] 0
+            pump_offsets [pump_start $vlock]
             if {![pump_sample]} {
                 pump_window {}
                 lassign [window_levels] low - high

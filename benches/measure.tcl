@@ -741,15 +741,7 @@ proc measure::detector_skew {offsets period} {
     set spans {}
     set codes {0 8 16 24}
     foreach code $codes next {8 16 24 0} {
-        foreach each [list $code $next] {
-            if {![dict exists $offsets $each]} {
-                error "the skew needs the offset of code $each"
-            }
-            if {![string is double -strict [dict get $offsets $each]]} {
-                error "not an offset for code $each: [dict get $offsets $each]"
-            }
-        }
-        set span [expr {[dict get $offsets $next] - [dict get $offsets $code]}]
+        set span [expr {[measure::code_offset $offsets $next {the skew}] - [measure::code_offset $offsets $code {the skew}]}]
         if {$next == 0} {
             set span [expr {$span + $period}]
         }
@@ -782,4 +774,42 @@ proc measure::window_current {times currents start stop quiet} {
         error "the current window lies outside the data"
     }
     expr {[measure::integral $times $currents $start $stop] / ($stop - $start) - $quiet}
+}
+
+# offset of one code from a code offset dict, for use as named in errors
+proc measure::code_offset {offsets code use} {
+    if {![dict exists $offsets $code]} {
+        error "$use needs the offset of code $code"
+    }
+    set value [dict get $offsets $code]
+    if {![string is double -strict $value]} {
+        error "not an offset for code $code: $value"
+    }
+    return $value
+}
+
+# fine span: offset of code 8k+7 less that of code 8k, mean over the four
+# coarse segments, from a code offset dict
+proc measure::fine_span {offsets} {
+    set spans {}
+    foreach first {0 8 16 24} {
+        set last [expr {$first + 7}]
+        set start [measure::code_offset $offsets $first {the fine span}]
+        lappend spans [expr {[measure::code_offset $offsets $last {the fine span}] - $start}]
+    }
+    measure::mean $spans
+}
+
+# largest magnitude of the difference between two code offset dicts over codes
+proc measure::largest_difference {first second codes} {
+    if {[llength $codes] == 0} {
+        error "no codes to compare"
+    }
+    set largest 0.0
+    foreach code $codes {
+        set difference [expr {[measure::code_offset $first $code {the comparison}]
+            - [measure::code_offset $second $code {the comparison}]}]
+        set largest [expr {max($largest, abs($difference))}]
+    }
+    return $largest
 }

@@ -7,13 +7,12 @@ set pump_trim_step 0.032
 set pump_first_codes {7 7 15 8 8 16 17 17 17 23 23 31 24 24}
 set pump_repeat_code 17
 set pump_integrator 1e-12
-# the spur's worst codes and the drift's segment ends, in one short run an end
-set pump_spur_codes {0 7 8 15 16 23 24 31}
 # codes whose slope is measured, the segment ends, code 1 and the lock code
 set pump_slope_codes {0 1 7 8 15 16 19 23 24 30 31}
 set pump_slope_span 100e-12
 set pump_static_lead 2e-9
 set pump_window_limit 0.02
+set pump_agreement_spreads 2
 
 # One reference period a slot, each a code and the applied lead of fdiv1 over
 # the reference. A pass opens with code 0 half a bracket early and half a
@@ -401,16 +400,126 @@ proc pump_short_finish {running} {
             dict set offsets $code $offset
         }
     }
-    pump_spur_windows [file join $folder spur_windows.txt] $base_periods
+    pump_spur_windows [file join $folder spur_windows.txt] [lrange $base_periods 1 end]
     dict create gain $gain offsets $offsets folder $folder slopes $slopes hold $hold
 }
 
-# the slope run of the pump bench, at the trim picked from the first pass
-proc pump_slope_start {hold trim} {
-    global pump_slope_codes
-    set slots [pump_slope_slots $pump_slope_codes 1]
-    lassign [pump_prepare pump_slope pump_short [list $slots] {} $hold $trim] folder deck
-    list pump_slope $folder [clock milliseconds] [ngspice::start $folder $deck] $slots
+# Slots of a settled run. The pair of code 0 that opens every pass comes
+# first, and each code of codes follows in order, held for one period before
+# it is read at its ideal lead, because the first period after a change of
+# seven IDAC units reads low (failure note "Short pump runs read the fine
+# codes after a jump"). A code of slope_codes is read inside its slope
+# slots, whose first period also only holds the code.
+proc pump_settled_slots {codes {slope_codes {}} {static 0}} {
+    global code_lsb pump_bracket
+    set slots [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]]
+    foreach code $codes {
+        if {$code in $slope_codes} {
+            lappend slots {*}[pump_slope_slots [list $code]]
+        } elseif {$code != 0} {
+            set ideal [expr {$code * $code_lsb}]
+            lappend slots [list $code $ideal] [list $code $ideal]
+        }
+    }
+    set others {}
+    foreach code $slope_codes {
+        if {$code ni $codes} {
+            lappend others $code
+        }
+    }
+    concat $slots [pump_slope_slots $others $static]
+}
+
+# Gain, offsets and the periods read, from the periods of a settled run
+# that must read every code of codes. Code 0 comes from the opening pair as
+# in pump_locked, and every other code from its period at the ideal lead
+# that repeats the code, its charge taken back over its own slope or else
+# over the smallest one, which gives the larger correction.
+proc pump_settled_offsets {periods slopes codes} {
+    global code_lsb pump_slope_span
+    lassign [pump_locked [lrange $periods 0 1]] gain locked
+    set smallest [expr {[dict size $slopes] > 0 ? [lindex [measure::extremes $slopes] 1] : $gain}]
+    set offsets [dict create {*}$locked]
+    set readings [lrange $periods 1 1]
+    set previous 0
+    foreach period [lrange $periods 2 end] {
+        lassign $period code lead charge
+        if {$code == $previous && $code != 0 && abs($lead - $code * $code_lsb) < 0.5 * $pump_slope_span} {
+            if {[dict exists $offsets $code]} {
+                error "a settled run reads code $code twice"
+            }
+            set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $smallest}]
+            dict set offsets $code [measure::locked_offset $lead $charge $slope]
+            lappend readings $period
+        }
+        set previous $code
+    }
+    foreach code $codes {
+        if {![dict exists $offsets $code]} {
+            error "a settled run holds no settled period of code $code"
+        }
+    }
+    list $gain $offsets $readings
+}
+
+# A settled run at the trim given, vctrl held at hold, at the corner or at
+# another temperature; name is its folder.
+proc pump_settled_start {name codes temperature hold trim {slope_codes {}} {static 0}} {
+    set slots [pump_settled_slots $codes $slope_codes $static]
+    lassign [pump_prepare $name pump_short [list $slots] $temperature $hold $trim] folder deck
+    list $name $folder [clock milliseconds] [ngspice::start $folder $deck] \
+        [dict create codes $codes temperature $temperature hold $hold trim $trim \
+            slope_codes $slope_codes static $static slots $slots]
+}
+
+proc pump_settled_finish {running} {
+    lassign $running name folder started handle plan
+    ngspice::finish $handle
+    report ${name}_run_s [expr {max([file mtime [lindex $handle 2]] - $started / 1000, 0)}]
+
+    set path [file join $folder pump_short.dat]
+    set periods [pump_periods $path [dict get $plan slots]]
+    set slope_codes [dict get $plan slope_codes]
+    set slopes [pump_slopes [lmap period $periods {
+        if {[lindex $period 0] ni $slope_codes} continue
+        set period
+    }]]
+    dict merge $plan [dict create name $name folder $folder path $path periods $periods slopes $slopes]
+}
+
+# One result from the parts of a settled run, which run side by side. Each
+# part's codes are taken back over the slopes of all parts, so that a code
+# without a slope of its own gets the smallest of them all.
+proc pump_settled_join {parts} {
+    if {[llength $parts] == 0} {
+        error "a settled run needs one part or more"
+    }
+    set slopes [dict create]
+    set trims {}
+    foreach part $parts {
+        set slopes [dict merge $slopes [dict get $part slopes]]
+        lappend trims [dict get $part trim]
+    }
+    if {[llength [lsort -unique $trims]] != 1} {
+        error "the parts of a settled run ran at trims [join $trims { and }]"
+    }
+    set offsets [dict create]
+    foreach part $parts {
+        set codes [dict get $part codes]
+        lassign [pump_settled_offsets [dict get $part periods] $slopes $codes] - read readings
+        foreach code $codes {
+            if {[dict exists $offsets $code]} {
+                error "code $code is in two parts of a settled run"
+            }
+            dict set offsets $code [dict get $read $code]
+        }
+        pump_spur_windows [file join [dict get $part folder] spur_windows.txt] [lmap period $readings {
+            if {[lindex $period 0] ni $codes} continue
+            set period
+        }]
+    }
+    dict create offsets $offsets slopes $slopes trim [lindex $trims 0] parts $parts \
+        folders [lmap part $parts {dict get $part folder}]
 }
 
 # Waits for the first pass of the pump deck, which is whole once its file
@@ -458,20 +567,13 @@ proc pump_pick {periods present} {
 }
 
 # every code at the trim picked from a first pass, with the repeatability,
-# the gain, the skew and, with_slopes set, the slope by code; returns the gain
-# and the 32 offsets, and leaves the slopes in pump_slope
-proc pump_offsets {running {with_slopes 1}} {
-    global code_lsb pump_repeat_code pump_trim_step lock_trim pump_picked_trim pump_slope
+# the gain and the skew; returns the gain and the 32 offsets
+proc pump_offsets {running} {
+    global code_lsb pump_repeat_code pump_trim_step pump_picked_trim pump_repeat_spread
     lassign [pump_passes] first second
     lassign $running - folder started - hold
     if {![file exists [file join $folder pump_stimulus.spice]] || $hold eq ""} {
         error "the pump bench must be started by pump_start"
-    }
-
-    # the slope run starts at the trim that the first pass picks
-    if {$with_slopes} {
-        set early [pump_pick [pump_first_pass $running $first] $lock_trim]
-        set slope_running [pump_slope_start $hold $early]
     }
 
     lassign [bench_finish [lrange $running 0 3]] folder log
@@ -500,7 +602,8 @@ proc pump_offsets {running {with_slopes 1}} {
     if {[llength $repeats] < 2} {
         error "the first pump pass holds [llength $repeats] periods of code $pump_repeat_code"
     }
-    report repeat_spread_ps [expr {[measure::wander $repeats] * 1e12}]
+    set pump_repeat_spread [measure::wander $repeats]
+    report repeat_spread_ps [expr {$pump_repeat_spread * 1e12}]
     set trims {}
     for {set trim 0} {$trim < 16} {incr trim} {
         lappend trims [expr {1 + $pump_trim_step * ($trim - 7.5)}]
@@ -536,19 +639,23 @@ proc pump_offsets {running {with_slopes 1}} {
         dict set coarse $code [lindex $offsets $code]
     }
     report skew_ps [expr {[measure::detector_skew $coarse $period] * 1e12}]
-    pump_spur_windows [file join $folder spur_windows.txt] $periods
-    if {!$with_slopes} {
-        return [list $gain $offsets]
-    }
+    pump_spur_windows [file join $folder spur_windows.txt] [lrange $periods 1 end]
+    list $gain $offsets
+}
 
-    # slope about each code's own offset, and the static current
-    lassign [bench_finish [lrange $slope_running 0 3]] slope_folder -
-    set path [file join $slope_folder pump_short.dat]
-    set periods [pump_periods $path [lindex $slope_running 4]]
-    set slopes [pump_slopes $periods]
-    if {$early != $deck_trim} {
-        puts "slope run at trim $early, the first pass's pick in the script, beside the deck's $deck_trim"
-    }
+# the trim that the first pass of a running pump bench picks, as the deck
+# will pick it
+proc pump_early_trim {running} {
+    global lock_trim
+    pump_pick [pump_first_pass $running [lindex [pump_passes] 0]] $lock_trim
+}
+
+# slope about each code's own offset and the static current of the four
+# units, from the settled run at the corner's temperature, whose first part
+# ends with the long pulses; leaves the slopes in pump_slope
+proc pump_slope_figures {run} {
+    global pump_slope
+    set slopes [dict get $run slopes]
     dict for {code slope} $slopes {
         report [format slope_%02d_ua $code] [expr {$slope * 1e6}]
     }
@@ -557,12 +664,74 @@ proc pump_offsets {running {with_slopes 1}} {
     report slope_max_ua [expr {$high * 1e6}]
     report slope_min_code $low_code
     report slope_max_code $high_code
-    lassign [pump_static $path $periods] up down
+    set part [lindex [dict get $run parts] 0]
+    lassign [pump_static [dict get $part path] [dict get $part periods]] up down
     report icp_static_up_ua [expr {$up * 1e6}]
     report icp_static_down_ua [expr {$down * 1e6}]
     report icp_static_ua [expr {($up + $down) * 0.5e6}]
     set pump_slope [dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code]
-    return [list $gain $offsets]
+}
+
+# largest |DNL| of the 32 circular steps, fine span and detector skew (s) of
+# a code offset dict
+proc pump_steps {offsets} {
+    global code_lsb
+    set period [expr {32 * $code_lsb}]
+    set list {}
+    for {set code 0} {$code < 32} {incr code} {
+        if {![dict exists $offsets $code]} {
+            error "the steps need the offset of code $code"
+        }
+        lappend list [dict get $offsets $code]
+    }
+    list [expr {abs([measure::worst [measure::dnl $list $period]])}] \
+        [measure::fine_span $offsets] [measure::detector_skew $offsets $period]
+}
+
+# steps of each temperature end, a dict of end to code offset dict, and the
+# largest |DNL| of the worse end
+proc pump_end_steps {ends} {
+    if {[dict size $ends] == 0} {
+        error "no temperature end to judge"
+    }
+    set steps [dict create]
+    set worst 0.0
+    dict for {end offsets} $ends {
+        set values [pump_steps $offsets]
+        dict set steps $end $values
+        set worst [expr {max($worst, [lindex $values 0])}]
+    }
+    list $worst $steps
+}
+
+# Largest difference of a settled run's offsets from the pump bench's 32
+# offsets over codes, printed beside its bound; a larger difference fails
+# the bench. The second pass reads each code in its first period after a
+# change of one unit, which sits off a settled reading by about the repeat
+# spread, since code 17's first period is read after such a change too. Two
+# spreads hold a settled run that agrees, and a reading after a jump of seven
+# units lies several spreads off.
+proc pump_agreement {run offsets codes spread} {
+    global pump_agreement_spreads
+    if {[llength $offsets] != 32} {
+        error "the pump bench gives [llength $offsets] offsets, not 32"
+    }
+    if {![string is double -strict $spread] || $spread <= 0} {
+        error "not a repeat spread: '$spread'"
+    }
+    set bench [dict create]
+    foreach offset $offsets code [lsearch -all $offsets *] {
+        dict set bench $code $offset
+    }
+    set difference [measure::largest_difference [dict get $run offsets] $bench $codes]
+    set bound [expr {$pump_agreement_spreads * $spread}]
+    report short_run_agreement_ps [expr {$difference * 1e12}]
+    report short_run_bound_ps [expr {$bound * 1e12}]
+    if {$difference > $bound} {
+        error [format "the settled run [file tail [lindex [dict get $run folders] 0]] differs from the pump bench by %.2f ps, more than %.2f ps" \
+            [expr {$difference * 1e12}] [expr {$bound * 1e12}]]
+    }
+    return $difference
 }
 
 # Each measured code follows a change of one IDAC unit or one pump unit,
@@ -572,13 +741,18 @@ proc pump_offsets {running {with_slopes 1}} {
 # and down in turn.
 proc pump_passes {} {
     global pump_first_codes
-    set all {}
+    list [pump_slots $pump_first_codes] [pump_slots [pump_walk]]
+}
+
+# the 32 codes, each one IDAC unit or one pump unit from the one before
+proc pump_walk {} {
+    set codes {}
     foreach coarse {0 1 2 3} {
         for {set fine 0} {$fine < 8} {incr fine} {
-            lappend all [expr {8 * $coarse + ($coarse % 2 ? 7 - $fine : $fine)}]
+            lappend codes [expr {8 * $coarse + ($coarse % 2 ? 7 - $fine : $fine)}]
         }
     }
-    list [pump_slots $pump_first_codes] [pump_slots $all]
+    return $codes
 }
 
 # starts the pump bench with vctrl held at hold and returns a handle for
@@ -594,7 +768,7 @@ proc pump_start {hold} {
 proc pump_spur_windows {path periods} {
     set text ""
     set seen {}
-    foreach period [lrange $periods 1 end] {
+    foreach period $periods {
         lassign $period code lead charge start stop edge quiet
         if {$code ni $seen} {
             append text [format "%d %.9e %.9e %.9e %.6e %.6e\n" $code $start $stop $edge $charge $quiet]
@@ -604,31 +778,49 @@ proc pump_spur_windows {path periods} {
     ngspice::write_file $path $text
 }
 
-# worst reference spur of the codes in a pump run, through the filter and the
-# oscillator gain; name is the figure printed
-proc pump_spur {kvco r2 c1 c2 {folder {}} {name spur_dbc}} {
+# worst reference spur of the codes in one or more pump runs, through the
+# filter and the oscillator gain; name is the figure printed
+proc pump_spur {kvco r2 c1 c2 {folders {}} {name spur_dbc}} {
     global work
-    if {$folder eq ""} {
-        set folder [file join $work pump]
+    if {[llength $folders] == 0} {
+        set folders [list [file join $work pump]]
     }
-    set waveform [lindex [glob -nocomplain -directory $folder pump_pass2.dat pump_short.dat] 0]
-    if {$waveform eq ""} {
-        error "no pump waveform in $folder"
+    set spurs {}
+    foreach folder $folders {
+        set waveform [lindex [glob -nocomplain -directory $folder pump_pass2.dat pump_short.dat] 0]
+        if {$waveform eq ""} {
+            error "no pump waveform in $folder"
+        }
+        set figures [ngspice::figures [exec python3 -m model.spur --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
+            --waveform $waveform --windows [file join $folder spur_windows.txt] 2>@ stderr]]
+        foreach key {spur_dbc spur_code} {
+            if {![dict exists $figures $key]} {
+                error "the spur model printed no $key for $folder"
+            }
+        }
+        lappend spurs [list [dict get $figures spur_dbc] [dict get $figures spur_code]]
     }
-    set output [exec python3 -m model.spur --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
-        --waveform $waveform --windows [file join $folder spur_windows.txt] --name $name 2>@ stderr]
-    foreach line [split $output \n] {
-        puts $line
-    }
+    lassign [pump_spur_worst $spurs] value code
+    report $name $value
+    report [regsub {_dbc$} $name {}]_code $code
 }
 
-# spur at another temperature from the codes with the most IDAC current,
-# vctrl at that end's lock voltage, with the slope of slope_codes
-proc pump_spur_at {temperature hold slope_codes kvco r2 c1 c2 name} {
-    global pump_spur_codes
-    set result [pump_short $pump_spur_codes $temperature $hold $slope_codes]
-    pump_spur $kvco $r2 $c1 $c2 [dict get $result folder] $name
-    return $result
+# the largest of a list of spur (dBc) and code pairs
+proc pump_spur_worst {spurs} {
+    if {[llength $spurs] == 0} {
+        error "no spurs to choose from"
+    }
+    set worst {}
+    foreach spur $spurs {
+        lassign $spur value code
+        if {[llength $spur] != 2 || ![string is double -strict $value] || ![string is integer -strict $code]} {
+            error "not a spur and its code: '$spur'"
+        }
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst $spur
+        }
+    }
+    return $worst
 }
 
 # up and down currents (A, both positive) and the dump node's voltage with

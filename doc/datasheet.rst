@@ -384,6 +384,10 @@ The run column names the bench and its part, then what was simulated:
    * - blocks: pump
      - pump bench, the 32 codes in one transient after a first pass that
        picks the trim, pump fed by the bias cell
+   * - blocks: pump ends
+     - the 32 codes and the slopes of eleven codes at -40 and 125 C with the
+       trim picked at the corner's temperature held, each code held for one
+       period before it is read
    * - blocks: model
      - the phase-domain model, with every parameter from the same run's block
        benches

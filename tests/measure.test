@@ -466,4 +466,37 @@ test window-current-4 {a garbled quiet current fails} -body {
     measure::window_current {0 1e-9} {0 0} 0.2e-9 0.8e-9 x
 } -returnCodes error -match glob -result {not a quiet current*}
 
+test fine-span-1 {spans of 210, 215, 220 and 225 ps give 217.5 ps} {
+    near [measure::fine_span {0 0 7 210e-12 8 250e-12 15 465e-12 16 500e-12 23 720e-12 24 750e-12 31 975e-12}] 217.5e-12 1e-18
+} 1
+
+test fine-span-2 {a missing segment end fails} -body {
+    measure::fine_span {0 0 7 210e-12 8 250e-12 15 465e-12 16 500e-12 23 720e-12 24 750e-12}
+} -returnCodes error -match glob -result {*offset of code 31}
+
+test fine-span-3 {a garbled offset fails} -body {
+    measure::fine_span {0 0 7 x 8 250e-12 15 465e-12 16 500e-12 23 720e-12 24 750e-12 31 975e-12}
+} -returnCodes error -match glob -result {not an offset for code 7*}
+
+test largest-difference-1 {the larger difference of either sign, in both orders} {
+    list [near [measure::largest_difference {0 1e-12 7 5e-12} {0 2e-12 7 1e-12} {0 7}] 4e-12 1e-18] \
+        [near [measure::largest_difference {0 2e-12 7 1e-12} {0 1e-12 7 5e-12} {0 7}] 4e-12 1e-18]
+} {1 1}
+
+test largest-difference-2 {codes left out are not compared} {
+    near [measure::largest_difference {0 1e-12 7 5e-12} {0 2e-12 7 1e-12} {0}] 1e-12 1e-18
+} 1
+
+test largest-difference-3 {a code missing on either side fails} -body {
+    measure::largest_difference {0 1e-12} {0 2e-12 7 1e-12} {0 7}
+} -returnCodes error -match glob -result {*needs the offset of code 7}
+
+test largest-difference-4 {a garbled offset fails} -body {
+    measure::largest_difference {0 1e-12 7 y} {0 2e-12 7 1e-12} {0 7}
+} -returnCodes error -match glob -result {not an offset for code 7*}
+
+test largest-difference-5 {no codes fail} -body {
+    measure::largest_difference {0 1e-12} {0 2e-12} {}
+} -returnCodes error -match glob -result {no codes*}
+
 cleanupTests

@@ -214,6 +214,230 @@ test pump-prepare-2 {a lock voltage outside the supply fails} -body {
     pump_prepare pump_none pump_short {{{0 0}}} {} 2.1
 } -returnCodes error -match glob -result {not a control voltage*}
 
+# settled runs
+
+proc slot_text {slots} {
+    lmap slot $slots {format "%d %.2f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+}
+
+test settled-slots-1 {each code is held a period before its reading, a slope code inside its slope slots} {
+    slot_text [pump_settled_slots {0 7 8} {8}]
+} {{0 -50.00} {0 50.00} {7 218.75} {7 218.75} {8 150.00} {8 150.00} {8 250.00} {8 350.00}}
+
+test settled-slots-2 {slope codes outside the codes and the long pulses follow the codes} {
+    slot_text [lrange [pump_settled_slots {1} {0} 1] 4 end]
+} {{0 -100.00} {0 -100.00} {0 0.00} {0 100.00} {0 0.00} {0 -2000.00} {0 2000.00}}
+
+test settled-slots-3 {the walk changes one unit a step and holds every code once} {
+    set walk [pump_walk]
+    set far 0
+    foreach code [lrange $walk 0 end-1] next [lrange $walk 1 end] {
+        if {abs($next % 8 - $code % 8) + abs($next / 8 - $code / 8) != 1} {
+            incr far
+        }
+    }
+    list [lsort -integer $walk] $far
+} [list [lsort -integer [lsearch -all [lrepeat 32 x] x]] 0]
+
+# Periods of a settled run over codes, each code settling at offset
+# 8 * coarse + fine_scale * fine LSB, read over slope (A a second). The first
+# period after each change carries jump more charge, as a first period after
+# seven IDAC units does.
+proc settled_periods {codes slope_codes slopes fine_scale jump} {
+    global code_lsb
+    set gain 89e-6
+    set periods [list [list 0 -50e-12 [expr {$gain * 50e-12}] 0 0 0 0] [list 0 50e-12 [expr {-$gain * 50e-12}] 0 0 0 0]]
+    set previous 0
+    foreach slot [lrange [pump_settled_slots $codes $slope_codes] 2 end] {
+        lassign $slot code lead
+        set offset [expr {(($code / 8) * 8 + ($code % 8) * $fine_scale) * $code_lsb}]
+        set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $gain}]
+        set charge [expr {$slope * ($offset - $lead) + ($code == $previous ? 0 : $jump)}]
+        lappend periods [list $code $lead $charge 0 0 0 0]
+        set previous $code
+    }
+    return $periods
+}
+
+proc offset_text {offsets} {
+    lmap {code offset} $offsets {format "%d %.3f" $code [expr {$offset * 1e12}]}
+}
+
+test settled-offsets-1 {first periods 2 fC off are left out and each code reads its own offset} {
+    set periods [settled_periods {0 7 8 15} {} {} 0.96 2e-15]
+    offset_text [lindex [pump_settled_offsets $periods {} {0 7 8 15}] 1]
+} {{0 0.000} {7 210.000} {8 250.000} {15 460.000}}
+
+test settled-offsets-2 {a slope code's charge is taken back over its own slope, the others over the smallest} {
+    set slopes {7 40e-6 8 80e-6}
+    set periods [settled_periods {0 7 8 15} {7 8} $slopes 0.96 2e-15]
+    offset_text [lindex [pump_settled_offsets $periods $slopes {0 7 8 15}] 1]
+} {{0 0.000} {7 210.000} {8 250.000} {15 449.281}}
+
+test settled-offsets-3 {the periods read for the spur are code 0's late one and each code's settled one} {
+    set periods [settled_periods {0 7 8} {8} {} 1.0 2e-15]
+    lmap period [lindex [pump_settled_offsets $periods {} {0 7 8}] 2] {
+        format "%d %.2f" [lindex $period 0] [expr {[lindex $period 1] * 1e12}]
+    }
+} {{0 50.00} {7 218.75} {8 250.00}}
+
+test settled-offsets-4 {a code with no settled period fails} -body {
+    set periods [settled_periods {0 7} {} {} 1.0 0]
+    pump_settled_offsets [lrange $periods 0 end-1] {} {0 7}
+} -returnCodes error -match glob -result {*no settled period of code 7}
+
+test settled-offsets-5 {a code read twice fails} -body {
+    set periods [settled_periods {0 7} {} {} 1.0 0]
+    pump_settled_offsets [concat $periods [lrange $periods end end]] {} {0 7}
+} -returnCodes error -match glob -result {*reads code 7 twice}
+
+test settled-offsets-6 {a run that opens without code 0 fails} -body {
+    pump_settled_offsets [lrange [settled_periods {0 7 8} {} {} 1.0 0] 2 end] {} {7 8}
+} -returnCodes error -match glob -result {a pump pass must open*}
+
+# a part of a settled run over codes, its slopes from slope_codes
+proc settled_part {name codes slope_codes slopes {trim 7}} {
+    set folder [makeDirectory settled_$name]
+    set part_slopes [dict create]
+    foreach code $slope_codes {
+        dict set part_slopes $code [dict get $slopes $code]
+    }
+    dict create codes $codes trim $trim folder $folder slopes $part_slopes \
+        periods [settled_periods $codes $slope_codes $slopes 0.96 2e-15]
+}
+
+test settled-join-1 {a code without a slope takes the smallest of both parts} {
+    set slopes {7 80e-6 16 40e-6}
+    set joined [pump_settled_join [list [settled_part one {0 7 8} {7} $slopes] [settled_part two {16 15} {16} $slopes]]]
+    offset_text [dict get $joined offsets]
+} {{0 0.000} {7 210.000} {8 250.000} {16 500.000} {15 449.281}}
+
+test settled-join-2 {each part lists its own codes for the spur} {
+    set slopes {7 80e-6 16 40e-6}
+    pump_settled_join [list [settled_part one {0 7 8} {7} $slopes] [settled_part two {16 15} {16} $slopes]]
+    lmap line [split [string trim [ngspice::read_file [file join [temporaryDirectory] settled_two spur_windows.txt]]] \n] {lindex $line 0}
+} {16 15}
+
+test settled-join-3 {parts at two trims fail} -body {
+    set slopes {7 80e-6 16 40e-6}
+    pump_settled_join [list [settled_part one {0 7} {7} $slopes 7] [settled_part two {16} {16} $slopes 9]]
+} -returnCodes error -match glob -result {*ran at trims 7 and 9}
+
+test settled-join-4 {a code in two parts fails} -body {
+    set slopes {7 80e-6 16 40e-6}
+    pump_settled_join [list [settled_part one {0 7} {7} $slopes] [settled_part two {7 16} {16} $slopes]]
+} -returnCodes error -match glob -result {code 7 is in two parts*}
+
+test settled-join-5 {no part fails} -body {
+    pump_settled_join {}
+} -returnCodes error -match glob -result {*one part or more}
+
+# worst spur of several runs
+
+test spur-worst-1 {the largest spur is taken in either order} {
+    list [pump_spur_worst {{-47.4 15} {-44.8 23}}] [pump_spur_worst {{-44.8 23} {-47.4 15}}]
+} {{-44.8 23} {-44.8 23}}
+
+test spur-worst-2 {a garbled spur fails} -body {
+    pump_spur_worst {{-47.4 15} {x 23}}
+} -returnCodes error -match glob -result {not a spur*}
+
+test spur-worst-3 {a spur without its code fails} -body {
+    pump_spur_worst {{-47.4}}
+} -returnCodes error -match glob -result {not a spur*}
+
+test spur-worst-4 {no spurs fail} -body {
+    pump_spur_worst {}
+} -returnCodes error -match glob -result {no spurs*}
+
+# steps at the temperature ends
+
+# 32 offsets with fine steps of fine_scale LSB and a detector skew s (s)
+proc skewed_offsets {fine_scale skew} {
+    global code_lsb
+    set offsets [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        set coarse [expr {$code / 8}]
+        dict set offsets $code [expr {$coarse * (8 * $code_lsb + $skew / 4.0) + ($code % 8) * $fine_scale * $code_lsb}]
+    }
+    return $offsets
+}
+
+proc steps_text {values} {
+    lassign $values dnl span skew
+    format "%.4f %.3f %.3f" $dnl [expr {$span * 1e12}] [expr {$skew * 1e12}]
+}
+
+test pump-steps-1 {ideal offsets have no dnl, a fine span of seven LSB and no skew} {
+    steps_text [pump_steps [skewed_offsets 1.0 0]]
+} {0.0000 218.750 0.000}
+
+test pump-steps-2 {8 ps of skew takes 6 ps off the wrap, 0.192 LSB} {
+    steps_text [pump_steps [skewed_offsets 1.0 8e-12]]
+} {0.1920 218.750 8.000}
+
+test pump-steps-3 {fine steps 6% short and -4 ps of skew leave 0.516 LSB on the wrap} {
+    steps_text [pump_steps [skewed_offsets 0.94 -4e-12]]
+} {0.5160 205.625 -4.000}
+
+test pump-steps-4 {a missing code fails} -body {
+    pump_steps [dict remove [skewed_offsets 1.0 0] 13]
+} -returnCodes error -match glob -result {*offset of code 13}
+
+test end-steps-1 {the worse end is taken, cold worse} {
+    format %.4f [lindex [pump_end_steps [dict create cold [skewed_offsets 1.0 8e-12] hot [skewed_offsets 1.0 2e-12]]] 0]
+} 0.1920
+
+test end-steps-2 {the worse end is taken, hot worse} {
+    format %.4f [lindex [pump_end_steps [dict create cold [skewed_offsets 1.0 2e-12] hot [skewed_offsets 1.0 8e-12]]] 0]
+} 0.1920
+
+test end-steps-3 {each end keeps its own steps} {
+    set steps [lindex [pump_end_steps [dict create cold [skewed_offsets 0.94 -4e-12] hot [skewed_offsets 1.0 8e-12]]] 1]
+    list [steps_text [dict get $steps cold]] [steps_text [dict get $steps hot]]
+} {{0.5160 205.625 -4.000} {0.1920 218.750 8.000}}
+
+test end-steps-4 {no end fails} -body {
+    pump_end_steps {}
+} -returnCodes error -match glob -result {no temperature end*}
+
+# agreement of a settled run with the pump bench
+
+proc bench_offsets {} {
+    global code_lsb
+    lmap code [lsearch -all [lrepeat 32 x] x] {expr {$code * $code_lsb}}
+}
+
+proc settled_run {moves} {
+    global code_lsb
+    set offsets [dict create]
+    foreach code {0 7 8 15 16 23 24 31} {
+        dict set offsets $code [expr {$code * $code_lsb + ([dict exists $moves $code] ? [dict get $moves $code] : 0)}]
+    }
+    dict create offsets $offsets folders /runs/pump_settled
+}
+
+test agreement-1 {the largest difference of either sign is taken} -body {
+    list [format %.3f [expr {[pump_agreement [settled_run {7 -1.2e-12 23 0.8e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]] \
+        [format %.3f [expr {[pump_agreement [settled_run {7 0.8e-12 23 -1.2e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]]
+} -result {1.200 1.200} -match glob -output {*short_run_agreement_ps = 1.2*}
+
+test agreement-2 {a first-period reading 21 ps low fails} -body {
+    pump_agreement [settled_run {7 -21e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12
+} -returnCodes error -match glob -result {*differs from the pump bench by 21.00 ps*} -output *
+
+test agreement-3 {a code that the settled run lacks fails} -body {
+    pump_agreement [settled_run {}] [bench_offsets] {0 7 9} 1e-12
+} -returnCodes error -match glob -result {*needs the offset of code 9}
+
+test agreement-4 {a pump bench with 31 offsets fails} -body {
+    pump_agreement [settled_run {}] [lrange [bench_offsets] 0 end-1] {0 7} 1e-12
+} -returnCodes error -match glob -result {*31 offsets, not 32}
+
+test agreement-5 {a garbled repeat spread fails} -body {
+    pump_agreement [settled_run {}] [bench_offsets] {0 7} 0.3ps
+} -returnCodes error -match glob -result {not a repeat spread*}
+
 # control window
 
 proc window_case {name} {

@@ -68,7 +68,8 @@ The run column names the bench and the part of it that made the figure:
 | Run | What it is |
 |---|---|
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
-| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then the charge slope about the offset of codes 0, 1, 7, 8, 15, 16, 19, 23, 24, 30 and 31 (leads of -100, 0 and +100 ps) and the static current of the four units, pump fed by the bias cell (extracted pump) |
+| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then a settled run at the picked trim with the charge slope about the offset of codes 0, 1, 7, 8, 15, 16, 19, 23, 24, 30 and 31 (leads of -100, 0 and +100 ps) and the static current of the four units, pump fed by the bias cell (extracted pump) |
+| blocks: pump ends | settled runs of the 32 codes and the slopes of the same eleven codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period before it is read; an end at the corner's own temperature takes the pump bench (extracted pump) |
 | blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope |
 | blocks: pump window | the pump with its output switches held, vctrl swept from 0 to VDD with the up switch on, the down switch on and both units dumping, at -40 and 125 C (extracted pump) |
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
