@@ -134,8 +134,8 @@ proc model_slopes {kvco r2 c1 c2} {
 # Settled pump runs, vctrl at the lock voltage there and the trim held at
 # trim: at the corner's temperature the slope codes with the static current,
 # and at each end at another temperature the 32 codes with the slope codes,
-# in two parts side by side, because one part reads every code of a coarse
-# pair. Returns a label to a list of part handles.
+# in two parts side by side to halve their wall time. Returns a label to a
+# list of part handles.
 proc settled_start {vlock ends trim} {
     global cold_temperature hot_temperature pump_slope_codes
     set corner [corner_temperature]
@@ -196,15 +196,15 @@ proc settled_finish {handles} {
 # corner's trim held; an end at another temperature than the corner's takes
 # its settled run, the other the pump bench and the corner's settled run
 proc model_ends {ends offsets settled} {
-    global filter_ends cold_temperature hot_temperature pump_slope end_slopes work pump_slope_codes
+    global filter_ends pump_slope end_slopes work
     if {![info exists filter_ends]} {
         error "the filter has not been measured at the temperature ends"
     }
     set pumps [dict create]
     set end_offsets [dict create]
     set end_slopes [dict create]
-    foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
-        lassign [dict get $ends $end] band vlock kvco
+    foreach end {cold hot} {
+        lassign [dict get $ends $end] - - kvco
         lassign [dict get $filter_ends $end] r2 c1 c2
         if {[dict exists $settled $end]} {
             set run [dict get $settled $end]

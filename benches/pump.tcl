@@ -679,10 +679,7 @@ proc pump_steps {offsets} {
     set period [expr {32 * $code_lsb}]
     set list {}
     for {set code 0} {$code < 32} {incr code} {
-        if {![dict exists $offsets $code]} {
-            error "the steps need the offset of code $code"
-        }
-        lappend list [dict get $offsets $code]
+        lappend list [measure::code_offset $offsets $code {the steps}]
     }
     list [expr {abs([measure::worst [measure::dnl $list $period]])}] \
         [measure::fine_span $offsets] [measure::detector_skew $offsets $period]
@@ -708,11 +705,12 @@ proc pump_end_steps {ends} {
 # offsets over codes, printed beside its bound; a larger difference fails
 # the bench. The second pass reads each code in its first period after a
 # change of one unit, which sits off a settled reading by about the repeat
-# spread, since code 17's first period is read after such a change too. Two
-# spreads hold a settled run that agrees, and a reading after a jump of seven
-# units lies several spreads off.
+# spread at code 17 and up to an eighth of an LSB after a pump unit or the
+# seventh IDAC unit, so the bound is the larger of two spreads and an eighth
+# of an LSB. A reading after a jump of seven IDAC units, or one trim step
+# away, lies well outside it.
 proc pump_agreement {run offsets codes spread} {
-    global pump_agreement_spreads
+    global pump_agreement_spreads code_lsb
     if {[llength $offsets] != 32} {
         error "the pump bench gives [llength $offsets] offsets, not 32"
     }
@@ -724,7 +722,7 @@ proc pump_agreement {run offsets codes spread} {
         dict set bench $code $offset
     }
     set difference [measure::largest_difference [dict get $run offsets] $bench $codes]
-    set bound [expr {$pump_agreement_spreads * $spread}]
+    set bound [expr {max($pump_agreement_spreads * $spread, $code_lsb / 8.0)}]
     report short_run_agreement_ps [expr {$difference * 1e12}]
     report short_run_bound_ps [expr {$bound * 1e12}]
     if {$difference > $bound} {

@@ -635,6 +635,27 @@ offsets only for the codes that it is given. The script now passes code 0
 and runs the codes in the order of the pump bench's first pass, which
 predicts 0.263 LSB.
 
+Short pump runs read the fine codes after a jump
+------------------------------------------------
+
+The blocks bench took the pump's offsets at a temperature end other than
+the corner's from a short run that gave codes 0, 7, 8, 15, 16, 23, 24 and 31
+one reference period each at the ideal lead, in that order. Every code but
+0 was read in the first period after seven IDAC units had switched, and
+that period reads low. At slow, -40 C and trim 7 the short run read code 7
+at 203.0 ps and code 23 at 702.0 ps, where a period that repeats the code
+reads 227.0 and 725.1 ps, and at 125 C the pump bench's own first pass read
+code 7 at 217.9 ps against 232.6 ps in the period after. The phase drift,
+the spur at the ends and the slopes of the ramp rested on those runs, and
+the drift at slow came out 54.96 ps at code 23. Each end now runs all 32
+codes in two parts side by side, each code held for one period before it
+is read, with the slopes of the eleven slope codes. The corner's slope run
+reads the drift codes the same way and is held to the pump bench's second
+pass within two of its repeat spreads. At slow the drift fell to 32.76 ps
+at code 15, and the settled run at 125 C agreed with the pump bench within
+2.53 ps against a bound of 4.21 ps (blocks bench, ``signoff sim`` at slow,
+extracted pump, before and after commit 6915de6).
+
 Detector half cleared late
 --------------------------
 

@@ -422,6 +422,16 @@ test agreement-1 {the largest difference of either sign is taken} -body {
         [format %.3f [expr {[pump_agreement [settled_run {7 0.8e-12 23 -1.2e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]]
 } -result {1.200 1.200} -match glob -output {*short_run_agreement_ps = 1.2*}
 
+test agreement-6 {4.5 ps passes two spreads of 2.5 ps and fails an eighth of an LSB} -body {
+    set run [settled_run {23 4.5e-12}]
+    list [format %.2f [expr {[pump_agreement $run [bench_offsets] {0 7 8 15 16 23 24 31} 2.5e-12] * 1e12}]] \
+        [catch {pump_agreement $run [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12} message] $message
+} -match glob -result {4.50 1 {*by 4.50 ps, more than 3.91 ps}} -output *
+
+test agreement-7 {3.5 ps passes an eighth of an LSB where two spreads are 2 ps} -body {
+    format %.2f [expr {[pump_agreement [settled_run {23 -3.5e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]
+} -result 3.50 -output {*short_run_bound_ps = 3.90625*} -match glob
+
 test agreement-2 {a first-period reading 21 ps low fails} -body {
     pump_agreement [settled_run {7 -21e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12
 } -returnCodes error -match glob -result {*differs from the pump bench by 21.00 ps*} -output *
