@@ -215,11 +215,7 @@ proc model_ends {ends offsets settled} {
             pump_spur $kvco $r2 $c1 $c2 [dict get $run folders] spur_${end}_dbc
         } else {
             set slopes $pump_slope
-            set codes [dict create]
-            foreach offset $offsets code [lsearch -all $offsets *] {
-                dict set codes $code $offset
-            }
-            set run [dict create offsets $codes folders [list [file join $work pump]]]
+            set run [dict create offsets [pump_code_dict $offsets] folders [list [file join $work pump]]]
             puts "$end end: the pump bench at the corner's temperature, slopes of codes [lsort -integer [dict keys [dict get $slopes slopes]]] from its settled run"
             pump_spur $kvco $r2 $c1 $c2 {} spur_${end}_dbc
         }

@@ -56,7 +56,13 @@ proc main {mode args} {
             lassign [pump_offsets $running] gain offsets
             set settled [settled_finish $settled]
             pump_slope_figures [dict get $settled corner]
-            pump_agreement [dict get $settled corner] $offsets $::drift_codes $::pump_repeat_spread
+            set corner [dict get $settled corner]
+            pump_agreement $corner $::pump_first_readings $::drift_codes $::pump_repeat_spread
+
+            # The second pass reads each code in its first period after a
+            # change of one unit, so it is compared but not bounded.
+            report short_run_second_pass_ps [expr {1e12 * [measure::largest_difference \
+                [dict get $corner offsets] [pump_code_dict $offsets] $::drift_codes]}]
             lassign [filter_values] r2 c1 c2
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2

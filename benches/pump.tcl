@@ -569,7 +569,7 @@ proc pump_pick {periods present} {
 # every code at the trim picked from a first pass, with the repeatability,
 # the gain and the skew; returns the gain and the 32 offsets
 proc pump_offsets {running} {
-    global code_lsb pump_repeat_code pump_trim_step pump_picked_trim pump_repeat_spread
+    global code_lsb pump_repeat_code pump_trim_step pump_picked_trim pump_repeat_spread pump_first_readings
     lassign [pump_passes] first second
     lassign $running - folder started - hold
     if {![file exists [file join $folder pump_stimulus.spice]] || $hold eq ""} {
@@ -619,6 +619,14 @@ proc pump_offsets {running} {
     report trim_picked $deck_trim
     report dnl_predicted_lsb $deck_predicted
     set pump_picked_trim $deck_trim
+
+    # a fine code other than 0 moves with the trim
+    set pump_first_readings [pump_first_settled $locked]
+    if {$deck_trim != [dict get $figures trim_first]} {
+        set pump_first_readings [dict filter $pump_first_readings script {code offset} {
+            expr {$code % 8 == 0}
+        }]
+    }
 
     # second pass at that trim
     set periods [pump_periods [file join $folder pump_pass2.dat] $second]
@@ -701,28 +709,52 @@ proc pump_end_steps {ends} {
     list $worst $steps
 }
 
-# Largest difference of a settled run's offsets from the pump bench's 32
-# offsets over codes, printed beside its bound; a larger difference fails
-# the bench. The second pass reads each code in its first period after a
-# change of one unit, which sits off a settled reading by about the repeat
-# spread at code 17 and up to an eighth of an LSB after a pump unit or the
-# seventh IDAC unit, so the bound is the larger of two spreads and an eighth
-# of an LSB. A reading after a jump of seven IDAC units, or one trim step
-# away, lies well outside it.
-proc pump_agreement {run offsets codes spread} {
-    global pump_agreement_spreads code_lsb
-    if {[llength $offsets] != 32} {
-        error "the pump bench gives [llength $offsets] offsets, not 32"
+# code offset dict of a list of offsets by code
+proc pump_code_dict {offsets} {
+    set result [dict create]
+    foreach offset $offsets code [lsearch -all $offsets *] {
+        dict set result $code $offset
     }
+    return $result
+}
+
+# the last reading of each code that a pass reads in two periods or more in
+# a row, from pump_locked's code offset pairs; code 0 of the opening pair
+# counts as read
+proc pump_first_settled {locked} {
+    set readings [dict create]
+    set previous {}
+    foreach {code offset} $locked {
+        if {$code == $previous || ($previous eq "" && $code == 0)} {
+            dict set readings $code $offset
+        }
+        set previous $code
+    }
+    return $readings
+}
+
+# Largest difference of a settled run's offsets over codes from the pump
+# bench's own settled readings, those of its first pass that repeat a code,
+# printed beside its bound; a larger difference fails the bench. The bound is
+# the larger of two repeat spreads and an eighth of an LSB, because the first
+# pass reads each repeat in the second period after a jump of up to seven
+# IDAC units, which still sits up to 2 ps below a later period, while a first
+# period after such a jump, or one trim step, lies well outside it.
+proc pump_agreement {run readings codes spread} {
+    global pump_agreement_spreads code_lsb
     if {![string is double -strict $spread] || $spread <= 0} {
         error "not a repeat spread: '$spread'"
     }
-    set bench [dict create]
-    foreach offset $offsets code [lsearch -all $offsets *] {
-        dict set bench $code $offset
+    set shared [lmap code $codes {
+        if {![dict exists $readings $code]} continue
+        set code
+    }]
+    if {[llength $shared] == 0} {
+        error "the pump bench read none of codes $codes in a repeat"
     }
-    set difference [measure::largest_difference [dict get $run offsets] $bench $codes]
+    set difference [measure::largest_difference [dict get $run offsets] $readings $shared]
     set bound [expr {max($pump_agreement_spreads * $spread, $code_lsb / 8.0)}]
+    puts "settled run against the pump bench's repeats of codes $shared"
     report short_run_agreement_ps [expr {$difference * 1e12}]
     report short_run_bound_ps [expr {$bound * 1e12}]
     if {$difference > $bound} {

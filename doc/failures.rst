@@ -651,10 +651,18 @@ the drift at slow came out 54.96 ps at code 23. Each end now runs all 32
 codes in two parts side by side, each code held for one period before it
 is read, with the slopes of the eleven slope codes. The corner's slope run
 reads the drift codes the same way and is held to the pump bench's second
-pass within two of its repeat spreads. At slow the drift fell to 32.76 ps
-at code 15, and the settled run at 125 C agreed with the pump bench within
-2.53 ps against a bound of 4.21 ps (blocks bench, ``signoff sim`` at slow,
-extracted pump, before and after commit 6915de6).
+pass. At slow the drift fell to 32.76 ps at code 15, and the settled run at
+125 C agreed with the pump bench within 2.53 ps (blocks bench, ``signoff
+sim`` at slow, extracted pump, before and after commit 6915de6).
+
+A bound of two repeat spreads failed at typical, where the settled run sat
+2.55 ps from the second pass against a spread of 0.90 ps. The second pass
+reads each code in the first period after a change of one unit, which
+reads codes 7 and 23 about 2 ps low and codes 15 and 16 about 2 ps high,
+while code 17, from which the spread is taken, moves by 0.9 ps (blocks
+bench, ``signoff sim`` at typical, commit 6915de6). The bound is now the
+larger of two spreads and an eighth of an LSB (3.9 ps), which a first
+period after seven IDAC units, 15 to 24 ps off, still exceeds.
 
 Detector half cleared late
 --------------------------

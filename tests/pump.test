@@ -403,9 +403,14 @@ test end-steps-4 {no end fails} -body {
 
 # agreement of a settled run with the pump bench
 
-proc bench_offsets {} {
+# the first pass's settled readings at the ideal offsets
+proc bench_readings {} {
     global code_lsb
-    lmap code [lsearch -all [lrepeat 32 x] x] {expr {$code * $code_lsb}}
+    set readings [dict create]
+    foreach code {0 7 8 17 23 24} {
+        dict set readings $code [expr {$code * $code_lsb}]
+    }
+    return $readings
 }
 
 proc settled_run {moves} {
@@ -417,36 +422,56 @@ proc settled_run {moves} {
     dict create offsets $offsets folders /runs/pump_settled
 }
 
+set drift {0 7 8 15 16 23 24 31}
+
+test first-settled-1 {the last repeat of each code and code 0 of the opening pair} {
+    lmap {code offset} [pump_first_settled {0 1e-12 7 200e-12 7 220e-12 15 480e-12 8 262e-12 8 265e-12 17 550e-12 17 549e-12 17 548e-12}] {
+        format "%d %.0f" $code [expr {$offset * 1e12}]
+    }
+} {{0 1} {7 220} {8 265} {17 548}}
+
+test first-settled-2 {a pass that repeats nothing gives code 0 alone} {
+    dict keys [pump_first_settled {0 1e-12 7 200e-12 15 480e-12}]
+} 0
+
+test code-dict-1 {offsets by code} {
+    pump_code_dict {5e-12 36e-12 68e-12}
+} {0 5e-12 1 36e-12 2 68e-12}
+
 test agreement-1 {the largest difference of either sign is taken} -body {
-    list [format %.3f [expr {[pump_agreement [settled_run {7 -1.2e-12 23 0.8e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]] \
-        [format %.3f [expr {[pump_agreement [settled_run {7 0.8e-12 23 -1.2e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]]
+    list [format %.3f [expr {[pump_agreement [settled_run {7 -1.2e-12 23 0.8e-12}] [bench_readings] $drift 1e-12] * 1e12}]] \
+        [format %.3f [expr {[pump_agreement [settled_run {7 0.8e-12 23 -1.2e-12}] [bench_readings] $drift 1e-12] * 1e12}]]
 } -result {1.200 1.200} -match glob -output {*short_run_agreement_ps = 1.2*}
+
+test agreement-2 {a first-period reading 21 ps low fails} -body {
+    pump_agreement [settled_run {7 -21e-12}] [bench_readings] $drift 1e-12
+} -returnCodes error -match glob -result {*differs from the pump bench by 21.00 ps*} -output *
+
+test agreement-3 {codes that the pump bench did not repeat are not compared} -body {
+    format %.3f [expr {[pump_agreement [settled_run {15 -21e-12 31 9e-12}] [bench_readings] $drift 1e-12] * 1e12}]
+} -result 0.000 -match glob -output {*repeats of codes 0 7 8 23 24*}
+
+test agreement-4 {no code in common fails} -body {
+    pump_agreement [settled_run {}] [bench_readings] {15 16 31} 1e-12
+} -returnCodes error -match glob -result {*read none of codes 15 16 31*}
+
+test agreement-5 {a garbled repeat spread fails} -body {
+    pump_agreement [settled_run {}] [bench_readings] $drift 0.3ps
+} -returnCodes error -match glob -result {not a repeat spread*}
 
 test agreement-6 {4.5 ps passes two spreads of 2.5 ps and fails an eighth of an LSB} -body {
     set run [settled_run {23 4.5e-12}]
-    list [format %.2f [expr {[pump_agreement $run [bench_offsets] {0 7 8 15 16 23 24 31} 2.5e-12] * 1e12}]] \
-        [catch {pump_agreement $run [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12} message] $message
+    list [format %.2f [expr {[pump_agreement $run [bench_readings] $drift 2.5e-12] * 1e12}]] \
+        [catch {pump_agreement $run [bench_readings] $drift 1e-12} message] $message
 } -match glob -result {4.50 1 {*by 4.50 ps, more than 3.91 ps}} -output *
 
 test agreement-7 {3.5 ps passes an eighth of an LSB where two spreads are 2 ps} -body {
-    format %.2f [expr {[pump_agreement [settled_run {23 -3.5e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12] * 1e12}]
+    format %.2f [expr {[pump_agreement [settled_run {23 -3.5e-12}] [bench_readings] $drift 1e-12] * 1e12}]
 } -result 3.50 -output {*short_run_bound_ps = 3.90625*} -match glob
 
-test agreement-2 {a first-period reading 21 ps low fails} -body {
-    pump_agreement [settled_run {7 -21e-12}] [bench_offsets] {0 7 8 15 16 23 24 31} 1e-12
-} -returnCodes error -match glob -result {*differs from the pump bench by 21.00 ps*} -output *
-
-test agreement-3 {a code that the settled run lacks fails} -body {
-    pump_agreement [settled_run {}] [bench_offsets] {0 7 9} 1e-12
-} -returnCodes error -match glob -result {*needs the offset of code 9}
-
-test agreement-4 {a pump bench with 31 offsets fails} -body {
-    pump_agreement [settled_run {}] [lrange [bench_offsets] 0 end-1] {0 7} 1e-12
-} -returnCodes error -match glob -result {*31 offsets, not 32}
-
-test agreement-5 {a garbled repeat spread fails} -body {
-    pump_agreement [settled_run {}] [bench_offsets] {0 7} 0.3ps
-} -returnCodes error -match glob -result {not a repeat spread*}
+test agreement-8 {a garbled reading of the pump bench fails} -body {
+    pump_agreement [settled_run {}] [dict replace [bench_readings] 8 x] $drift 1e-12
+} -returnCodes error -match glob -result {not an offset for code 8*}
 
 # control window
 
