@@ -639,30 +639,33 @@ Short pump runs read the fine codes after a jump
 ------------------------------------------------
 
 The blocks bench took the pump's offsets at a temperature end other than
-the corner's from a short run that gave codes 0, 7, 8, 15, 16, 23, 24 and 31
-one reference period each at the ideal lead, in that order. Every code but
-0 was read in the first period after seven IDAC units had switched, and
+the corner's from a short run that gave codes 0, 7, 8, 15, 16, 23, 24 and
+31 one reference period each at the ideal lead, in that order. Every code
+but 0 was read in the first period after seven IDAC units had switched, and
 that period reads low. At slow, -40 C and trim 7 the short run read code 7
 at 203.0 ps and code 23 at 702.0 ps, where a period that repeats the code
 reads 227.0 and 725.1 ps, and at 125 C the pump bench's own first pass read
 code 7 at 217.9 ps against 232.6 ps in the period after. The phase drift,
 the spur at the ends and the slopes of the ramp rested on those runs, and
 the drift at slow came out 54.96 ps at code 23. Each end now runs all 32
-codes in two parts side by side, each code held for one period before it
-is read, with the slopes of the eleven slope codes. The corner's slope run
-reads the drift codes the same way and is held to the pump bench's second
-pass. At slow the drift fell to 32.76 ps at code 15, and the settled run at
-125 C agreed with the pump bench within 2.53 ps (blocks bench, ``signoff
-sim`` at slow, extracted pump, before and after commit 6915de6).
+codes in two parts side by side, each code held for one period before it is
+read, with the slopes of the eleven slope codes. At slow the drift fell to
+32.76 ps at code 15 and the spur at -40 C rose from -47.39 to -46.27 dBc
+(blocks bench, ``signoff sim`` at slow, extracted pump, commits 1f996bb and
+35b75e9).
 
-A bound of two repeat spreads failed at typical, where the settled run sat
-2.55 ps from the second pass against a spread of 0.90 ps. The second pass
-reads each code in the first period after a change of one unit, which
-reads codes 7 and 23 about 2 ps low and codes 15 and 16 about 2 ps high,
-while code 17, from which the spread is taken, moves by 0.9 ps (blocks
-bench, ``signoff sim`` at typical, commit 6915de6). The bound is now the
-larger of two spreads and an eighth of an LSB (3.9 ps), which a first
-period after seven IDAC units, 15 to 24 ps off, still exceeds.
+The corner's slope run reads the drift codes the same way, and it was first
+held to the pump bench's second pass within two repeat spreads. That failed
+at typical, 2.55 ps against two spreads of 0.90 ps (commit 6915de6), and at
+fast even with an eighth of an LSB allowed, 4.96 ps against 3.9 ps (commit
+062baec), because the second pass reads each code in the first period after
+a change of one unit. At fast it read code 15 4.96 ps high and code 7 3.60
+ps low (blocks bench, ``signoff sim`` at typical and at fast). The settled
+run is now held to the codes that the first pass repeats (0, 7, 8, 23 and
+24), within the larger of two spreads and an eighth of an LSB (3.9 ps),
+which a first period after seven IDAC units, 15 to 24 ps off, still
+exceeds. Its difference from the second pass is printed beside it. It
+held within 1.50 ps at slow and 1.71 ps at fast (commit 35b75e9).
 
 Detector half cleared late
 --------------------------
