@@ -665,7 +665,8 @@ run is now held to the codes that the first pass repeats (0, 7, 8, 23 and
 24), within the larger of two spreads and an eighth of an LSB (3.9 ps),
 which a first period after seven IDAC units, 15 to 24 ps off, still
 exceeds. Its difference from the second pass is printed beside it. It
-held within 1.50 ps at slow and 1.71 ps at fast (commit 35b75e9).
+held within 1.50, 1.42 and 1.71 ps at slow, typical and fast (commit
+35b75e9).
 
 Detector half cleared late
 --------------------------
