@@ -48,20 +48,34 @@ proc main {mode args} {
             }
             set running [pump_start $vlock]
             set ends [oscillator_ends $band]
+
+            # the settled runs at the corner's temperature and at the ends
+            # start at the trim of the pump bench's first pass, beside its
+            # second pass
+            set settled [settled_start $vlock $ends [pump_early_trim $running]]
             lassign [pump_offsets $running] gain offsets
+            set settled [settled_finish $settled]
+            pump_slope_figures [dict get $settled corner]
+            set corner [dict get $settled corner]
+            pump_agreement $corner $::pump_first_readings $::drift_codes $::pump_repeat_spread
+
+            # The second pass reads each code in its first period after a
+            # change of one unit, so it is compared but not bounded.
+            report short_run_second_pass_ps [expr {1e12 * [measure::largest_difference \
+                [dict get $corner offsets] [pump_code_dict $offsets] $::drift_codes]}]
             lassign [filter_values] r2 c1 c2
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
             # the jitter takes each of its codes' slope and offset
             jitter_estimate $band $vlock $kvco $r2 $c1 $c2 $offsets
 
-            # the short pump runs at the temperature ends serve the spur, the
-            # time model and the drift, each at its end's lock voltage
-            set pumps [model_ends $ends $offsets]
+            # the settled runs serve the spur, the steps, the time model and
+            # the drift at the ends, each at its end's lock voltage
+            set pumps [model_ends $ends $offsets $settled]
             set window [drift_window]
             timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2 $window
             divider_check
-            drift_figures $band $vlock $kvco $pumps $ends
+            drift_figures $band $vlock $kvco $pumps
         }
         loop {
             lassign [oscillator] band vlock kvco
@@ -75,10 +89,10 @@ proc main {mode args} {
             loop_bench $band $vlock $kvco $pump $trial $r2 $c1 $c2
         }
         pump {
-            # no row of this bench takes the slope run's figures, which the
-            # blocks bench measures for the model
+            # no row of this bench takes the slopes, which the blocks bench
+            # measures for the model
             lassign [ring_lock] band vlock
-            pump_offsets [pump_start $vlock] 0
+            pump_offsets [pump_start $vlock]
             if {![pump_sample]} {
                 pump_window {}
                 lassign [window_levels] low - high
