@@ -23,6 +23,13 @@ blocks: setup extract
 pump: setup
 	signoff sim $(CONFIG) pump --corner typical --samples 10
 
+# slope about the offsets of a few codes on the extraction, vctrl at mid-supply
+SLOPE_CODES ?= 0,16,31
+
+.PHONY: slope
+slope: extract
+	tclsh benches/run.tcl slope $(CORNER) $(SLOPE_CODES)
+
 logic: setup
 	signoff sim $(CONFIG) logic
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # block benches and the closed loop at one corner, for signoff:
-#   tclsh benches/goshift.tcl blocks|loop|pump ?--schematics bias,pfd,...?
+#   tclsh benches/goshift.tcl blocks|loop|pump|slope ?--schematics bias,pfd,...? ?--codes 0,16,31?
 # reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,18 +17,23 @@ proc main {mode args} {
     cd $root
     set started [clock milliseconds]
 
-    # blocks that the configuration leaves out of its netlist
-    switch -- [llength $args] {
-        0 {}
-        2 {
-            lassign $args option blocks
-            if {$option ne "--schematics"} {
+    # blocks that the configuration leaves out of its netlist, and the codes
+    # of a slope run
+    if {[llength $args] % 2} {
+        error "usage: goshift.tcl blocks|loop|pump|slope ?--schematics block,block? ?--codes code,code?"
+    }
+    set codes {0 16 31}
+    foreach {option value} $args {
+        switch -- $option {
+            --schematics {
+                set netlist [ngspice::with_schematics $netlist [split $value ,] $work $root]
+            }
+            --codes {
+                set codes [split $value ,]
+            }
+            default {
                 error "unknown option $option"
             }
-            set netlist [ngspice::with_schematics $netlist [split $blocks ,] $work $root]
-        }
-        default {
-            error "usage: goshift.tcl blocks|loop|pump ?--schematics block,block?"
         }
     }
     set netlist [ngspice::merged_netlist $netlist $work]
@@ -86,8 +91,11 @@ proc main {mode args} {
                 report window_plan_high_v $high
             }
         }
+        slope {
+            pump_slope_deck $codes
+        }
         default {
-            error "mode must be blocks, loop or pump, not $mode"
+            error "mode must be blocks, loop, pump or slope, not $mode"
         }
     }
     report run_minutes [expr {([clock milliseconds] - $started) / 60000.0}]

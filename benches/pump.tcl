@@ -549,6 +549,13 @@ proc pump_offsets {running {with_slopes 1}} {
     if {$early != $deck_trim} {
         puts "slope run at trim $early, the first pass's pick in the script, beside the deck's $deck_trim"
     }
+    set pump_slope [pump_slope_figures $path $periods $slopes]
+    return [list $gain $offsets]
+}
+
+# prints the slope by code, its extremes and the static current of a slope
+# run, and returns the slopes with their extremes
+proc pump_slope_figures {path periods slopes} {
     dict for {code slope} $slopes {
         report [format slope_%02d_ua $code] [expr {$slope * 1e6}]
     }
@@ -561,8 +568,22 @@ proc pump_offsets {running {with_slopes 1}} {
     report icp_static_up_ua [expr {$up * 1e6}]
     report icp_static_down_ua [expr {$down * 1e6}]
     report icp_static_ua [expr {($up + $down) * 0.5e6}]
-    set pump_slope [dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code]
-    return [list $gain $offsets]
+    dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code
+}
+
+# Design run of the slope about the offsets of a few codes, vctrl at
+# mid-supply and the lock trim, with the static current after them.
+proc pump_slope_deck {codes} {
+    global vdd lock_trim
+    set slots [pump_slope_slots $codes 1]
+    lassign [pump_prepare pump_slope pump_short [list $slots] {} [expr {$vdd / 2.0}] $lock_trim] folder deck
+    set started [clock milliseconds]
+    ngspice::run $folder $deck
+    report pump_slope_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    set path [file join $folder pump_short.dat]
+    set periods [pump_periods $path $slots]
+    set figures [pump_slope_figures $path $periods [pump_slopes $periods]]
+    report slope_ratio [expr {[dict get $figures max] / [dict get $figures min]}]
 }
 
 # Each measured code follows a change of one IDAC unit or one pump unit,

@@ -1,16 +1,17 @@
 #!/usr/bin/env tclsh
 # design run of a whole bench at one corner, outside the sign-off:
-#   tclsh benches/run.tcl blocks|loop|pump ?CORNER?
-# the run folder is build/run/BENCH-CORNER; the bench prints its figures and
+#   tclsh benches/run.tcl blocks|loop|pump|slope ?CORNER? ?CODES?
+# the run folder is build/run/BENCH-CORNER, with the codes after it for a
+# slope run; the bench prints its figures and
 # exits non-zero only when a simulation or a measurement fails
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches ngspice.tcl]
 source [file join $root benches corners.tcl]
 
-lassign $argv bench corner
-if {$bench ni {blocks loop pump}} {
-    puts stderr "usage: tclsh benches/run.tcl blocks|loop|pump ?CORNER?"
+lassign $argv bench corner codes
+if {$bench ni {blocks loop pump slope}} {
+    puts stderr "usage: tclsh benches/run.tcl blocks|loop|pump|slope ?CORNER? ?CODES?"
     exit 2
 }
 if {$corner eq ""} {
@@ -18,7 +19,11 @@ if {$corner eq ""} {
 }
 set settings [dict get $corners::table $corner]
 
-set folder [file join $root build run $bench-$corner]
+set name $bench-$corner
+if {$codes ne ""} {
+    append name -[string map {, -} $codes]
+}
+set folder [file join $root build run $name]
 file delete -force $folder
 file mkdir $folder
 set header [file join $folder header.spice]
@@ -55,6 +60,10 @@ set env(SIGNOFF_TEMP) [dict get $settings temp]
 set env(SIGNOFF_SEED) 1
 
 cd $root
-set status [catch {exec tclsh [file join $root benches goshift.tcl] $bench >@ stdout 2>@ stderr}]
+set options {}
+if {$bench eq "slope" && $codes ne ""} {
+    set options [list --codes $codes]
+}
+set status [catch {exec tclsh [file join $root benches goshift.tcl] $bench {*}$options >@ stdout 2>@ stderr}]
 puts "run folder: $folder"
 exit $status

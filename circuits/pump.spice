@@ -45,7 +45,10 @@ xdn2g vdd vss dn2 s2 dn2g pump_nand2 wn=2 wp=2.5
 * skew of -10 ps at fast and -17 ps at slow on the extraction. The switch to
 * vctrl turns on before the dump switch turns off, so no gap lifts su or sd
 * at the start of a pulse, whose slow settling cost a short pulse more charge
-* than a long one.
+* than a long one. At the end the output switch opens one inverter before the
+* dump switch closes, and su rises about 70 mV for 100 ps. That charge goes to
+* the dump and is the same for every pulse, since the detector's reset
+* outlasts the 0.3 ns in which a unit's current settles after it turns on.
 xupx1 vdd vss up1g up2g upx pump_nand2 wn=2 wp=2.5 $ half of the former 4/5 nand
 xupx2 vdd vss up2g up1g upx pump_nand2 wn=2 wp=2.5
 xupon vdd vss upx upon pump_inv wn=2 wp=4 $ output switch and the dump inverter
@@ -77,11 +80,14 @@ xdump dump f si vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 + t0 t1 t2 t3 pump_en vctrl up1_state dn1_state up2_state dn2_state
 
 * input mirror
-* ibias is the cascode gate and the resistor drops it to the mirror gate
+* ibias is the cascode gate and the resistor drops it to the mirror gate.
+* Without a capacitor of its own, the units' switching moved ibias and the
+* slope at code 16 read 1.5% below the one with 2 pF there.
 xrcas ibias nb vss sky130_fd_pr__res_high_po_0p35 l=22 $ leaves about 0.19 V on the mirror drains
 xcasref nb ibias nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref nref nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=2 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ wider than the feeds to take back the gain that the drawn wiring adds
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against switching kicks
+xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ cascode gates, kicked by every unit's sd
 
 * pfet mirror gate
 xpfeed pfeed nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

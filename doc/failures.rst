@@ -878,3 +878,26 @@ both units dump and cancel, and it sat 100 mV off vctrl and gave way below
 0.7 V. The deck now adds a sweep with both units dumping, which reads
 135 mV at the window's 0.227 V low edge and tracks within 20 mV above
 0.45 V (pump bench, typical, extracted pump).
+
+Cascode gate decoupling alone left the slope spread
+---------------------------------------------------
+
+The slope deck (``make slope``) at typical on the extracted pump read 82.7 uA
+at code 16 and 89.8 uA at code 31 over the eleven codes, a ratio of 1.086.
+The cascode gate ibias had no capacitor, so every unit's sd edge kicked it,
+and 2 pF on it in a scratch copy raised code 16 to 83.9 uA but left codes 0,
+30 and 31 at 87.9 to 89.7 uA, a ratio of 1.069. A unit's current overshoots
+by 15 to 35 uA when its output switch turns on and settles over about
+0.3 ns, and at codes 0 and 31 the long pulse ends about one reset width,
+370 ps at typical, after it starts. A reset delay inverter 1.0 um long in
+place of 0.5 um gives 407, 543 and 756 ps of reset at fast, typical and slow
+(detector bench, schematic). With it and 0.8 pF of MIM on ibias, the eleven
+codes read 83.9 uA (code 24) to 87.5 uA (code 31), a ratio of 1.043, against
+84.7 uA of static current (``make slope`` at typical with the eleven codes,
+extracted pump).
+
+The reset width then moves the pump's skew little. The pump bench at
+typical fitted 3.78 ps with the capacitor and the 0.5 um inverter and
+1.70 ps with the 1.0 um inverter, so 173 ps more reset moved it by 2.1 ps,
+against 0.27 ps a picosecond before (``signoff sim`` of signoff/pump.toml at
+typical on scratch copies).

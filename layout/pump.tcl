@@ -403,6 +403,7 @@ fet $analog nfet 4 0.5 {nb nref} ibias
 set caps [newrow]
 mim $caps 20 20 nb vss
 mim $caps 20 20 pb vdd
+mim $caps 20 20 ibias vss
 foreach i {0 1 2 3} {
     mim $caps 22.5 22.5 dump vss
 }
