@@ -181,6 +181,24 @@ test pump-static-4 {a garbled waveform fails} -body {
     pump_static [file join $here cases garbled.dat] $static_periods
 } -returnCodes error -match glob -result {*}
 
+proc slope_figures {slopes} {
+    set figures [pump_slope_figures [file join $::here cases pump_static.dat] $::static_periods $slopes]
+    list [dict get $figures min_code] [format %.1f [expr {[dict get $figures min] * 1e6}]] \
+        [dict get $figures max_code] [format %.1f [expr {[dict get $figures max] * 1e6}]]
+}
+
+test slope-figures-1 {the least and greatest slope keep their codes} {
+    slope_figures {0 87.4e-6 24 83.9e-6 31 87.5e-6}
+} {24 83.9 31 87.5}
+
+test slope-figures-2 {the same slopes in the other order} {
+    slope_figures {31 87.5e-6 24 83.9e-6 0 87.4e-6}
+} {24 83.9 31 87.5}
+
+test slope-figures-3 {a run without its long pulses fails} -body {
+    pump_slope_figures [file join $here cases pump_static.dat] [lrange $static_periods 0 0] {0 87e-6 16 86e-6}
+} -returnCodes error -match glob -result {*holds 1 long pulses*}
+
 # a first pass whose codes lock at their ideal offsets, fine steps scaled
 proc first_pass {fine_scale} {
     global code_lsb
