@@ -889,15 +889,24 @@ and 2 pF on it in a scratch copy raised code 16 to 83.9 uA but left codes 0,
 30 and 31 at 87.9 to 89.7 uA, a ratio of 1.069. A unit's current overshoots
 by 15 to 35 uA when its output switch turns on and settles over about
 0.3 ns, and at codes 0 and 31 the long pulse ends about one reset width,
-370 ps at typical, after it starts. A reset delay inverter 1.0 um long in
-place of 0.5 um gives 407, 543 and 756 ps of reset at fast, typical and slow
-(detector bench, schematic). With it and 0.8 pF of MIM on ibias, the eleven
-codes read 83.9 uA (code 24) to 87.5 uA (code 31), a ratio of 1.043, against
-84.7 uA of static current (``make slope`` at typical with the eleven codes,
-extracted pump).
+370 ps at typical, after it starts. With the reset delay inverter at 1.0 um
+in place of 0.5 um (543 ps of reset at typical) and 2 pF on ibias, the
+eleven codes read 84.1 uA (code 24) to 88.4 uA (code 31), a ratio of 1.051.
+The reset width then moved the pump bench's skew at typical by only 2.1 ps
+for 173 ps, against 0.27 ps a picosecond before (``signoff sim`` of
+signoff/pump.toml at typical, scratch copies). The drawn pump carries 0.8 pF
+of MIM on ibias.
 
-The reset width then moves the pump's skew little. The pump bench at
-typical fitted 3.78 ps with the capacitor and the 0.5 um inverter and
-1.70 ps with the 1.0 um inverter, so 173 ps more reset moved it by 2.1 ps,
-against 0.27 ps a picosecond before (``signoff sim`` of signoff/pump.toml at
-typical on scratch copies).
+A long reset left the skew at fast outside its row
+--------------------------------------------------
+
+With the widened reset path of the detectors, a delay inverter 1.4 um long
+gave 401, 546 and 749 ps of reset at fast, typical and slow, and the eleven
+codes read 84.0 to 87.6 uA (1.043). The pump bench fitted 0.19 ps of skew at
+typical and 0.98 ps at slow but -4.84 ps at fast, and 1.2 um (356 ps at fast)
+still gave -4.43 ps there (``signoff sim`` of signoff/pump.toml, scratch
+copies). At fast the skew moves steeply with the reset below about 360 ps,
+so the inverter is 1.0 um long, which gives 314, 419 and 571 ps of reset,
+-1.31 ps of skew at fast and 1.42 ps at typical, and 84.1 uA (code 23) to
+88.6 uA (code 0) over the eleven codes, a ratio of 1.054 (``make slope`` at
+typical with the eleven codes).
