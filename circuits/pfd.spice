@@ -64,8 +64,8 @@ xbp3 both dnhold bothp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xbp4 bothp2 uphold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn1 both uphold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbn2 both dnhold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwn delay both vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 314, 419 and 571 ps at fast, typical and slow, for a flat pump slope and the skew at fast
-xwp delay both vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwn delay both vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 335, 450 and 616 ps at fast, typical and slow, for a flat pump slope and the skew at fast
+xwp delay both vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn1 rst delay rstn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn2 rstn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp1 rst delay vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives both halves

@@ -903,10 +903,31 @@ A long reset left the skew at fast outside its row
 With the widened reset path of the detectors, a delay inverter 1.4 um long
 gave 401, 546 and 749 ps of reset at fast, typical and slow, and the eleven
 codes read 84.0 to 87.6 uA (1.043). The pump bench fitted 0.19 ps of skew at
-typical and 0.98 ps at slow but -4.84 ps at fast, and 1.2 um (356 ps at fast)
-still gave -4.43 ps there (``signoff sim`` of signoff/pump.toml, scratch
-copies). At fast the skew moves steeply with the reset below about 360 ps,
-so the inverter is 1.0 um long, which gives 314, 419 and 571 ps of reset,
--1.31 ps of skew at fast and 1.42 ps at typical, and 84.1 uA (code 23) to
-88.6 uA (code 0) over the eleven codes, a ratio of 1.054 (``make slope`` at
-typical with the eleven codes).
+typical and 0.98 ps at slow but -4.84 ps at fast. Shorter inverters moved the
+two ends apart by 5.5 to 6 ps whatever their length, with about 1 ps of
+scatter between nearby lengths: 1.15 um gave 4.58 and -3.51 ps at slow and
+fast, 1.0 um 4.19 and -1.31 ps (``signoff sim`` of signoff/pump.toml,
+scratch copies). The inverter is 1.1 um long, which gives 335, 450 and
+616 ps of reset (detector bench, schematic), 3.31 ps of skew at slow and
+-1.30 ps at fast, so the slow corner stays 0.3 ps outside the row. Its
+eleven codes read 84.8 uA (code 23) to 88.8 uA (code 1), a ratio of 1.047,
+against 84.6 uA of static current (``make slope`` at typical). The
+skew falls with temperature by 4.5 to 11 ps between 125 and -40 C, which
+no reset length removes, and the fast corner is the cold one.
+
+Fine step and skew still move with temperature
+----------------------------------------------
+
+The fine step is taken as the mean step of the fine codes over the four
+segments of the pump bench, divided by the trim's gain 1 + 0.032 (trim - 7.5)
+so that runs at different trims compare. With the 1.0 um delay inverter it
+fell by 3.50% from 125 to -40 C at slow (trim 7 and 8) and by 0.95% from 27
+to -40 C at typical, and the skew moved from 4.19 to -6.79 ps and from 1.42
+to -3.49 ps. With 1.4 um the same runs gave 2.42% and 1.05%, and skews of
+0.98 to -2.79 ps and 0.19 to -4.34 ps (``signoff sim`` of signoff/pump.toml
+with ``--at temp=-40``, scratch copies). Slope decks at vdd/2 with 1.4 um
+read the slope at code 0 2.4% above the static current at slow and 125 C and
+3.1% above it at -40 C, so about 0.7% of the movement at slow is the slope's
+excess and the rest is the ratio of the IDAC unit to the pump unit, which
+this change leaves alone. The targets of 1% on the fine step and 2 ps on the
+skew are not met.
