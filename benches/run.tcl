@@ -2,8 +2,8 @@
 # design run of a whole bench at one corner, outside the sign-off:
 #   tclsh benches/run.tcl blocks|loop|pump|slope ?CORNER? ?CODES?
 # the run folder is build/run/BENCH-CORNER, with the codes after it for a
-# slope run; the bench prints its figures and
-# exits non-zero only when a simulation or a measurement fails
+# slope run; the bench prints its figures and exits non-zero only when a
+# simulation or a measurement fails
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches ngspice.tcl]
