@@ -919,18 +919,18 @@ Fine step and skew still move with temperature
 ----------------------------------------------
 
 The fine step is taken as the mean step of the fine codes over the four
-segments of the pump bench, divided by the trim's gain 1 + 0.032 (trim - 7.5)
-so that runs at different trims compare. With the 1.1 um delay inverter it
-fell by 3.65% from 125 to -40 C at slow (trim 7 and 8) and by 1.83% from 27
-to -40 C at typical (trim 7 at both), and the skew moved from 3.31 to
+segments of the pump bench, divided by the trim's gain 1 + 0.032 (trim -
+7.5) so that runs at different trims compare. With the 1.1 um delay inverter
+it fell by 3.65% from 125 to -40 C at slow (trim 7 and 8) and by 1.83% from
+27 to -40 C at typical (trim 7 at both), and the skew moved from 3.31 to
 -6.72 ps and from 1.68 to -6.28 ps. From 27 to 125 C at typical it rose by
-1.40% with the skew at 4.68 ps, and from -40 to 125 C at fast by 2.25%
-(trim 7 and 6) with the skew moving from -1.30 to 5.72 ps (``signoff sim``
-of signoff/pump.toml with ``--at temp=``, scratch copies, the typical 27 C
-point from the blocks bench). With 1.4 um the same runs gave 2.42% and 1.05%, and skews of 0.98
-to -2.79 ps and 0.19 to -4.34 ps. Slope decks at vdd/2 with 1.4 um read the
-slope at code 0 2.4% above the static current at slow and 125 C and 3.1%
-above it at -40 C, so about 0.7% of the movement at slow is the slope's
-excess and the rest is the ratio of the IDAC unit to the pump unit, which
-this change leaves alone. The targets of 1% on the fine step and 2 ps on the
-skew are not met.
+1.40% with the skew at 4.68 ps, and from -40 to 125 C at fast by 2.25% (trim
+7 and 6) with the skew moving from -1.30 to 5.72 ps (``signoff sim`` of
+signoff/pump.toml with ``--at temp=``, scratch copies, the typical 27 C
+point from the blocks bench). With 1.4 um the same runs gave 2.42% and
+1.05%, and skews of 0.98 to -2.79 ps and 0.19 to -4.34 ps. Slope decks at
+vdd/2 with 1.4 um read the slope at code 0 2.4% above the static current at
+slow and 125 C and 3.1% above it at -40 C, so about 0.7% of the movement at
+slow is the slope's excess and the rest is the ratio of the IDAC unit to the
+pump unit, which this change leaves alone. The targets of 1% on the fine
+step and 2 ps on the skew are not met.
