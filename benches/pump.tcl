@@ -680,6 +680,22 @@ proc pump_slope_figures {run} {
     set pump_slope [dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code]
 }
 
+# Design run of the slope about the offsets of a few codes, vctrl at
+# mid-supply and the lock trim, with the static current after them.
+proc pump_slope_deck {codes} {
+    global vdd lock_trim pump_slope
+    set slots [pump_slope_slots $codes 1]
+    lassign [pump_prepare pump_slope pump_short [list $slots] {} [expr {$vdd / 2.0}] $lock_trim] folder deck
+    set started [clock milliseconds]
+    ngspice::run $folder $deck
+    report pump_slope_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    set path [file join $folder pump_short.dat]
+    set periods [pump_periods $path $slots]
+    pump_slope_figures [dict create slopes [pump_slopes $periods] \
+        parts [list [dict create path $path periods $periods]]]
+    report slope_ratio [expr {[dict get $pump_slope max] / [dict get $pump_slope min]}]
+}
+
 # largest |DNL| of the 32 circular steps, fine span and detector skew (s) of
 # a code offset dict
 proc pump_steps {offsets} {

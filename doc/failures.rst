@@ -953,3 +953,59 @@ alone (the noise part of commit 1f996bb run by hand on that run's inputs).
 The code-23 pump deck now starts as soon as code 19's ends, and code 19's
 model runs beside it. The noise part then took 212 s in the same bench at
 commit c2a2f3e, and 233 s by hand on the same inputs.
+
+Cascode gate decoupling alone left the slope spread
+---------------------------------------------------
+
+The slope deck (``make slope``) at typical on the extracted pump read 82.7 uA
+at code 16 and 89.8 uA at code 31 over the eleven codes, a ratio of 1.086.
+The cascode gate ibias had no capacitor, so every unit's sd edge kicked it,
+and 2 pF on it in a scratch copy raised code 16 to 83.9 uA but left codes 0,
+30 and 31 at 87.9 to 89.7 uA, a ratio of 1.069. A unit's current overshoots
+by 15 to 35 uA when its output switch turns on and settles over about
+0.3 ns, and at codes 0 and 31 the long pulse ends about one reset width,
+370 ps at typical, after it starts. With the reset delay inverter at 1.0 um
+in place of 0.5 um (543 ps of reset at typical) and 2 pF on ibias, the
+eleven codes read 84.1 uA (code 24) to 88.4 uA (code 31), a ratio of 1.051.
+The reset width then moved the pump bench's skew at typical by only 2.1 ps
+for 173 ps, against 0.27 ps a picosecond before (``signoff sim`` of
+signoff/pump.toml at typical, scratch copies). The drawn pump carries 0.8 pF
+of MIM on ibias.
+
+A long reset left the skew at fast outside its row
+--------------------------------------------------
+
+With the widened reset path of the detectors, a delay inverter 1.4 um long
+gave 401, 546 and 749 ps of reset at fast, typical and slow, and the eleven
+codes read 84.0 to 87.6 uA (1.043). The pump bench fitted 0.19 ps of skew at
+typical and 0.98 ps at slow but -4.84 ps at fast. Shorter inverters moved the
+two ends apart by 5.5 to 6 ps whatever their length, with about 1 ps of
+scatter between nearby lengths: 1.15 um gave 4.58 and -3.51 ps at slow and
+fast, 1.0 um 4.19 and -1.31 ps (``signoff sim`` of signoff/pump.toml,
+scratch copies). The inverter is 1.1 um long, which gives 335, 450 and
+616 ps of reset (detector bench, schematic), 3.31 ps of skew at slow and
+-1.30 ps at fast, so the slow corner stays 0.3 ps outside the row. Its
+eleven codes read 84.8 uA (code 23) to 88.8 uA (code 1), a ratio of 1.047,
+against 84.6 uA of static current (``make slope`` at typical). The
+skew falls with temperature by 4.5 to 11 ps between 125 and -40 C, which
+no reset length removes, and the fast corner is the cold one.
+
+Fine step and skew still move with temperature
+----------------------------------------------
+
+The fine step is taken as the mean step of the fine codes over the four
+segments of the pump bench, divided by the trim's gain 1 + 0.032 (trim -
+7.5) so that runs at different trims compare. With the 1.1 um delay inverter
+it fell by 3.65% from 125 to -40 C at slow (trim 7 and 8) and by 1.83% from
+27 to -40 C at typical (trim 7 at both), and the skew moved from 3.31 to
+-6.72 ps and from 1.68 to -6.28 ps. From 27 to 125 C at typical it rose by
+1.40% with the skew at 4.68 ps, and from -40 to 125 C at fast by 2.25% (trim
+7 and 6) with the skew moving from -1.30 to 5.72 ps (``signoff sim`` of
+signoff/pump.toml with ``--at temp=``, scratch copies, the typical 27 C
+point from the blocks bench). With 1.4 um the same runs gave 2.42% and
+1.05%, and skews of 0.98 to -2.79 ps and 0.19 to -4.34 ps. Slope decks at
+vdd/2 with 1.4 um read the slope at code 0 2.4% above the static current at
+slow and 125 C and 3.1% above it at -40 C, so about 0.7% of the movement at
+slow is the slope's excess and the rest is the ratio of the IDAC unit to the
+pump unit, which this change leaves alone. The targets of 1% on the fine
+step and 2 ps on the skew are not met.
