@@ -425,7 +425,7 @@ The run column names the bench and its part, then what was simulated:
        with a 5% derate
 
 The table below and the further figures are from the whole ``.ci/run`` of
-commit 74c16e8 on a clean clone, with the matched detectors and every pump
+commit fa17630 on a clean clone, with the matched detectors and every pump
 run at the lock voltage.
 
 .. include:: datasheet_rows.rst
@@ -450,9 +450,15 @@ and the detector's half-period delay.
 The ring has no filtered supply yet. With 10 mV of 50 MHz ripple on its
 supply and vctrl held at the lock point, the ring bench gives a reference
 spur of -24.2, -23.6 and -25.5 dBc at typical, slow and fast (``make
-ripple`` on the tree of 74c16e8, schematic ring, outside the sign-off). The spur grows in
-proportion to the ripple, so the -35 dBc limit holds only while the supply
-carries less than about 2.7 mV at 50 MHz. This miss is on the pending list.
+ripple`` on the tree of fa17630, schematic ring, outside the sign-off). The spur grows in
+proportion to the ripple. It adds in amplitude to the pump's own reference
+spur, so with the worse-end pump spurs of the CI run of fa17630 (-42.4,
+-44.8 and -40.2 dBc, each at 125 C) the two together stay at or under
+-35 dBc only while the supply carries at most 1.66, 1.82 and 1.50 mV at
+50 MHz, and ripple of 10 mV in step with the reference shifts the locked
+phase by up to 19.6, 21.0 and 16.9 ps (``make ripple VALUES=...`` with that
+run's values.csv, on the tree of fa17630, schematic ring, outside the
+sign-off). This miss is on the pending list.
 
 Further figures that the same run's benches print, and that no row holds,
 are listed below.
@@ -476,7 +482,7 @@ Plots
    bench's settling run (ring and dividers behavioural, the other blocks'
    schematics and the extracted pump on transistors) with the linear model
    on the same step, from the loop bench in the whole ``.ci/run`` of commit
-   74c16e8 (``python3 -m model.plots lock`` on its folder).
+   fa17630 (``python3 -m model.plots lock`` on its folder).
 
 .. figure:: phase_noise.png
 
@@ -517,7 +523,7 @@ Layout
 .. figure:: pump_layout.png
 
    The pump, drawn in Magic from the kit's device generators by
-   layout/pump.tcl, 240.4 um by 319.7 um, plotted from its GDS by
+   layout/pump.tcl, 240.4 um by 321.8 um, plotted from its GDS by
    layout/plot.py.
 
 The four steering units stand side by side in columns, with dummies at both
@@ -527,9 +533,9 @@ to the next, and each true line lies between its twin and its own
 complement. The nets of each unit's pfd1 and pfd2 sides are routed alike,
 and the bias spines keep clear of switching wires. The trim bank and the
 IDAC sources are interleaved arrays with dummies at their ends.
-In the whole ``.ci/run`` of commit 74c16e8 the drawn pump had no DRC error
+In the whole ``.ci/run`` of commit fa17630 the drawn pump had no DRC error
 in the kit's KLayout deck or in Magic's full rules (density and antenna rules
-were not run), and matched its schematic in LVS (317 devices and 31 ports).
+were not run), and matched its schematic in LVS (318 devices and 31 ports).
 
 .. figure:: logic_layout.png
 

@@ -8,10 +8,12 @@ values. The first transistor loop was reviewed at its landing (R9 to R21),
 from whole sign-off runs, bench runs at two crossings of the ranges and the
 README's commands on a clean clone, and by reading the updated plan. The
 built specification was reviewed at its landing (R22 to R39), and the plan
-for the work beyond it once more (R40 to R46). Findings that later work on
-the drawn ring, the seamless wrap and power-down covers say so. The last
-column names the test or run that covers each finding now, or says that it is
-on the pending list.
+for the work beyond it once more (R40 to R46). The matched detectors and
+the pump's drivers were reviewed at their landing (R47 to R57), and the
+plan's changes for the pump and the ring's supply once more (R58 to R60).
+Findings that later work on the drawn ring, the seamless wrap and power-down
+covers say so. The last column names the test or run that covers each
+finding now, or says that it is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -449,3 +451,120 @@ on the pending list.
      - minor
      - The divider row says so.
      - Later work on the drawn ring. Not built here.
+   * - R47
+     - The pump's slope spreads 6.4 % over the codes on the extraction
+       (codes 0, 30 and 31 highest), so no R2 meets bandwidth_typical.
+     - serious
+     - A flat slope on the extraction, iterated with a short slope deck at
+       codes 0, 16 and 31, then R2 picked again.
+     - ``make slope`` (outside the sign-off) and the slope at the eleven
+       codes in the blocks bench. A 0.8 pF capacitor on the cascode gate
+       and a longer reset (delay inverter 1.1 um) bring the eleven codes
+       to within 1.049 of each other at typical, and
+       bandwidth_typical reads 1.466 and 1.534 MHz at the two extremes
+       (blocks bench in the CI run of fa17630, extracted pump).
+   * - R48
+     - The refbuf, buffer and edge-noise benches load the detector inputs
+       with the former kit flip-flop's clock stage.
+     - serious
+     - One instance of the detector as the load, and the detector's edge
+       path as a jitter source of its own.
+     - capture_margin, phase_drift and the jitter rows. The detector's own
+       edge source is printed among the jitter sources.
+   * - R49
+     - The ring's ripple allowance is set alone, while the ripple spur and
+       the pump's spur add in amplitude at 50 MHz.
+     - serious
+     - The allowance printed as the amplitude sum with the worst code's
+       spur at the worse end, with the static phase shift beside it.
+     - ``make ripple VALUES=...`` (outside the sign-off) prints the
+       allowance and the shift from a sign-off run's worse-end spur, with
+       tests of the arithmetic: 1.66, 1.82 and 1.50 mV at typical, slow and
+       fast with the spurs of the CI run of fa17630 (schematic ring). The filtered ring supply is later work on
+       the drawn ring and not built here.
+   * - R50
+     - The comment claims make before break at both edges of a pulse, but
+       the output switch opens one inverter before the dump switch closes.
+     - minor
+     - Make before break at both edges, or the comment corrected.
+     - The comment now says what the switches do. The fixed charge that su
+       takes at the end of a pulse is the same at every code because the
+       reset outlasts the units' settling, which the slope at the eleven
+       codes shows.
+   * - R51
+     - The detector bench loads lines that the pump no longer has and
+       takes each edge as the mean of a line and its complement.
+     - minor
+     - The product's loads and the true-line edge.
+     - ``make detectors``: 100 draws at commit 1a13872 with the pump's line
+       gates and taps, true-line edges (schematic). They were not repeated
+       with the 1.1 um delay inverter.
+   * - R52
+     - Reset-path mismatch is left out of the detector's skew (8 draws gave
+       10.7 ps mean and 5.45 ps sigma of short-pulse difference).
+     - minor
+     - Larger reset devices, and the short-pulse difference printed for
+       every draw.
+     - ``make detectors`` prints it for every draw: -0.48 ps mean and
+       3.48 ps sigma over 100 draws at commit 1a13872 (schematic), with a
+       reset NOR of two swapped stacks. dnl_mismatch.
+   * - R53
+     - The loop figures at the temperature ends take the slope at two
+       codes.
+     - minor
+     - The eleven codes at each end.
+     - The settled runs at -40 and 125 C measure the slope at the eleven
+       codes, and bandwidth and phase margin at both ends are judged at the
+       least and greatest of them.
+   * - R54
+     - The jitter is estimated at code 19 alone.
+     - minor
+     - The worse of codes 19 and 23.
+     - The jitter rows: the blocks bench estimates both and judges the
+       worse.
+   * - R55
+     - The README calls R2's pick a geometric mean.
+     - minor
+     - The arithmetic mean, as the bench takes it.
+     - The README and the filter's comment.
+   * - R56
+     - The trim picked at one temperature does not hold at the other: at
+       slow and -40 C, with trim 7 held, the wrap step reads 1.53 LSB.
+     - serious
+     - The fine step and the skew independent of temperature, and a row
+       that judges the 32 steps at both ends with the trim held.
+     - dnl_temperature at the three corners: 0.236, 0.260 and
+       0.249 LSB (blocks bench in the CI run of fa17630, extracted
+       pump). The targets of 1 % on the fine step and 2 ps on the skew are
+       not met: from 125 to -40 C at slow the fine step moves -3.65 % and
+       the skew from 3.31 to -6.72 ps (pump bench of signoff/pump.toml at
+       the two temperatures, extracted pump, commit 424615e), and the skew
+       row itself is missed at slow (3.31 ps) and on the pending list.
+   * - R57
+     - The short pump runs at the temperature ends read each fine code in
+       the first period after a jump, about 21 ps low at slow and -40 C.
+     - serious
+     - Each code held one period before it is read, and the settled run
+       compared with the pump bench.
+     - phase_drift and the spur at the ends. The blocks bench fails where
+       the settled run at the corner's temperature differs from the pump
+       bench's repeated readings by more than its bound
+       (short_run_agreement_ps).
+   * - R58
+     - A follower's drop takes the ring's tuning reserve at 1.71 V.
+     - serious
+     - A tuning branch on vdd, or a designed ring supply with the bands
+       re-centred to it.
+     - Later work on the drawn ring. Not built here.
+   * - R59
+     - The ring supply's rejection is three terms, and the capacitor
+       carries most of it.
+     - serious
+     - The rejection budgeted as gate RC, C_gd feedthrough and drain
+       conductance, and the ripple applied ahead of the filter.
+     - Later work on the drawn ring. Not built here.
+   * - R60
+     - Plus or minus 1.5 % of tracking does not close dnl_temperature.
+     - serious
+     - The targets of R56.
+     - dnl_temperature, as R56.

@@ -63,7 +63,7 @@ fdiv first, so its short pulse is up, while pfd2's short pulse is dn, and the
 pump's fitted skew moves by about -0.27 ps for each picosecond of difference
 between the two short pulses (Design review, R52). Every timed device of the
 reset is therefore wide: the hold inverter (2/4 um), the NOR (2 um pfets,
-1.5 um nfets), the delay inverter (1/0.85 um and 2/0.85 um) and the rst
+1.5 um nfets), the delay inverter (1/1.1 um and 2/1.1 um) and the rst
 driver's 6 um pfet. The NOR has two pfet stacks with their inputs in swapped
 order, so that either half's hold reaches rst through the same circuit.
 
@@ -87,6 +87,12 @@ The detector's offset is its net up time (up width less dn width) less the
 lag of the reference behind its divider edge, each edge taken where the true
 line crosses half supply. The skew s is pfd2's offset less pfd1's. The
 short-pulse difference is pfd2's short dn pulse less pfd1's short up pulse.
+
+The delay inverter was 0.85 um long when the figures of this section and the
+next were taken. It is now 1.1 um long, which widens the reset pulse to
+334.6, 449.6 and 616.2 ps at fast, typical and slow (``benches/pfd.sp``,
+schematic, commit 424615e) so that the narrowest pump pulse clears the
+drivers. The corner runs and the 100 draws below were not repeated with it.
 
 The figures below come from the schematic at commit 1a13872, one run at each
 corner of ``tclsh benches/detectors.tcl -corner CORNER -draws 0`` (skew,

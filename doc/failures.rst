@@ -1009,3 +1009,31 @@ slow and 125 C and 3.1% above it at -40 C, so about 0.7% of the movement at
 slow is the slope's excess and the rest is the ratio of the IDAC unit to the
 pump unit, which this change leaves alone. The targets of 1% on the fine
 step and 2 ps on the skew are not met.
+
+Settled end runs doubled the blocks bench in CI
+-----------------------------------------------
+
+Running the 32 codes and the eleven slope codes settled at both temperature
+ends, two decks an end beside the pump bench's second pass, took the
+blocks bench from 18.9 to 20.8 minutes to 38.2 to 41.8 minutes in the whole
+``.ci/run`` of commit fa17630, against 50 minutes set and half of that
+allowed. Each end deck took about 19 minutes there (1124 and 1177 s at
+slow, ``pump_settled_m40_1_run_s`` and ``_2_run_s``), against about 6 minutes
+on a machine shared with fewer runs. The extra simulations also slowed every
+other bench: the loop bench took 49.4 to 56.4 minutes against 75, and the
+whole run took more than 45 minutes. Not mended yet. The end runs need fewer
+periods (the eleven slope codes at the ends are the cheapest to drop, or
+share their periods with the 32 codes), or the benches of one configuration
+must start fewer simulations at once.
+
+Half-width pump fault stopped at the window check
+-------------------------------------------------
+
+With the slope flat, the planted half-width pump unit took the blocks
+bench's bandwidth at typical to 1.288 and 1.359 MHz, outside 1.45 to
+1.55 MHz, but the same run then measured the control window at -40 C and
+found 3.31% of up/down mismatch at the preset voltage, so the bench stopped
+with an error before its last rows (``.ci/run`` of commit fa17630, fault
+pump_half_width). signoff counts a run that gives no value as no catch. Not
+mended yet. The bench stops at the first missing window, so the rows it
+has printed by then cannot be judged, and the fault is on the pending list.

@@ -48,7 +48,7 @@ pump_en, pfd_en, osc_en, bias_en out
 ## Results
 
 Every figure below is from the `signoff run` of a whole `.ci/run` of commit
-74c16e8 on a clean clone, the run recorded with this README. The pump is simulated from
+fa17630 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -87,30 +87,33 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Pump slope over the codes, least and greatest (uA) | 82.7 (16), 89.8 (31) | 79.9 (8), 83.9 (30) | 91.9 (24), 97.4 (30) | | blocks: pump |
-| Unity-gain frequency (MHz) | 1.437, 1.554 | 1.637, 1.713 | 1.415, 1.495 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency at -40 C (MHz) | 1.303, 1.384 | 1.290, 1.377 | 1.415, 1.495 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency at 125 C (MHz) | 1.663, 1.766 | 1.637, 1.713 | 1.739, 1.763 | 1 to 2.5 | blocks: model |
-| Phase margin, worse slope (deg) | 65.7 | 62.9 | 65.7 | at least 55 | blocks: model |
-| Phase margin, worse end and slope (deg) | 64.2 | 62.9 | 65.0 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 7.42 | 8.02 | 7.53 | at most 12 (stretch 9) | blocks: model |
+| Pump slope over the codes, least and greatest (uA) | 84.6 (23), 88.8 (1) | 78.3 (24), 83.0 (0) | 92.5 (16), 96.1 (0) | | blocks: pump |
+| Unity-gain frequency (MHz) | 1.466, 1.534 | 1.603, 1.692 | 1.421, 1.473 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.307, 1.371 | 1.242, 1.401 | 1.421, 1.473 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.673, 1.736 | 1.603, 1.692 | 1.690, 1.743 | 1 to 2.5 | blocks: model |
+| Phase margin, worse slope (deg) | 65.8 | 63.1 | 65.7 | at least 55 | blocks: model |
+| Phase margin, worse end and slope (deg) | 64.4 | 63.1 | 65.1 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate, worse of codes 19 and 23 (ps) | 7.48 | 8.12 | 7.45 | at most 12 (stretch 9) | blocks: model |
 | Reference spur, worst of 32 codes (dBc) | -43.5 | -44.8 | -41.4 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -43.4 | -44.8 | -40.8 | at most -35 | blocks: pump and model |
-| Largest DNL after trim (LSB) | 0.166 | 0.163 | 0.260 | under 0.5 | blocks: pump |
-| Largest DNL after trim at -40 C (LSB) | | 0.284 | | under 0.5 | pump |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.456 (sample 6) | | | under 0.5 | pump |
-| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.16 | -0.98 | 2.68 | -3 to 3 | pump |
-| Phase drift, -40 to 125 C, worst code (ps) | 31.4 | 55.0 | 7.6 | at most 62.5 | blocks: clock path, pump and model |
+| Reference spur, worse end (dBc) | -42.4 | -44.8 | -40.2 | at most -35 | blocks: pump ends and model |
+| Largest DNL after trim (LSB) | 0.151 | 0.143 | 0.172 | under 0.5 | blocks: pump |
+| Largest DNL after trim at -40 C (LSB) | | 0.240 | | under 0.5 | pump |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.373 (sample 6) | | | under 0.5 | pump |
+| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.69 | 3.31 | -1.30 | -3 to 3 | pump |
+| Largest DNL at -40 and 125 C, corner's trim held, worse end (LSB) | 0.236 | 0.260 | 0.249 | under 0.5 | blocks: pump ends |
+| Fine span, codes 0 to 7, at -40 and 125 C, trim held (ps) | 216.3, 221.1 | 211.6, 217.8 | 216.2, 222.7 | | blocks: pump ends |
+| Skew at -40 and 125 C, trim held (ps) | -4.29, 6.70 | -4.90, 3.31 | -1.29, 6.86 | | blocks: pump ends |
+| Phase drift, -40 to 125 C, worst code (ps) | 22.4 | 35.2 | 16.8 | at most 62.5 | blocks: clock path, pump ends and model |
 | Control window, shared by -40 and 125 C, up/down mismatch under 2% (V) | 0.302 to 1.499 | 0.285 to 1.410 | 0.326 to 1.583 | | blocks: pump window |
 | Control headroom through the ramp, against that window (mV) | 484 | 540 | 382 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 4.62 | 2.63 | 7.45 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 5.61 | 3.29 | 3.73 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
-| Supply power in lock (mW) | 4.94 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, taken back (ps) | 32.7 | 30.0 | 32.2 | at least 7.81 | loop: second run |
-| Settling, move of the last 16 cycles' mean (ps) | 0.73 | 1.56 | 1.45 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 6.6 | 6.1 | 7.6 | at most 20 | loop: settling and model |
+| Supply power in lock (mW) | 4.96 |  |  | at most 14 at typical | loop: transistors |
+| Correction of a one-LSB error, taken back (ps) | 33.1 | 29.5 | 32.1 | at least 7.81 | loop: second run |
+| Settling, move of the last 16 cycles' mean (ps) | 1.75 | 1.90 | 0.10 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 8.0 | 5.5 | 8.5 | at most 20 | loop: settling and model |
 | Logic bench, failed checks | 0 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
 | Worst setup slack, slow and fast (ns) | 0.750 |  |  | at least 0 | flow |
@@ -142,35 +145,49 @@ outside CI) ran 100 fixed-seed mismatch draws of the two detectors with the
 pump's line loads at typical, at commit 1a13872, and gave a skew of -1.40 ps
 mean and 3.67 ps sigma and a difference of the two short pulses (pfd2's dn
 less pfd1's up) of -0.48 ps mean and 3.48 ps sigma (schematic), against
-about 34 ps sigma of skew for the former kit flip-flops. Each of the pump's
-switch pairs follows one nand of both detectors' gated lines, built as two
-half-width nands with swapped inputs, so both detectors see the same
-circuit, and the switch to vctrl closes before the dump switch opens. With
-that, all ten of the pump bench's mismatch samples meet the DNL row (five
-did with the kit flip-flops).
+about 34 ps sigma of skew for the former kit flip-flops. The reset's delay
+inverter was lengthened after that run, from 0.85 to 1.1 um, and the draws
+were not repeated. Each of the pump's switch pairs follows one nand of both
+detectors' gated lines, built as two half-width nands with swapped inputs,
+so both detectors see the same circuit. All ten of the pump bench's
+mismatch samples meet the DNL row, the worst at 0.373 LSB.
+
+The pump's charge slope is nearly the same at every code. A 0.8 pF
+capacitor holds the down cascode's gate against the units' switching edges,
+and the detectors' reset of about 450 ps at typical outlasts the 0.3 ns in
+which a unit's current settles after it turns on, so the narrowest pulse
+carries the same excess charge at every code. At typical the eleven
+measured codes run from 84.6 uA (code 23) to 88.8 uA (code 1), a ratio of
+1.049, and R2 is picked for 1.50 MHz at the arithmetic mean of the two
+(`make slope` runs the same slope deck on its own).
 
 The drawn pump's own configuration, signoff/pump.toml, runs the same pump
 bench around the extraction, with its DRC in both decks, LVS and its layout
 fault. In the same run it ended SIGNOFF PASS: no DRC error in either deck
-(density and antenna rules not run), 317 devices and 31 ports matched in
-LVS, the layout fault failed LVS, and dnl_extracted read 0.166, 0.163 and
-0.260 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF OPEN:
-36 of 37 rows passed, the one that failed is on the pending list, and three
-of the four faults were caught.
+(density and antenna rules not run), 318 devices and 31 ports matched in
+LVS, the layout fault failed LVS, and dnl_extracted read 0.151, 0.143 and
+0.170 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF
+FAIL. Its spec check was OPEN, with 37 of 38 rows passed and the one that
+failed on the pending list, and three of the four faults were caught. The
+fourth, the half-width pump unit, took bandwidth_typical to 1.288 and
+1.359 MHz, but its run then stopped at the pump's window check at -40 C, so
+signoff counted no value rather than a catch, and .ci/run exited non-zero.
+That fault was put on the pending list after the run, and the whole run was
+not repeated.
 
-One row is missed, one fault catch cannot be shown, the ring's supply
-ripple spur is over its limit, and the drawn ring's own configuration is not
-built. signoff/pending lists each with its reason and CI prints that
-list:
+One row is missed, one fault's catch does not show, the ring's supply ripple
+spur is over its limit, and the drawn ring's own configuration is not built.
+signoff/pending lists each with its reason and CI prints that list:
 
-- The pump's charge slope is not the same at every code. At typical it
-  runs from 82.7 uA at code 16 to 89.8 uA at code 31 (9%, down from 17%).
-  With R2 picked for 1.50 MHz at the arithmetic mean of the two,
-  bandwidth_typical reads 1.437 and 1.554 MHz at the two ends, each outside
-  1.45 to 1.55 MHz, while every corner and end stays within 1 to 2.5 MHz
-  with at least 62.8 degrees.
-- With bandwidth_typical failing without the fault, the pump half-width
-  fault cannot show its catch and stands on the pending list.
+- The skew reads 3.31 ps at slow against -3 to 3 ps (1.69 and -1.30 ps at
+  typical and fast). The longer reset that flattens the slope moved it, and
+  no length of the reset's delay inverter from 1.0 to 1.4 um puts slow and
+  fast both inside the row. The skew also falls by 8 to 11 ps from 125 to
+  -40 C at every corner, and the fine span moves by up to 3% between the
+  ends, so the trim picked at one temperature costs up to 0.260 LSB at the
+  other, which still meets dnl_temperature.
+- The half-width pump fault's blocks run stops at the window check before
+  signoff can read its row, as above.
 - 10 mV of 50 MHz ripple on the ring's supply gives -24.2, -23.6 and
   -25.5 dBc at typical, slow and fast (`make ripple`, schematic ring),
   because the ring moves about 0.6 GHz/V with its supply. The ring needs a
@@ -179,27 +196,29 @@ list:
   range_high_extracted and its layout fault are not built, and every ring
   figure above is from the schematic with estimated wire loads.
 
-The jitter estimate now meets the stretch goal of 9 ps at every corner
-(8.02 ps at slow, against 9.01 ps before the pump's noise was taken at the
-lock code and its band-limited sources were summed as such).
+The jitter estimate meets the stretch goal of 9 ps at every corner (8.12 ps
+at slow, code 19).
 
 The design failure notes (doc/failures.rst) record each attempt.
 
-The run times below are from the same run, in which up to eight benches
-shared eight cores, with the pump's configuration running beside the loop's.
-The whole `.ci/run` took 42 minutes, under the 45 that CI must keep and over
-the 30 it aims at. A mismatch sample of the pump bench leaves out the slope
-run and the control window, which only the nominal run's figures use, and
-the loop bench runs its short pump run beside its trial run:
+The run times below are from the same run, in which the benches of both
+configurations shared eight cores. The whole `.ci/run` took 79 minutes, over
+the 45 that CI must keep. The blocks bench now runs the 32
+codes at both temperature ends beside the pump bench's second pass, up to six
+simulations at once at each corner, and with every bench running together
+the machine's load average reached 21. The blocks and loop benches, one of
+the ten pump samples and the pump bench of signoff/pump.toml at typical and
+fast took more than half their minutes, which the project's benches must
+not:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 20.8 | 18.9 | 20.4 | 50 |
-| loop | 27.1 | 25.4 | 28.9 | 75 |
-| pump, nominal and 10 mismatch samples, each | 4.4, and 4.9 to 11.9 | 4.0, and 4.0 at -40 C | 4.9 | 40 |
-| pump of signoff/pump.toml | 11.7 | 10.9 | 13.3 | 40 |
-| logic | 2.8 | | | 20 |
-| flow | 3.9 | | | 30 |
+| blocks | 40.0 | 38.2 | 41.8 | 50 |
+| loop | 52.5 | 49.4 | 56.4 | 75 |
+| pump, nominal and 10 mismatch samples, each | 9.4, and 10.0 to 20.1 | 8.5, and 8.4 at -40 C | 9.7 | 40 |
+| pump of signoff/pump.toml | 20.2 | 16.9 | 22.2 | 40 |
+| logic | 4.5 | | | 20 |
+| flow | 6.3 | | | 30 |
 
 The lock transient below is drawn from the loop bench's settling run at
 typical in the same run, with the extracted pump and the linear model on the
@@ -220,8 +239,8 @@ extracted pump).
 | Cell | Contents |
 |---|---|
 | bias | beta multiplier with its pair in weak inversion and a start-up latch; part of its output is a gate voltage over a high-poly resistor, which falls with temperature, so I_CP·R2 rises about 15% from -40 to 125 C; 10 uA into the pump |
-| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each true detector line, each switch pair driven from one nand of both detectors' gated lines (two half-width nands with swapped inputs) through inverters, so that the switch to vctrl makes before the dump switch breaks, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim, and minimum inverters that tap the detector state for ctrl with dummies on the twin lines; drawn in Magic (layout/pump.tcl) |
-| pfd | hand-written tri-state detector of static gates, three or four stages from edge to line, devices sized for matching, a common reset of about 370 ps at typical, an enable that holds both halves in reset, true outputs for the steering switches and complementary outputs for the state taps ("Phase detectors", doc/detectors.rst) |
+| pump | four steering units of 22 uA driven by pfd1 or pfd2 per coarse bit through select gates on each true detector line, each switch pair driven from one nand of both detectors' gated lines (two half-width nands with swapped inputs) through inverters, so that the switch to vctrl makes before the dump switch breaks at the start of a pulse, a capacitor on the down cascode's gate, a follower holding the dump node at vctrl, an IDAC of seven 139 nA units and its 4-bit trim, and minimum inverters that tap the detector state for ctrl with dummies on the twin lines; drawn in Magic (layout/pump.tcl) |
+| pfd | hand-written tri-state detector of static gates, three or four stages from edge to line, devices sized for matching, a common reset of about 450 ps at typical, an enable that holds both halves in reset, true outputs for the steering switches and complementary outputs for the state taps ("Phase detectors", doc/detectors.rst) |
 | refbuf | reference input buffer built like the output buffer |
 | retimer | three static flip-flops on the oscillator clock; fdiv2 trails fdiv1 by one period and fdiv3 by two; fdiv1 and fdiv2 carry only their detector and wire, and fdiv3 clocks ctrl |
 | divider | TSPC divide-by-2 and a self-correcting static divide-by-10 |
@@ -241,7 +260,7 @@ routed logic's pin and wire loads. The other controls are static levels there.
 The pump is the one drawn block. layout/pump.tcl places the kit's device
 generators in Magic and draws its own short wires, and `make layout` runs it
 in batch into build/layout/pump.gds in a few seconds. The block is
-240.4 um by 319.7 um (76,850 um2).
+240.4 um by 321.8 um (77,355 um2).
 
 The four steering units stand side by side in columns, with dummies at both
 ends of the current-source row and the mirror references beyond them. Each
@@ -387,9 +406,12 @@ through 100 fixed-seed mismatch draws (outside the sign-off, recorded in
 doc/detectors.rst), `make crossings` runs the block benches at the four
 crossings of the ranges (outside the sign-off, recorded in
 doc/crossings.rst), `make ripple` puts 10 mV of 50 MHz on the ring's own
-supply at the three corners and prints the reference spur it gives (outside
-the sign-off; the schematic ring gives -24.2, -23.6 and -25.5 dBc at
-typical, slow and fast, over the -35 dBc limit and on the pending list), and
+supply at the three corners and prints the reference spur it gives, with the
+ripple allowance beside the worse-end pump spur of the sign-off run named by
+VALUES (outside the sign-off; the schematic ring gives -24.2, -23.6 and
+-25.5 dBc at typical, slow and fast, over the -35 dBc limit and on the
+pending list), `make slope SLOPE_CODES=0,16,31` runs the pump's charge slope
+about the named codes' offsets on the extraction at vctrl = VDD/2, and
 `make datasheet VALUES=... RUN_LABEL=...` redraws
 the datasheet's table and plots from a sign-off run's values.csv and bench
 folders. `make swap BLOCKS="vco pump"`
