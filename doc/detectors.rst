@@ -171,8 +171,8 @@ from the switches and models of the kit's ``tt_mm`` section and
 
 Each draw has its own run folder under build/detectors/typical and prints
 its skew and its short-pulse difference. The run of seeds 1 to 100 at commit
-1a13872 (the detector of 9802de1 with the pump's line loads and true-line
-edges), ``make detectors DETECTOR_JOBS=2`` on the schematic, gave:
+b0a09e4, with the delay inverter 1.1 um long, ``make detectors
+DETECTOR_JOBS=2`` on the schematic at typical, gave:
 
 .. list-table::
    :header-rows: 1
@@ -182,17 +182,23 @@ edges), ``make detectors DETECTOR_JOBS=2`` on the schematic, gave:
      - Sigma (ps)
      - Largest (ps)
    * - Skew s
-     - -1.40
-     - 3.67
-     - -9.37 (seed 27)
+     - -0.43
+     - 3.70
+     - -8.45 (seed 27)
    * - Short-pulse difference
-     - -0.48
-     - 3.48
-     - -11.15 (seed 18)
+     - -0.53
+     - 3.68
+     - -11.75 (seed 18)
+
+The earlier run of the same seeds at commit 1a13872 (the detector of 9802de1
+with the pump's line loads and true-line edges, its delay inverter 0.85 um
+long) gave a skew of -1.40 ps mean, 3.67 ps sigma and -9.37 ps at worst
+(seed 27), and a short-pulse difference of -0.48 ps mean, 3.48 ps sigma and
+-11.15 ps at worst (seed 18).
 
 The target is 6 ps sigma of skew. The short-pulse difference enters the
-pump's skew at about -0.27 ps a picosecond, so its 3.48 ps sigma adds about
-0.9 ps sigma there. The former detector of 42a31fb, with four nor gates on
+pump's skew at about -0.27 ps a picosecond, so its 3.68 ps sigma adds about
+1.0 ps sigma there. The former detector of 42a31fb, with four nor gates on
 each complement line and each edge taken as the mean of a line and its
 complement, gave -2.36 ps mean, 3.07 ps sigma and -9.98 ps at worst (seed
 53) of skew. The detector of 1f996bb, with its single-stack reset and
@@ -200,8 +206,8 @@ complement, gave -2.36 ps mean, 3.07 ps sigma and -9.98 ps at worst (seed
 benches/detectors.tcl -draws 40 -jobs 2`` on a scratch tree of commit
 d0a91a6 with that detector) a skew of -1.50 ps mean, 4.62 ps sigma and
 -15.10 ps at worst, and a short-pulse difference of 14.31 ps mean, 6.89 ps
-sigma and 36.12 ps at worst. The same seeds of the run above give 3.82 and
-3.60 ps sigma, so the present bench, not the matched reset, raised the
+sigma and 36.12 ps at worst. The same seeds of the run at 1a13872 gave 3.82
+and 3.60 ps sigma, so the present bench, not the matched reset, raised the
 skew's sigma over the former figure.
 
 Area alone would have needed about 30 times the kit flip-flop's device area.

@@ -142,15 +142,16 @@ jitter here comes from a transient.
 The detectors are hand-written static tri-state detectors sized for
 matching, their reset path included. The detector bench (`make detectors`,
 outside CI) ran 100 fixed-seed mismatch draws of the two detectors with the
-pump's line loads at typical, at commit 1a13872, and gave a skew of -1.40 ps
-mean and 3.67 ps sigma and a difference of the two short pulses (pfd2's dn
-less pfd1's up) of -0.48 ps mean and 3.48 ps sigma (schematic), against
-about 34 ps sigma of skew for the former kit flip-flops. The reset's delay
-inverter was lengthened after that run, from 0.85 to 1.1 um, and the draws
-were not repeated. Each of the pump's switch pairs follows one nand of both
-detectors' gated lines, built as two half-width nands with swapped inputs,
-so both detectors see the same circuit. All ten of the pump bench's
-mismatch samples meet the DNL row, the worst at 0.373 LSB.
+pump's line loads and the 1.1 um reset delay inverter at typical, at commit
+b0a09e4, and gave a skew of -0.43 ps mean and 3.70 ps sigma and a
+difference of the two short pulses (pfd2's dn less pfd1's up) of -0.53 ps
+mean and 3.68 ps sigma (schematic), against about 34 ps sigma of skew for
+the former kit flip-flops. The earlier run at commit 1a13872, with the delay
+inverter 0.85 um long, gave 3.67 and 3.48 ps sigma. Each of the pump's
+switch pairs follows one nand of both detectors' gated lines, built as two
+half-width nands with swapped inputs, so both detectors see the same
+circuit. All ten of the pump bench's mismatch samples meet the DNL row, the
+worst at 0.373 LSB.
 
 The pump's charge slope is nearly the same at every code. A 0.8 pF
 capacitor holds the down cascode's gate against the units' switching edges,
