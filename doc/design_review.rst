@@ -496,17 +496,17 @@ finding now, or says that it is on the pending list.
        takes each edge as the mean of a line and its complement.
      - minor
      - The product's loads and the true-line edge.
-     - ``make detectors``: 100 draws at commit 1a13872 with the pump's line
-       gates and taps, true-line edges (schematic). They were not repeated
-       with the 1.1 um delay inverter.
+     - ``make detectors``: 100 draws at commit b0a09e4 with the pump's line
+       gates and taps, true-line edges and the 1.1 um delay inverter
+       (schematic), skew -0.43 ps mean and 3.70 ps sigma.
    * - R52
      - Reset-path mismatch is left out of the detector's skew (8 draws gave
        10.7 ps mean and 5.45 ps sigma of short-pulse difference).
      - minor
      - Larger reset devices, and the short-pulse difference printed for
        every draw.
-     - ``make detectors`` prints it for every draw: -0.48 ps mean and
-       3.48 ps sigma over 100 draws at commit 1a13872 (schematic), with a
+     - ``make detectors`` prints it for every draw: -0.53 ps mean and
+       3.68 ps sigma over 100 draws at commit b0a09e4 (schematic), with a
        reset NOR of two swapped stacks. dnl_mismatch.
    * - R53
      - The loop figures at the temperature ends take the slope at two

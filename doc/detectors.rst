@@ -88,11 +88,12 @@ lag of the reference behind its divider edge, each edge taken where the true
 line crosses half supply. The skew s is pfd2's offset less pfd1's. The
 short-pulse difference is pfd2's short dn pulse less pfd1's short up pulse.
 
-The delay inverter was 0.85 um long when the figures of this section and the
-next were taken. It is now 1.1 um long, which widens the reset pulse to
-334.6, 449.6 and 616.2 ps at fast, typical and slow (``benches/pfd.sp``,
-schematic, commit 424615e) so that the narrowest pump pulse clears the
-drivers. The corner runs and the 100 draws below were not repeated with it.
+The delay inverter was 0.85 um long when the figures of this section were
+taken. It is now 1.1 um long, which widens the reset pulse to 334.6, 449.6
+and 616.2 ps at fast, typical and slow (``benches/pfd.sp``, schematic,
+commit 424615e) so that the narrowest pump pulse clears the drivers. The
+corner runs below were not repeated with it, while the 100 draws of the next
+section were.
 
 The figures below come from the schematic at commit 1a13872, one run at each
 corner of ``tclsh benches/detectors.tcl -corner CORNER -draws 0`` (skew,
