@@ -74,15 +74,25 @@ proc drift_json {ends} {
 # The pump's measured control window at both temperature ends, beside the
 # plan's window. The spare is the least margin by which the measured windows
 # reach past the plan's. Returns the window that both ends share, which the
-# time model judges the ramp against.
+# time model judges the ramp against, or the empty list where an end has no
+# window.
 proc drift_window {} {
     global cold_temperature hot_temperature
     lassign [window_levels] plan_low - plan_high
     report window_plan_low_v $plan_low
     report window_plan_high_v $plan_high
     set windows {}
+    set missing {}
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
-        lappend windows [pump_window $temperature _$end]
+        set window [pump_window $temperature _$end]
+        if {$window eq ""} {
+            lappend missing $end
+        }
+        lappend windows $window
+    }
+    if {[llength $missing] > 0} {
+        puts "no window_spare_mv and no shared window: the pump has no control window at the [join $missing { and }] end"
+        return {}
     }
     report window_spare_mv [expr {[window_spare $plan_low $plan_high $windows] * 1e3}]
     window_shared $windows
@@ -133,10 +143,10 @@ proc window_spare {plan_low plan_high windows} {
     tcl::mathfunc::min {*}$spare
 }
 
-# pumps maps an end to a settled run or the pump bench's offsets, with the
-# drift codes
-proc drift_figures {band vlock kvco pumps} {
-    global work drift_codes cold_temperature hot_temperature
+# the buffer, retimer and reference buffer decks at the corner and at both
+# ends, for drift_figures
+proc drift_decks {band vlock kvco} {
+    global cold_temperature hot_temperature
     set started [clock milliseconds]
 
     # block decks at the corner and both ends
@@ -167,6 +177,16 @@ proc drift_figures {band vlock kvco pumps} {
             }
         }
     }
+    report drift_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict create results $results runs $runs
+}
+
+# pumps maps an end to a settled run or the pump bench's offsets, with the
+# drift codes
+proc drift_figures {decks pumps} {
+    global work drift_codes
+    set results [dict get $decks results]
+    set runs [dict get $decks runs]
 
     # corner figures of the block benches
     foreach {run name reported} {
@@ -256,5 +276,4 @@ proc drift_figures {band vlock kvco pumps} {
     foreach line [split $output \n] {
         puts $line
     }
-    report drift_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
 }

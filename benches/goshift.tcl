@@ -54,11 +54,16 @@ proc main {mode args} {
             set running [pump_start $vlock]
             set ends [oscillator_ends $band]
 
-            # the settled runs at the corner's temperature and at the ends
-            # start at the trim of the pump bench's first pass, beside its
-            # second pass
+            # The settled runs at the corner's temperature and at the ends
+            # start at the trim of the pump bench's first pass. The clock path
+            # decks and the divider run beside them and the second pass, and
+            # the noise runs, which take the second pass's offsets, beside the
+            # settled runs.
             set settled [settled_start $vlock $ends [pump_early_trim $running]]
+            set decks [drift_decks $band $vlock $kvco]
+            divider_check
             lassign [pump_offsets $running] gain offsets
+            set noise [jitter_runs $band $vlock $offsets]
             set settled [settled_finish $settled]
             pump_slope_figures [dict get $settled corner]
             set corner [dict get $settled corner]
@@ -72,15 +77,18 @@ proc main {mode args} {
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
             # the jitter takes each of its codes' slope and offset
-            jitter_estimate $band $vlock $kvco $r2 $c1 $c2 $offsets
+            jitter_models $noise $kvco $r2 $c1 $c2
 
             # the settled runs serve the spur, the steps, the time model and
             # the drift at the ends, each at its end's lock voltage
             set pumps [model_ends $ends $offsets $settled]
             set window [drift_window]
-            timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2 $window
-            divider_check
-            drift_figures $band $vlock $kvco $pumps
+            if {$window eq ""} {
+                puts "the time model is not run without a control window, so ramp_headroom_mv and ramp_unlocks get no value and their rows fail"
+            } else {
+                timeline_figures [file join $work curves_ends.csv] $r2 $c1 $c2 $window
+            }
+            drift_figures $decks $pumps
         }
         loop {
             lassign [oscillator] band vlock kvco

@@ -27,6 +27,10 @@ proc deck_params {band values} {
 
 # one run of the transistor deck or the settling deck in its own folder
 proc loop_deck {name deck band values {extra {}}} {
+    loop_deck_finish [loop_deck_start $name $deck $band $values $extra]
+}
+
+proc loop_deck_start {name deck band values {extra {}}} {
     global root header netlist work loop_conditions
     set folder [file join $work $name]
     set path [file join $root benches $deck.sp]
@@ -38,9 +42,14 @@ proc loop_deck {name deck band values {extra {}}} {
     dict for {file text} $extra {
         ngspice::write_file [file join $folder $file] $text
     }
-    set started [clock milliseconds]
-    ngspice::run $folder $path
-    report ${name}_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    list $name $folder [clock milliseconds] [ngspice::start $folder $path]
+}
+
+# the log's last write marks the end, also for a run collected late
+proc loop_deck_finish {running} {
+    lassign $running name folder started handle
+    ngspice::finish $handle
+    report ${name}_run_s [expr {max([file mtime [lindex $handle 2]] - $started / 1000.0, 0)}]
     return $folder
 }
 
@@ -200,7 +209,11 @@ proc filter_state {folder edge before} {
 # transistor run from the settled filter voltages, with fdiv1 started at a
 # given lead
 proc transistor_run {band vlock kvco start trial settling name} {
-    global transistor_cycles reference_period target_frequency settled_cycles
+    transistor_finish [transistor_start $band $vlock $kvco $start $trial $settling $name]
+}
+
+proc transistor_start {band vlock kvco start trial settling name} {
+    global transistor_cycles reference_period target_frequency
 
     # ring speed in the loop against its bench, and the start in lock
     set expected [expr {$target_frequency + $kvco * ([dict get $trial vctrl] - $vlock)}]
@@ -215,7 +228,13 @@ proc transistor_run {band vlock kvco start trial settling name} {
     set tstop [expr {$ref_delay + $transistor_cycles * $reference_period + 1e-9}]
     set values [dict create vlock [expr {$vctrl + $correction}] vzero [expr {$zero + $correction}] \
         detectors_on 1 ref_delay $ref_delay tstop $tstop]
-    set folder [loop_deck $name loop $band $values]
+    list [loop_deck_start $name loop $band $values] $ring_error
+}
+
+proc transistor_finish {running} {
+    global settled_cycles reference_period
+    lassign $running deck ring_error
+    set folder [loop_deck_finish $deck]
 
     lassign [edge_table [file join $folder loop_edges.dat]] reference_edges - divider_edges - clock_edges -
     set leads [measure::phase_errors $reference_edges $divider_edges $reference_period]
@@ -304,20 +323,27 @@ proc loop_bench {band vlock kvco pump trial r2 c1 c2} {
     step_agreement $folder $gain $kvco $r2 $c1 $c2 [dict get $settling static]
 
     # The transistor loop locks some 20 ps past the pump's offset, so the
-    # correction is judged on a second run started one LSB past the first
-    # run's own lock point.
-    set run [transistor_run $band $vlock $kvco [expr {$offset + $transistor_step}] $trial $settling loop]
+    # correction is judged on a second run, started one LSB past the settling
+    # run's lock point beside the first. Its step is taken from the first
+    # run's lock point, and a quarter of it, never less than a quarter of an
+    # LSB, must come back.
+    set first [transistor_start $band $vlock $kvco [expr {$offset + $transistor_step}] $trial $settling loop]
+    set second [transistor_start $band $vlock $kvco [expr {[dict get $settling static] + $transistor_step}] \
+        $trial $settling loop_step]
+    set run [transistor_finish $first]
     lock_figures $run $offset
     describe_run [dict get $run folder] "transistor run with every block on transistors, started in lock"
 
     set lock [dict get $run static]
-    set run [transistor_run $band $vlock $kvco [expr {$lock + $transistor_step}] $trial $settling loop_step]
+    set run [transistor_finish $second]
     set leads [dict get $run leads]
-    report step_first_error_ps [expr {([lindex $leads 0] - $lock) * 1e12}]
+    set step [expr {[lindex $leads 0] - $lock}]
+    report step_first_error_ps [expr {$step * 1e12}]
     report correction_ps [expr {([dict get $run static] - [lindex $leads 0]) * 1e12}]
-    report correction_sign [measure::correction_sign [lindex $leads 0] [dict get $run static] $transistor_step]
+    report correction_sign [measure::correction_sign [lindex $leads 0] [dict get $run static] \
+        [measure::correction_step $step $transistor_step]]
     describe_run [dict get $run folder] \
-        "transistor run started one LSB past the lock point of the first, for the correction"
+        "transistor run started one LSB past the settling run's lock point, for the correction"
 }
 
 # the whole loop on transistors from a phase step, for the swap from models

@@ -561,6 +561,23 @@ proc measure::correction_sign {start final step} {
     expr {$move * $step < 0 && abs($move) >= abs($step) / 4.0}
 }
 
+# the step that a correction is judged against: the step taken, but never
+# smaller than least
+proc measure::correction_step {step least} {
+    foreach value [list $step $least] {
+        if {![string is double -strict $value]} {
+            error "not a step: $value"
+        }
+    }
+    if {$least <= 0} {
+        error "the least step must be positive"
+    }
+    if {abs($step) >= $least} {
+        return $step
+    }
+    expr {$step < 0 ? -$least : $least}
+}
+
 # least margin of a data edge against the capturing clock: each edge's delay
 # after the clock edge that launched it, folded into one period, against the
 # flop's setup and hold for that edge; times in seconds

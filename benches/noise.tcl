@@ -34,7 +34,11 @@ proc jitter_worse {jitters} {
     list $worse [dict get $jitters $worse]
 }
 
-proc jitter_estimate {band vlock kvco r2 c1 c2 offsets} {
+# The ngspice runs of the estimate, at the picked trim and each code's
+# offset. Two threads: the kicks, the ring's noise and the edges on one, the
+# codes' pumps one after another on the other. Returns a handle for
+# jitter_models.
+proc jitter_runs {band vlock offsets} {
     global root header netlist work vdd jitter_codes
     set started [clock milliseconds]
     set decks {}
@@ -56,33 +60,34 @@ proc jitter_estimate {band vlock kvco r2 c1 c2 offsets} {
     }
     set folder [file join $work noise]
 
-    # Two threads: the kicks, the ring's noise and the edges on one, the
-    # codes' pumps one after another on the other, and each code's model
-    # beside the next code's pump.
     set first [lindex $jitter_codes 0]
-    set others [lrange $jitter_codes 1 end]
     set kicks [ngspice::start $folder $isf]
     set pump [ngspice::start $folder $pump_noise]
     ngspice::finish $kicks
     exec python3 -m model.noise points $folder --supply $vdd 2>@ stderr
     ngspice::run $folder $ring_noise
     ngspice::finish $pump
-    set pump {}
-    if {[llength $others] > 0} {
-        set pump [ngspice::start [dict get $folders [lindex $others 0]] $pump_noise]
+    set pumps {}
+    foreach code [lrange $jitter_codes 1 end] {
+        lappend pumps [ngspice::start [dict get $folders $code] $pump_noise]
     }
     ngspice::run $folder $edge_noise
+    foreach pump $pumps {
+        ngspice::finish $pump
+    }
+    report noise_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict create folder $folder folders $folders
+}
 
+# the noise model at each code with its own slope, and the worse code's
+# estimate, with its sources, as the one judged
+proc jitter_models {runs kvco r2 c1 c2} {
+    global vdd jitter_codes
+    set folder [dict get $runs folder]
+    set folders [dict get $runs folders]
     set outputs [dict create]
     set jitters [dict create]
-    foreach code $jitter_codes next [lrange $jitter_codes 1 end] {
-        if {$code ne $first} {
-            ngspice::finish $pump
-            set pump {}
-            if {$next ne ""} {
-                set pump [ngspice::start [dict get $folders $next] $pump_noise]
-            }
-        }
+    foreach code $jitter_codes {
         set model [open |[list python3 -m model.noise jitter $folder --supply $vdd \
             --icp [pump_slope_at $code] --kvco $kvco --r2 $r2 --c1 $c1 --c2 $c2 \
             --pump-run [dict get $folders $code] --table [file join $folder phase_noise_code$code.txt] \
@@ -100,11 +105,9 @@ proc jitter_estimate {band vlock kvco r2 c1 c2 offsets} {
         report jitter_code${code}_ps [dict get $figures jitter_ps]
     }
 
-    # the worse code's estimate, with its sources, is the one judged
     lassign [jitter_worse $jitters] worse
     report jitter_worse_code $worse
     file copy -force [file join $folder phase_noise_code$worse.txt] [file join $folder phase_noise.txt]
     file copy -force [file join $folder phase_noise_code$worse.png] [file join $folder phase_noise.png]
     puts [dict get $outputs $worse]
-    report noise_run_s [expr {([clock milliseconds] - $started) / 1000.0}]
 }

@@ -909,16 +909,21 @@ proc pump_mismatch {up down} {
     return $result
 }
 
-# Control window about preset in which |mismatch| stays under limit, its
-# edges interpolated between the sweep points either side of the limit.
-proc pump_window_edges {voltages mismatches preset limit} {
+# |mismatch| at the preset voltage, interpolated between sweep points
+proc pump_preset_mismatch {voltages mismatches preset} {
     if {[llength $voltages] != [llength $mismatches] || [llength $voltages] < 3} {
         error "the window needs equal voltage and mismatch lists of three points or more"
     }
     if {$preset <= [lindex $voltages 0] || $preset >= [lindex $voltages end]} {
         error "the preset voltage lies outside the sweep"
     }
-    set size [expr {abs([measure::interpolate $voltages $mismatches $preset])}]
+    expr {abs([measure::interpolate $voltages $mismatches $preset])}
+}
+
+# Control window about preset in which |mismatch| stays under limit, its
+# edges interpolated between the sweep points either side of the limit.
+proc pump_window_edges {voltages mismatches preset limit} {
+    set size [pump_preset_mismatch $voltages $mismatches $preset]
     if {$size >= $limit} {
         error "the mismatch at the preset voltage is [format %.2f [expr {100 * $size}]]%, so the pump has no window"
     }
@@ -951,7 +956,10 @@ proc pump_window_edges {voltages mismatches preset limit} {
 
 # measured control window (V) at the corner or at another temperature (C),
 # printed with suffix; the dump node's largest distance from vctrl inside
-# it, both units dumping, comes with it
+# it, both units dumping, comes with it. Where the mismatch at the preset
+# voltage is over the limit already, the pump has no window: that is said,
+# and the empty list returned, so that the rows which take the window get no
+# value and fail while the bench measures the rest.
 proc pump_window {temperature {suffix {}}} {
     global root work netlist vdd pump_window_limit
     set name pump_window
@@ -973,7 +981,14 @@ proc pump_window {temperature {suffix {}}} {
     lassign [pump_window_sweeps {*}[lmap part {up down idle} {file join $folder window_$part.dat}]] \
         voltages up down dump
     set preset [expr {$vdd / 2.0}]
-    lassign [pump_window_edges $voltages [pump_mismatch $up $down] $preset $pump_window_limit] low high
+    set mismatches [pump_mismatch $up $down]
+    set size [pump_preset_mismatch $voltages $mismatches $preset]
+    if {$size >= $pump_window_limit} {
+        puts [format "no control window%s: the up/down mismatch at the preset voltage is %.2f%%, over the %g%% that bounds the window" \
+            [expr {$temperature eq "" ? "" : " at $temperature C"}] [expr {100 * $size}] [expr {100 * $pump_window_limit}]]
+        return {}
+    }
+    lassign [pump_window_edges $voltages $mismatches $preset $pump_window_limit] low high
     report window_low${suffix}_v $low
     report window_high${suffix}_v $high
     report icp_up${suffix}_ua [expr {[measure::interpolate $voltages $up $preset] * 1e6}]

@@ -409,8 +409,9 @@ The run column names the bench and its part, then what was simulated:
      - every block on transistors for 24 reference cycles, started in lock,
        figures over the last 16
    * - loop: second transistor run
-     - the same deck started one LSB past the first transistor run's own lock
-       point (its mean lead over the last 16 cycles), for the correction
+     - the same deck, run beside the first, started one LSB past the settling
+       run's lock point, its step taken from the first run's lock point (its
+       mean lead over the last 16 cycles), for the correction
    * - pump
      - the pump bench alone, 10 fixed-seed mismatch samples at typical, each
        picking its own trim

@@ -1021,10 +1021,19 @@ allowed. Each end deck took about 19 minutes there (1124 and 1177 s at
 slow, ``pump_settled_m40_1_run_s`` and ``_2_run_s``), against about 6 minutes
 on a machine shared with fewer runs. The extra simulations also slowed every
 other bench: the loop bench took 49.4 to 56.4 minutes against 75, and the
-whole run took more than 45 minutes. Not mended yet. The end runs need fewer
-periods (the eleven slope codes at the ends are the cheapest to drop, or
-share their periods with the 32 codes), or the benches of one configuration
-must start fewer simulations at once.
+whole run took more than 45 minutes.
+
+Each settled period costs about 3.9 s of one core, and a code needs one
+period to hold it before the one that is read, so the end runs cannot be
+made much cheaper without reading unsettled periods. The benches' own waits
+were shortened instead. The blocks bench runs its clock path decks and the
+divider beside the pump's second pass and its noise runs beside the settled
+runs, and the loop bench runs its two transistor runs side by side, the
+second started one LSB past the settling run's lock point. On this machine,
+with other runs sharing it, the blocks bench at typical took 7.6 minutes
+where it had taken 10.3, with the same figures, and the loop bench 10.0
+where it had taken 15.6 (``tclsh benches/run.tcl``, design runs). The
+cores that the benches use together are unchanged.
 
 Half-width pump fault stopped at the window check
 -------------------------------------------------
@@ -1034,6 +1043,12 @@ bench's bandwidth at typical to 1.288 and 1.359 MHz, outside 1.45 to
 1.55 MHz, but the same run then measured the control window at -40 C and
 found 3.31% of up/down mismatch at the preset voltage, so the bench stopped
 with an error before its last rows (``.ci/run`` of commit fa17630, fault
-pump_half_width). signoff counts a run that gives no value as no catch. Not
-mended yet. The bench stops at the first missing window, so the rows it
-has printed by then cannot be judged, and the fault is on the pending list.
+pump_half_width). signoff counts a run that gives no value as no catch.
+A pump whose mismatch at the preset voltage is already over 2% has no window
+about it, which is a finding and not a failed simulation. The window run now
+says so and returns no window, the time model is then not run, and the bench
+measures the rest, so ramp_headroom and ramp_unlocks fail for want of a
+value while every other row is judged. A design run of the fault at typical
+on a scratch copy (``tclsh benches/run.tcl blocks typical``) found no window
+at -40 C (3.31%) nor at 125 C (2.34%), printed the same bandwidths and ran to
+its end.

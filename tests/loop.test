@@ -97,4 +97,29 @@ test correction-6 {no step fails} -body {
     measure::correction_sign 630e-12 620e-12 0
 } -returnCodes error -match glob -result {a correction needs a step}
 
+test correction-step-1 {a step of 38 ps is judged as taken} {
+    near [measure::correction_step 38e-12 31.25e-12] 38e-12 1e-18
+} 1
+
+test correction-step-2 {a step of 25 ps is judged as a whole LSB} {
+    near [measure::correction_step 25e-12 31.25e-12] 31.25e-12 1e-18
+} 1
+
+test correction-step-3 {a small negative step keeps its sign} {
+    near [measure::correction_step -10e-12 31.25e-12] -31.25e-12 1e-18
+} 1
+
+test correction-step-4 {a 38 ps step needs 9.5 ps back, not 7.8 ps} {
+    list [measure::correction_sign 668e-12 659e-12 [measure::correction_step 38e-12 31.25e-12]] \
+        [measure::correction_sign 668e-12 658e-12 [measure::correction_step 38e-12 31.25e-12]]
+} {0 1}
+
+test correction-step-5 {a garbled step fails} -body {
+    measure::correction_step 38ps 31.25e-12
+} -returnCodes error -match glob -result {not a step*}
+
+test correction-step-6 {no least step fails} -body {
+    measure::correction_step 38e-12 0
+} -returnCodes error -result {the least step must be positive}
+
 cleanupTests

@@ -550,6 +550,24 @@ test window-edges-6 {a preset outside the sweep fails} -body {
     pump_window_edges {0 0.5 1.0} {0 0 0} 1.2 0.02
 } -returnCodes error -match glob -result {*outside the sweep}
 
+test preset-mismatch-1 {3.31% at 0.9 V is read between the points either side, whatever its sign} {
+    set voltages {0.8 0.85 0.95 1.0}
+    list [near [pump_preset_mismatch $voltages {0 0.0331 0.0331 0} 0.9] 0.0331 1e-12] \
+        [near [pump_preset_mismatch $voltages {0 -0.02 -0.0462 0} 0.9] 0.0331 1e-12]
+} {1 1}
+
+test preset-mismatch-2 {the mismatch is taken at the preset, not at either sweep end} {
+    near [pump_preset_mismatch {0.5 0.9 1.3} {0.08 0.01 0.05} 0.9] 0.01 1e-12
+} 1
+
+test preset-mismatch-3 {a preset outside the sweep fails} -body {
+    pump_preset_mismatch {0.5 0.9 1.3} {0 0 0} 1.4
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test preset-mismatch-4 {lists of unequal length fail} -body {
+    pump_preset_mismatch {0.5 0.9 1.3} {0 0} 0.9
+} -returnCodes error -match glob -result {*equal voltage and mismatch lists*}
+
 test window-sweeps-2 {up and down files swapped fail on the signs} -body {
     window_read down up
 } -returnCodes error -match glob -result {*do not source up and sink down*}

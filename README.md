@@ -75,7 +75,7 @@ The run column names the bench and the part of it that made the figure:
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
 | loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
-| loop: second run | the same deck started one LSB past the first transistor run's own lock point (its mean lead over the last 16 cycles) |
+| loop: second run | the same deck, run beside the first, started one LSB past the settling run's lock point; its step is taken from the first run's lock point (its mean lead over the last 16 cycles) |
 | pump | the pump bench alone after a short ring run for the lock voltage: nominal at each corner, 10 fixed-seed mismatch samples at typical, each picking its own trim, and one run at the slow corner at -40 C (extracted pump) |
 | pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer, retimer, ring, divider and buffer schematics |
 | logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model, and the transistor detectors' timing at codes 16 and 23 |
