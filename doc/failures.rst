@@ -1032,8 +1032,9 @@ runs, and the loop bench runs its two transistor runs side by side, the
 second started one LSB past the settling run's lock point. On this machine,
 with other runs sharing it, the blocks bench at typical took 7.6 minutes
 where it had taken 10.3, with the same figures, and the loop bench 10.0
-where it had taken 15.6 (``tclsh benches/run.tcl``, design runs). The
-cores that the benches use together are unchanged.
+where it had taken 15.6 (design runs of ``tclsh benches/run.tcl`` at
+typical on the trees of commits cbeedca and b0a09e4). The cores that the
+benches use together are unchanged.
 
 Half-width pump fault stopped at the window check
 -------------------------------------------------
@@ -1049,6 +1050,7 @@ about it, which is a finding and not a failed simulation. The window run now
 says so and returns no window, the time model is then not run, and the bench
 measures the rest, so ramp_headroom and ramp_unlocks fail for want of a
 value while every other row is judged. A design run of the fault at typical
-on a scratch copy (``tclsh benches/run.tcl blocks typical``) found no window
+(``tclsh benches/run.tcl blocks typical`` on a scratch copy with the window
+handling of commit cbeedca and the fault's patch) found no window
 at -40 C (3.31%) nor at 125 C (2.34%), printed the same bandwidths and ran to
 its end.
