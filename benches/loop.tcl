@@ -208,10 +208,6 @@ proc filter_state {folder edge before} {
 
 # transistor run from the settled filter voltages, with fdiv1 started at a
 # given lead
-proc transistor_run {band vlock kvco start trial settling name} {
-    transistor_finish [transistor_start $band $vlock $kvco $start $trial $settling $name]
-}
-
 proc transistor_start {band vlock kvco start trial settling name} {
     global transistor_cycles reference_period target_frequency
 

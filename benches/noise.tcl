@@ -36,7 +36,7 @@ proc jitter_worse {jitters} {
 
 # The ngspice runs of the estimate, at the picked trim and each code's
 # offset. Two threads: the kicks, the ring's noise and the edges on one, the
-# codes' pumps one after another on the other. Returns a handle for
+# first code's pump and then the others' on the other. Returns a handle for
 # jitter_models.
 proc jitter_runs {band vlock offsets} {
     global root header netlist work vdd jitter_codes
@@ -60,7 +60,6 @@ proc jitter_runs {band vlock offsets} {
     }
     set folder [file join $work noise]
 
-    set first [lindex $jitter_codes 0]
     set kicks [ngspice::start $folder $isf]
     set pump [ngspice::start $folder $pump_noise]
     ngspice::finish $kicks
