@@ -41,6 +41,7 @@ RUNS = {
     "spur_cold": ("blocks: pump, and model", "model, extracted pump"),
     "spur_hot": ("blocks: pump, and model", "model, extracted pump"),
     "dnl": ("blocks: pump", EXTRACTED_PUMP),
+    "skew": ("blocks: pump", EXTRACTED_PUMP),
     "dnl_mismatch": ("pump", EXTRACTED_PUMP),
     "dnl_nominal": ("pump", EXTRACTED_PUMP),
     "dnl_extracted": ("pump.toml: pump", EXTRACTED_PUMP),
