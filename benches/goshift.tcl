@@ -91,6 +91,9 @@ proc main {mode args} {
             drift_figures $decks $pumps
         }
         loop {
+            # the loop's runs follow one another and set the length of the
+            # whole sign-off, so they take no slot
+            set ngspice::slotted 0
             lassign [oscillator] band vlock kvco
             # the start is taken from the pump's offset at the loop's own
             # control voltage, and the gain from the slope about the lock code;

@@ -4,6 +4,14 @@ namespace eval ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the pump's gates that the detector line loads are built from
     variable pump_gates {pump_nand2 pump_inv}
+    # Every bench of every configuration and fault run takes one of these
+    # slots, one a core, for each ngspice run, so that together they do not
+    # oversubscribe the cores: 16 pump runs at once on 8 cores took 44% more
+    # CPU time each than 8 did. A bench whose runs follow one another and
+    # set the length of the whole sign-off may run outside them.
+    variable slotted 1
+    variable slots [exec nproc]
+    variable slot_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] goshift-slots]
 }
 
 proc ngspice::read_file {path} {
@@ -31,12 +39,20 @@ proc ngspice::prepare {folder header cells} {
 # starts one deck in its folder and returns a handle for finish, so that
 # two runs can share the wall clock, each on its own thread
 proc ngspice::start {folder deck} {
+    variable root
+    variable slotted
+    variable slots
+    variable slot_folder
     set name [file tail $deck]
     file copy -force $deck [file join $folder $name]
     set log [file join $folder [file rootname $name].log]
+    set command [list ngspice -b $name]
+    if {$slotted} {
+        set command [list tclsh [file join $root benches slot.tcl] $slots $slot_folder {*}$command]
+    }
     set here [pwd]
     cd $folder
-    set channel [open "|ngspice -b $name >& [file tail $log]" w]
+    set channel [open "|$command >& [file tail $log]" w]
     cd $here
     return [list $channel $name $log]
 }

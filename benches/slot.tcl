@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# runs a command under one of count machine-wide slots:
+#   tclsh benches/slot.tcl COUNT FOLDER COMMAND ?ARG ...?
+# A slot is a lock file that flock holds until the command exits, so a
+# bench that collects a finished run late holds no slot. The command's exit
+# status is this script's.
+
+lassign $argv count folder
+set command [lrange $argv 2 end]
+if {![string is integer -strict $count] || $count < 1 || [llength $command] == 0} {
+    puts stderr "usage: tclsh benches/slot.tcl COUNT FOLDER COMMAND ?ARG ...?"
+    exit 2
+}
+file mkdir $folder
+
+# exit status of a command run in the foreground
+proc status {arguments} {
+    try {
+        exec {*}$arguments >@ stdout 2>@ stderr
+        return 0
+    } trap CHILDSTATUS {- options} {
+        return [lindex [dict get $options -errorcode] 2]
+    }
+}
+
+# a free slot if there is one, else a wait on one of them
+set busy 75
+for {set slot 0} {$slot < $count} {incr slot} {
+    set code [status [list flock -n -E $busy [file join $folder slot$slot] {*}$command]]
+    if {$code != $busy} {
+        exit $code
+    }
+}
+exit [status [list flock [file join $folder slot[expr {[pid] % $count}]] {*}$command]]

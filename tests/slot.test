@@ -1,0 +1,57 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join [file dirname $here] benches slot.tcl]
+
+proc slot_status {args} {
+    try {
+        exec tclsh $::script {*}$args 2>@1
+        return 0
+    } trap CHILDSTATUS {- options} {
+        return [lindex [dict get $options -errorcode] 2]
+    }
+}
+
+test slot-1 {the command's exit status is the script's} -setup {
+    set folder [makeDirectory slots]
+} -body {
+    list [slot_status 2 $folder sh -c {exit 3}] [slot_status 2 $folder true]
+} -cleanup {
+    removeDirectory slots
+} -result {3 0}
+
+test slot-2 {a command waits while the only slot is held, and runs after it} -setup {
+    set folder [makeDirectory slots]
+    set out [file join $folder order.txt]
+} -body {
+    set holder [exec flock [file join $folder slot0] sh -c "sleep 1; echo holder >> $out" &]
+    after 200
+    slot_status 1 $folder sh -c "echo waiter >> $out"
+    string trim [read [set channel [open $out]]][close $channel]
+} -cleanup {
+    removeDirectory slots
+} -result "holder\nwaiter"
+
+test slot-3 {a second slot lets the command run beside the holder} -setup {
+    set folder [makeDirectory slots]
+    set out [file join $folder order.txt]
+} -body {
+    set holder [exec flock [file join $folder slot0] sh -c "sleep 1; echo holder >> $out" &]
+    after 200
+    slot_status 2 $folder sh -c "echo other >> $out"
+    after 1500
+    string trim [read [set channel [open $out]]][close $channel]
+} -cleanup {
+    removeDirectory slots
+} -result "other\nholder"
+
+test slot-4 {a garbled count fails} {
+    slot_status x [temporaryDirectory] true
+} 2
+
+test slot-5 {no command fails} {
+    slot_status 2 [temporaryDirectory]
+} 2
+
+cleanupTests
