@@ -8,9 +8,11 @@ namespace eval ngspice {
     # slots, one a core, for each ngspice run, so that together they do not
     # oversubscribe the cores: 16 pump runs at once on 8 cores took 44% more
     # CPU time each than 8 did. A bench whose runs follow one another and
-    # set the length of the whole sign-off may run outside them.
+    # set the length of the whole sign-off may run outside them. The count
+    # is the machine's, since nproc follows the OMP_NUM_THREADS=1 that
+    # signoff sets for each bench.
     variable slotted 1
-    variable slots [exec nproc]
+    variable slots [exec getconf _NPROCESSORS_ONLN]
     variable slot_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] goshift-slots]
 }
 

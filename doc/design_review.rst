@@ -462,7 +462,9 @@ finding now, or says that it is on the pending list.
        and a longer reset (delay inverter 1.1 um) bring the eleven codes
        to within 1.049 of each other at typical, and
        bandwidth_typical reads 1.466 and 1.534 MHz at the two extremes
-       (blocks bench in the CI run of fa17630, extracted pump).
+       (blocks bench in the CI run of fa17630, extracted pump). The planted
+       half-width pump unit takes them to 1.288 and 1.359 MHz, which
+       signoff counts as the fault's catch (CI run of 412e3a1).
    * - R48
      - The refbuf, buffer and edge-noise benches load the detector inputs
        with the former kit flip-flop's clock stage.

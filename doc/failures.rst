@@ -1036,6 +1036,21 @@ where it had taken 15.6 (design runs of ``tclsh benches/run.tcl`` at
 typical on the trees of commits cbeedca and b0a09e4). The cores that the
 benches use together are unchanged.
 
+The whole ``.ci/run`` of commit 3f93ff0 then took 43.2 minutes, with the
+blocks bench at 20.6 to 23.3 minutes and the loop bench at 25.9 to 29.1, and
+that of commit 4523bbd took 45.8 minutes, with the blocks bench at fast at
+25.6 minutes, over half its 50. signoff runs eight benches at a time, and
+for the first 25 minutes the blocks bench at every corner, the loop bench at
+every corner and two pump samples held them, with a load average of 21 to
+26 on eight cores. Listing the benches in another order in the configuration
+changed nothing, since signoff does not start them in that order. Crowded
+cores cost CPU time as well as waiting: 16 copies of one settled pump run at
+once took 273 s of CPU each, against 189 s for 8 copies and about 165 s for
+one (``ngspice -b`` on copies of one run folder, this machine). Every
+ngspice run of the benches now holds one of a machine-wide set of slots, one
+a core, for as long as its process lives, and the loop bench's serial runs
+take none, since they set the length of the whole sign-off.
+
 Half-width pump fault stopped at the window check
 -------------------------------------------------
 

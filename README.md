@@ -48,7 +48,7 @@ pump_en, pfd_en, osc_en, bias_en out
 ## Results
 
 Every figure below is from the `signoff run` of a whole `.ci/run` of commit
-fa17630 on a clean clone, the run recorded with this README. The pump is simulated from
+412e3a1 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -76,7 +76,7 @@ The run column names the bench and the part of it that made the figure:
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
 | loop: transistors | every block on transistors and the extracted pump for 24 reference cycles, started in lock one LSB past the pump's offset at the loop's control voltage, figures over the last 16 |
 | loop: second run | the same deck, run beside the first, started one LSB past the settling run's lock point; its step is taken from the first run's lock point (its mean lead over the last 16 cycles) |
-| pump | the pump bench alone after a short ring run for the lock voltage: nominal at each corner, 10 fixed-seed mismatch samples at typical, each picking its own trim, and one run at the slow corner at -40 C (extracted pump) |
+| pump | the pump bench alone after a short ring run for the lock voltage: nominal at typical, 10 fixed-seed mismatch samples at typical, each picking its own trim, and one run at the slow corner at -40 C (extracted pump) |
 | pump.toml | the pump bench of the pump's own configuration, extracted pump with the bias, detector, reference buffer, retimer, ring, divider and buffer schematics |
 | logic | the RTL in Icarus, with cocotb closing its loops around the per-cycle plant model, and the transistor detectors' timing at codes 16 and 23 |
 | flow | the logic through the stock OpenROAD flow on sky130hd, timed at the kit's slow and fast corners with a 5% derate (routed layout) |
@@ -99,7 +99,7 @@ The run column names the bench and the part of it that made the figure:
 | Largest DNL after trim (LSB) | 0.151 | 0.143 | 0.172 | under 0.5 | blocks: pump |
 | Largest DNL after trim at -40 C (LSB) | | 0.240 | | under 0.5 | pump |
 | Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.373 (sample 6) | | | under 0.5 | pump |
-| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.69 | 3.31 | -1.30 | -3 to 3 | pump |
+| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.68 | 3.31 | -1.29 | -3 to 3 | blocks: pump |
 | Largest DNL at -40 and 125 C, corner's trim held, worse end (LSB) | 0.236 | 0.260 | 0.249 | under 0.5 | blocks: pump ends |
 | Fine span, codes 0 to 7, at -40 and 125 C, trim held (ps) | 216.3, 221.1 | 211.6, 217.8 | 216.2, 222.7 | | blocks: pump ends |
 | Skew at -40 and 125 C, trim held (ps) | -4.29, 6.70 | -4.90, 3.31 | -1.29, 6.86 | | blocks: pump ends |
@@ -111,7 +111,7 @@ The run column names the bench and the part of it that made the figure:
 | Lock wander, last 16 cycles (ps) | 5.61 | 3.29 | 3.73 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
 | Supply power in lock (mW) | 4.96 |  |  | at most 14 at typical | loop: transistors |
-| Correction of a one-LSB error, taken back (ps) | 33.1 | 29.5 | 32.1 | at least 7.81 | loop: second run |
+| Step past the first run's lock point, and the part taken back (ps) | 40.9, 40.4 | 45.3, 44.9 | 52.4, 52.1 | a quarter of the step, and 7.81 at least | loop: second run |
 | Settling, move of the last 16 cycles' mean (ps) | 1.75 | 1.90 | 0.10 | under 3.125 | loop: settling |
 | Model against settling run, step response (%) | 8.0 | 5.5 | 8.5 | at most 20 | loop: settling and model |
 | Logic bench, failed checks | 0 |  |  | 0 | logic |
@@ -168,27 +168,24 @@ fault. In the same run it ended SIGNOFF PASS: no DRC error in either deck
 (density and antenna rules not run), 318 devices and 31 ports matched in
 LVS, the layout fault failed LVS, and dnl_extracted read 0.151, 0.143 and
 0.170 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF
-FAIL. Its spec check was OPEN, with 37 of 38 rows passed and the one that
-failed on the pending list, and three of the four faults were caught. The
-fourth, the half-width pump unit, took bandwidth_typical to 1.288 and
-1.359 MHz, but its run then stopped at the pump's window check at -40 C, so
-signoff counted no value rather than a catch, and .ci/run exited non-zero.
-That fault was put on the pending list after the run, and the whole run was
-not repeated.
+OPEN, with 37 of 38 rows passed and the one that failed on the pending list,
+and all four faults caught. The half-width pump unit takes bandwidth_typical
+to 1.288 and 1.359 MHz. Its pump has no control window at either end (3.31%
+and 2.34% of up/down mismatch at the preset voltage), which the blocks bench
+now says before it measures the rest, so the ramp rows get no value under
+that fault.
 
-One row is missed, one fault's catch does not show, the ring's supply ripple
-spur is over its limit, and the drawn ring's own configuration is not built.
+One row is missed, the ring's supply ripple spur is over its limit, and the
+drawn ring's own configuration is not built.
 signoff/pending lists each with its reason and CI prints that list:
 
-- The skew reads 3.31 ps at slow against -3 to 3 ps (1.69 and -1.30 ps at
+- The skew reads 3.31 ps at slow against -3 to 3 ps (1.68 and -1.29 ps at
   typical and fast). The longer reset that flattens the slope moved it, and
   no length of the reset's delay inverter from 1.0 to 1.4 um puts slow and
   fast both inside the row. The skew also falls by 8 to 11 ps from 125 to
   -40 C at every corner, and the fine span moves by up to 3% between the
   ends, so the trim picked at one temperature costs up to 0.260 LSB at the
   other, which still meets dnl_temperature.
-- The half-width pump fault's blocks run stops at the window check before
-  signoff can read its row, as above.
 - 10 mV of 50 MHz ripple on the ring's supply gives -24.2, -23.6 and
   -25.5 dBc at typical, slow and fast (`make ripple`, schematic ring),
   because the ring moves about 0.6 GHz/V with its supply. The ring needs a
