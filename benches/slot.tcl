@@ -23,12 +23,17 @@ proc status {arguments} {
     }
 }
 
-# a free slot if there is one, else a wait on one of them
+# Every slot is tried each second until one is free. A wait on one chosen
+# slot left runs queued behind a long pump run while other slots were free.
 set busy 75
-for {set slot 0} {$slot < $count} {incr slot} {
-    set code [status [list flock -n -E $busy [file join $folder slot$slot] {*}$command]]
-    if {$code != $busy} {
-        exit $code
+set first [expr {[pid] % $count}]
+while 1 {
+    for {set index 0} {$index < $count} {incr index} {
+        set slot [expr {($first + $index) % $count}]
+        set code [status [list flock -n -E $busy [file join $folder slot$slot] {*}$command]]
+        if {$code != $busy} {
+            exit $code
+        }
     }
+    after 1000
 }
-exit [status [list flock [file join $folder slot[expr {[pid] % $count}]] {*}$command]]

@@ -46,6 +46,20 @@ test slot-3 {a second slot lets the command run beside the holder} -setup {
     removeDirectory slots
 } -result "other\nholder"
 
+test slot-6 {a waiter takes the slot that frees first, not one chosen ahead} -setup {
+    set folder [makeDirectory slots]
+    set out [file join $folder order.txt]
+} -body {
+    set long [exec flock [file join $folder slot0] sh -c "sleep 3; echo long >> $out" &]
+    set short [exec flock [file join $folder slot1] sh -c "sleep 0.5; echo short >> $out" &]
+    after 200
+    slot_status 2 $folder sh -c "echo waiter >> $out"
+    after 3500
+    string trim [read [set channel [open $out]]][close $channel]
+} -cleanup {
+    removeDirectory slots
+} -result "short\nwaiter\nlong"
+
 test slot-4 {a garbled count fails} {
     slot_status x [temporaryDirectory] true
 } 2
