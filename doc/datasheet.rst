@@ -426,7 +426,7 @@ The run column names the bench and its part, then what was simulated:
        with a 5% derate
 
 The table below and the further figures are from the whole ``.ci/run`` of
-commit 412e3a1 on a clean clone, with the matched detectors and every pump
+commit 35d5d82 on a clean clone, with the matched detectors and every pump
 run at the lock voltage.
 
 .. include:: datasheet_rows.rst
@@ -483,7 +483,7 @@ Plots
    bench's settling run (ring and dividers behavioural, the other blocks'
    schematics and the extracted pump on transistors) with the linear model
    on the same step, from the loop bench in the whole ``.ci/run`` of commit
-   412e3a1 (``python3 -m model.plots lock`` on its folder).
+   35d5d82 (``python3 -m model.plots lock`` on its folder).
 
 .. figure:: phase_noise.png
 
@@ -534,7 +534,7 @@ to the next, and each true line lies between its twin and its own
 complement. The nets of each unit's pfd1 and pfd2 sides are routed alike,
 and the bias spines keep clear of switching wires. The trim bank and the
 IDAC sources are interleaved arrays with dummies at their ends.
-In the whole ``.ci/run`` of commit 412e3a1 the drawn pump had no DRC error
+In the whole ``.ci/run`` of commit 35d5d82 the drawn pump had no DRC error
 in the kit's KLayout deck or in Magic's full rules (density and antenna rules
 were not run), and matched its schematic in LVS (318 devices and 31 ports).
 

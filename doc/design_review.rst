@@ -464,7 +464,7 @@ finding now, or says that it is on the pending list.
        bandwidth_typical reads 1.466 and 1.534 MHz at the two extremes
        (blocks bench in the CI run of fa17630, extracted pump). The planted
        half-width pump unit takes them to 1.288 and 1.359 MHz, which
-       signoff counts as the fault's catch (CI run of 412e3a1).
+       signoff counts as the fault's catch (CI run of 35d5d82).
    * - R48
      - The refbuf, buffer and edge-noise benches load the detector inputs
        with the former kit flip-flop's clock stage.

@@ -1049,7 +1049,20 @@ once took 273 s of CPU each, against 189 s for 8 copies and about 165 s for
 one (``ngspice -b`` on copies of one run folder, this machine). Every
 ngspice run of the benches now holds one of a machine-wide set of slots, one
 a core, for as long as its process lives, and the loop bench's serial runs
-take none, since they set the length of the whole sign-off.
+take none, since they set the length of the whole sign-off. The first
+version counted the cores with nproc, which follows the OMP_NUM_THREADS=1
+that signoff sets for each bench, so the whole ``.ci/run`` of commit 412e3a1
+had one slot and a load average of 4, and was stopped after 7 minutes. The
+count now comes from the processors online. In the whole ``.ci/run`` of
+commit e6635e4 the load average stayed at 10 to 14, the loop bench took 19.7
+to 23.3 minutes and the pump samples 4.5 to 10.0, but the blocks bench was
+still running at 25 minutes, and the run was stopped. Each waiting run had
+waited on one slot chosen ahead, so a run of the blocks bench could wait
+behind a pump run of several minutes while other slots were free (one
+retimer run of 25 s took 406 s). A waiting run now tries every slot each
+second. The whole ``.ci/run`` of commit 35d5d82 then took 34.7 minutes, with
+the blocks bench at 22.4 to 23.6 minutes, the loop bench at 16.8 to 19.8
+and the pump samples at 3.5 to 11.9.
 
 Half-width pump fault stopped at the window check
 -------------------------------------------------

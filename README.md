@@ -48,7 +48,7 @@ pump_en, pfd_en, osc_en, bias_en out
 ## Results
 
 Every figure below is from the `signoff run` of a whole `.ci/run` of commit
-412e3a1 on a clean clone, the run recorded with this README. The pump is simulated from
+35d5d82 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -200,23 +200,22 @@ at slow, code 19).
 The design failure notes (doc/failures.rst) record each attempt.
 
 The run times below are from the same run, in which the benches of both
-configurations shared eight cores. The whole `.ci/run` took 79 minutes, over
-the 45 that CI must keep. The blocks bench now runs the 32
-codes at both temperature ends beside the pump bench's second pass, up to six
-simulations at once at each corner, and with every bench running together
-the machine's load average reached 21. The blocks and loop benches, one of
-the ten pump samples and the pump bench of signoff/pump.toml at typical and
-fast took more than half their minutes, which the project's benches must
-not:
+configurations shared eight cores. The whole `.ci/run` took 34.7 minutes.
+Every ngspice run of the benches holds one of eight machine-wide slots while
+its process lives (benches/slot.tcl), the loop bench's serial runs excepted,
+so the load average stayed near 11 to 14, and every bench took less than
+half its minutes:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 40.0 | 38.2 | 41.8 | 50 |
-| loop | 52.5 | 49.4 | 56.4 | 75 |
-| pump, nominal and 10 mismatch samples, each | 9.4, and 10.0 to 20.1 | 8.5, and 8.4 at -40 C | 9.7 | 40 |
-| pump of signoff/pump.toml | 20.2 | 16.9 | 22.2 | 40 |
-| logic | 4.5 | | | 20 |
-| flow | 6.3 | | | 30 |
+| blocks | 22.4 | 22.4 | 23.6 | 50 |
+| loop | 18.1 | 16.8 | 19.8 | 75 |
+| pump, nominal and 10 mismatch samples, each | 3.5, and 3.5 to 11.9 | 3.9 at -40 C | | 40 |
+| pump of signoff/pump.toml | 5.9 | 5.9 | 17.7 | 40 |
+| logic | 1.8 | | | 20 |
+| flow | 2.7 | | | 30 |
+
+The planted half-width pump fault's blocks run at typical took 6.8 minutes.
 
 The lock transient below is drawn from the loop bench's settling run at
 typical in the same run, with the extracted pump and the linear model on the
