@@ -25,6 +25,8 @@ proc status {arguments} {
 
 # Every slot is tried each second until one is free. A wait on one chosen
 # slot left runs queued behind a long pump run while other slots were free.
+# A command that itself exits with status 75 would be taken for a busy slot
+# and started again; ngspice exits with 0 or 1.
 set busy 75
 set first [expr {[pid] % $count}]
 while 1 {

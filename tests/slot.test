@@ -46,7 +46,7 @@ test slot-3 {a second slot lets the command run beside the holder} -setup {
     removeDirectory slots
 } -result "other\nholder"
 
-test slot-6 {a waiter takes the slot that frees first, not one chosen ahead} -setup {
+test slot-4 {a waiter takes the slot that frees first, not one chosen ahead} -setup {
     set folder [makeDirectory slots]
     set out [file join $folder order.txt]
 } -body {
@@ -60,11 +60,11 @@ test slot-6 {a waiter takes the slot that frees first, not one chosen ahead} -se
     removeDirectory slots
 } -result "short\nwaiter\nlong"
 
-test slot-4 {a garbled count fails} {
+test slot-5 {a garbled count fails} {
     slot_status x [temporaryDirectory] true
 } 2
 
-test slot-5 {no command fails} {
+test slot-6 {no command fails} {
     slot_status 2 [temporaryDirectory]
 } 2
 

@@ -203,8 +203,8 @@ The run times below are from the same run, in which the benches of both
 configurations shared eight cores. The whole `.ci/run` took 34.7 minutes.
 Every ngspice run of the benches holds one of eight machine-wide slots while
 its process lives (benches/slot.tcl), the loop bench's serial runs excepted,
-so the load average stayed near 11 to 14, and every bench took less than
-half its minutes:
+so the load average, sampled every 30 s, peaked at 14.3, and every bench
+took less than half its minutes:
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
