@@ -44,34 +44,138 @@ proc divider_check {} {
     report divider_settle_steps $longest
 }
 
-# filter values at the corner, loaded by the ring
+# filter values at the lock voltage, loaded as the top level loads vctrl
 
-proc filter_admittance {folder {end {}}} {
-    set suffix [expr {$end eq "" ? "" : "_$end"}]
-    lassign [measure::read_columns [file join $folder filter_low$suffix.dat]] - real_low imaginary_low omega_low
-    lassign [measure::read_columns [file join $folder filter_high$suffix.dat]] - real_high imaginary_high omega_high
-    set total [expr {[lindex $imaginary_low 0] / [lindex $omega_low 0]}]
-    set c1 [expr {[lindex $imaginary_high 0] / [lindex $omega_high 0]}]
-    set r2 [expr {1.0 / [lindex $real_high 0]}]
+# inductance that holds vctrl at DC in the filter bench
+set filter_hold 1e6
+
+# R2, C1 and C2 from the total capacitance and the admittance G + jB at one
+# frequency in the loop's band, where the C2 branch is still partly reactive.
+# The branch's own susceptance works out as G^2 / (omega * total - B).
+proc filter_branches {total omega conductance susceptance} {
+    foreach value [list $total $omega $conductance $susceptance] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "not a number in the filter's admittance: '$value'"
+        }
+    }
+    set residual [expr {$omega * $total - $susceptance}]
+    if {$total <= 0 || $omega <= 0 || $conductance <= 0 || $residual <= 0} {
+        error "not the admittance of the loop filter: [format {%.4g F total, %.4g + j%.4g S at %.4g rad/s} \
+            $total $conductance $susceptance $omega]"
+    }
+    set branch [expr {$conductance ** 2 / $residual}]
+    set c1 [expr {($susceptance - $branch) / $omega}]
+    if {$c1 <= 0 || $c1 >= $total} {
+        error "the filter's admittance gives C1 = [format %.4g $c1] F of [format %.4g $total] F"
+    }
+    set r2 [expr {$conductance / ($conductance ** 2 + $branch ** 2)}]
     list $r2 $c1 [expr {$total - $c1}]
 }
 
-proc filter_values {} {
-    global vdd filter_ends
-    lassign [bench filter] folder log
-    lassign [filter_admittance $folder] r2 c1 c2
+# one reading of the filter bench, at 1 kHz and in the loop's band, with the
+# hold's admittance -j/(omega L) taken off
+proc filter_admittance {folder suffix inductance} {
+    set path [file join $folder filter_ac$suffix.dat]
+    lassign [measure::read_columns $path] - real imaginary omega
+    if {[llength $omega] < 2 || [lindex $omega 0] >= [lindex $omega end]} {
+        error "$path holds no low and high frequency: [join $omega {, }] rad/s"
+    }
+    set susceptances [lmap part $imaginary frequency $omega {
+        expr {$part + 1.0 / ($frequency * $inductance)}
+    }]
+    set total [expr {[lindex $susceptances 0] / [lindex $omega 0]}]
+    filter_branches $total [lindex $omega end] [lindex $real end] [lindex $susceptances end]
+}
+
+# The operating point of one reading: vctrl must sit at the lock voltage and
+# the dump follower must track it, which it does only while the bias cell
+# feeds the pump. Returns the current that the pump drives into the hold.
+proc filter_operating_point {folder suffix vlock} {
+    set path [file join $folder filter_op$suffix.dat]
+    set columns [measure::read_columns $path]
+    if {[llength $columns] < 3 || [llength [lindex $columns 0]] != 1} {
+        error "$path holds no single operating point"
+    }
+    lassign [lrange $columns end-2 end] vctrl dump current
+    foreach value [list $vctrl $dump $current] {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "not a number in $path: $value"
+        }
+    }
+    if {abs($vctrl - $vlock) > 1e-3} {
+        error [format "vctrl sat at %.4f V in %s, not at the lock voltage %.4f V" $vctrl [file tail $path] $vlock]
+    }
+    if {abs($dump - $vctrl) > 0.05} {
+        error [format "the pump's dump node sat %.1f mV off vctrl in %s: is the bias cell feeding the pump?" \
+            [expr {1e3 * ($dump - $vctrl)}] [file tail $path]]
+    }
+    lindex $current 0
+}
+
+proc filter_values {vlock {ends {}}} {
+    global root header netlist work vdd lock_code filter_hold filter_ends cold_temperature hot_temperature
+    set levels [dict create {} $vlock]
+    if {$ends ne ""} {
+        foreach end {cold hot} {
+            dict set levels $end [lindex [dict get $ends $end] 1]
+        }
+    }
+    dict for {end level} $levels {
+        if {![string is double -strict $level] || $level <= 0 || $level >= $vdd} {
+            error "not a lock voltage for the filter bench[expr {$end eq "" ? "" : " at the $end end"}]: '$level'"
+        }
+    }
+
+    # the lock code and the picked trim; the ends only where they are given
+    set params ".param vlock=$vlock coarse=[expr {$lock_code / 8}] fine=[expr {$lock_code % 8}] trim=[pump_trim]"
+    append params " hold_inductance=$filter_hold\n"
+    append params ".param temp_cold=$cold_temperature temp_hot=$hot_temperature ends=[expr {$ends ne ""}]"
+    foreach end {cold hot} {
+        append params " vlock_$end=[expr {[dict exists $levels $end] ? [dict get $levels $end] : $vlock}]"
+    }
+    append params \n
+
+    set deck [file join $root benches filter.sp]
+    set folder [file join $work filter]
+    ngspice::prepare $folder $header $netlist
+    ngspice::add_kit_cells $folder [list $deck]
+    ngspice::write_file [file join $folder filter_params.spice] $params
+    ngspice::write_file [file join $folder bias_point.spice] ".nodeset v(xbias.vn)=[pump_bias_point $folder $header]\n"
+    bench_finish [list filter $folder [clock milliseconds] [ngspice::start $folder $deck]]
+
+    filter_operating_point $folder {} $vlock
+    lassign [filter_admittance $folder {} $filter_hold] r2 c1 c2
     report filter_r2_kohm [expr {$r2 / 1e3}]
     report filter_c1_pf [expr {$c1 * 1e12}]
     report filter_c2_pf [expr {$c2 * 1e12}]
     report filter_ratio [expr {$c2 / $c1}]
 
-    set filter_ends [dict create]
-    foreach end {cold hot} {
-        set values [filter_admittance $folder $end]
-        lassign $values end_r2 end_c1 end_c2
-        report filter_r2_${end}_kohm [expr {$end_r2 / 1e3}]
-        report filter_c2_${end}_pf [expr {$end_c2 * 1e12}]
-        dict set filter_ends $end $values
+    # An enabled IDAC unit puts its source node on vctrl while its output
+    # switch is not saturated, so C1 follows the fine code. A unit passes
+    # I_CP/640, about 140 nA, and a disabled pump none.
+    set currents {}
+    foreach fine {0 7} {
+        lappend currents [filter_operating_point $folder _fine$fine $vlock]
+        lassign [filter_admittance $folder _fine$fine $filter_hold] - fine_c1
+        report filter_c1_fine${fine}_pf [expr {$fine_c1 * 1e12}]
+    }
+    lassign $currents none all
+    if {$all - $none < 7 * 50e-9} {
+        error [format "the IDAC drove %.1f nA more into vctrl at fine code 7 than at 0: is the pump enabled?" \
+            [expr {1e9 * ($all - $none)}]]
+    }
+
+    if {$ends ne ""} {
+        set filter_ends [dict create]
+        foreach end {cold hot} {
+            filter_operating_point $folder _$end [dict get $levels $end]
+            set values [filter_admittance $folder _$end $filter_hold]
+            lassign $values end_r2 end_c1 end_c2
+            report filter_r2_${end}_kohm [expr {$end_r2 / 1e3}]
+            report filter_c1_${end}_pf [expr {$end_c1 * 1e12}]
+            report filter_c2_${end}_pf [expr {$end_c2 * 1e12}]
+            dict set filter_ends $end $values
+        }
     }
 
     lassign [measure::read_columns [file join $folder filter_preset.dat]] time vctrl zero

@@ -73,7 +73,7 @@ proc main {mode args} {
             # change of one unit, so it is compared but not bounded.
             report short_run_second_pass_ps [expr {1e12 * [measure::largest_difference \
                 [dict get $corner offsets] [pump_code_dict $offsets] $::drift_codes]}]
-            lassign [filter_values] r2 c1 c2
+            lassign [filter_values $vlock $ends] r2 c1 c2
             model_slopes $kvco $r2 $c1 $c2
             pump_spur $kvco $r2 $c1 $c2
             # the jitter takes each of its codes' slope and offset
@@ -101,7 +101,7 @@ proc main {mode args} {
             set running [pump_short_start [list $::lock_code] {} $vlock [list $::lock_code]]
             set trial [loop_trial $band $vlock]
             set pump [pump_short_finish $running]
-            lassign [filter_values] r2 c1 c2
+            lassign [filter_values $vlock] r2 c1 c2
             loop_bench $band $vlock $kvco $pump $trial $r2 $c1 $c2
         }
         pump {
