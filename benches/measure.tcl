@@ -371,6 +371,37 @@ proc measure::curve_slope {abscissas ordinates at} {
         + $y2 * ((2.0 * $at - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1)))}
 }
 
+# lock voltage and gain from two {vctrl frequency} points of a rising tuning
+# curve: where the chord reaches the target, and its slope; the target may lie
+# outside the pair by half the pair's span, no more
+proc measure::lock_chord {first second target} {
+    foreach point [list $first $second] {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "unreadable curve point: $point"
+        }
+    }
+    if {![string is double -strict $target]} {
+        error "not a number for the target: $target"
+    }
+    lassign [lsort -real -index 0 [list $first $second]] low high
+    lassign $low v0 f0
+    lassign $high v1 f1
+    if {$v1 == $v0} {
+        error "the chord needs two control voltages"
+    }
+    set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+    if {$slope <= 0} {
+        error "the curve does not rise from [format %.6g $v0] to [format %.6g $v1] V"
+    }
+    set vlock [expr {$v0 + ($target - $f0) / $slope}]
+    set reach [expr {($v1 - $v0) / 2.0}]
+    if {$vlock < $v0 - $reach || $vlock > $v1 + $reach} {
+        error "the chord reaches [format %.6g $target] at [format %.6g $vlock] V, too far outside the points"
+    }
+    list $vlock $slope
+}
+
 # a band chosen from part of the band set is only the search's choice when
 # the target lies between two of the bands simulated, or beyond an end band;
 # frequencies maps band to its frequency at the preset voltage

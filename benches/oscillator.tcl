@@ -5,6 +5,14 @@ set window_margin 0.45
 set cold_temperature -40
 set hot_temperature 125
 
+# The lock points skip the ring's start and count a whole number of its
+# alternating periods. Both take one step, 1/130 of the first guess's
+# period, since the step lowers the frequency by some 0.1% near 60 steps a
+# cycle and a step that differs between the two points moves the chord.
+set lock_settle 20e-9
+set lock_periods 40
+set lock_steps 130
+
 # band 0 at the window's low edge runs at 0.83 to 1.5 GHz at every corner
 # and temperature end, which a first window sized from 1.1 GHz covers
 set band_zero_guess 1.1e9
@@ -25,10 +33,26 @@ proc corner_temperature {} {
 }
 
 # the ring deck runs the points of a plan in order, each a list of
-# temperature, band and control voltage
-proc ring_plan {points {first_guess 0} {power_point 0}} {
+# temperature, band and control voltage; steady is empty for the short
+# windows, or for a steady plan the settle in seconds, the count of periods
+# and the steps a period of the first guess
+proc ring_plan {points {first_guess 0} {power_point 0} {steady {}}} {
     if {[llength $points] == 0} {
         error "a ring plan needs a point"
+    }
+    set settle 0
+    set periods 0
+    set steps 0
+    if {[llength $steady] > 0} {
+        lassign $steady settle periods steps
+        if {[llength $steady] != 3 || ![string is double -strict $settle]
+                || ![string is integer -strict $periods] || ![string is integer -strict $steps]
+                || $settle <= 0 || $periods < 2 || $steps < 1} {
+            error "unreadable steady window: $steady"
+        }
+        if {![string is double -strict $first_guess] || $first_guess <= 0} {
+            error "a steady plan needs a first guess"
+        }
     }
     set temperatures {}
     set bands {}
@@ -49,17 +73,20 @@ proc ring_plan {points {first_guess 0} {power_point 0}} {
     append text "set plan_vctrl = ( $levels )\n"
     append text "let plan_first_guess = $first_guess\n"
     append text "let plan_power_point = $power_point\n"
+    append text "let plan_settle = [format %.6g $settle]\n"
+    append text "let plan_periods = $periods\n"
+    append text "let plan_steps = $steps\n"
     append text ".endc\n"
     return $text
 }
 
-proc ring_start {name points {first_guess 0} {power_point 0}} {
+proc ring_start {name points {first_guess 0} {power_point 0} {steady {}}} {
     global root header netlist work
     set folder [file join $work $name]
     set deck [file join $root benches vco.sp]
     ngspice::prepare $folder $header $netlist
     ngspice::add_kit_cells $folder [list $deck]
-    ngspice::write_file [file join $folder vco_plan.spice] [ring_plan $points $first_guess $power_point]
+    ngspice::write_file [file join $folder vco_plan.spice] [ring_plan $points $first_guess $power_point $steady]
     set table ""
     foreach point $points {
         append table $point \n
@@ -68,9 +95,19 @@ proc ring_start {name points {first_guess 0} {power_point 0}} {
     list $name $folder [clock milliseconds] [ngspice::start $folder $deck]
 }
 
+# periods that each point of a plan spans, none for the short windows
+proc plan_periods {text} {
+    if {![regexp -line {^let plan_periods = (\S+)$} $text -> periods]
+            || ![string is integer -strict $periods] || $periods < 0} {
+        error "the ring plan gives no count of periods"
+    }
+    return $periods
+}
+
 # measured points of a finished run: temperature, band, vctrl, frequency
 proc ring_points {folder} {
     global vdd
+    set periods [plan_periods [ngspice::read_file [file join $folder vco_plan.spice]]]
     set result {}
     set index 0
     foreach line [split [string trim [ngspice::read_file [file join $folder vco_points.txt]]] \n] {
@@ -79,6 +116,12 @@ proc ring_points {folder} {
             error "unreadable line in vco_points.txt: $line"
         }
         set edges [rising_edges [file join $folder vco_p$index.dat] 1 [expr {$vdd / 2.0}]]
+        if {$periods > 0} {
+            if {[llength $edges] - 1 < $periods} {
+                error "ring point $index spans [expr {max([llength $edges] - 1, 0)}] periods of the $periods planned"
+            }
+            set edges [lrange $edges 0 $periods]
+        }
         lappend result [list {*}$line [measure::frequency $edges]]
     }
     if {[llength $result] == 0} {
@@ -153,17 +196,50 @@ proc compare_points {first second} {
     return 0
 }
 
-# ring points 40 mV either side of a lock estimate, those inside the window
+# two ring points 40 mV either side of a lock estimate, moved inside the
+# window as a pair where the estimate lies near an edge
 proc lock_plan {temperature band estimate} {
     lassign [window_levels] low preset top
-    set plan {}
-    foreach offset {-0.04 0.04} {
-        set vctrl [expr {min(max($estimate + $offset, $low), $top)}]
-        if {$vctrl > $low && $vctrl < $top} {
-            lappend plan [list $temperature $band $vctrl]
+    set middle [expr {min(max($estimate, $low + 0.04), $top - 0.04)}]
+    list [list $temperature $band [expr {$middle - 0.04}]] [list $temperature $band [expr {$middle + 0.04}]]
+}
+
+proc lock_start {name plan} {
+    global target_frequency lock_settle lock_periods lock_steps
+    ring_start $name $plan [expr {0.9 * $target_frequency}] 0 [list $lock_settle $lock_periods $lock_steps]
+}
+
+# lock voltage and gain from the chord of a lock run's two points
+proc lock_point {points} {
+    global target_frequency
+    if {[llength $points] != 2} {
+        error "a lock run gives two points, not [llength $points]"
+    }
+    set pair {}
+    foreach point $points {
+        lappend pair [lrange $point 2 3]
+    }
+    measure::lock_chord {*}$pair $target_frequency
+}
+
+# A band's points with its two lock points in place of the points between
+# them, an equal control voltage included. A short window reads some 0.1%
+# off a steady one, which would put a kink in the curve at the lock.
+proc with_lock_points {points lock} {
+    if {[llength $lock] != 2} {
+        error "a lock run gives two points, not [llength $lock]"
+    }
+    lassign [lsort -real -index 2 $lock] first second
+    lassign $first temperature band low
+    set high [lindex $second 2]
+    set result {}
+    foreach point $points {
+        lassign $point point_temperature point_band vctrl
+        if {$point_temperature != $temperature || $point_band != $band || $vctrl < $low || $vctrl > $high} {
+            lappend result $point
         }
     }
-    return $plan
+    concat $result $lock
 }
 
 proc oscillator {} {
@@ -209,18 +285,13 @@ proc oscillator {} {
     report lock_band $band
     report search_fail [expr {$ratio < 107.0 / 128 || $ratio > 154.0 / 128}]
 
-    # two more points close around the lock, since the loop starts there
+    # two steady points close around the lock, since the loop starts there
     lassign [curve_axes [dict get $curves $band]] vctrls frequencies
     set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
-    set plan [lock_plan $temperature $band $estimate]
-    if {[llength $plan] > 0} {
-        set guess [expr {0.9 * $target_frequency}]
-        lassign [bench_finish [ring_start vco_lock $plan $guess]] lock_folder -
-        lappend points {*}[ring_points $lock_folder]
-        set curves [curves_at $points $temperature]
-    }
-    lassign [curve_axes [dict get $curves $band]] vctrls frequencies
-    lassign [measure::solve_curve $vctrls $frequencies $target_frequency] vlock kvco
+    lassign [bench_finish [lock_start vco_lock [lock_plan $temperature $band $estimate]]] lock_folder -
+    set lock [ring_points $lock_folder]
+    lassign [lock_point $lock] vlock kvco
+    set points [with_lock_points $points $lock]
     report lock_vctrl_v $vlock
     report kvco_mhz_per_v [expr {$kvco / 1e6}]
     set ring_corner [dict create temperature $temperature points $points lock [list $band $vlock $kvco]]
@@ -272,8 +343,12 @@ proc oscillator_ends {band {span 2}} {
     write_curves [file join $work curves_ends.csv] $points \
         "oscillator_ends in benches/oscillator.tcl: ring bench (benches/vco.sp) on the schematic, bands $first to $last at both temperature ends"
 
-    set result [dict create]
+    # each end's band by the search rule, then two steady points around its
+    # lock estimate, both ends' runs side by side
     set tables [dict create]
+    set chosen [dict create]
+    set locks [dict create]
+    set runs {}
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         set curves [curves_at $points $temperature]
         set table [band_table $curves]
@@ -282,24 +357,32 @@ proc oscillator_ends {band {span 2}} {
         dict for {each row} $table {
             dict set at_preset $each [lindex $row 0]
         }
-        set chosen [measure::bracket_band $at_preset $target_frequency]
+        set band_end [measure::bracket_band $at_preset $target_frequency]
         measure::check_bracket $at_preset $target_frequency
+        dict set chosen $end $band_end
 
-        # The corner's own lock point is kept where an end shares its
-        # temperature, because a parabola through points of two runs, 40 mV
-        # apart, turns their small offset into a large error in the slope.
+        # an end at the corner's own temperature and band takes its lock point
         if {[info exists ring_corner] && [dict get $ring_corner temperature] == $temperature
-                && [lindex [dict get $ring_corner lock] 0] == $chosen} {
-            lassign [dict get $ring_corner lock] - vlock kvco
-        } else {
-            lassign [curve_axes [dict get $curves $chosen]] vctrls frequencies
-            set vlock [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
-            set kvco [measure::curve_slope $vctrls $frequencies $vlock]
+                && [lindex [dict get $ring_corner lock] 0] == $band_end} {
+            dict set locks $end [lrange [dict get $ring_corner lock] 1 2]
+            continue
         }
-        report lock_band_$end $chosen
+        lassign [curve_axes [dict get $curves $band_end]] vctrls frequencies
+        set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+        lappend runs $end [lock_start vco_${end}_lock [lock_plan $temperature $band_end $estimate]]
+    }
+    foreach {end running} $runs {
+        lassign [bench_finish $running] folder -
+        dict set locks $end [lock_point [ring_points $folder]]
+    }
+
+    set result [dict create]
+    foreach end {cold hot} {
+        lassign [dict get $locks $end] vlock kvco
+        report lock_band_$end [dict get $chosen $end]
         report lock_vctrl_${end}_v $vlock
         report kvco_${end}_mhz_per_v [expr {$kvco / 1e6}]
-        dict set result $end [list $chosen $vlock $kvco]
+        dict set result $end [list [dict get $chosen $end] $vlock $kvco]
     }
 
     # drift of the corner's band at the preset voltage
@@ -314,7 +397,8 @@ proc oscillator_ends {band {span 2}} {
 
 # The band that the search holds and its lock voltage, from the fewest ring
 # points: every band at the preset voltage, then the chosen band at the
-# window edges and the preset voltage, and close around the estimate, as the ring bench takes them.
+# window edges and the preset voltage, and two steady points around the
+# estimate, as the blocks bench takes them.
 proc ring_lock {} {
     global target_frequency band_zero_guess
     lassign [window_levels] low preset top
@@ -345,16 +429,8 @@ proc ring_lock {} {
     lassign [curve_axes [lsort -real -index 0 $curve]] vctrls frequencies
     set estimate [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
 
-    set plan [lock_plan $temperature $band $estimate]
-    if {[llength $plan] > 0} {
-        set guess [expr {0.9 * $target_frequency}]
-        lassign [bench_finish [ring_start vco_lock $plan $guess]] folder -
-        foreach point [ring_points $folder] {
-            lappend curve [lrange $point 2 3]
-        }
-    }
-    lassign [curve_axes [lsort -real -index 0 $curve]] vctrls frequencies
-    set vlock [lindex [measure::solve_curve $vctrls $frequencies $target_frequency] 0]
+    lassign [bench_finish [lock_start vco_lock [lock_plan $temperature $band $estimate]]] folder -
+    set vlock [lindex [lock_point [ring_points $folder]] 0]
     report lock_band $band
     report lock_vctrl_v $vlock
     return [list $band $vlock]

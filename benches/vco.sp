@@ -81,16 +81,30 @@ while index le $#plan_band
     let settle = 3 / (0.8 * plan_first_guess)
     let stop = settle + 8 / (0.8 * plan_first_guess)
     let step = 1 / (65 * plan_first_guess)
+    let pace = plan_first_guess
   end
   if fresh = 1 & plan_first_guess le 0
     let settle = 3 / 0.6e9
     let stop = settle + 6.5 / 0.6e9
     let step = 4e-12
+    let pace = 0.6e9
   end
   if fresh = 0
     let settle = 2 / guess
     let stop = settle + 6 / guess
     let step = 1 / (55 * guess)
+    let pace = guess
+  end
+
+  * A short window starts while the first periods after the kick still
+  * differ by 0.5% and holds a few of the ring's alternating long and short
+  * periods, so a gain taken from two such points can be 2% off. A steady
+  * plan waits its own settle, spans its count of periods with two spare,
+  * and keeps one step for every point.
+  if plan_periods gt 0
+    let settle = plan_settle
+    let stop = settle + (plan_periods + 2) / pace
+    let step = 1 / (plan_steps * plan_first_guess)
   end
   tran $&step $&stop $&settle $&step
   meas tran span trig v(clk_div) val=$&half rise=1 targ v(clk_div) val=$&half rise=6
