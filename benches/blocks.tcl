@@ -153,11 +153,14 @@ proc filter_values {vlock {ends {}}} {
     # An enabled IDAC unit puts its source node on vctrl while its output
     # switch is not saturated, so C1 follows the fine code. A unit passes
     # I_CP/640, about 140 nA, and a disabled pump none.
+    global filter_fine_c1
     set currents {}
+    set filter_fine_c1 {}
     foreach fine {0 7} {
         lappend currents [filter_operating_point $folder _fine$fine $vlock]
         lassign [filter_admittance $folder _fine$fine $filter_hold] - fine_c1
         report filter_c1_fine${fine}_pf [expr {$fine_c1 * 1e12}]
+        lappend filter_fine_c1 $fine_c1
     }
     lassign $currents none all
     if {$all - $none < 7 * 50e-9} {
@@ -183,6 +186,19 @@ proc filter_values {vlock {ends {}}} {
     report preset_settle_us [expr {($settled - 100e-9) * 1e6}]
     report preset_v [lindex $zero end]
     return [list $r2 $c1 $c2]
+}
+
+# C1 at a code, between the readings with every IDAC unit off and on
+proc filter_c1_at {code} {
+    global filter_fine_c1
+    if {![info exists filter_fine_c1] || [llength $filter_fine_c1] != 2} {
+        error "the filter has not been read at fine codes 0 and 7"
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "not a phase code: $code"
+    }
+    lassign $filter_fine_c1 none all
+    expr {$none + ($code % 8) * ($all - $none) / 7.0}
 }
 
 proc model_figures {gain kvco r2 c1 c2 {label {}} {bandwidth {}}} {
@@ -216,8 +232,13 @@ proc model_at_extremes {slopes kvco r2 c1 c2 {label {}}} {
     set bandwidths {}
     foreach extreme {min max} words {smallest largest} {
         set gain [dict get $slopes $extreme]
-        puts [format "loop model%s at the %s slope, code %d (%.2f uA):" \
-            [expr {$label eq "" ? "" : " at the $label end"}] $words [dict get $slopes ${extreme}_code] [expr {$gain * 1e6}]]
+        set code [dict get $slopes ${extreme}_code]
+        # at the corner each code takes its own C1
+        if {$label eq ""} {
+            set c1 [filter_c1_at $code]
+        }
+        puts [format "loop model%s at the %s slope, code %d (%.2f uA, C1 %.3f pF):" \
+            [expr {$label eq "" ? "" : " at the $label end"}] $words $code [expr {$gain * 1e6}] [expr {$c1 * 1e12}]]
         set figures [model_figures $gain $kvco $r2 $c1 $c2 $label]
         lappend bandwidths [dict get $figures bandwidth${infix}_mhz]
     }
@@ -235,30 +256,32 @@ proc model_slopes {kvco r2 c1 c2} {
     model_figures $mean $kvco $r2 $c1 $c2 slope_mean 1.5e6
 }
 
-# Settled pump runs, vctrl at the lock voltage there and the trim held at
-# trim: at the corner's temperature the slope codes with the static current,
-# and at each end at another temperature the 32 codes with the slope codes,
-# in two parts side by side to halve their wall time. Returns a label to a
-# list of part handles.
-proc settled_start {vlock ends trim} {
-    global cold_temperature hot_temperature pump_slope_codes
+# Settled pump runs of the 32 codes, vctrl at the lock voltage there and the
+# trim held at trim, each code read about its lead estimate in centres: at
+# the corner's temperature with the static current, and at each end at
+# another temperature. Each runs as four parts side by side, a coarse
+# segment each, to cut their wall time. An end holds each code for one
+# period, not two, which leaves up to 3.3% in a slope, because its rows are
+# 1 to 2.5 MHz wide. Returns a label to a list of part handles.
+proc settled_start {vlock ends trim centres} {
+    global cold_temperature hot_temperature
     set corner [corner_temperature]
     set walk [pump_walk]
-    set handles [dict create corner [list [pump_settled_start pump_settled $pump_slope_codes {} \
-        $vlock $trim $pump_slope_codes 1]]]
+    set segments [lmap first {0 8 16 24} {lrange $walk $first [expr {$first + 7}]}]
+    set handles [dict create]
+    foreach part {1 2 3 4} codes $segments {
+        dict lappend handles corner [pump_settled_start pump_settled_$part $codes {} $vlock $trim $centres \
+            [expr {$part == 1}]]
+    }
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         if {$temperature == $corner} {
             continue
         }
         set hold [lindex [dict get $ends $end] 1]
         set prefix pump_settled_[string map {- m . p} $temperature]
-        foreach part {1 2} codes [list [lrange $walk 0 15] [lrange $walk 16 31]] {
-            set slope_codes [lmap code $pump_slope_codes {
-                if {$code ni $codes} continue
-                set code
-            }]
+        foreach part {1 2 3 4} codes $segments {
             dict lappend handles $end [pump_settled_start ${prefix}_$part $codes $temperature $hold $trim \
-                $slope_codes]
+                $centres 0 1]
         }
     }
     return $handles
@@ -266,8 +289,9 @@ proc settled_start {vlock ends trim} {
 
 # Results of the settled runs, each joined from its parts. A part started at
 # a trim other than the one that the pump deck picked is run again at the
-# deck's trim.
+# deck's trim, with the lead estimates at that trim.
 proc settled_finish {handles} {
+    global lock_trim pump_first_periods
     set parts [dict create]
     set again [dict create]
     dict for {label list} $handles {
@@ -278,9 +302,10 @@ proc settled_finish {handles} {
                 continue
             }
             puts "settled run [dict get $part name] at trim [dict get $part trim], run again at [pump_trim]"
+            set centres [pump_lead_estimates $pump_first_periods $lock_trim [pump_trim]]
             dict lappend again $label [pump_settled_start [dict get $part name] [dict get $part codes] \
-                [dict get $part temperature] [dict get $part hold] [pump_trim] \
-                [dict get $part slope_codes] [dict get $part static]]
+                [dict get $part temperature] [dict get $part hold] [pump_trim] $centres [dict get $part static] \
+                [dict get $part holds]]
         }
     }
     dict for {label list} $again {
@@ -290,7 +315,9 @@ proc settled_finish {handles} {
     }
     set results [dict create]
     dict for {label list} $parts {
-        dict set results $label [pump_settled_join $list]
+        set run [pump_settled_join $list]
+        report slope_centre_miss_[expr {$label eq "corner" ? "" : "${label}_"}]ps [expr {[dict get $run centre_miss] * 1e12}]
+        dict set results $label $run
     }
     return $results
 }

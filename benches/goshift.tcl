@@ -40,8 +40,11 @@ proc main {mode args} {
 
     switch -- $mode {
         blocks {
-            # the bias and detector benches run beside the ring bench, and the
-            # pump, held at the ring's lock voltage, beside the ends
+            # The settled pump runs make this the longest bench for its
+            # minutes, so its runs go ahead of the pump samples'. The bias
+            # and detector benches run beside the ring bench, and the pump,
+            # held at the ring's lock voltage, beside the ends.
+            set ngspice::first 1
             set side {}
             foreach block {bias pfd} {
                 lappend side [bench_start $block]
@@ -59,7 +62,7 @@ proc main {mode args} {
             # decks and the divider run beside them and the second pass, and
             # the noise runs, which take the second pass's offsets, beside the
             # settled runs.
-            set settled [settled_start $vlock $ends [pump_early_trim $running]]
+            set settled [settled_start $vlock $ends {*}[pump_early_plan $running]]
             set decks [drift_decks $band $vlock $kvco]
             divider_check
             lassign [pump_offsets $running] gain offsets

@@ -12,6 +12,9 @@ namespace eval ngspice {
     # is the machine's, since nproc follows the OMP_NUM_THREADS=1 that
     # signoff sets for each bench.
     variable slotted 1
+    # a bench whose runs set its own length against a tight share of its
+    # minutes takes free slots ahead of the others
+    variable first 0
     variable slots [exec getconf _NPROCESSORS_ONLN]
     variable slot_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] goshift-slots]
 }
@@ -45,12 +48,14 @@ proc ngspice::start {folder deck} {
     variable slotted
     variable slots
     variable slot_folder
+    variable first
     set name [file tail $deck]
     file copy -force $deck [file join $folder $name]
     set log [file join $folder [file rootname $name].log]
     set command [list ngspice -b $name]
     if {$slotted} {
-        set command [list tclsh [file join $root benches slot.tcl] $slots $slot_folder {*}$command]
+        set command [list tclsh [file join $root benches slot.tcl] {*}[expr {$first ? "-first" : ""}] \
+            $slots $slot_folder {*}$command]
     }
     set here [pwd]
     cd $folder

@@ -7,9 +7,13 @@ set pump_trim_step 0.032
 set pump_first_codes {7 7 15 8 8 16 17 17 17 23 23 31 24 24}
 set pump_repeat_code 17
 set pump_integrator 1e-12
-# codes whose slope is measured, the segment ends, code 1 and the lock code
-set pump_slope_codes {0 1 7 8 15 16 19 23 24 30 31}
-set pump_slope_span 100e-12
+# The loop's small-signal gain is the charge slope at the lock lead, which
+# is flatter than a chord over +-100 ps by up to 3.4%, so each code is read
+# 8 ps either side of its lock lead. The charge of the first periods after a
+# change of one unit settles by about a factor of four a period from some
+# 0.16 fC, so two periods hold the code before it is read.
+set pump_slope_span 8e-12
+set pump_slope_holds 2
 set pump_static_lead 2e-9
 set pump_window_limit 0.02
 set pump_agreement_spreads 2
@@ -268,22 +272,28 @@ proc pump_bias_point {folder header} {
     format %.6f $vn
 }
 
-# Slots that read the charge slope about each code's own offset: the code
-# at three leads from -span to +span about its ideal lead, after one period
-# that only repeats the code, since the first period after a code change
-# reads off by up to 1.7 fC. The bench's run ends with a long up and a long
+# Slots that read the charge slope at each code's lock lead, from centres of
+# code lead pairs: the code held at its centre, then read a span either side
+# of it. A run with static ends with a long up and a long
 # down pulse of code 0, whose flat part gives the static current of the four
 # units, after one period of code 0. They come last because the slopes of the
 # next codes moved by up to 0.3% after them, and the period before them
 # because a long pulse right after the change from code 31 read 2.4 uA low.
-proc pump_slope_slots {codes {static 0}} {
-    global code_lsb pump_slope_span pump_static_lead
+proc pump_slope_slots {centres {static 0} {holds {}}} {
+    global pump_slope_span pump_slope_holds pump_static_lead
+    if {$holds eq ""} {
+        set holds $pump_slope_holds
+    }
+    if {[llength $centres] % 2} {
+        error "slope slots need code lead pairs"
+    }
     set slots {}
-    foreach code $codes {
-        set ideal [expr {$code * $code_lsb}]
-        foreach step {-1 -1 0 1} {
-            lappend slots [list $code [expr {$ideal + $step * $pump_slope_span}]]
+    foreach {code centre} $centres {
+        if {![string is double -strict $centre]} {
+            error "not a lead for code $code: $centre"
         }
+        lappend slots {*}[lrepeat $holds [list $code $centre]]
+        lappend slots [list $code [expr {$centre - $pump_slope_span}]] [list $code [expr {$centre + $pump_slope_span}]]
     }
     if {$static} {
         lappend slots {0 0} [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
@@ -291,26 +301,113 @@ proc pump_slope_slots {codes {static 0}} {
     return $slots
 }
 
-# slope of each code (A) from the periods of pump_slope_slots; the first
-# period of every code and the long pulses are left out
-proc pump_slopes {periods} {
-    global pump_slope_span code_lsb
-    set points [dict create]
+# code lead pairs at each code's ideal lead, for runs with no estimate
+proc pump_ideal_centres {codes} {
+    global code_lsb
+    set centres {}
+    foreach code $codes {
+        lappend centres $code [expr {$code * $code_lsb}]
+    }
+    return $centres
+}
+
+# the periods read in slope slots, by code: every period of a run of one
+# code after its holds, the long pulses left out
+proc pump_readings {periods {holds {}}} {
+    global code_lsb pump_slope_holds
+    if {$holds eq ""} {
+        set holds $pump_slope_holds
+    }
+    set readings [dict create]
+    set run {}
     set previous {}
-    foreach period $periods {
-        lassign $period code lead charge
-        set repeat [expr {$code eq $previous}]
-        set previous $code
-        if {!$repeat || abs($lead - $code * $code_lsb) > 2 * $pump_slope_span} {
-            continue
+    set count 0
+    foreach period [concat $periods {{}}] {
+        lassign $period code lead
+        if {$code ne $previous} {
+            if {[llength $run] > 0} {
+                if {[dict exists $readings $previous]} {
+                    error "the slope slots read code $previous twice"
+                }
+                dict set readings $previous $run
+            }
+            set run {}
+            set previous $code
+            set count 0
         }
-        dict lappend points $code [list $lead $charge]
+        incr count
+        if {$count > $holds && abs($lead - $code * $code_lsb) < 0.5e-9} {
+            lappend run $period
+        }
     }
-    set slopes [dict create]
-    dict for {code list} $points {
-        dict set slopes $code [measure::charge_slope $list]
+    return $readings
+}
+
+# slope, zero of net charge and the period read nearest to it, of each code
+# in a readings dict
+proc pump_slope_fits {readings} {
+    set fits [dict create]
+    dict for {code periods} $readings {
+        set points [lmap period $periods {lrange $period 1 2}]
+        set nearest [lindex [lsort -real -command {apply {{first second} {
+            expr {abs([lindex $first 2]) < abs([lindex $second 2]) ? -1 : 1}
+        }}} $periods] 0]
+        dict set fits $code [dict create slope [measure::charge_slope $points] \
+            zero [measure::zero_charge_lead $points] nearest $nearest]
     }
-    return $slopes
+    return $fits
+}
+
+# one field of every fit, by code
+proc pump_fit_field {fits field} {
+    set result [dict create]
+    dict for {code fit} $fits {
+        dict set result $code [dict get $fit $field]
+    }
+    return $result
+}
+
+# slope of each code (A) from the periods of pump_slope_slots
+proc pump_slopes {periods} {
+    pump_fit_field [pump_slope_fits [pump_readings $periods]] slope
+}
+
+# largest distance of a code's zero of net charge from the centre of its
+# slope slots
+proc pump_centre_miss {fits centres} {
+    set miss 0.0
+    foreach {code centre} $centres {
+        if {[dict exists $fits $code]} {
+            set miss [expr {max($miss, abs([dict get $fits $code zero] - $centre))}]
+        }
+    }
+    return $miss
+}
+
+# Lock lead estimates of the 32 codes at trim pick from the periods of the
+# pump bench's first pass at trim present: code 0 from the opening pair, the
+# last reading of every other code, and each segment's fine codes spaced
+# evenly between its ends, scaled by the trims' fine currents.
+proc pump_lead_estimates {periods present pick} {
+    global pump_trim_step
+    lassign [pump_locked $periods] - locked
+    set read [dict create {*}$locked]
+    set scale [expr {(1 + $pump_trim_step * ($pick - 7.5)) / (1 + $pump_trim_step * ($present - 7.5))}]
+    set centres {}
+    foreach segment {0 1 2 3} {
+        set first [expr {8 * $segment}]
+        set last [expr {$first + 7}]
+        foreach code [list $first $last] {
+            if {![dict exists $read $code]} {
+                error "the first pass read no code $code for the lead estimates"
+            }
+        }
+        set fine [expr {([dict get $read $last] - [dict get $read $first]) * $scale / 7.0}]
+        for {set step 0} {$step < 8} {incr step} {
+            lappend centres [expr {$first + $step}] [expr {[dict get $read $first] + $step * $fine}]
+        }
+    }
+    return $centres
 }
 
 # Static up and down current of the four units (A) from the two long pulses
@@ -350,8 +447,9 @@ proc pump_static {path periods} {
 }
 
 # pump gain (A) and the locked offset (s) of each code, pump fed by the bias
-# cell, at the corner or at another temperature (C), vctrl held at hold; the
-# slope about each of slope_codes' own offset comes with them
+# cell, at the corner or at another temperature (C), vctrl held at hold;
+# each code of slope_codes is read 8 ps either side of its ideal lead for its
+# slope and zero of net charge
 proc pump_short {codes temperature hold {slope_codes {}}} {
     pump_short_finish [pump_short_start $codes $temperature $hold $slope_codes]
 }
@@ -366,7 +464,7 @@ proc pump_short_start {codes temperature hold {slope_codes {}}} {
         append name _[string map {- m . p} $temperature]
     }
     set base [pump_slots $codes]
-    set slots [concat $base [pump_slope_slots $slope_codes]]
+    set slots [concat $base [pump_slope_slots [pump_ideal_centres $slope_codes]]]
     lassign [pump_prepare $name pump_short [list $slots] $temperature $hold] folder deck
     list $name $folder [clock milliseconds] [ngspice::start $folder $deck] $codes $hold $slots [llength $base]
 }
@@ -380,18 +478,22 @@ proc pump_short_finish {running} {
     set periods [pump_periods [file join $folder pump_short.dat] $slots]
     set base_periods [lrange $periods 0 [expr {$count - 1}]]
     lassign [pump_locked $base_periods] gain locked
-    set slopes [pump_slopes [lrange $periods $count end]]
+    set fits [pump_slope_fits [pump_readings [lrange $periods $count end]]]
+    set slopes [pump_fit_field $fits slope]
 
-    # Where slopes were measured, each code's charge is taken back over its
-    # own slope, or else over the smallest one, which gives the larger
-    # correction of each residual charge.
+    # A code with slope slots takes its zero of net charge from them. Any
+    # other code's charge is taken back over the smallest slope, which gives
+    # the larger correction of each residual charge.
     if {[dict size $slopes] > 0} {
         set smallest [lindex [measure::extremes $slopes] 1]
         set locked [lrange $locked 0 1]
         foreach period [lrange $base_periods 2 end] {
             lassign $period code lead charge
-            set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $smallest}]
-            lappend locked $code [measure::locked_offset $lead $charge $slope]
+            if {[dict exists $fits $code]} {
+                lappend locked $code [dict get $fits $code zero]
+            } else {
+                lappend locked $code [measure::locked_offset $lead $charge $smallest]
+            }
         }
     }
     set offsets [dict create]
@@ -404,72 +506,54 @@ proc pump_short_finish {running} {
     dict create gain $gain offsets $offsets folder $folder slopes $slopes hold $hold
 }
 
-# Slots of a settled run. The pair of code 0 that opens every pass comes
-# first, and each code of codes follows in order, held for one period before
-# it is read at its ideal lead, because the first period after a change of
-# seven IDAC units reads low (failure note "Short pump runs read the fine
-# codes after a jump"). A code of slope_codes is read inside its slope
-# slots, whose first period also only holds the code.
-proc pump_settled_slots {codes {slope_codes {}} {static 0}} {
-    global code_lsb pump_bracket
-    set slots [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]]
+# Slots of a settled run: the pair of code 0 that opens every pass, then
+# the slope slots of each code of codes in order, at its centre, a dict of
+# code to lead estimate. The walk changes one unit a code, and the periods
+# that hold each code also cover the first period after a change of seven
+# IDAC units, which reads low (failure note "Short pump runs read the fine
+# codes after a jump").
+proc pump_settled_slots {codes centres {static 0} {holds {}}} {
+    global pump_bracket
+    set pairs {}
     foreach code $codes {
-        if {$code in $slope_codes} {
-            lappend slots {*}[pump_slope_slots [list $code]]
-        } elseif {$code != 0} {
-            set ideal [expr {$code * $code_lsb}]
-            lappend slots [list $code $ideal] [list $code $ideal]
+        if {![dict exists $centres $code]} {
+            error "no lead estimate for code $code"
         }
+        lappend pairs $code [dict get $centres $code]
     }
-    set others {}
-    foreach code $slope_codes {
-        if {$code ni $codes} {
-            lappend others $code
-        }
-    }
-    concat $slots [pump_slope_slots $others $static]
+    concat [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]] [pump_slope_slots $pairs $static $holds]
 }
 
-# Gain, offsets and the periods read, from the periods of a settled run
-# that must read every code of codes. Code 0 comes from the opening pair as
-# in pump_locked, and every other code from its period at the ideal lead
-# that repeats the code, its charge taken back over its own slope or else
-# over the smallest one, which gives the larger correction.
-proc pump_settled_offsets {periods slopes codes} {
-    global code_lsb pump_slope_span
-    lassign [pump_locked [lrange $periods 0 1]] gain locked
-    set smallest [expr {[dict size $slopes] > 0 ? [lindex [measure::extremes $slopes] 1] : $gain}]
-    set offsets [dict create {*}$locked]
-    set readings [lrange $periods 1 1]
-    set previous 0
-    foreach period [lrange $periods 2 end] {
-        lassign $period code lead charge
-        if {$code == $previous && $code != 0 && abs($lead - $code * $code_lsb) < 0.5 * $pump_slope_span} {
-            if {[dict exists $offsets $code]} {
-                error "a settled run reads code $code twice"
-            }
-            set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $smallest}]
-            dict set offsets $code [measure::locked_offset $lead $charge $slope]
-            lappend readings $period
-        }
-        set previous $code
+# Offsets, slopes and the period read nearest to each code's zero, from the
+# periods of a settled run that must read every code of codes. Each code's
+# offset is the zero of net charge on the line through its two readings.
+proc pump_settled_offsets {periods codes {holds {}}} {
+    lassign [lrange $periods 0 1] low high
+    if {[lindex $low 0] != 0 || [lindex $high 0] != 0} {
+        error "a pump pass must open with two periods of code 0"
     }
+    set fits [pump_slope_fits [pump_readings [lrange $periods 2 end] $holds]]
     foreach code $codes {
-        if {![dict exists $offsets $code]} {
-            error "a settled run holds no settled period of code $code"
+        if {![dict exists $fits $code]} {
+            error "a settled run holds no reading of code $code"
         }
     }
-    list $gain $offsets $readings
+    set fits [dict filter $fits script {code -} {expr {$code in $codes}}]
+    list [pump_fit_field $fits zero] [pump_fit_field $fits slope] [dict values [pump_fit_field $fits nearest]] $fits
 }
 
 # A settled run at the trim given, vctrl held at hold, at the corner or at
-# another temperature; name is its folder.
-proc pump_settled_start {name codes temperature hold trim {slope_codes {}} {static 0}} {
-    set slots [pump_settled_slots $codes $slope_codes $static]
+# another temperature, each code held for holds periods; name is its folder.
+proc pump_settled_start {name codes temperature hold trim centres {static 0} {holds {}}} {
+    global pump_slope_holds
+    if {$holds eq ""} {
+        set holds $pump_slope_holds
+    }
+    set slots [pump_settled_slots $codes $centres $static $holds]
     lassign [pump_prepare $name pump_short [list $slots] $temperature $hold $trim] folder deck
     list $name $folder [clock milliseconds] [ngspice::start $folder $deck] \
         [dict create codes $codes temperature $temperature hold $hold trim $trim \
-            slope_codes $slope_codes static $static slots $slots]
+            centres $centres static $static holds $holds slots $slots]
 }
 
 proc pump_settled_finish {running} {
@@ -479,47 +563,38 @@ proc pump_settled_finish {running} {
 
     set path [file join $folder pump_short.dat]
     set periods [pump_periods $path [dict get $plan slots]]
-    set slope_codes [dict get $plan slope_codes]
-    set slopes [pump_slopes [lmap period $periods {
-        if {[lindex $period 0] ni $slope_codes} continue
-        set period
-    }]]
-    dict merge $plan [dict create name $name folder $folder path $path periods $periods slopes $slopes]
+    dict merge $plan [dict create name $name folder $folder path $path periods $periods]
 }
 
-# One result from the parts of a settled run, which run side by side. Each
-# part's codes are taken back over the slopes of all parts, so that a code
-# without a slope of its own gets the smallest of them all.
+# One result from the parts of a settled run, which run side by side, with
+# the largest distance of a code's zero from the centre of its slots
 proc pump_settled_join {parts} {
     if {[llength $parts] == 0} {
         error "a settled run needs one part or more"
     }
-    set slopes [dict create]
-    set trims {}
-    foreach part $parts {
-        set slopes [dict merge $slopes [dict get $part slopes]]
-        lappend trims [dict get $part trim]
-    }
-    if {[llength [lsort -unique $trims]] != 1} {
+    set trims [lsort -unique [lmap part $parts {dict get $part trim}]]
+    if {[llength $trims] != 1} {
         error "the parts of a settled run ran at trims [join $trims { and }]"
     }
     set offsets [dict create]
+    set slopes [dict create]
+    set miss 0.0
     foreach part $parts {
         set codes [dict get $part codes]
-        lassign [pump_settled_offsets [dict get $part periods] $slopes $codes] - read readings
+        lassign [pump_settled_offsets [dict get $part periods] $codes [dict get $part holds]] read part_slopes readings fits
         foreach code $codes {
             if {[dict exists $offsets $code]} {
                 error "code $code is in two parts of a settled run"
             }
             dict set offsets $code [dict get $read $code]
+            dict set slopes $code [dict get $part_slopes $code]
         }
-        pump_spur_windows [file join [dict get $part folder] spur_windows.txt] [lmap period $readings {
-            if {[lindex $period 0] ni $codes} continue
-            set period
-        }]
+        set centres [dict filter [dict get $part centres] script {code -} {expr {$code in $codes}}]
+        set miss [expr {max($miss, [pump_centre_miss $fits $centres])}]
+        pump_spur_windows [file join [dict get $part folder] spur_windows.txt] $readings
     }
     dict create offsets $offsets slopes $slopes trim [lindex $trims 0] parts $parts \
-        folders [lmap part $parts {dict get $part folder}]
+        folders [lmap part $parts {dict get $part folder}] centre_miss $miss
 }
 
 # Waits for the first pass of the pump deck, which is whole once its file
@@ -652,15 +727,18 @@ proc pump_offsets {running} {
 }
 
 # the trim that the first pass of a running pump bench picks, as the deck
-# will pick it
-proc pump_early_trim {running} {
-    global lock_trim
-    pump_pick [pump_first_pass $running [lindex [pump_passes] 0]] $lock_trim
+# will pick it, and the lock lead estimates of every code at that trim; the
+# first pass stays in pump_first_periods
+proc pump_early_plan {running} {
+    global lock_trim pump_first_periods
+    set pump_first_periods [pump_first_pass $running [lindex [pump_passes] 0]]
+    set trim [pump_pick $pump_first_periods $lock_trim]
+    list $trim [pump_lead_estimates $pump_first_periods $lock_trim $trim]
 }
 
-# slope about each code's own offset and the static current of the four
-# units, from the settled run at the corner's temperature, whose first part
-# ends with the long pulses; leaves the slopes in pump_slope
+# slope at each code's lock lead and the static current of the four units,
+# from the settled run at the corner's temperature, whose first part ends
+# with the long pulses; leaves the slopes in pump_slope
 proc pump_slope_figures {run} {
     global pump_slope
     set slopes [dict get $run slopes]
@@ -680,11 +758,11 @@ proc pump_slope_figures {run} {
     set pump_slope [dict create slopes $slopes min $low max $high min_code $low_code max_code $high_code]
 }
 
-# Design run of the slope about the offsets of a few codes, vctrl at
+# Design run of the slope about the ideal leads of a few codes, vctrl at
 # mid-supply and the lock trim, with the static current after them.
 proc pump_slope_deck {codes} {
     global vdd lock_trim pump_slope
-    set slots [pump_slope_slots $codes 1]
+    set slots [pump_slope_slots [pump_ideal_centres $codes] 1]
     lassign [pump_prepare pump_slope pump_short [list $slots] {} [expr {$vdd / 2.0}] $lock_trim] folder deck
     set started [clock milliseconds]
     ngspice::run $folder $deck

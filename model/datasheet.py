@@ -532,16 +532,19 @@ def ramp_figure(runs, label, output, settings, ramp_time=1e-3):
 # further figures of the same run, beside the rows
 
 TRIM_HELD = "blocks: pump at -40 and 125 C, trim held (extracted pump)"
+FILTER = "blocks: filter at the lock voltage (schematics, extracted pump)"
 CHARACTERISTICS = (
     ("blocks", "lock_band", "Band chosen for 1.0 GHz", "", "blocks: ring (schematic)"),
     ("blocks", "lock_vctrl_v", "Control voltage at 1.0 GHz", "V", "blocks: ring (schematic)"),
-    ("blocks", "kvco_mhz_per_v", "Oscillator gain at 1.0 GHz", "MHz/V", "blocks: ring (schematic)"),
+    ("blocks", "kvco_mhz_per_v", "Oscillator gain at 1.0 GHz, steady state", "MHz/V", "blocks: ring (schematic)"),
     ("blocks", "icp_ua", "Pump current I_CP, from the code steps", "uA", "blocks: pump (extracted pump)"),
     ("blocks", "trim_picked", "Trim picked from the measured steps", "", "blocks: pump (extracted pump)"),
-    ("blocks", "filter_r2_kohm", "Filter R2", "kohm", "blocks: filter (schematic)"),
-    ("blocks", "filter_c1_pf", "Filter C1, with the ring's input", "pF", "blocks: filter (schematic)"),
-    ("blocks", "filter_c2_pf", "Filter C2", "pF", "blocks: filter (schematic)"),
-    ("blocks", "preset_settle_us", "Filter preset settling", "us", "blocks: filter (schematic)"),
+    ("blocks", "filter_r2_kohm", "Filter R2 at 1.5 MHz", "kohm", FILTER),
+    ("blocks", "filter_c1_pf", "Filter C1 with every load on vctrl, code 19", "pF", FILTER),
+    ("blocks", "filter_c1_fine0_pf", "Filter C1 with every IDAC unit off", "pF", FILTER),
+    ("blocks", "filter_c1_fine7_pf", "Filter C1 with every IDAC unit on", "pF", FILTER),
+    ("blocks", "filter_c2_pf", "Filter C2", "pF", FILTER),
+    ("blocks", "preset_settle_us", "Filter preset settling", "us", FILTER),
     ("blocks", "ibias_ua", "Bias current into the pump", "uA", "blocks: bias (schematic)"),
     ("blocks", "bias_startup_ns", "Bias start-up after bias_en", "ns", "blocks: bias (schematic)"),
     ("blocks", "divider_fmax_ghz", "Highest input frequency the divider divides", "GHz",
@@ -599,7 +602,7 @@ def slope_lines(logs, label):
     measured = {corner: slopes(*logs["blocks", corner]) for corner in FIGURE_CORNERS}
     codes = sorted(set().union(*(by_code for by_code, _ in measured.values())))
     lines = [
-        f".. list-table:: Pump charge slope about each code's own offset (uA), blocks: pump (extracted pump), "
+        f".. list-table:: Pump charge slope at each code's lock lead (uA), blocks: pump (extracted pump), "
         f"{label}",
         "   :header-rows: 1",
         "",

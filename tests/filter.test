@@ -111,4 +111,21 @@ test point-5 {a garbled operating point fails} -body {
     filter_operating_point $cases _garbled 0.903
 } -returnCodes error -match glob -result {not a number in *filter_op_garbled.dat: nan}
 
+# C1 at a code
+
+test c1-at-1 {C1 runs from the reading with no IDAC unit on to the one with all seven, by fine code} {
+    set filter_fine_c1 {4.801e-12 4.904e-12}
+    lmap code {0 19 24 31} {format %.4f [expr {[filter_c1_at $code] * 1e12}]}
+} {4.8010 4.8451 4.8010 4.9040}
+
+test c1-at-2 {a code outside the 32 fails} -body {
+    set filter_fine_c1 {4.801e-12 4.904e-12}
+    filter_c1_at 32
+} -returnCodes error -match glob -result {not a phase code: 32}
+
+test c1-at-3 {no readings fail} -body {
+    unset -nocomplain filter_fine_c1
+    filter_c1_at 19
+} -returnCodes error -match glob -result {*not been read*}
+
 cleanupTests

@@ -137,28 +137,87 @@ proc slope_period {code lead slope offset {error 0}} {
     list $code $lead [expr {$slope * ($offset - $lead) + $error}] 0 0 0 0
 }
 
-test slope-slots-1 {each code is repeated once at -100 ps, then read at its ideal lead and +-100 ps} {
-    lmap slot [pump_slope_slots {8}] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
-} {{8 150} {8 150} {8 250} {8 350}}
+test slope-slots-1 {each code is held at its centre for two periods, then read 8 ps either side} {
+    lmap slot [pump_slope_slots {8 252e-12}] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+} {{8 252} {8 252} {8 244} {8 260}}
 
 test slope-slots-2 {the bench's run ends with one period of code 0 and its long up and down pulses} {
-    lmap slot [lrange [pump_slope_slots {0 1} 1] 7 end] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
-} {{1 131} {0 0} {0 -2000} {0 2000}}
+    lmap slot [lrange [pump_slope_slots {0 3e-12 1 34e-12} 1] 8 end] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+} {{0 0} {0 -2000} {0 2000}}
 
-test pump-slopes-1 {the first period of a code and the long pulses are left out} {
+test slope-slots-3 {a garbled centre fails} -body {
+    pump_slope_slots {8 x}
+} -returnCodes error -match glob -result {not a lead for code 8*}
+
+test slope-slots-4 {a code without its centre fails} -body {
+    pump_slope_slots {8 252e-12 16}
+} -returnCodes error -match glob -result {*code lead pairs}
+
+test ideal-centres-1 {ideal centres sit a code's LSBs from code 0} {
+    lmap {code lead} [pump_ideal_centres {0 19}] {format "%d %.2f" $code [expr {$lead * 1e12}]}
+} {{0 0.00} {19 593.75}}
+
+test pump-slopes-1 {the two periods that hold a code and the long pulses are left out} {
     set periods [list \
-        [slope_period 0 -100e-12 89e-6 3e-12 1.7e-15] \
-        [slope_period 0 -100e-12 89e-6 3e-12] [slope_period 0 0 89e-6 3e-12] [slope_period 0 100e-12 89e-6 3e-12] \
-        [slope_period 0 -2e-9 89e-6 3e-12] [slope_period 0 2e-9 89e-6 3e-12 -40e-15] \
-        [slope_period 8 150e-12 88.5e-6 252e-12 -1.7e-15] \
-        [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 250e-12 88.5e-6 252e-12] \
-        [slope_period 8 350e-12 88.5e-6 252e-12]]
+        [slope_period 0 3e-12 89e-6 3e-12 1.7e-15] [slope_period 0 3e-12 89e-6 3e-12 0.4e-15] \
+        [slope_period 0 -5e-12 89e-6 3e-12] [slope_period 0 11e-12 89e-6 3e-12] \
+        [slope_period 8 252e-12 88.5e-6 252e-12 -1.7e-15] [slope_period 8 252e-12 88.5e-6 252e-12 -0.4e-15] \
+        [slope_period 8 244e-12 88.5e-6 252e-12] [slope_period 8 260e-12 88.5e-6 252e-12] \
+        [slope_period 0 0 89e-6 3e-12 -1e-15] \
+        [slope_period 0 -2e-9 89e-6 3e-12] [slope_period 0 2e-9 89e-6 3e-12 -40e-15]]
     lmap {code slope} [pump_slopes $periods] {format "%d %.2f" $code [expr {$slope * 1e6}]}
 } {{0 89.00} {8 88.50}}
 
 test pump-slopes-2 {a code read once only has no slope and fails} -body {
-    pump_slopes [list [slope_period 8 150e-12 88.5e-6 252e-12] [slope_period 8 150e-12 88.5e-6 252e-12]]
+    pump_slopes [list [slope_period 8 252e-12 88.5e-6 252e-12] [slope_period 8 252e-12 88.5e-6 252e-12] \
+        [slope_period 8 244e-12 88.5e-6 252e-12]]
 } -returnCodes error -match glob -result {a charge slope needs two periods*}
+
+test pump-readings-1 {a code read in two runs fails} -body {
+    pump_readings [list [slope_period 8 252e-12 88.5e-6 252e-12] [slope_period 8 252e-12 88.5e-6 252e-12] \
+        [slope_period 8 244e-12 88.5e-6 252e-12] \
+        [slope_period 9 280e-12 88.5e-6 280e-12] [slope_period 9 280e-12 88.5e-6 280e-12] \
+        [slope_period 8 252e-12 88.5e-6 252e-12] [slope_period 8 252e-12 88.5e-6 252e-12] \
+        [slope_period 8 260e-12 88.5e-6 252e-12]]
+} -returnCodes error -match glob -result {*read code 8 twice}
+
+test pump-readings-2 {a code held again with no reading of its own is no second reading} {
+    set readings [pump_readings [list [slope_period 0 0 89e-6 0] [slope_period 0 0 89e-6 0] \
+        [slope_period 0 -8e-12 89e-6 0] \
+        [slope_period 1 31e-12 89e-6 31e-12] [slope_period 1 31e-12 89e-6 31e-12] \
+        [slope_period 1 23e-12 89e-6 31e-12] \
+        [slope_period 0 0 89e-6 0] [slope_period 0 -2e-9 89e-6 0] [slope_period 0 2e-9 89e-6 0]]]
+    lmap {code periods} $readings {list $code [llength $periods]}
+} {{0 1} {1 1}}
+
+# readings of code 8, locked at 255 ps, read 8 ps either side of centre
+proc fit_of {centre slope} {
+    set periods [list [slope_period 8 $centre $slope 255e-12] [slope_period 8 $centre $slope 255e-12] \
+        [slope_period 8 [expr {$centre - 8e-12}] $slope 255e-12] [slope_period 8 [expr {$centre + 8e-12}] $slope 255e-12]]
+    dict get [pump_slope_fits [pump_readings $periods]] 8
+}
+
+test slope-fits-1 {slope and zero of a straight charge, the zero inside the readings} {
+    set fit [fit_of 252e-12 84e-6]
+    list [format %.2f [expr {[dict get $fit slope] * 1e6}]] [format %.2f [expr {[dict get $fit zero] * 1e12}]] \
+        [format %.0f [expr {[lindex [dict get $fit nearest] 1] * 1e12}]]
+} {84.00 255.00 260}
+
+test slope-fits-2 {a zero beyond the readings is reached along their line} {
+    set fit [fit_of 270e-12 42e-6]
+    list [format %.2f [expr {[dict get $fit slope] * 1e6}]] [format %.2f [expr {[dict get $fit zero] * 1e12}]] \
+        [format %.0f [expr {[lindex [dict get $fit nearest] 1] * 1e12}]]
+} {42.00 255.00 262}
+
+test slope-fits-3 {a charge that rises with the lead fails} -body {
+    fit_of 252e-12 -84e-6
+} -returnCodes error -match glob -result {the charge does not fall*}
+
+test centre-miss-1 {the largest distance of a zero from its centre, in either order} {
+    set fits [dict create 8 [fit_of 252e-12 84e-6] 9 [dict create zero 290e-12]]
+    list [format %.2f [expr {[pump_centre_miss $fits {8 252e-12 9 281e-12}] * 1e12}]] \
+        [format %.2f [expr {[pump_centre_miss $fits {9 281e-12 8 252e-12}] * 1e12}]]
+} {9.00 9.00}
 
 set static_periods {{0 -2e-9 0 17.5e-9 36.9e-9 24.55e-9 0.2e-6} {0 2e-9 0 37.5e-9 56.9e-9 48.55e-9 0.2e-6}}
 
@@ -229,6 +288,25 @@ test pump-pick-3 {a first pass that opens without code 0 fails} -body {
     pump_pick [lrange [first_pass 1.0] 2 end] 7
 } -returnCodes error -match glob -result {a pump pass must open*}
 
+test lead-estimates-1 {ideal steps at the trim they were read at give the ideal leads} {
+    set centres [pump_lead_estimates [first_pass 1.0] 7 7]
+    list [llength $centres] [format %.2f [expr {[dict get $centres 19] * 1e12}]] \
+        [format %.2f [expr {[dict get $centres 31] * 1e12}]]
+} {64 593.75 968.75}
+
+test lead-estimates-2 {fine steps 6.4% short at trim 7 grow by the fine current of trim 9} {
+    set centres [pump_lead_estimates [first_pass 0.936] 7 9]
+    lmap code {0 3 8 19} {format %.3f [expr {[dict get $centres $code] * 1e12}]}
+} {0.000 93.457 250.000 593.457}
+
+test lead-estimates-3 {a first pass without a segment's last code fails} -body {
+    set periods [lmap period [first_pass 1.0] {
+        if {[lindex $period 0] == 31} continue
+        set period
+    }]
+    pump_lead_estimates $periods 7 7
+} -returnCodes error -match glob -result {*no code 31*}
+
 test pump-prepare-1 {a pump run given no lock voltage fails} -body {
     pump_prepare pump_none pump_short {{{0 0}}} {} {}
 } -returnCodes error -match glob -result {not a control voltage*}
@@ -243,15 +321,19 @@ proc slot_text {slots} {
     lmap slot $slots {format "%d %.2f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
 }
 
-test settled-slots-1 {each code is held a period before its reading, a slope code inside its slope slots} {
-    slot_text [pump_settled_slots {0 7 8} {8}]
-} {{0 -50.00} {0 50.00} {7 218.75} {7 218.75} {8 150.00} {8 150.00} {8 250.00} {8 350.00}}
+test settled-slots-1 {after the opening pair each code is held at its centre and read either side} {
+    slot_text [pump_settled_slots {0 7} {0 2e-12 7 220e-12 8 250e-12}]
+} {{0 -50.00} {0 50.00} {0 2.00} {0 2.00} {0 -6.00} {0 10.00} {7 220.00} {7 220.00} {7 212.00} {7 228.00}}
 
-test settled-slots-2 {slope codes outside the codes and the long pulses follow the codes} {
-    slot_text [lrange [pump_settled_slots {1} {0} 1] 4 end]
-} {{0 -100.00} {0 -100.00} {0 0.00} {0 100.00} {0 0.00} {0 -2000.00} {0 2000.00}}
+test settled-slots-2 {the long pulses follow the codes} {
+    slot_text [lrange [pump_settled_slots {1} {1 31.25e-12} 1] 6 end]
+} {{0 0.00} {0 -2000.00} {0 2000.00}}
 
-test settled-slots-3 {the walk changes one unit a step and holds every code once} {
+test settled-slots-3 {a code without a lead estimate fails} -body {
+    pump_settled_slots {0 9} {0 0 8 250e-12}
+} -returnCodes error -match glob -result {no lead estimate for code 9}
+
+test settled-slots-4 {the walk changes one unit a step and holds every code once} {
     set walk [pump_walk]
     set far 0
     foreach code [lrange $walk 0 end-1] next [lrange $walk 1 end] {
@@ -263,15 +345,20 @@ test settled-slots-3 {the walk changes one unit a step and holds every code once
 } [list [lsort -integer [lsearch -all [lrepeat 32 x] x]] 0]
 
 # Periods of a settled run over codes, each code settling at offset
-# 8 * coarse + fine_scale * fine LSB, read over slope (A a second). The first
-# period after each change carries jump more charge, as a first period after
-# seven IDAC units does.
-proc settled_periods {codes slope_codes slopes fine_scale jump} {
+# 8 * coarse + fine_scale * fine LSB with the slope in slopes (A a second,
+# 89 uA where none is given). Centres sit 3 ps early. The first period after
+# each change carries jump more charge, as a first period after seven IDAC
+# units does.
+proc settled_periods {codes slopes fine_scale jump {static 0} {holds 2}} {
     global code_lsb
     set gain 89e-6
-    set periods [list [list 0 -50e-12 [expr {$gain * 50e-12}] 0 0 0 0] [list 0 50e-12 [expr {-$gain * 50e-12}] 0 0 0 0]]
-    set previous 0
-    foreach slot [lrange [pump_settled_slots $codes $slope_codes] 2 end] {
+    set centres {}
+    foreach code $codes {
+        lappend centres $code [expr {(($code / 8) * 8 + ($code % 8) * $fine_scale) * $code_lsb - 3e-12}]
+    }
+    set periods {}
+    set previous {}
+    foreach slot [pump_settled_slots $codes $centres $static $holds] {
         lassign $slot code lead
         set offset [expr {(($code / 8) * 8 + ($code % 8) * $fine_scale) * $code_lsb}]
         set slope [expr {[dict exists $slopes $code] ? [dict get $slopes $code] : $gain}]
@@ -279,76 +366,80 @@ proc settled_periods {codes slope_codes slopes fine_scale jump} {
         lappend periods [list $code $lead $charge 0 0 0 0]
         set previous $code
     }
-    return $periods
+    list $periods $centres
 }
 
 proc offset_text {offsets} {
     lmap {code offset} $offsets {format "%d %.3f" $code [expr {$offset * 1e12}]}
 }
 
-test settled-offsets-1 {first periods 2 fC off are left out and each code reads its own offset} {
-    set periods [settled_periods {0 7 8 15} {} {} 0.96 2e-15]
-    offset_text [lindex [pump_settled_offsets $periods {} {0 7 8 15}] 1]
-} {{0 0.000} {7 210.000} {8 250.000} {15 460.000}}
+test settled-offsets-1 {first periods 2 fC off are left out and each code reads its own zero and slope} {
+    lassign [settled_periods {0 7 8 15} {7 40e-6 8 80e-6} 0.96 2e-15] periods
+    lassign [pump_settled_offsets $periods {0 7 8 15}] offsets slopes
+    list [offset_text $offsets] [lmap {code slope} $slopes {format "%d %.2f" $code [expr {$slope * 1e6}]}]
+} {{{0 0.000} {7 210.000} {8 250.000} {15 460.000}} {{0 89.00} {7 40.00} {8 80.00} {15 89.00}}}
 
-test settled-offsets-2 {a slope code's charge is taken back over its own slope, the others over the smallest} {
-    set slopes {7 40e-6 8 80e-6}
-    set periods [settled_periods {0 7 8 15} {7 8} $slopes 0.96 2e-15]
-    offset_text [lindex [pump_settled_offsets $periods $slopes {0 7 8 15}] 1]
-} {{0 0.000} {7 210.000} {8 250.000} {15 449.281}}
-
-test settled-offsets-3 {the periods read for the spur are code 0's late one and each code's settled one} {
-    set periods [settled_periods {0 7 8} {8} {} 1.0 2e-15]
-    lmap period [lindex [pump_settled_offsets $periods {} {0 7 8}] 2] {
+test settled-offsets-2 {the period read for the spur is each code's reading nearer its zero} {
+    lassign [settled_periods {0 7 8} {} 1.0 2e-15] periods
+    lmap period [lindex [pump_settled_offsets $periods {0 7 8}] 2] {
         format "%d %.2f" [lindex $period 0] [expr {[lindex $period 1] * 1e12}]
     }
-} {{0 50.00} {7 218.75} {8 250.00}}
+} {{0 5.00} {7 223.75} {8 255.00}}
 
-test settled-offsets-4 {a code with no settled period fails} -body {
-    set periods [settled_periods {0 7} {} {} 1.0 0]
-    pump_settled_offsets [lrange $periods 0 end-1] {} {0 7}
-} -returnCodes error -match glob -result {*no settled period of code 7}
+test settled-offsets-3 {the long pulses after the codes are no reading} {
+    lassign [settled_periods {0 7} {} 1.0 2e-15 1] periods
+    offset_text [lindex [pump_settled_offsets $periods {0 7}] 0]
+} {{0 0.000} {7 218.750}}
+
+test settled-offsets-4 {a code with no reading fails} -body {
+    lassign [settled_periods {0 7} {} 1.0 0] periods
+    pump_settled_offsets [lrange $periods 0 end-2] {0 7}
+} -returnCodes error -match glob -result {*no reading of code 7}
 
 test settled-offsets-5 {a code read twice fails} -body {
-    set periods [settled_periods {0 7} {} {} 1.0 0]
-    pump_settled_offsets [concat $periods [lrange $periods end end]] {} {0 7}
-} -returnCodes error -match glob -result {*reads code 7 twice}
+    lassign [settled_periods {0 7} {} 1.0 0] periods
+    pump_settled_offsets [concat $periods [lrange $periods 2 5]] {0 7}
+} -returnCodes error -match glob -result {*read code 0 twice}
 
 test settled-offsets-6 {a run that opens without code 0 fails} -body {
-    pump_settled_offsets [lrange [settled_periods {0 7 8} {} {} 1.0 0] 2 end] {} {7 8}
+    lassign [settled_periods {7 8} {} 1.0 0] periods
+    pump_settled_offsets [lrange $periods 2 end] {7 8}
 } -returnCodes error -match glob -result {a pump pass must open*}
 
-# a part of a settled run over codes, its slopes from slope_codes
-proc settled_part {name codes slope_codes slopes {trim 7}} {
+# a part of a settled run over codes
+proc settled_part {name codes slopes {trim 7} {holds 2}} {
     set folder [makeDirectory settled_$name]
-    set part_slopes [dict create]
-    foreach code $slope_codes {
-        dict set part_slopes $code [dict get $slopes $code]
-    }
-    dict create codes $codes trim $trim folder $folder slopes $part_slopes \
-        periods [settled_periods $codes $slope_codes $slopes 0.96 2e-15]
+    lassign [settled_periods $codes $slopes 0.96 2e-15 0 $holds] periods centres
+    dict create codes $codes trim $trim folder $folder centres $centres periods $periods holds $holds
 }
 
-test settled-join-1 {a code without a slope takes the smallest of both parts} {
+test settled-join-1 {both parts' zeros and slopes are joined, with the centres' largest miss} {
     set slopes {7 80e-6 16 40e-6}
-    set joined [pump_settled_join [list [settled_part one {0 7 8} {7} $slopes] [settled_part two {16 15} {16} $slopes]]]
-    offset_text [dict get $joined offsets]
-} {{0 0.000} {7 210.000} {8 250.000} {16 500.000} {15 449.281}}
+    set joined [pump_settled_join [list [settled_part one {0 7 8} $slopes] [settled_part two {16 15} $slopes]]]
+    list [offset_text [dict get $joined offsets]] [format %.2f [expr {[dict get $joined slopes 16] * 1e6}]] \
+        [format %.2f [expr {[dict get $joined centre_miss] * 1e12}]]
+} {{{0 0.000} {7 210.000} {8 250.000} {16 500.000} {15 460.000}} 40.00 3.00}
 
 test settled-join-2 {each part lists its own codes for the spur} {
     set slopes {7 80e-6 16 40e-6}
-    pump_settled_join [list [settled_part one {0 7 8} {7} $slopes] [settled_part two {16 15} {16} $slopes]]
+    pump_settled_join [list [settled_part one {0 7 8} $slopes] [settled_part two {16 15} $slopes]]
     lmap line [split [string trim [ngspice::read_file [file join [temporaryDirectory] settled_two spur_windows.txt]]] \n] {lindex $line 0}
 } {16 15}
 
+test settled-join-6 {a part that holds each code one period is read after that period} {
+    set slopes {7 80e-6 16 40e-6}
+    set joined [pump_settled_join [list [settled_part one {0 7 8} $slopes 7 1] [settled_part two {16 15} $slopes 7 2]]]
+    list [offset_text [dict get $joined offsets]] [format %.2f [expr {[dict get $joined slopes 7] * 1e6}]]
+} {{{0 0.000} {7 210.000} {8 250.000} {16 500.000} {15 460.000}} 80.00}
+
 test settled-join-3 {parts at two trims fail} -body {
     set slopes {7 80e-6 16 40e-6}
-    pump_settled_join [list [settled_part one {0 7} {7} $slopes 7] [settled_part two {16} {16} $slopes 9]]
+    pump_settled_join [list [settled_part one {0 7} $slopes 7] [settled_part two {16} $slopes 9]]
 } -returnCodes error -match glob -result {*ran at trims 7 and 9}
 
 test settled-join-4 {a code in two parts fails} -body {
     set slopes {7 80e-6 16 40e-6}
-    pump_settled_join [list [settled_part one {0 7} {7} $slopes] [settled_part two {7 16} {16} $slopes]]
+    pump_settled_join [list [settled_part one {0 7} $slopes] [settled_part two {7 16} $slopes]]
 } -returnCodes error -match glob -result {code 7 is in two parts*}
 
 test settled-join-5 {no part fails} -body {

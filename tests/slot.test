@@ -68,4 +68,34 @@ test slot-6 {no command fails} {
     slot_status 2 [temporaryDirectory]
 } 2
 
+test slot-7 {a waiting -first run takes the freed slot ahead of a plain run that waited longer} -setup {
+    set folder [makeDirectory slots]
+    set out [file join $folder order.txt]
+} -body {
+    set holder [exec flock [file join $folder slot0] sh -c "sleep 1.5; echo holder >> $out" &]
+    after 200
+    set plain [exec tclsh $script 1 $folder sh -c "echo plain >> $out" &]
+    after 300
+    slot_status -first 1 $folder sh -c "echo first >> $out"
+    after 2500
+    list [string trim [read [set channel [open $out]]][close $channel]] [glob -nocomplain -directory $folder first-*]
+} -cleanup {
+    removeDirectory slots
+} -result [list "holder\nfirst\nplain" {}]
+
+test slot-8 {a marker left by a run that is gone does not hold back a plain run} -setup {
+    set folder [makeDirectory slots]
+    set out [file join $folder order.txt]
+} -body {
+    close [open [file join $folder first-999999999] w]
+    slot_status 1 $folder sh -c "echo plain >> $out"
+    list [string trim [read [set channel [open $out]]][close $channel]] [glob -nocomplain -directory $folder first-*]
+} -cleanup {
+    removeDirectory slots
+} -result {plain {}}
+
+test slot-9 {a -first run passes on its command's exit status} {
+    slot_status -first 2 [makeDirectory slots] sh -c {exit 3}
+} 3
+
 cleanupTests
