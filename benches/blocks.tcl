@@ -250,10 +250,17 @@ proc model_slopes {kvco r2 c1 c2} {
     lassign [model_at_extremes $pump_slope $kvco $r2 $c1 $c2] low high
     report bandwidth_spread_pct [expr {200.0 * ($high - $low) / ($high + $low)}]
 
-    # R2 for 1.50 MHz at the mean of the two extreme slopes
-    set mean [expr {0.5 * ([dict get $pump_slope min] + [dict get $pump_slope max])}]
-    puts [format "loop model at the mean of the extreme slopes (%.2f uA), for the R2 of 1.50 MHz:" [expr {$mean * 1e6}]]
-    model_figures $mean $kvco $r2 $c1 $c2 slope_mean 1.5e6
+    # R2 that centres the two extremes on 1.50 MHz
+    set low_code [dict get $pump_slope min_code]
+    set high_code [dict get $pump_slope max_code]
+    set output [exec python3 -m model.loop --icp [dict get $pump_slope min] --c1 [filter_c1_at $low_code] \
+        --kvco $kvco --r2 $r2 --c2 $c2 --bandwidth 1.5e6 \
+        --centre [dict get $pump_slope max] [filter_c1_at $high_code] 2>@ stderr]
+    set figures [ngspice::figures $output]
+    if {![dict exists $figures r2_for_centre_kohm]} {
+        error "the loop model printed no r2_for_centre_kohm"
+    }
+    report r2_for_centre_kohm [dict get $figures r2_for_centre_kohm]
 }
 
 # Settled pump runs of the 32 codes, vctrl at the lock voltage there and the

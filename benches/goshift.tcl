@@ -70,7 +70,7 @@ proc main {mode args} {
             set settled [settled_finish $settled]
             pump_slope_figures [dict get $settled corner]
             set corner [dict get $settled corner]
-            pump_agreement $corner $::pump_first_readings $::drift_codes $::pump_repeat_spread
+            pump_agreement $corner $::pump_first_readings {0 17} $::pump_repeat_spread
 
             # The second pass reads each code in its first period after a
             # change of one unit, so it is compared but not bounded.

@@ -259,7 +259,16 @@ proc pump_bias_point {folder header} {
     ngspice::prepare $bias $header $netlist
     set deck [file join $root benches bias_point.sp]
     ngspice::add_kit_cells $bias [list $deck]
-    set figures [ngspice::figures [ngspice::run $bias $deck]]
+
+    # An operating point of a few seconds takes no slot. Queued behind the
+    # pump runs that hold every slot, it held up the start of each one.
+    set slotted $ngspice::slotted
+    set ngspice::slotted 0
+    try {
+        set figures [ngspice::figures [ngspice::run $bias $deck]]
+    } finally {
+        set ngspice::slotted $slotted
+    }
     foreach name {bias_vn bias_supply_a} {
         if {![dict exists $figures $name]} {
             error "the bias operating point printed no $name"
@@ -581,7 +590,8 @@ proc pump_settled_join {parts} {
     set miss 0.0
     foreach part $parts {
         set codes [dict get $part codes]
-        lassign [pump_settled_offsets [dict get $part periods] $codes [dict get $part holds]] read part_slopes readings fits
+        lassign [pump_settled_offsets [dict get $part periods] $codes [dict get $part holds]] \
+            read part_slopes readings fits
         foreach code $codes {
             if {[dict exists $offsets $code]} {
                 error "code $code is in two parts of a settled run"
@@ -828,12 +838,13 @@ proc pump_first_settled {locked} {
 }
 
 # Largest difference of a settled run's offsets over codes from the pump
-# bench's own settled readings, those of its first pass that repeat a code,
-# printed beside its bound; a larger difference fails the bench. The bound is
-# the larger of two repeat spreads and an eighth of an LSB, because the first
-# pass reads each repeat in the second period after a jump of up to seven
-# IDAC units, which still sits up to 2 ps below a later period, while a first
-# period after such a jump, or one trim step, lies well outside it.
+# bench's own settled readings, printed beside its bound; a larger difference
+# fails the bench. The bound is the larger of two repeat spreads and an
+# eighth of an LSB, while a first period after a jump of seven IDAC units
+# lies well outside it. The first pass reads settled only code 0, from its
+# opening pair, and code 17, three periods after a change of one unit. Its
+# repeats of codes 7, 8, 23 and 24 follow jumps of six and seven units and
+# sat up to 4.2 ps below the settled runs at slow.
 proc pump_agreement {run readings codes spread} {
     global pump_agreement_spreads code_lsb
     if {![string is double -strict $spread] || $spread <= 0} {

@@ -380,14 +380,20 @@ The run column names the bench and its part, then what was simulated:
    * - blocks: ring
      - ring bench, every band at the corner and the bands near the chosen one
        at both temperature ends, the ring loaded by the divider, retimer and
-       buffer
+       buffer, the lock voltage and K_VCO from two points 40 mV apart, each
+       measured over 40 periods after 20 ns
    * - blocks: pump
      - pump bench, the 32 codes in one transient after a first pass that
-       picks the trim, pump fed by the bias cell
+       picks the trim, then settled runs that hold each code two periods and
+       read it 8 ps either side of its lock lead, pump fed by the bias cell
    * - blocks: pump ends
-     - the 32 codes and the slopes of eleven codes at -40 and 125 C with the
-       trim picked at the corner's temperature held, each code held for one
-       period before it is read
+     - the 32 codes at -40 and 125 C with the trim picked at the corner's
+       temperature held, each code held for one period and read 8 ps either
+       side of the corner's estimate of its lock lead
+   * - blocks: filter
+     - the admittance at vctrl at 1 kHz and 1.5 MHz, held at the lock
+       voltage, with the pump, bias cell, ring input, preset inverter and
+       wire on it
    * - blocks: model
      - the phase-domain model, with every parameter from the same run's block
        benches

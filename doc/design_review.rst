@@ -11,6 +11,7 @@ built specification was reviewed at its landing (R22 to R39), and the plan
 for the work beyond it once more (R40 to R46). The matched detectors and
 the pump's drivers were reviewed at their landing (R47 to R57), and the
 plan's changes for the pump and the ring's supply once more (R58 to R60).
+R61 came from a later measurement of the loop where it sits in lock.
 Findings that later work on the drawn ring, the seamless wrap and power-down
 covers say so. The last column names the test or run that covers each
 finding now, or says that it is on the pending list.
@@ -259,12 +260,11 @@ finding now, or says that it is on the pending list.
      - The pump bench reads the slope about each code's own offset at the
        lock voltage and prints its extremes; the model judges bandwidth and
        margin at both; R2 is picked for 1.50 MHz at typical from them.
-     - ``slope_CC_ua`` at eleven codes and their extremes in ``pump`` and
-       ``blocks``, with ``bandwidth_mhz`` and ``phase_margin_deg`` judged at
-       both extremes, and the cold and hot rows likewise. The slope is not
-       yet flat (82.7 to 89.8 uA at typical in the whole ``.ci/run`` of
-       commit 077d221, 1.437 and 1.554 MHz), so bandwidth_typical is on the
-       pending list.
+     - ``slope_CC_ua`` at all 32 codes, read 8 ps either side of each
+       code's lock lead, and their extremes in ``blocks``, with
+       ``bandwidth_mhz`` and ``phase_margin_deg`` judged at both extremes,
+       and the cold and hot rows likewise. The slope is not flat, so
+       bandwidth_typical is on the pending list (R61).
    * - R23
      - Every pump figure holds vctrl at VDD/2. At fast with the loop's
        0.769 V the extracted pump's DNL is 0.531 LSB against 0.360.
@@ -457,14 +457,13 @@ finding now, or says that it is on the pending list.
      - serious
      - A flat slope on the extraction, iterated with a short slope deck at
        codes 0, 16 and 31, then R2 picked again.
-     - ``make slope`` (outside the sign-off) and the slope at the eleven
-       codes in the blocks bench. A 0.8 pF capacitor on the cascode gate
-       and a longer reset (delay inverter 1.1 um) bring the eleven codes
-       to within 1.049 of each other at typical, and
-       bandwidth_typical reads 1.466 and 1.534 MHz at the two extremes
-       (blocks bench in the CI run of fa17630, extracted pump). The planted
-       half-width pump unit takes them to 1.288 and 1.359 MHz, which
-       signoff counts as the fault's catch (CI run of 35d5d82).
+     - ``make slope`` (outside the sign-off) and the slope at the 32 codes
+       in the blocks bench. A 0.8 pF capacitor on the cascode gate and a
+       longer reset (delay inverter 1.1 um) brought the eleven codes then
+       read, by chords over +-100 ps, to within 1.049 of each other at
+       typical (blocks bench in the CI run of fa17630, extracted pump). Read
+       8 ps either side of each code's lock lead the 32 codes spread 8.1%,
+       and bandwidth_typical is on the pending list (R61).
    * - R48
      - The refbuf, buffer and edge-noise benches load the detector inputs
        with the former kit flip-flop's clock stage.
@@ -492,7 +491,7 @@ finding now, or says that it is on the pending list.
      - The comment now says what the switches do. The fixed charge that su
        takes at the end of a pulse is the same at every code because the
        reset outlasts the units' settling, which the slope at the eleven
-       codes shows.
+       codes then read showed (chords over +-100 ps, CI run of fa17630).
    * - R51
      - The detector bench loads lines that the pump no longer has and
        takes each edge as the mean of a line and its complement.
@@ -515,9 +514,9 @@ finding now, or says that it is on the pending list.
        codes.
      - minor
      - The eleven codes at each end.
-     - The settled runs at -40 and 125 C measure the slope at the eleven
-       codes, and bandwidth and phase margin at both ends are judged at the
-       least and greatest of them.
+     - The settled runs at -40 and 125 C read the slope at all 32 codes,
+       and bandwidth and phase margin at both ends are judged at the least
+       and greatest of them.
    * - R54
      - The jitter is estimated at code 19 alone.
      - minor
@@ -528,7 +527,9 @@ finding now, or says that it is on the pending list.
      - The README calls R2's pick a geometric mean.
      - minor
      - The arithmetic mean, as the bench takes it.
-     - The README and the filter's comment.
+     - The README and the filter's comment, which now name the centring of
+       the two ends' unity-gain frequencies on 1.50 MHz that the bench
+       prints (``r2_for_centre_kohm``).
    * - R56
      - The trim picked at one temperature does not hold at the other: at
        slow and -40 C, with trim 7 held, the wrap step reads 1.53 LSB.
@@ -570,3 +571,10 @@ finding now, or says that it is on the pending list.
      - serious
      - The targets of R56.
      - dnl_temperature, as R56.
+   * - R61
+     - R2 came from a chord slope, a short-window K_VCO and C1 without the
+       pump, so the loop's bandwidth read high.
+     - not serious
+     - Slope at each code's lock lead, steady K_VCO, C1 with every load, R2
+       centred.
+     - bandwidth_typical, pending.

@@ -1082,3 +1082,84 @@ value while every other row is judged. A design run of the fault at typical
 handling of commit cbeedca and the fault's patch) found no window
 at -40 C (3.31%) nor at 125 C (2.34%), printed the same bandwidths and ran to
 its end.
+
+Loop gain read above the lock
+-----------------------------
+
+R2 had been picked for 1.50 MHz at typical from three figures that each read
+the loop gain high. The pump slope was a chord from -100 to +100 ps about
+each of eleven codes' ideal leads, and near the lock the net charge is
+flatter than that chord (code 15 read 84.9 uA 8 ps either side of its lock
+lead against 86.8 uA by the chord). The ring's gain came from points
+measured two nanoseconds after each start over five periods, and the
+segment through 1.0 GHz joined a coarse point to a lock point, which gave
+518.8 MHz/V against 510.8 MHz/V in steady state. C1 was read at 1 GHz and
+vdd/2 with only the ring's input on vctrl, 4.591 pF against 4.854 pF with
+the pump, bias cell, preset inverter and wire at the lock voltage and
+1.5 MHz. The bench now reads each of the 32 codes 8 ps either side of its
+lock lead, the ring's two lock points after 20 ns over 40 periods, and the
+filter with every load on vctrl.
+
+Two effects of the bench were larger than the slope's own spread. With
+ngspice's default chgtol of 10 fC no device charge limits the time step, and
+the charge of a period scattered by 27 aC from one lead to the next, some 3%
+of a slope read over 16 ps. At chgtol=1e-15 it scatters by 4 to 6 aC for 1.75
+times the CPU time (scans of 21 leads at code 15, typical, against 6.7 aC
+with a 5 ps largest step). The first periods after a change of one unit
+also settle from about 0.16 fC, so with one period held before the
+readings a slope read up to 3.3% off (code 13 at 82.93 uA, against 84.52 uA
+with two periods held and 85.8 uA from a scan held four). Two periods are
+held at the corner's temperature. The ends hold one, since their rows are
+1 to 2.5 MHz wide.
+
+Measured this way, the slope at typical runs from 83.65 uA (code 27) to
+90.41 uA (code 0) and the unity-gain frequency from 1.433 to 1.543 MHz
+(design run of the blocks bench at typical on the tree of commit aeaeef0).
+Their ratio of 1.077 exceeds the 1.069 of 1.45 to 1.55 MHz, so no R2 puts
+both ends inside. Holding three periods gave 90.64 uA at code 0 and 83.55 uA
+at code 27 (the corner's four settled runs, scratch copies), so the spread
+is not the bench's settling. Scans of 17 leads over +-20 ps at codes 0, 17,
+18, 23, 25 and 27, held four periods, gave chords of 15 ps about the zero
+within 0.5 uA of the bench's readings, while a parabola over the whole
++-20 ps gives 89.5 uA at code 0, so the high codes carry a feature of the
+charge within about 10 ps of their lock lead.
+
+Attempts at the row:
+
+1. R2 lengthened from 17.72 to 17.90 um (4.402 kohm at 1.5 MHz), which
+   centres the two ends on 1.50 MHz: 1.445 and 1.556 MHz, each 0.3 to 0.4%
+   outside (design run of the blocks bench at typical with the new R2).
+2. The filter's shape. The bandwidth spread is the slope spread to the power
+   1/n, n being the loop gain's log slope at crossing (1.06 now). Taking 8.1%
+   of slope spread to the row's 6.9% needs n of about 1.18, which leaves
+   less than 55 degrees of phase margin for any place of the zero and of
+   the C1 pole (loop model, with the sampling delay).
+
+A flatter slope over the codes would take a change to the pump or the
+detectors where their edges meet within about 10 ps of the lock, and was
+not tried. bandwidth_typical stays on the pending list with the figures of
+the last whole run.
+
+First pass read below the settled runs
+--------------------------------------
+
+The blocks bench compares the settled runs at the corner's temperature with
+the codes that the pump bench's first pass reads more than once, and fails
+where they differ by more than an eighth of an LSB. With every code now
+reached one unit at a time and held two periods, the settled run at slow
+read code 24 4.18 ps above the first pass (design run of the blocks bench
+at slow), whose repeats of codes 7, 8, 23 and 24 are second periods after
+jumps of six and seven IDAC units. The comparison now takes the codes that
+the first pass reads settled, code 0 from its opening pair and code 17
+three periods after a change of one unit (2.18 ps at slow). The trim of
+every settled run is still checked against the deck's own pick.
+
+Bias operating points queued behind the settled runs
+----------------------------------------------------
+
+Each pump run starts with an operating point of the bias cell, a run of a
+few seconds that held a slot like any other. With the settled runs of three
+blocks benches holding every slot, each of them waited minutes for one, and
+the benches started their later parts up to eight minutes late (design
+runs of the blocks bench at the three corners beside the loop bench). The
+operating point now takes no slot.

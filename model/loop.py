@@ -61,6 +61,18 @@ def resistor_for_bandwidth(bandwidth, icp, kvco, c1, c2, **options):
     return float(brentq(error, 100.0, 100e3, xtol=1e-3))
 
 
+def resistor_for_centre(bandwidth, points, kvco, c2, **options):
+    """R2 that puts the geometric mean of the unity-gain frequencies at the
+    operating points, each a (icp, c1) pair, at the given bandwidth, so that
+    the extremes sit equally far either side of it."""
+    target = np.log(bandwidth) * len(points)
+
+    def error(r2):
+        return sum(np.log(unity_gain_frequency(icp, kvco, r2, c1, c2, **options)) for icp, c1 in points) - target
+
+    return float(brentq(error, 100.0, 100e3, xtol=1e-3))
+
+
 def add_loop_arguments(parser):
     """The loop's measured parameters as command-line options."""
     parser.add_argument("--icp", type=float, required=True, help="pump gain, A")
@@ -74,15 +86,24 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     add_loop_arguments(parser)
     parser.add_argument("--bandwidth", type=float, help="print the R2 for this bandwidth, Hz")
+    parser.add_argument("--centre", type=float, nargs=2, metavar=("ICP", "C1"),
+                        help="with --bandwidth, a second operating point; print the R2 that centres "
+                             "the two unity-gain frequencies on the bandwidth")
     parser.add_argument("--label", default="", help="word put into the figure names, such as cold")
     options = parser.parse_args(arguments)
 
     try:
         crossing = unity_gain_frequency(options.icp, options.kvco, options.r2, options.c1, options.c2)
         margin = phase_margin(options.icp, options.kvco, options.r2, options.c1, options.c2)
+        if options.centre and not options.bandwidth:
+            raise ValueError("--centre needs --bandwidth")
         if options.bandwidth:
             r2 = resistor_for_bandwidth(options.bandwidth, options.icp, options.kvco,
                                         options.c1, options.c2)
+        if options.centre:
+            check_parameters(options.centre[0], options.kvco, options.r2, options.centre[1], options.c2)
+            centred = resistor_for_centre(options.bandwidth, [(options.icp, options.c1), tuple(options.centre)],
+                                          options.kvco, options.c2)
     except ValueError as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -95,6 +116,8 @@ def main(arguments=None):
     print(f"phase_margin{infix}_deg = {margin:.2f}")
     if options.bandwidth:
         print(f"r2_for_bandwidth_kohm = {r2 / 1e3:.4f}")
+    if options.centre:
+        print(f"r2_for_centre_kohm = {centred / 1e3:.4f}")
     return 0
 
 

@@ -530,7 +530,7 @@ proc bench_readings {} {
 proc settled_run {moves} {
     global code_lsb
     set offsets [dict create]
-    foreach code {0 7 8 15 16 23 24 31} {
+    foreach code {0 7 8 15 16 17 23 24 31} {
         dict set offsets $code [expr {$code * $code_lsb + ([dict exists $moves $code] ? [dict get $moves $code] : 0)}]
     }
     dict create offsets $offsets folders /runs/pump_settled
@@ -586,6 +586,11 @@ test agreement-7 {3.5 ps passes an eighth of an LSB where two spreads are 2 ps} 
 test agreement-8 {a garbled reading of the pump bench fails} -body {
     pump_agreement [settled_run {}] [dict replace [bench_readings] 8 x] $drift 1e-12
 } -returnCodes error -match glob -result {not an offset for code 8*}
+
+test agreement-9 {over codes 0 and 17 a move of code 24 is not compared, and one of code 17 is} -body {
+    list [format %.3f [expr {[pump_agreement [settled_run {24 4.2e-12 17 -1.5e-12}] [bench_readings] {0 17} 1e-12] * 1e12}]] \
+        [catch {pump_agreement [settled_run {17 5e-12}] [bench_readings] {0 17} 1e-12}]
+} -result {1.500 1} -match glob -output {*repeats of codes 0 17*}
 
 # control window
 

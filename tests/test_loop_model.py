@@ -52,6 +52,38 @@ def test_resistor_for_bandwidth_round_trip():
     assert loop.unity_gain_frequency(ICP, KVCO, r2, 4.7e-12, C2) == pytest.approx(1.5e6, rel=1e-6)
 
 
+def test_resistor_for_centre_puts_the_two_crossings_either_side():
+    points = [(ICP, 4.7e-12), (1.08 * ICP, 4.6e-12)]
+    r2 = loop.resistor_for_centre(1.5e6, points, KVCO, C2)
+    low, high = (loop.unity_gain_frequency(icp, KVCO, r2, c1, C2) for icp, c1 in points)
+    assert math.sqrt(low * high) == pytest.approx(1.5e6, rel=1e-6)
+    assert low < 1.5e6 < high
+    assert high / low > 1.05
+
+
+def test_resistor_for_centre_takes_the_points_in_either_order():
+    points = [(ICP, 4.7e-12), (1.08 * ICP, 4.6e-12)]
+    forward = loop.resistor_for_centre(1.5e6, points, KVCO, C2)
+    assert loop.resistor_for_centre(1.5e6, points[::-1], KVCO, C2) == pytest.approx(forward, rel=1e-9)
+
+
+def test_command_prints_the_centred_resistor(capsys):
+    assert loop.main(["--icp", "84e-6", "--kvco", "511e6", "--r2", "4.4e3", "--c1", "4.85e-12", "--c2", "167e-12",
+                      "--bandwidth", "1.5e6", "--centre", "90e-6", "4.8e-12"]) == 0
+    assert "r2_for_centre_kohm = " in capsys.readouterr().out
+
+
+def test_command_refuses_a_centre_without_a_bandwidth(capsys):
+    assert loop.main(["--icp", "84e-6", "--kvco", "511e6", "--r2", "4.4e3", "--c1", "4.85e-12", "--c2", "167e-12",
+                      "--centre", "90e-6", "4.8e-12"]) == 1
+
+
+def test_command_refuses_a_garbled_centre():
+    with pytest.raises(SystemExit):
+        loop.main(["--icp", "84e-6", "--kvco", "511e6", "--r2", "4.4e3", "--c1", "4.85e-12", "--c2", "167e-12",
+                   "--bandwidth", "1.5e6", "--centre", "90e-6", "x"])
+
+
 def test_negative_capacitor_fails():
     with pytest.raises(ValueError):
         loop.unity_gain_frequency(ICP, KVCO, R2, -1e-12, C2)

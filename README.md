@@ -67,10 +67,11 @@ The run column names the bench and the part of it that made the figure:
 
 | Run | What it is |
 |---|---|
-| blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer (schematic) |
-| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then a settled run at the picked trim with the charge slope about the offset of codes 0, 1, 7, 8, 15, 16, 19, 23, 24, 30 and 31 (leads of -100, 0 and +100 ps) and the static current of the four units, pump fed by the bias cell (extracted pump) |
-| blocks: pump ends | settled runs of the 32 codes and the slopes of the same eleven codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period before it is read; an end at the corner's own temperature takes the pump bench (extracted pump) |
-| blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope |
+| blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer; the lock voltage and K_VCO from two points 40 mV either side of the lock, each measured over 40 periods after 20 ns (schematic) |
+| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then settled runs at the picked trim that hold each code for two periods and read it 8 ps either side of its lock lead, for its charge slope and zero of net charge, and the static current of the four units, pump fed by the bias cell (extracted pump) |
+| blocks: pump ends | settled runs of the 32 codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period and read 8 ps either side of the corner's estimate of its lock lead; an end at the corner's own temperature takes the corner's runs (extracted pump) |
+| blocks: filter | R2, C1 and C2 from the admittance at vctrl at 1 kHz and 1.5 MHz, vctrl held at the lock voltage, with every load that the top level puts on it: the enabled pump fed by the bias cell at code 19, and at fine codes 0 and 7, the ring's input, the preset inverter and the wire (schematics, extracted pump) |
+| blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope, each with its code's C1 |
 | blocks: pump window | the pump with its output switches held, vctrl swept from 0 to VDD with the up switch on, the down switch on and both units dumping, at -40 and 125 C (extracted pump) |
 | blocks: clock path | the ring at 1.0 GHz driving the buffer into 200 fF and the divider and retimer, the retimer's setup and hold, and the refbuf, at the corner and both temperature ends (schematic) |
 | loop: settling | settling run, ring and dividers behavioural (fitted to the ring bench at the corner), bias, refbuf, detectors and filter on transistors and the extracted pump, from a 0.5 ns phase error at code 19 |
@@ -120,9 +121,10 @@ The run column names the bench and the part of it that made the figure:
 | Worst hold slack, slow and fast (ns) | 0.093 |  |  | at least 0 | flow |
 | Detailed-route violations | 0 |  |  | 0 | flow |
 
-The linear model takes the measured pump slope, K_VCO, R2, C1 and C2 of the
-same run and the detector's half-period delay. R2 was set for 1.50 MHz at
-typical at the arithmetic mean of the least and the greatest slope. Jitter is
+The linear model takes the pump slope at the least and at the greatest code,
+each with its code's C1, and K_VCO, R2 and C2 of the same run, with the
+detector's half-period delay. R2 centres the two unity-gain frequencies on
+1.50 MHz at typical (the bench prints that R2 as `r2_for_centre_kohm`). Jitter is
 an estimate from device noise and simulated sensitivities: the ring's impulse
 sensitivity from charge kicks in one transient, the devices' noise from
 .noise at 16 bias points of the cycle with the stage nodes and bias lines
@@ -153,14 +155,17 @@ half-width nands with swapped inputs, so both detectors see the same
 circuit. All ten of the pump bench's mismatch samples meet the DNL row, the
 worst at 0.373 LSB.
 
-The pump's charge slope is nearly the same at every code. A 0.8 pF
-capacitor holds the down cascode's gate against the units' switching edges,
-and the detectors' reset of about 450 ps at typical outlasts the 0.3 ns in
-which a unit's current settles after it turns on, so the narrowest pulse
-carries the same excess charge at every code. At typical the eleven
-measured codes run from 84.6 uA (code 23) to 88.8 uA (code 1), a ratio of
-1.049, and R2 is picked for 1.50 MHz at the arithmetic mean of the two
-(`make slope` runs the same slope deck on its own).
+The pump's charge slope is read where the loop sits. Each code is held for
+two periods at its lock lead, estimated from the pump bench's first pass,
+and read 8 ps either side of it, since near the lock the net charge is
+flatter than over +-100 ps. A 0.8 pF capacitor holds the down cascode's
+gate against the units' switching edges, and the detectors' reset of about
+450 ps at typical outlasts the 0.3 ns in which a unit's current settles
+after it turns on. Even so the slope is not flat within 10 ps of the lock,
+where the detectors' edges meet: at typical it runs from 83.65 uA (code 27)
+to 90.41 uA (code 0), 8.1% apart, more than the 1.45 to 1.55 MHz of
+bandwidth_typical allows (`make slope` runs the slope deck on its own, about
+the ideal leads).
 
 The drawn pump's own configuration, signoff/pump.toml, runs the same pump
 bench around the extraction, with its DRC in both decks, LVS and its layout
