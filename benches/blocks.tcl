@@ -267,18 +267,22 @@ proc model_slopes {kvco r2 c1 c2} {
 # trim held at trim, each code read about its lead estimate in centres: at
 # the corner's temperature with the static current, and at each end at
 # another temperature. Each runs as four parts side by side, a coarse
-# segment each, to cut their wall time. An end holds each code for one
-# period, not two, which leaves up to 3.3% in a slope, because its rows are
-# 1 to 2.5 MHz wide. Returns a label to a list of part handles.
+# segment each, to cut their wall time. The runs that bandwidth_typical
+# judges hold each code for two periods at the tight tolerances. The others,
+# whose bandwidth rows are 1 to 2.5 MHz wide, hold it for one at the default
+# ones, which leaves some 3% in a slope, and keep the bench within half its
+# minutes. Returns a label to a list of part handles.
 proc settled_start {vlock ends trim centres} {
     global cold_temperature hot_temperature
     set corner [corner_temperature]
     set walk [pump_walk]
     set segments [lmap first {0 8 16 24} {lrange $walk $first [expr {$first + 7}]}]
+    set tight [pump_tight_corner]
+    set holds [expr {$tight ? 2 : 1}]
     set handles [dict create]
     foreach part {1 2 3 4} codes $segments {
         dict lappend handles corner [pump_settled_start pump_settled_$part $codes {} $vlock $trim $centres \
-            [expr {$part == 1}]]
+            [expr {$part == 1}] $holds $tight]
     }
     foreach end {cold hot} temperature [list $cold_temperature $hot_temperature] {
         if {$temperature == $corner} {
@@ -312,7 +316,7 @@ proc settled_finish {handles} {
             set centres [pump_lead_estimates $pump_first_periods $lock_trim [pump_trim]]
             dict lappend again $label [pump_settled_start [dict get $part name] [dict get $part codes] \
                 [dict get $part temperature] [dict get $part hold] [pump_trim] $centres [dict get $part static] \
-                [dict get $part holds]]
+                [dict get $part holds] [dict get $part tight]]
         }
     }
     dict for {label list} $again {

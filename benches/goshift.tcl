@@ -57,13 +57,14 @@ proc main {mode args} {
             set running [pump_start $vlock]
             set ends [oscillator_ends $band]
 
+            # The clock path decks run beside the pump bench's first pass,
+            # since behind the settled runs they waited minutes for slots.
             # The settled runs at the corner's temperature and at the ends
-            # start at the trim of the pump bench's first pass. The clock path
-            # decks and the divider run beside them and the second pass, and
-            # the noise runs, which take the second pass's offsets, beside the
-            # settled runs.
-            set settled [settled_start $vlock $ends {*}[pump_early_plan $running]]
+            # start at the trim of that first pass, the divider runs beside
+            # them and the second pass, and the noise runs, which take the
+            # second pass's offsets, beside the settled runs.
             set decks [drift_decks $band $vlock $kvco]
+            set settled [settled_start $vlock $ends {*}[pump_early_plan $running]]
             divider_check
             lassign [pump_offsets $running] gain offsets
             set noise [jitter_runs $band $vlock $offsets]

@@ -14,6 +14,12 @@ set pump_integrator 1e-12
 # 0.16 fC, so two periods hold the code before it is read.
 set pump_slope_span 8e-12
 set pump_slope_holds 2
+# With the default chgtol of 10 fC no device charge limits the time step, and
+# the charge of a period scattered by 27 aC from lead to lead, about 3% of a
+# slope read over 16 ps. At 1 fC it scatters by 4 to 6 aC, for 1.75 times the
+# CPU time, so only the runs that bandwidth_typical judges take it.
+set pump_tight_options ".options chgtol=1e-15\n"
+set pump_tight_corner typical
 set pump_static_lead 2e-9
 set pump_window_limit 0.02
 set pump_agreement_spreads 2
@@ -207,8 +213,8 @@ proc pump_header {folder temperature} {
     return $path
 }
 
-proc pump_prepare {name deck passes temperature hold {trim {}}} {
-    global root work netlist lock_trim vdd
+proc pump_prepare {name deck passes temperature hold {trim {}} {tight 0}} {
+    global root work netlist lock_trim vdd pump_tight_options
     if {![string is double -strict $hold] || $hold <= 0 || $hold >= $vdd} {
         error "not a control voltage for the pump: '$hold'"
     }
@@ -223,6 +229,8 @@ proc pump_prepare {name deck passes temperature hold {trim {}}} {
     ngspice::add_kit_cells $folder [list $deck]
     ngspice::write_file [file join $folder pump_stimulus.spice] [pump_stimulus $passes]
     ngspice::write_file [file join $folder pump_trim.spice] ".param trim=$trim vctrl_hold=$hold\n"
+    ngspice::write_file [file join $folder pump_options.spice] \
+        [expr {$tight ? $pump_tight_options : "* default tolerances\n"}]
     ngspice::write_file [file join $folder bias_point.spice] ".ic v(xbias.vn)=[pump_bias_point $folder $header]\n"
     return [list $folder $deck]
 }
@@ -552,17 +560,25 @@ proc pump_settled_offsets {periods codes {holds {}}} {
 }
 
 # A settled run at the trim given, vctrl held at hold, at the corner or at
-# another temperature, each code held for holds periods; name is its folder.
-proc pump_settled_start {name codes temperature hold trim centres {static 0} {holds {}}} {
+# another temperature, each code held for holds periods, at the tight
+# tolerances where tight is set; name is its folder.
+proc pump_settled_start {name codes temperature hold trim centres {static 0} {holds {}} {tight 0}} {
     global pump_slope_holds
     if {$holds eq ""} {
         set holds $pump_slope_holds
     }
     set slots [pump_settled_slots $codes $centres $static $holds]
-    lassign [pump_prepare $name pump_short [list $slots] $temperature $hold $trim] folder deck
+    lassign [pump_prepare $name pump_short [list $slots] $temperature $hold $trim $tight] folder deck
     list $name $folder [clock milliseconds] [ngspice::start $folder $deck] \
         [dict create codes $codes temperature $temperature hold $hold trim $trim \
-            centres $centres static $static holds $holds slots $slots]
+            centres $centres static $static holds $holds tight $tight slots $slots]
+}
+
+# whether the settled runs at the corner's temperature are the ones that
+# bandwidth_typical judges
+proc pump_tight_corner {} {
+    global pump_tight_corner
+    expr {[setting SIGNOFF_CORNER] eq $pump_tight_corner}
 }
 
 proc pump_settled_finish {running} {

@@ -6,13 +6,11 @@ pump short gain testbench, a few codes with the pump fed by the bias cell
 .include bias_point.spice
 * at reltol=3e-4 the charge of a period drifts by 0.5 fC over ten periods of
 * one code (5 ps of offset), at 1e-4 it holds within 0.1 fC
-* With the default chgtol of 10 fC no device charge limits the step, and the
-* charge of a period scattered by 27 aC from lead to lead, about 3% of a
-* slope read 8 ps either side of the lock lead. At 1 fC it scatters by 6 aC.
 * Device bypass stays off. With it on, the operating point at the fast corner
 * converged for some trim codes onto a false solution with the bench inverters
 * at mid-rail, 3.6 mA into vctrl and 0.24 A from the supply.
-.options method=trap klu bypass=0 reltol=1e-4 chgtol=1e-15
+.options method=trap klu bypass=0 reltol=1e-4
+.include pump_options.spice
 
 .param base=6.55n
 .param pass=1

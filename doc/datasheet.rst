@@ -384,8 +384,9 @@ The run column names the bench and its part, then what was simulated:
        measured over 40 periods after 20 ns
    * - blocks: pump
      - pump bench, the 32 codes in one transient after a first pass that
-       picks the trim, then settled runs that hold each code two periods and
-       read it 8 ps either side of its lock lead, pump fed by the bias cell
+       picks the trim, then settled runs that read each code 8 ps either side
+       of its lock lead, held two periods at typical and one elsewhere, pump
+       fed by the bias cell
    * - blocks: pump ends
      - the 32 codes at -40 and 125 C with the trim picked at the corner's
        temperature held, each code held for one period and read 8 ps either
@@ -451,8 +452,12 @@ by the stage's current and load. The detector's counts once for its four
 halves, since each detector steers half the units at these codes. The
 ramp_headroom row is judged against the control window that the pump's
 sweeps at -40 and 125 C share, where the up/down mismatch stays under 2%. The
-linear model takes the measured I_CP, K_VCO, R2, C1 and C2 of the same run
-and the detector's half-period delay.
+linear model takes the pump slope at the least and at the greatest code, each
+read 8 ps either side of the code's lock lead and taken with its code's C1,
+and K_VCO, R2 and C2 of the same run, with the detector's half-period delay.
+R2 centres the two unity-gain frequencies at typical on 1.50 MHz. The slope
+spreads 8.1% over the codes at typical, so both lie 0.3 to 0.4% outside the
+1.45 to 1.55 MHz of bandwidth_typical, which is on the pending list.
 
 The ring has no filtered supply yet. With 10 mV of 50 MHz ripple on its
 supply and vctrl held at the lock point, the ring bench gives a reference

@@ -1108,9 +1108,18 @@ times the CPU time (scans of 21 leads at code 15, typical, against 6.7 aC
 with a 5 ps largest step). The first periods after a change of one unit
 also settle from about 0.16 fC, so with one period held before the
 readings a slope read up to 3.3% off (code 13 at 82.93 uA, against 84.52 uA
-with two periods held and 85.8 uA from a scan held four). Two periods are
-held at the corner's temperature. The ends hold one, since their rows are
-1 to 2.5 MHz wide.
+with two periods held and 85.8 uA from a scan held four).
+
+Both cost time. With two periods held and chgtol=1e-15 at every corner and
+end, the blocks bench took 25.7 to 26.9 minutes in a whole ``.ci/run`` of
+commit ee2b8cb, over half its 50, and its runs, given free slots first,
+held back the pump benches beside it to 23.3 to 26.7 minutes of their 40
+(the run was stopped). Only the settled runs at typical's own temperature,
+which bandwidth_typical judges, now hold two periods at chgtol=1e-15. Slow,
+fast and every temperature end hold one period at the default tolerances,
+which leaves some 3% in a slope against their bandwidth rows of 1 to
+2.5 MHz. The clock path decks, which had waited minutes behind the settled
+runs for slots, now run beside the pump bench's first pass.
 
 Measured this way, the slope at typical runs from 83.65 uA (code 27) to
 90.41 uA (code 0) and the unity-gain frequency from 1.433 to 1.543 MHz

@@ -307,6 +307,26 @@ test lead-estimates-3 {a first pass without a segment's last code fails} -body {
     pump_lead_estimates $periods 7 7
 } -returnCodes error -match glob -result {*no code 31*}
 
+test tight-corner-1 {only the typical corner's settled runs take the tight tolerances} -body {
+    set saved [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    set result {}
+    foreach corner {typical slow fast} {
+        set env(SIGNOFF_CORNER) $corner
+        lappend result [pump_tight_corner]
+    }
+    set result
+} -cleanup {
+    if {$saved eq ""} {unset -nocomplain env(SIGNOFF_CORNER)} else {set env(SIGNOFF_CORNER) $saved}
+} -result {1 0 0}
+
+test tight-corner-2 {no corner set fails} -body {
+    set saved [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    unset -nocomplain env(SIGNOFF_CORNER)
+    pump_tight_corner
+} -cleanup {
+    if {$saved ne ""} {set env(SIGNOFF_CORNER) $saved}
+} -returnCodes error -match glob -result {SIGNOFF_CORNER is not set}
+
 test pump-prepare-1 {a pump run given no lock voltage fails} -body {
     pump_prepare pump_none pump_short {{{0 0}}} {} {}
 } -returnCodes error -match glob -result {not a control voltage*}

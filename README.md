@@ -68,8 +68,8 @@ The run column names the bench and the part of it that made the figure:
 | Run | What it is |
 |---|---|
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer; the lock voltage and K_VCO from two points 40 mV either side of the lock, each measured over 40 periods after 20 ns (schematic) |
-| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then settled runs at the picked trim that hold each code for two periods and read it 8 ps either side of its lock lead, for its charge slope and zero of net charge, and the static current of the four units, pump fed by the bias cell (extracted pump) |
-| blocks: pump ends | settled runs of the 32 codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period and read 8 ps either side of the corner's estimate of its lock lead; an end at the corner's own temperature takes the corner's runs (extracted pump) |
+| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then settled runs at the picked trim that read each code 8 ps either side of its lock lead, for its charge slope and zero of net charge, and the static current of the four units, pump fed by the bias cell; at typical each code is held two periods and the runs take chgtol=1e-15, at slow and fast one period at the default tolerances (extracted pump) |
+| blocks: pump ends | settled runs of the 32 codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period at the default tolerances and read 8 ps either side of the corner's estimate of its lock lead; an end at the corner's own temperature takes the corner's runs (extracted pump) |
 | blocks: filter | R2, C1 and C2 from the admittance at vctrl at 1 kHz and 1.5 MHz, vctrl held at the lock voltage, with every load that the top level puts on it: the enabled pump fed by the bias cell at code 19, and at fine codes 0 and 7, the ring's input, the preset inverter and the wire (schematics, extracted pump) |
 | blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope, each with its code's C1 |
 | blocks: pump window | the pump with its output switches held, vctrl swept from 0 to VDD with the up switch on, the down switch on and both units dumping, at -40 and 125 C (extracted pump) |
@@ -155,10 +155,14 @@ half-width nands with swapped inputs, so both detectors see the same
 circuit. All ten of the pump bench's mismatch samples meet the DNL row, the
 worst at 0.373 LSB.
 
-The pump's charge slope is read where the loop sits. Each code is held for
-two periods at its lock lead, estimated from the pump bench's first pass,
-and read 8 ps either side of it, since near the lock the net charge is
-flatter than over +-100 ps. A 0.8 pF capacitor holds the down cascode's
+The pump's charge slope is read where the loop sits. Each code is held at
+its lock lead, estimated from the pump bench's first pass, and read 8 ps
+either side of it, since near the lock the net charge is flatter than over
++-100 ps. At typical, where bandwidth_typical is judged, the code is held
+two periods and the runs take chgtol=1e-15, which keeps a slope within
+about 0.5%. Elsewhere one period at the default tolerances leaves some 3%,
+against bandwidth rows of 1 to 2.5 MHz, and keeps the bench within half its
+minutes. A 0.8 pF capacitor holds the down cascode's
 gate against the units' switching edges, and the detectors' reset of about
 450 ps at typical outlasts the 0.3 ns in which a unit's current settles
 after it turns on. Even so the slope is not flat within 10 ps of the lock,
