@@ -270,7 +270,7 @@ proc model_slopes {kvco r2 c1 c2} {
 # segment each, to cut their wall time. The runs that bandwidth_typical
 # judges hold each code for two periods at the tight tolerances. The others,
 # whose bandwidth rows are 1 to 2.5 MHz wide, hold it for one at the default
-# ones, which leaves some 3% in a slope, and keep the bench within half its
+# ones and read it 25 ps either side, so that the bench stays within half its
 # minutes. Returns a label to a list of part handles.
 proc settled_start {vlock ends trim centres} {
     global cold_temperature hot_temperature

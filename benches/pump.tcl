@@ -14,6 +14,10 @@ set pump_integrator 1e-12
 # 0.16 fC, so two periods hold the code before it is read.
 set pump_slope_span 8e-12
 set pump_slope_holds 2
+# Held one period at the default tolerances, readings 8 ps either side
+# scattered from 67 to 112 uA over the codes at fast, so the runs that take
+# them read 25 ps either side instead.
+set pump_loose_span 25e-12
 # With the default chgtol of 10 fC no device charge limits the time step, and
 # the charge of a period scattered by 27 aC from lead to lead, about 3% of a
 # slope read over 16 ps. At 1 fC it scatters by 4 to 6 aC, for 1.75 times the
@@ -296,10 +300,13 @@ proc pump_bias_point {folder header} {
 # units, after one period of code 0. They come last because the slopes of the
 # next codes moved by up to 0.3% after them, and the period before them
 # because a long pulse right after the change from code 31 read 2.4 uA low.
-proc pump_slope_slots {centres {static 0} {holds {}}} {
+proc pump_slope_slots {centres {static 0} {holds {}} {span {}}} {
     global pump_slope_span pump_slope_holds pump_static_lead
     if {$holds eq ""} {
         set holds $pump_slope_holds
+    }
+    if {$span eq ""} {
+        set span $pump_slope_span
     }
     if {[llength $centres] % 2} {
         error "slope slots need code lead pairs"
@@ -310,7 +317,7 @@ proc pump_slope_slots {centres {static 0} {holds {}}} {
             error "not a lead for code $code: $centre"
         }
         lappend slots {*}[lrepeat $holds [list $code $centre]]
-        lappend slots [list $code [expr {$centre - $pump_slope_span}]] [list $code [expr {$centre + $pump_slope_span}]]
+        lappend slots [list $code [expr {$centre - $span}]] [list $code [expr {$centre + $span}]]
     }
     if {$static} {
         lappend slots {0 0} [list 0 [expr {-$pump_static_lead}]] [list 0 $pump_static_lead]
@@ -529,7 +536,7 @@ proc pump_short_finish {running} {
 # that hold each code also cover the first period after a change of seven
 # IDAC units, which reads low (failure note "Short pump runs read the fine
 # codes after a jump").
-proc pump_settled_slots {codes centres {static 0} {holds {}}} {
+proc pump_settled_slots {codes centres {static 0} {holds {}} {span {}}} {
     global pump_bracket
     set pairs {}
     foreach code $codes {
@@ -538,7 +545,7 @@ proc pump_settled_slots {codes centres {static 0} {holds {}}} {
         }
         lappend pairs $code [dict get $centres $code]
     }
-    concat [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]] [pump_slope_slots $pairs $static $holds]
+    concat [list [list 0 [expr {-$pump_bracket}]] [list 0 $pump_bracket]] [pump_slope_slots $pairs $static $holds $span]
 }
 
 # Offsets, slopes and the period read nearest to each code's zero, from the
@@ -561,13 +568,15 @@ proc pump_settled_offsets {periods codes {holds {}}} {
 
 # A settled run at the trim given, vctrl held at hold, at the corner or at
 # another temperature, each code held for holds periods, at the tight
-# tolerances where tight is set; name is its folder.
+# tolerances and read 8 ps either side where tight is set, else 25 ps; name
+# is its folder.
 proc pump_settled_start {name codes temperature hold trim centres {static 0} {holds {}} {tight 0}} {
-    global pump_slope_holds
+    global pump_slope_holds pump_slope_span pump_loose_span
     if {$holds eq ""} {
         set holds $pump_slope_holds
     }
-    set slots [pump_settled_slots $codes $centres $static $holds]
+    set span [expr {$tight ? $pump_slope_span : $pump_loose_span}]
+    set slots [pump_settled_slots $codes $centres $static $holds $span]
     lassign [pump_prepare $name pump_short [list $slots] $temperature $hold $trim $tight] folder deck
     list $name $folder [clock milliseconds] [ngspice::start $folder $deck] \
         [dict create codes $codes temperature $temperature hold $hold trim $trim \

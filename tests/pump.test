@@ -145,6 +145,10 @@ test slope-slots-2 {the bench's run ends with one period of code 0 and its long 
     lmap slot [lrange [pump_slope_slots {0 3e-12 1 34e-12} 1] 8 end] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
 } {{0 0} {0 -2000} {0 2000}}
 
+test slope-slots-5 {one held period and readings 25 ps either side where given} {
+    lmap slot [pump_slope_slots {8 252e-12} 0 1 25e-12] {format "%d %.0f" [lindex $slot 0] [expr {[lindex $slot 1] * 1e12}]}
+} {{8 252} {8 227} {8 277}}
+
 test slope-slots-3 {a garbled centre fails} -body {
     pump_slope_slots {8 x}
 } -returnCodes error -match glob -result {not a lead for code 8*}
