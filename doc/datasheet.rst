@@ -385,12 +385,12 @@ The run column names the bench and its part, then what was simulated:
    * - blocks: pump
      - pump bench, the 32 codes in one transient after a first pass that
        picks the trim, then settled runs that read each code 8 ps either side
-       of its lock lead, held two periods at typical and one elsewhere, pump
-       fed by the bias cell
+       of its lock lead, held two periods at typical, and one period and
+       read 25 ps either side at slow and fast, pump fed by the bias cell
    * - blocks: pump ends
      - the 32 codes at -40 and 125 C with the trim picked at the corner's
-       temperature held, each code held for one period and read 8 ps either
-       side of the corner's estimate of its lock lead
+       temperature held, each code held for one period and read 25 ps
+       either side of the corner's estimate of its lock lead
    * - blocks: filter
      - the admittance at vctrl at 1 kHz and 1.5 MHz, held at the lock
        voltage, with the pump, bias cell, ring input, preset inverter and

@@ -1115,11 +1115,15 @@ end, the blocks bench took 25.7 to 26.9 minutes in a whole ``.ci/run`` of
 commit ee2b8cb, over half its 50, and its runs, given free slots first,
 held back the pump benches beside it to 23.3 to 26.7 minutes of their 40
 (the run was stopped). Only the settled runs at typical's own temperature,
-which bandwidth_typical judges, now hold two periods at chgtol=1e-15. Slow,
-fast and every temperature end hold one period at the default tolerances,
-which leaves some 3% in a slope against their bandwidth rows of 1 to
-2.5 MHz. The clock path decks, which had waited minutes behind the settled
-runs for slots, now run beside the pump bench's first pass.
+which bandwidth_typical judges, now hold two periods at chgtol=1e-15. The
+clock path decks, which had waited minutes behind the settled runs for
+slots, now run beside the pump bench's first pass. With slow, fast and every
+temperature end holding one period at the default tolerances and reading
+8 ps either side, the whole ``.ci/run`` of commit e25fc89 (stopped before its
+last pump samples and the faults) took the blocks bench to 19.7 to
+21.0 minutes, but those slopes scattered from 67.0 to 88.8 uA over the codes
+at slow and from 67.8 to 112.1 uA at fast, and bandwidth_cold at slow read
+1.010 MHz. Those runs now read 25 ps either side, for the same periods.
 
 Measured this way, the slope at typical runs from 83.65 uA (code 27) to
 90.41 uA (code 0) and the unity-gain frequency from 1.433 to 1.543 MHz

@@ -48,7 +48,7 @@ pump_en, pfd_en, osc_en, bias_en out
 ## Results
 
 Every figure below is from the `signoff run` of a whole `.ci/run` of commit
-35d5d82 on a clean clone, the run recorded with this README. The pump is simulated from
+6622124 on a clean clone, the run recorded with this README. The pump is simulated from
 its drawn layout, extracted by Magic (capacitance only); the other analog
 blocks are schematics simulated in ngspice with the kit's models, junction
 areas and estimated wire loads. Each column is one corner of
@@ -68,8 +68,8 @@ The run column names the bench and the part of it that made the figure:
 | Run | What it is |
 |---|---|
 | blocks: ring | ring bench, every band at the corner, the bands near the chosen one at both temperature ends, the ring loaded by the divider, retimer and buffer; the lock voltage and K_VCO from two points 40 mV either side of the lock, each measured over 40 periods after 20 ns (schematic) |
-| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then settled runs at the picked trim that read each code 8 ps either side of its lock lead, for its charge slope and zero of net charge, and the static current of the four units, pump fed by the bias cell; at typical each code is held two periods and the runs take chgtol=1e-15, at slow and fast one period at the default tolerances (extracted pump) |
-| blocks: pump ends | settled runs of the 32 codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period at the default tolerances and read 8 ps either side of the corner's estimate of its lock lead; an end at the corner's own temperature takes the corner's runs (extracted pump) |
+| blocks: pump | pump bench at the lock voltage: the 32 codes in one transient after a first pass that picks the trim, then settled runs at the picked trim that read each code 8 ps either side of its lock lead, for its charge slope and zero of net charge, and the static current of the four units, pump fed by the bias cell; at typical each code is held two periods and the runs take chgtol=1e-15, at slow and fast it is held one period at the default tolerances and read 25 ps either side (extracted pump) |
+| blocks: pump ends | settled runs of the 32 codes at -40 and 125 C, vctrl at each end's lock voltage, the trim picked at the corner's temperature held, each code held for one period at the default tolerances and read 25 ps either side of the corner's estimate of its lock lead; an end at the corner's own temperature takes the corner's runs (extracted pump) |
 | blocks: filter | R2, C1 and C2 from the admittance at vctrl at 1 kHz and 1.5 MHz, vctrl held at the lock voltage, with every load that the top level puts on it: the enabled pump fed by the bias cell at code 19, and at fine codes 0 and 7, the ring's input, the preset inverter and the wire (schematics, extracted pump) |
 | blocks: model | the phase-domain model in model/, with every parameter from the same run's block benches, at the least and the greatest slope, each with its code's C1 |
 | blocks: pump window | the pump with its output switches held, vctrl swept from 0 to VDD with the up switch on, the down switch on and both units dumping, at -40 and 125 C (extracted pump) |
@@ -88,33 +88,33 @@ The run column names the bench and the part of it that made the figure:
 | Highest frequency of the band set (GHz) | 1.592 | 1.212 | 2.242 | at least 1.1 | blocks: ring |
 | Least overlap of adjacent bands (%) | 38.2 | 36.1 | 40.8 | at least 0.1 | blocks: ring |
 | Cross-temperature margin (%) | 12.3 | 14.3 | 11.0 | at least 0 | blocks: ring |
-| Pump slope over the codes, least and greatest (uA) | 84.6 (23), 88.8 (1) | 78.3 (24), 83.0 (0) | 92.5 (16), 96.1 (0) | | blocks: pump |
-| Unity-gain frequency (MHz) | 1.466, 1.534 | 1.603, 1.692 | 1.421, 1.473 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
-| Unity-gain frequency at -40 C (MHz) | 1.307, 1.371 | 1.242, 1.401 | 1.421, 1.473 | 1 to 2.5 | blocks: model |
-| Unity-gain frequency at 125 C (MHz) | 1.673, 1.736 | 1.603, 1.692 | 1.690, 1.743 | 1 to 2.5 | blocks: model |
-| Phase margin, worse slope (deg) | 65.8 | 63.1 | 65.7 | at least 55 | blocks: model |
-| Phase margin, worse end and slope (deg) | 64.4 | 63.1 | 65.1 | at least 55 | blocks: model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate, worse of codes 19 and 23 (ps) | 7.48 | 8.12 | 7.45 | at most 12 (stretch 9) | blocks: model |
-| Reference spur, worst of 32 codes (dBc) | -43.5 | -44.8 | -41.4 | at most -35 | blocks: pump and model |
-| Reference spur, worse end (dBc) | -42.4 | -44.8 | -40.2 | at most -35 | blocks: pump ends and model |
-| Largest DNL after trim (LSB) | 0.151 | 0.143 | 0.172 | under 0.5 | blocks: pump |
+| Pump slope over the codes, least and greatest (uA) | 83.65 (27), 90.41 (0) | 76.44 (2), 86.58 (0) | 87.42 (28), 98.83 (0) | | blocks: pump |
+| Unity-gain frequency (MHz) | 1.445, 1.556 | 1.558, 1.749 | 1.371, 1.540 | 1.45 to 1.55 at typical, 1 to 2.5 | blocks: model |
+| Unity-gain frequency at -40 C (MHz) | 1.256, 1.571 | 1.167, 1.520 | 1.371, 1.540 | 1 to 2.5 | blocks: model |
+| Unity-gain frequency at 125 C (MHz) | 1.677, 1.836 | 1.557, 1.747 | 1.711, 1.817 | 1 to 2.5 | blocks: model |
+| Phase margin, worse slope (deg) | 65.1 | 61.7 | 65.3 | at least 55 | blocks: model |
+| Phase margin, worse end and slope (deg) | 62.8 | 61.6 | 64.2 | at least 55 | blocks: model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate, worse of codes 19 and 23 (ps) | 7.55 | 8.19 | 7.54 | at most 12 (stretch 9) | blocks: model |
+| Reference spur, worst of 32 codes (dBc) | -44.1 | -45.4 | -41.7 | at most -35 | blocks: pump and model |
+| Reference spur, worse end (dBc) | -42.9 | -45.4 | -40.6 | at most -35 | blocks: pump ends and model |
+| Largest DNL after trim (LSB) | 0.159 | 0.158 | 0.178 | under 0.5 | blocks: pump |
 | Largest DNL after trim at -40 C (LSB) | | 0.240 | | under 0.5 | pump |
-| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.373 (sample 6) | | | under 0.5 | pump |
-| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.68 | 3.31 | -1.29 | -3 to 3 | blocks: pump |
-| Largest DNL at -40 and 125 C, corner's trim held, worse end (LSB) | 0.236 | 0.260 | 0.249 | under 0.5 | blocks: pump ends |
-| Fine span, codes 0 to 7, at -40 and 125 C, trim held (ps) | 216.3, 221.1 | 211.6, 217.8 | 216.2, 222.7 | | blocks: pump ends |
-| Skew at -40 and 125 C, trim held (ps) | -4.29, 6.70 | -4.90, 3.31 | -1.29, 6.86 | | blocks: pump ends |
-| Phase drift, -40 to 125 C, worst code (ps) | 22.4 | 35.2 | 16.8 | at most 62.5 | blocks: clock path, pump ends and model |
+| Largest DNL after trim, worst of 10 mismatch samples (LSB) | 0.372 (sample 6) | | | under 0.5 | pump |
+| Skew of the pfd2 path behind pfd1, fitted from the coarse spans (ps) | 1.94 | 2.98 | -2.21 | -3 to 3 | blocks: pump |
+| Largest DNL at -40 and 125 C, corner's trim held, worse end (LSB) | 0.230 | 0.364 | 0.232 | under 0.5 | blocks: pump ends |
+| Fine span, codes 0 to 7, at -40 and 125 C, trim held (ps) | 214.6, 220.6 | 211.0, 217.6 | 216.3, 222.3 | | blocks: pump ends |
+| Skew at -40 and 125 C, trim held (ps) | -5.72, 8.68 | -4.49, 2.98 | -2.21, 8.21 | | blocks: pump ends |
+| Phase drift, -40 to 125 C, worst code (ps) | 21.3 | 35.5 | 17.0 | at most 62.5 | blocks: clock path, pump ends and model |
 | Control window, shared by -40 and 125 C, up/down mismatch under 2% (V) | 0.302 to 1.499 | 0.285 to 1.410 | 0.326 to 1.583 | | blocks: pump window |
-| Control headroom through the ramp, against that window (mV) | 484 | 540 | 382 | at least 0 | blocks: model |
+| Control headroom through the ramp, against that window (mV) | 485 | 540 | 383 | at least 0 | blocks: model |
 | Losses of lock through the ramp | 0 | 0 | 0 | 0 | blocks: model |
 | Retimer capture margin, worst of three temperatures (ps) | 437 | 293 | 356 | at least 150 | blocks: clock path |
-| Lock wander, last 16 cycles (ps) | 5.61 | 3.29 | 3.73 | at most 31.25 | loop: transistors |
+| Lock wander, last 16 cycles (ps) | 5.64 | 2.15 | 4.46 | at most 31.25 | loop: transistors |
 | Count error, last 16 cycles | 0 | 0 | 0 | 0 | loop: transistors |
 | Supply power in lock (mW) | 4.96 |  |  | at most 14 at typical | loop: transistors |
-| Step past the first run's lock point, and the part taken back (ps) | 40.9, 40.4 | 45.3, 44.9 | 52.4, 52.1 | a quarter of the step, and 7.81 at least | loop: second run |
-| Settling, move of the last 16 cycles' mean (ps) | 1.75 | 1.90 | 0.10 | under 3.125 | loop: settling |
-| Model against settling run, step response (%) | 8.0 | 5.5 | 8.5 | at most 20 | loop: settling and model |
+| Step past the first run's lock point, and the part taken back (ps) | 38.7, 38.6 | 43.8, 44.1 | 51.9, 52.2 | a quarter of the step, and 7.81 at least | loop: second run |
+| Settling, move of the last 16 cycles' mean (ps) | 1.59 | 2.14 | 0.44 | under 3.125 | loop: settling |
+| Model against settling run, step response (%) | 11.3 | 9.2 | 10.1 | at most 20 | loop: settling and model |
 | Logic bench, failed checks | 0 |  |  | 0 | logic |
 | Outputs unknown after reset | 0 |  |  | 0 | logic |
 | Worst setup slack, slow and fast (ns) | 0.750 |  |  | at least 0 | flow |
@@ -160,9 +160,10 @@ its lock lead, estimated from the pump bench's first pass, and read 8 ps
 either side of it, since near the lock the net charge is flatter than over
 +-100 ps. At typical, where bandwidth_typical is judged, the code is held
 two periods and the runs take chgtol=1e-15, which keeps a slope within
-about 0.5%. Elsewhere one period at the default tolerances leaves some 3%,
-against bandwidth rows of 1 to 2.5 MHz, and keeps the bench within half its
-minutes. A 0.8 pF capacitor holds the down cascode's
+about 0.5%. Elsewhere, against bandwidth rows of 1 to 2.5 MHz, the code is
+held one period at the default tolerances and read 25 ps either side, which
+keeps the bench within half its minutes but leaves those slopes less
+certain (see the design failure note on the loop gain). A 0.8 pF capacitor holds the down cascode's
 gate against the units' switching edges, and the detectors' reset of about
 450 ps at typical outlasts the 0.3 ns in which a unit's current settles
 after it turns on. Even so the slope is not flat within 10 ps of the lock,
@@ -176,25 +177,24 @@ bench around the extraction, with its DRC in both decks, LVS and its layout
 fault. In the same run it ended SIGNOFF PASS: no DRC error in either deck
 (density and antenna rules not run), 318 devices and 31 ports matched in
 LVS, the layout fault failed LVS, and dnl_extracted read 0.151, 0.143 and
-0.170 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF
-OPEN, with 37 of 38 rows passed and the one that failed on the pending list,
-and all four faults caught. The half-width pump unit takes bandwidth_typical
-to 1.288 and 1.359 MHz. Its pump has no control window at either end (3.31%
-and 2.34% of up/down mismatch at the preset voltage), which the blocks bench
-now says before it measures the rest, so the ramp rows get no value under
-that fault.
+0.159, 0.143 and 0.177 LSB at typical, slow and fast. signoff/goshift.toml ended SIGNOFF
+FAIL in that run on two items that are now on the pending list: 38 of its
+40 rows passed, bandwidth_typical failed as listed, and the former pending
+row of the skew failed because the skew now meets its row. Three of the four
+faults were caught. The half-width pump unit takes bandwidth_typical to 1.251
+and 1.390 MHz, but the row fails without the fault too, so signoff counts
+no catch, and the fault is on the pending list with it.
 
 One row is missed, the ring's supply ripple spur is over its limit, and the
 drawn ring's own configuration is not built.
 signoff/pending lists each with its reason and CI prints that list:
 
-- The skew reads 3.31 ps at slow against -3 to 3 ps (1.68 and -1.29 ps at
-  typical and fast). The longer reset that flattens the slope moved it, and
-  no length of the reset's delay inverter from 1.0 to 1.4 um puts slow and
-  fast both inside the row. The skew also falls by 8 to 11 ps from 125 to
-  -40 C at every corner, and the fine span moves by up to 3% between the
-  ends, so the trim picked at one temperature costs up to 0.260 LSB at the
-  other, which still meets dnl_temperature.
+- bandwidth_typical reads 1.445 and 1.556 MHz at the least and greatest
+  slope (codes 27 and 0) against 1.45 to 1.55 MHz. Read 8 ps either side of
+  each code's lock lead, the slope spreads 8.1% over the 32 codes at
+  typical, where the row allows about 7.3%, so R2, centred, leaves both ends
+  0.3 to 0.4% outside. The filter's zero and pole cannot narrow the spread
+  above 55 degrees of phase margin, and a flatter slope has not been tried.
 - 10 mV of 50 MHz ripple on the ring's supply gives -24.2, -23.6 and
   -25.5 dBc at typical, slow and fast (`make ripple`, schematic ring),
   because the ring moves about 0.6 GHz/V with its supply. The ring needs a
@@ -203,28 +203,36 @@ signoff/pending lists each with its reason and CI prints that list:
   range_high_extracted and its layout fault are not built, and every ring
   figure above is from the schematic with estimated wire loads.
 
-The jitter estimate meets the stretch goal of 9 ps at every corner (8.12 ps
-at slow, code 19).
+The skew row, missed at slow before, reads 2.98 ps there in the blocks bench,
+inside -3 to 3 ps by 0.02 ps, while the same pump deck in the pump's own
+configuration reads 3.31 ps. The two netlists hold the same cells in another
+order, and the figure moves by some 0.3 ps with the simulator's rounding, so
+the row holds at slow by less than its own scatter. The skew also falls by
+7 to 14 ps from 125 to -40 C at every corner, and the fine span moves by up
+to 3% between the ends, so the trim picked at one temperature costs up to
+0.364 LSB at the other (slow, -40 C), which still meets dnl_temperature.
+
+The jitter estimate meets the stretch goal of 9 ps at every corner (8.19 ps
+at slow, code 23).
 
 The design failure notes (doc/failures.rst) record each attempt.
 
 The run times below are from the same run, in which the benches of both
-configurations shared eight cores. The whole `.ci/run` took 34.7 minutes.
-Every ngspice run of the benches holds one of eight machine-wide slots while
-its process lives (benches/slot.tcl), the loop bench's serial runs excepted,
-so the load average, sampled every 30 s, peaked at 14.3, and every bench
-took less than half its minutes:
+configurations shared eight cores. Every ngspice run of the benches holds
+one of eight machine-wide slots while its process lives (benches/slot.tcl),
+the loop bench's serial runs and the bias cell's operating points excepted,
+and the blocks bench's runs take a free slot ahead of the others, since its
+settled pump runs make it the longest for its minutes. Every bench took less
+than half its minutes (the logic and flow times were not read in this run):
 
 | Bench | Typical | Slow | Fast | minutes set |
 |---|---|---|---|---|
-| blocks | 22.4 | 22.4 | 23.6 | 50 |
-| loop | 18.1 | 16.8 | 19.8 | 75 |
-| pump, nominal and 10 mismatch samples, each | 3.5, and 3.5 to 11.9 | 3.9 at -40 C | | 40 |
-| pump of signoff/pump.toml | 5.9 | 5.9 | 17.7 | 40 |
-| logic | 1.8 | | | 20 |
-| flow | 2.7 | | | 30 |
+| blocks | 21.7 | 18.8 | 20.2 | 50 |
+| loop | 14.5 | 13.8 | 16.2 | 75 |
+| pump, nominal and 10 mismatch samples, each | 3.3, and 3.4 to 15.5 | 3.5 at -40 C | | 40 |
+| pump of signoff/pump.toml | 6.6 | 6.2 | 17.1 | 40 |
 
-The planted half-width pump fault's blocks run at typical took 6.8 minutes.
+The planted half-width pump fault's blocks run at typical took 8.6 minutes.
 
 The lock transient below is drawn from the loop bench's settling run at
 typical in the same run, with the extracted pump and the linear model on the
