@@ -4,7 +4,7 @@
 xr2 vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=17.90 $ unity gain at typical centred on 1.50 MHz between the least and greatest pump slope at the lock leads (83.7 and 90.4 uA), with 511 MHz/V
 * 92 plates of 30 x 30 um, 165 pF
 xc2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=92
-* ripple capacitor c1, the ring's input is counted by the filter bench
+* ripple capacitor c1; the other loads on vctrl are counted by the filter bench
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=33 l=68
 
 * preset divider to vdd/2
