@@ -285,7 +285,7 @@ proc crossing_main {crossing folder parts} {
         }
     }
     set lock {}
-    if {"ring" in $parts || "clock" in $parts || "pump" in $parts} {
+    if {"ring" in $parts || "clock" in $parts || "pump" in $parts || "filter" in $parts} {
         if {[catch {oscillator} result]} {
             lappend failures ring $result
         } else {
@@ -304,7 +304,10 @@ proc crossing_main {crossing folder parts} {
 
     set filter {}
     if {"filter" in $parts || "pump" in $parts} {
-        if {[catch filter_values result]} {
+        # the filter is read at the lock voltage
+        if {[llength $lock] != 3} {
+            lappend failures filter "no lock voltage from the ring bench"
+        } elseif {[catch {filter_values [lindex $lock 1]} result]} {
             lappend failures filter $result
         } else {
             set filter $result
